@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# Makefile : builds, signs off and tests the opshift_hd views
+# ----------------------------------------------------------------------------
+
+SHELL     := /bin/bash
+MAGIC_RC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORNERS   := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+TYPICAL   := build/views/lib/opshift_hd__tt_025C_1v80.lib
+JOBS      ?= $(shell nproc)
+ALL_CELLS := $(shell tclsh tcl/sizes.tcl)
+CELL      ?= $(ALL_CELLS)
+KIT_CELLS := sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
+CONFIG    := signoff/opshift_hd.toml
+RECIPES   := $(wildcard cells/*/*.tcl) cells/sizes.tcl tcl/sizes.tcl tcl/layout.tcl tcl/build_layout.tcl
+LIBS      := $(CORNERS:%=build/views/lib/opshift_hd__%.lib)
+VIEWS     := cdl lef lib verilog
+
+.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets test check clean
+.DELETE_ON_ERROR:
+
+all: layout cdl extract lib verilog
+
+# ---------------------------------------------------------------------------
+# Layout and abstract
+# ---------------------------------------------------------------------------
+
+layout: $(CELL:%=build/gds/%.gds)
+
+build/gds/%.gds: $(RECIPES)
+	@mkdir -p build/log
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGIC_RC) tcl/build_layout.tcl > build/log/layout_$*.log 2>&1 \
+	    || { tail -5 build/log/layout_$*.log; exit 1; }
+	@test -s build/views/lef/$*.lef
+
+# ---------------------------------------------------------------------------
+# Schematic
+# ---------------------------------------------------------------------------
+
+cdl: $(CELL:%=build/views/cdl/%.cdl)
+
+build/views/cdl/%.cdl: cells/sizes.tcl tcl/sizes.tcl tcl/cdl.tcl $(wildcard cells/*/*.spice)
+	@mkdir -p $(@D)
+	tclsh tcl/cdl.tcl $* $@
+
+# ---------------------------------------------------------------------------
+# Extraction and characterisation
+# ---------------------------------------------------------------------------
+
+extract: $(ALL_CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
+	signoff extract $(CONFIG) $*
+
+build/extracted/sky130_fd_sc_hd__%.spice:
+	signoff extract $(CONFIG) sky130_fd_sc_hd__$*
+
+lib: $(LIBS)
+
+$(LIBS) &: $(ALL_CELLS:%=build/extracted/%.spice) $(wildcard char/*.tcl) tcl/liberty.tcl cells/sizes.tcl
+	tclsh char/characterise.tcl --jobs $(JOBS) --corners "$(CORNERS)" --out build/views/lib $(ALL_CELLS)
+
+calibrate: $(KIT_CELLS:%=build/extracted/%.spice)
+	tclsh char/calibrate.tcl --out build/char/calibration.txt $(KIT_CELLS)
+
+# ---------------------------------------------------------------------------
+# Verilog models
+# ---------------------------------------------------------------------------
+
+verilog: $(ALL_CELLS:%=build/views/verilog/%.v)
+
+build/views/verilog/%.v: $(TYPICAL) tcl/verilog.tcl tcl/liberty.tcl cells/sizes.tcl
+	@mkdir -p $(@D)
+	tclsh tcl/verilog.tcl $* $(TYPICAL) $@
+
+# ---------------------------------------------------------------------------
+# Committed copies
+# ---------------------------------------------------------------------------
+
+views:
+	for view in $(VIEWS); do mkdir -p $$view && cp build/views/$$view/* $$view/; done
+	if [ -d build/views/datasheets ]; then mkdir -p doc/datasheets && cp build/views/datasheets/*.rst doc/datasheets/; fi
+
+# ---------------------------------------------------------------------------
+# Sign-off, datasheets and tests
+# ---------------------------------------------------------------------------
+
+signoff:
+	signoff run $(CONFIG)
+
+datasheets: calibrate
+	tclsh tcl/datasheet.tcl --out build/views/datasheets $(ALL_CELLS)
+
+test: build/extracted/sky130_fd_sc_hd__a21oi_1.spice
+	tclsh tests/all.tcl
+
+check: signoff datasheets test
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+# ----------------------------------------------------------------------------
+# sizes.tcl : families and size rows of the opshift_hd cells
+# ----------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Families
+# ---------------------------------------------------------------------------
+
+# Liberty function, Verilog primitive and the kit counterpart of drive 1.
+set families {
+    nand2 {inputs {A B} output Y function "(!A) | (!B)" primitive nand kit sky130_fd_sc_hd__nand2}
+    nor2  {inputs {A B} output Y function "(!A&!B)"     primitive nor  kit sky130_fd_sc_hd__nor2}
+}
+
+# ---------------------------------------------------------------------------
+# Size rows
+# ---------------------------------------------------------------------------
+
+# Each device is {W L fingers}, with W per finger in um. Names follow the
+# family's schematic template.
+set sizes {
+    opshift_hd__nand2_1 {
+        family nand2  drive 1  sites 3
+        devices {
+            MN0 {0.65 0.15 1}
+            MN1 {0.65 0.15 1}
+            MP0 {1.00 0.15 1}
+            MP1 {1.00 0.15 1}
+        }
+    }
+    opshift_hd__nor2_1 {
+        family nor2  drive 1  sites 3
+        devices {
+            MN0 {0.65 0.15 1}
+            MN1 {0.65 0.15 1}
+            MP0 {1.00 0.15 1}
+            MP1 {1.00 0.15 1}
+        }
+    }
+}

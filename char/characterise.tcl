@@ -1,0 +1,717 @@
+# ----------------------------------------------------------------------------
+# characterise.tcl : ngspice characterisation into Liberty views
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] tcl sizes.tcl]
+source [file join [file dirname $here] tcl liberty.tcl]
+source [file join $here deck.tcl]
+source [file join $here measure.tcl]
+
+namespace eval char {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable library       opshift_hd
+    variable siteWidth     0.46
+    variable rowHeight     2.72
+    variable maxTransition 1.5
+    variable kitCorner     tt_025C_1v80
+
+    # Pool state
+    variable queue    {}
+    variable running  {}
+    variable outputs  {}
+    variable failures {}
+    variable event    0
+}
+
+# ---------------------------------------------------------------------------
+# Cells and grid
+# ---------------------------------------------------------------------------
+
+# Kit Liberty of a corner, read where it lies.
+proc char::kitLiberty {corner} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
+}
+
+# Cell dict of a library cell: name, inputs, output, function, drive, sites,
+# kit (counterpart), ports and netlist.
+proc char::describe {name} {
+    variable root
+    set row [sizes::cell $name]
+    set cell [dict create name $name family [dict get $row family] \
+        inputs [dict get $row inputs] output [dict get $row output] \
+        function [dict get $row function] drive [dict get $row drive] \
+        sites [dict get $row sites] kit [dict get $row kit]_[dict get $row drive]]
+    dict set cell ports [deck::ports $name]
+    dict set cell netlist [file join $root [deck::netlist $name]]
+    return $cell
+}
+
+# Cell dict of a kit cell, from its group in the kit Liberty.
+proc char::describeKit {name group} {
+    variable root
+    set inputs {}
+    set output ""
+    foreach pin [liberty::groups $group pin] {
+        switch -- [liberty::attribute $pin direction] {
+            input {lappend inputs [liberty::name $pin]}
+            output {
+                set output [liberty::name $pin]
+                set function [liberty::attribute $pin function]
+            }
+        }
+    }
+    if {$output eq ""} {
+        error "kit cell $name has no output pin"
+    }
+    regexp {_(\d+)$} $name -> drive
+    set cell [dict create name $name family kit inputs $inputs output $output \
+        function $function drive $drive sites 0 kit $name]
+    dict set cell ports [deck::ports $name]
+    dict set cell netlist [file join $root [deck::netlist $name]]
+    return $cell
+}
+
+# Slews (ns) and loads (pF) of the kit counterpart's own delay tables.
+proc char::grid {counterpart output} {
+    set pin [liberty::pin $counterpart $output]
+    set timing [lindex [liberty::timings $pin] 0]
+    if {$timing eq ""} {
+        error "kit cell [liberty::name $counterpart] has no timing on $output"
+    }
+    set table [liberty::table $timing cell_fall]
+    return [dict create slews [dict get $table index_1] loads [dict get $table index_2]]
+}
+
+# Whether the kit's header defines the "ramp" driver waveform, which the
+# cells then name as theirs. Without it the default straight ramp applies.
+proc char::kitRamp {library} {
+    foreach group [liberty::groups $library normalized_driver_waveform] {
+        if {[liberty::attribute $group driver_waveform_name ""] eq "ramp"} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc char::Ramp {grid} {
+    return [expr {[dict exists $grid ramp] && [dict get $grid ramp]}]
+}
+
+# Grid reduced to the given indices on both axes.
+proc char::reduce {grid indices} {
+    if {$indices eq ""} {
+        return $grid
+    }
+    set reduced {}
+    foreach axis {slews loads} {
+        set values [dict get $grid $axis]
+        set kept {}
+        foreach index $indices {
+            if {![string is integer -strict $index] || $index < 0 || $index >= [llength $values]} {
+                error "grid index $index is outside 0..[expr {[llength $values] - 1}]"
+            }
+            lappend kept [lindex $values $index]
+        }
+        dict set reduced $axis $kept
+    }
+    return $reduced
+}
+
+# ---------------------------------------------------------------------------
+# ngspice pool
+# ---------------------------------------------------------------------------
+
+# Writes the deck and .spiceinit into an emptied folder.
+proc char::prepare {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    foreach {name text} [list deck.sp $deck .spiceinit [deck::init]] {
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+}
+
+# Runs ngspice in each folder of FOLDERS, LIMIT at a time, and returns
+# folder -> output. Any failed process fails the whole set after the
+# running ones end.
+proc char::pool {folders limit} {
+    variable queue
+    variable running
+    variable outputs
+    variable failures
+    variable event
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "--jobs takes a whole number of at least 1, not '$limit'"
+    }
+    set queue $folders
+    set running {}
+    set outputs {}
+    set failures {}
+
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $limit && ![llength $failures]} {
+            Start [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+        if {[llength $failures] && ![dict size $running]} {
+            break
+        }
+        vwait [namespace current]::event
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $outputs
+}
+
+proc char::Start {folder} {
+    variable running
+    global env
+    set here [pwd]
+    set saved [array get env SPICE_USERINIT_DIR]
+    set env(SPICE_USERINIT_DIR) [file normalize $folder]
+    cd $folder
+    set failed [catch {open |[list {*}[auto_execok ngspice] -b deck.sp 2>@1] r} channel]
+    cd $here
+    unset env(SPICE_USERINIT_DIR)
+    array set env $saved
+    if {$failed} {
+        error "ngspice did not start in $folder: $channel"
+    }
+    fconfigure $channel -blocking 0 -translation auto
+    dict set running $channel [list $folder ""]
+    fileevent $channel readable [list [namespace current]::Read $channel]
+}
+
+proc char::Read {channel} {
+    variable running
+    variable outputs
+    variable failures
+    variable event
+    lassign [dict get $running $channel] folder text
+    append text [read $channel]
+    if {![eof $channel]} {
+        dict set running $channel [list $folder $text]
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    dict unset running $channel
+    set handle [open [file join $folder ngspice.log] w]
+    puts -nonewline $handle $text
+    close $handle
+    if {$status} {
+        lappend failures "[Label $folder]: ngspice failed ($message); see [file join $folder ngspice.log]"
+    }
+    dict set outputs $folder $text
+    incr event
+}
+
+# CELL at CORNER, from a run folder build/char/CELL/CORNER.
+proc char::Label {folder} {
+    return "[file tail [file dirname $folder]] at [file tail $folder]"
+}
+
+# Output of one deck run alone in FOLDER.
+proc char::simulate {folder deck} {
+    prepare $folder $deck
+    return [dict get [pool [list $folder] 1] $folder]
+}
+
+# ---------------------------------------------------------------------------
+# Results
+# ---------------------------------------------------------------------------
+
+# Measured figures of one cell at one corner, in Liberty units (ns, pF, pJ,
+# nW): a dict of arcs, capacitance, idle and leakage.
+proc char::collect {cell corner runs results} {
+    set vdd [dict get $corner vdd]
+    set label "[dict get $cell name] at [dict get $corner name]"
+    set states [deck::states [dict get $cell inputs]]
+    set keys [lmap run $runs {
+        expr {[dict get $run kind] eq "arc" ? {delay slew final} : {final}}
+    }]
+    measure::complete $results [llength $runs] $keys [llength $states] \
+        [list char::Point $label $runs]
+    set powered [lmap port [dict get $cell ports] {
+        if {[string toupper $port] ni {VPWR VPB}} continue
+        string tolower $port
+    }]
+
+    set arcs {}
+    set capacitance {}
+    set idle {}
+    foreach run $runs id [deck::Count $runs] {
+        set values [dict get $results runs $id]
+        lassign [deck::window $run [dict get $cell drive]] start middle stop
+        set window [expr {$stop - $start}]
+        set pin [dict get $run pin]
+        set levels [dict merge [dict get $run side] [list $pin [dict get $run edge]]]
+        set high [deck::evaluate [dict get $cell function] $levels]
+        if {![measure::settled [dict get $values final] $vdd $high]} {
+            error "[Point $label $runs $id]: the output ends at [format %.4g [dict get $values final]] V,\
+                short of its swing, so the run is too short"
+        }
+
+        # Supply energy beyond the standing current, in J
+        set charge 0.0
+        foreach node $powered {
+            set charge [expr {$charge - [dict get $values q$node] + [dict get $values i$node] * $window}]
+        }
+        set energy [expr {$vdd * $charge}]
+        set node [string tolower $pin]
+        set taken [expr {abs([dict get $values q$node] - [dict get $values i$node] * $window)}]
+
+        set row [dict get $run row]
+        set column [dict get $run column]
+        set way [expr {$high ? "rise" : "fall"}]
+        set edge [expr {[dict get $run edge] ? "rise" : "fall"}]
+        if {[dict get $run kind] eq "idle"} {
+            dict set idle $pin ${edge}_power $row [expr {$energy * 1e12}]
+            continue
+        }
+        if {$high} {
+            set energy [expr {$energy - [dict get $run load] * 1e-12 * $vdd * $vdd}]
+        }
+        set key [list $pin [dict get $run side]]
+        if {![dict exists $arcs $key]} {
+            dict set arcs $key [dict create pin $pin side [dict get $run side] \
+                sense [dict get $run sense] tables {}]
+        }
+        set tables [dict get $arcs $key tables]
+        dict set tables cell_$way $row $column [expr {[dict get $values delay] * 1e9}]
+        dict set tables ${way}_transition $row $column [expr {[dict get $values slew] * 1e9}]
+        dict set tables ${way}_power $row $column [expr {$energy * 1e12}]
+        dict set arcs $key tables $tables
+
+        # Pin capacitance at the first slew and load. Where a pin has several
+        # side states, the largest charge is kept.
+        if {$row == 0 && $column == 0} {
+            set farads [expr {$taken / $vdd * 1e12}]
+            if {![dict exists $capacitance $pin $edge] || $farads > [dict get $capacitance $pin $edge]} {
+                dict set capacitance $pin $edge $farads
+            }
+        }
+    }
+
+    set leakage {}
+    foreach state $states id [deck::Count $states] {
+        lappend leakage [deck::when $state] [expr {[dict get $results leakage $id] * 1e9}]
+    }
+    return [dict create arcs [dict values $arcs] capacitance $capacitance idle $idle leakage $leakage]
+}
+
+proc char::Point {label runs id} {
+    return "$label, run $id ([deck::describe [lindex $runs $id]])"
+}
+
+# Rows of a table stored as row -> column -> value.
+proc char::Rows {table} {
+    set rows {}
+    foreach row [lsort -integer [dict keys $table]] {
+        set values {}
+        foreach column [lsort -integer [dict keys [dict get $table $row]]] {
+            lappend values [dict get $table $row $column]
+        }
+        lappend rows $values
+    }
+    return $rows
+}
+
+# Mean of a list of numbers.
+proc char::mean {values} {
+    if {![llength $values]} {
+        error "mean of no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# ---------------------------------------------------------------------------
+# Liberty groups
+# ---------------------------------------------------------------------------
+
+proc char::Text {name value} {
+    return [list a $name [liberty::quote $value]]
+}
+
+proc char::Number {name value} {
+    return [list a $name [liberty::number $value]]
+}
+
+proc char::Group {type name items} {
+    set arguments [expr {$name eq "" ? {} : [list [liberty::quote $name]]}]
+    return [list g $type $arguments $items]
+}
+
+# Name of the delay template of GRID, as the kit names its own.
+proc char::Template {grid} {
+    return "del_1_[llength [dict get $grid slews]]_[llength [dict get $grid loads]]"
+}
+
+# Table group with its own indices.
+proc char::Table {kind template grid rows} {
+    set items [list [list c index_1 [list [liberty::series [dict get $grid slews]]]]]
+    if {$template ne "power_inputs_1"} {
+        lappend items [list c index_2 [list [liberty::series [dict get $grid loads]]]]
+    }
+    lappend items [list c values [lmap row $rows {liberty::series $row}]]
+    return [Group $kind $template $items]
+}
+
+# Cell group of one characterised cell.
+proc char::cellGroup {cell measured grid} {
+    variable library
+    variable siteWidth
+    variable rowHeight
+    variable maxTransition
+    set items {}
+
+    # Leakage
+    set watts {}
+    foreach {when value} [dict get $measured leakage] {
+        lappend items [Group leakage_power "" [list [Number value $value] [Text when $when]]]
+        lappend watts $value
+    }
+    lappend items [Number area [expr {[dict get $cell sites] * $siteWidth * $rowHeight}]] \
+        [Text cell_footprint ${library}__[dict get $cell family]] \
+        [Number cell_leakage_power [mean $watts]]
+    if {[Ramp $grid]} {
+        lappend items [Text driver_waveform_fall ramp] [Text driver_waveform_rise ramp]
+    }
+
+    # Supply pins
+    lappend items \
+        [Group pg_pin VGND [list [Text pg_type primary_ground] [Text related_bias_pin VNB] [Text voltage_name VGND]]] \
+        [Group pg_pin VNB [list [Text pg_type pwell] [Text physical_connection device_layer] [Text voltage_name VNB]]] \
+        [Group pg_pin VPB [list [Text pg_type nwell] [Text physical_connection device_layer] [Text voltage_name VPB]]] \
+        [Group pg_pin VPWR [list [Text pg_type primary_power] [Text related_bias_pin VPB] [Text voltage_name VPWR]]]
+
+    # Inputs: capacitance is the mean of the rising and falling input's charge over swing
+    foreach pin [dict get $cell inputs] {
+        if {![dict exists $measured capacitance $pin rise] || ![dict exists $measured capacitance $pin fall]} {
+            error "[dict get $cell name]: no capacitance was measured on $pin"
+        }
+        set rise [dict get $measured capacitance $pin rise]
+        set fall [dict get $measured capacitance $pin fall]
+        set pinItems [list [Number capacitance [mean [list $rise $fall]]] \
+            [Text clock false] [Text direction input] [Number fall_capacitance $fall]]
+        if {[dict exists $measured idle $pin]} {
+            set power {}
+            foreach kind {fall_power rise_power} {
+                set values [lindex [Rows [list 0 [dict get $measured idle $pin $kind]]] 0]
+                lappend power [Table $kind power_inputs_1 $grid [list $values]]
+            }
+            lappend pinItems [Group internal_power "" $power]
+        }
+        lappend pinItems [Number max_transition $maxTransition] \
+            [Text related_ground_pin VGND] [Text related_power_pin VPWR] \
+            [Number rise_capacitance $rise]
+        lappend items [Group pin $pin $pinItems]
+    }
+
+    # Output
+    set output [dict get $cell output]
+    set arcs [dict get $measured arcs]
+    set pinItems [list [Text direction output] [Text function [dict get $cell function]]]
+    set timings {}
+    set slowest 0.0
+    foreach arc $arcs {
+        set pin [dict get $arc pin]
+        set tables [dict get $arc tables]
+        set shared 0
+        foreach other $arcs {
+            incr shared [expr {[dict get $other pin] eq $pin}]
+        }
+        set condition {}
+        set when {}
+        if {$shared > 1} {
+            set when [list [Text when [deck::when [dict get $arc side]]]]
+            set condition [concat [list [Text sdf_cond [deck::sdf [dict get $arc side]]]] $when]
+        }
+        set power {}
+        foreach kind {fall_power rise_power} {
+            lappend power [Table $kind power_outputs_1 $grid [Rows [dict get $tables $kind]]]
+        }
+        lappend pinItems [Group internal_power "" [concat [lrange $power 0 0] \
+            [list [Text related_pin $pin]] [lrange $power 1 1] $when]]
+
+        # Every side state keeps its own table, because a table holding only
+        # the slowest one would make hold checks optimistic.
+        set timing {}
+        foreach kind {cell_fall cell_rise fall_transition} {
+            lappend timing [Table $kind [Template $grid] $grid [Rows [dict get $tables $kind]]]
+        }
+        lappend timing [Text related_pin $pin] \
+            [Table rise_transition [Template $grid] $grid [Rows [dict get $tables rise_transition]]]
+        lappend timing {*}$condition [Text timing_sense [dict get $arc sense]] \
+            [Text timing_type combinational]
+        lappend timings [Group timing "" $timing]
+        foreach kind {rise_transition fall_transition} {
+            foreach row [Rows [dict get $tables $kind]] {
+                set slowest [expr {max($slowest, [tcl::mathfunc::max {*}$row])}]
+            }
+        }
+    }
+    lappend pinItems [Number max_capacitance [lindex [dict get $grid loads] end]] \
+        [Number max_transition $slowest] \
+        [Text power_down_function "(!VPWR + VGND)"] \
+        [Text related_ground_pin VGND] [Text related_power_pin VPWR] {*}$timings
+    lappend items [Group pin $output $pinItems]
+    return [Group cell [dict get $cell name] $items]
+}
+
+# Library group of one corner holding CELLS (cell groups).
+proc char::libraryGroup {corner grid cells} {
+    variable library
+    variable maxTransition
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set counting [liberty::quote [join [lmap i [deck::Count [dict get $grid slews]] {expr {$i + 1}}] ", "]]
+    set across [liberty::quote [join [lmap i [deck::Count [dict get $grid loads]] {expr {$i + 1}}] ", "]]
+
+    set items [list \
+        [list c technology [list [liberty::quote cmos]]] \
+        [Text delay_model table_lookup] \
+        [Text bus_naming_style {%s[%d]}] \
+        [Text time_unit 1ns] \
+        [Text voltage_unit 1V] \
+        [Text leakage_power_unit 1nW] \
+        [Text current_unit 1mA] \
+        [Text pulling_resistance_unit 1kohm] \
+        [list c capacitive_load_unit [list [liberty::number 1] [liberty::quote pf]]] \
+        [Number default_cell_leakage_power 0] \
+        [Number default_fanout_load 1] \
+        [Number default_inout_pin_cap 0] \
+        [Number default_input_pin_cap 0] \
+        [Number default_max_transition $maxTransition] \
+        [Number default_output_pin_cap 0] \
+        [Number default_leakage_power_density 0] \
+        [Text default_operating_conditions $name] \
+        [Group operating_conditions $name [list [Number voltage $vdd] [Number process 1] \
+            [Number temperature $temp] [Text tree_type balanced_tree]]]]
+
+    # Templates
+    lappend items \
+        [Group power_lut_template power_inputs_1 [list \
+            [Text variable_1 input_transition_time] [list c index_1 [list $counting]]]] \
+        [Group power_lut_template power_outputs_1 [list \
+            [Text variable_1 input_transition_time] [Text variable_2 total_output_net_capacitance] \
+            [list c index_1 [list $counting]] [list c index_2 [list $across]]]] \
+        [Group lu_table_template [Template $grid] [list \
+            [Text variable_1 input_net_transition] [Text variable_2 total_output_net_capacitance] \
+            [list c index_1 [list $counting]] [list c index_2 [list $across]]]]
+
+    # Straight ramp whose 20-80% time is the slew, the same edge as the decks use
+    if {[Ramp $grid]} {
+        set ramp {}
+        foreach slew [dict get $grid slews] {
+            lappend ramp [liberty::series [list 0 [expr {$slew / 1.2}] [expr {$slew / 0.6}]]]
+        }
+        lappend items [Group lu_table_template driver_waveform_template [list \
+            [Text variable_1 input_net_transition] [Text variable_2 normalized_voltage] \
+            [list c index_1 [list [liberty::quote "1, 2"]]] [list c index_2 [list [liberty::quote "1, 2"]]]]]
+        lappend items [Group normalized_driver_waveform driver_waveform_template [list \
+            [list c index_1 [list [liberty::series [dict get $grid slews]]]] \
+            [list c index_2 [list [liberty::series {0 0.5 1}]]] \
+            [Text driver_waveform_name ramp] \
+            [list c values $ramp]]]
+    }
+
+    # Supplies and thresholds
+    foreach {port volts} [list VPWR $vdd VPB $vdd VGND 0 VNB 0] {
+        lappend items [list c voltage_map [list [liberty::quote $port] [liberty::number $volts]]]
+    }
+    lappend items \
+        [Text in_place_swap_mode match_footprint] \
+        [Number input_threshold_pct_fall 50] \
+        [Number input_threshold_pct_rise 50] \
+        [Number nom_process 1] \
+        [Number nom_temperature $temp] \
+        [Number nom_voltage $vdd] \
+        [Number output_threshold_pct_fall 50] \
+        [Number output_threshold_pct_rise 50] \
+        [Number slew_derate_from_library 1] \
+        [Number slew_lower_threshold_pct_fall 20] \
+        [Number slew_lower_threshold_pct_rise 20] \
+        [Number slew_upper_threshold_pct_fall 80] \
+        [Number slew_upper_threshold_pct_rise 80]
+    return [Group library ${library}__$name [concat $items $cells]]
+}
+
+# ---------------------------------------------------------------------------
+# Driver
+# ---------------------------------------------------------------------------
+
+# Run folder of a cell at a corner under WORK.
+proc char::folder {work cell corner} {
+    return [file join $work $cell $corner]
+}
+
+# Options of plans and characterise, with their defaults:
+#   -jobs N          ngspice processes at once
+#   -indices {i ..}  grid subset, the same indices on both axes
+#   -parts {..}      any of arcs, idle and leakage
+#   -steps N         least steps per transient run
+#   -kit PATH        tt Liberty holding the counterparts
+#   -work DIR        folder of the run folders
+proc char::Options {given} {
+    variable root
+    variable kitCorner
+    set options [dict create -jobs [Cores] -indices {} -parts {arcs idle leakage} \
+        -kit [kitLiberty $kitCorner] -steps "" -work [file join $root build char]]
+    foreach {key value} $given {
+        if {![dict exists $options $key]} {
+            error "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
+# Writes one deck per cell (cell dicts) and corner (names) and returns the
+# plans: dicts of folder, cell, corner, grid, runs and parts.
+proc char::plans {cells corners args} {
+    set options [Options $args]
+    set parsed [lmap name $corners {deck::corner $name}]
+    set counterparts [lsort -unique [lmap cell $cells {dict get $cell kit}]]
+    set kit [liberty::read [dict get $options -kit] {*}$counterparts]
+    set parts [dict get $options -parts]
+
+    set plans {}
+    foreach cell $cells {
+        set grid [reduce [grid [liberty::cell $kit [dict get $cell kit]] [dict get $cell output]] \
+            [dict get $options -indices]]
+        dict set grid ramp [kitRamp $kit]
+        set runs [deck::plan [dict get $cell inputs] [dict get $cell function] \
+            [dict get $grid slews] [dict get $grid loads] $parts]
+        if {[dict get $options -steps] ne ""} {
+            set runs [lmap run $runs {dict set run steps [dict get $options -steps]}]
+        }
+        foreach corner $parsed {
+            set folder [folder [dict get $options -work] [dict get $cell name] [dict get $corner name]]
+            prepare $folder [deck::text $cell $corner $runs [expr {"leakage" in $parts}]]
+            lappend plans [dict create folder $folder cell $cell corner $corner grid $grid \
+                runs $runs parts $parts]
+        }
+    }
+    return $plans
+}
+
+# Measured figures of each plan from the pool's OUTPUTS, as
+# corner -> cell name -> dict of cell, grid and measured.
+proc char::gather {plans outputs} {
+    set found {}
+    foreach plan $plans {
+        dict with plan {}
+        set label "[dict get $cell name] at [dict get $corner name]"
+        if {[catch {measure::parse [dict get $outputs $folder]} results]} {
+            error "$label: [Where $results $runs]; see [file join $folder ngspice.log]"
+        }
+        if {"leakage" ni $parts} {
+            foreach id [deck::Count [deck::states [dict get $cell inputs]]] {
+                dict set results leakage $id 0.0
+            }
+        }
+        dict set found [dict get $corner name] [dict get $cell name] \
+            [dict create cell $cell grid $grid measured [collect $cell $corner $runs $results]]
+    }
+    return $found
+}
+
+# Characterises CELLS (cell dicts) at CORNERS (names); returns as gather.
+proc char::characterise {cells corners args} {
+    set plans [plans $cells $corners {*}$args]
+    set outputs [pool [lmap plan $plans {dict get $plan folder}] [dict get [Options $args] -jobs]]
+    return [gather $plans $outputs]
+}
+
+# Message with "run N" expanded into the run's point.
+proc char::Where {message runs} {
+    if {[regexp {^run (\d+)(.*)$} $message -> id rest] && $id < [llength $runs]} {
+        return "run $id ([deck::describe [lindex $runs $id]])$rest"
+    }
+    return $message
+}
+
+proc char::Cores {} {
+    if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} {
+        return 1
+    }
+    return $cores
+}
+
+# Writes one Liberty file per corner into OUT and returns their paths.
+proc char::write {found out} {
+    variable library
+    file mkdir $out
+    set paths {}
+    dict for {corner cells} $found {
+        set groups {}
+        set grid {}
+        dict for {name entry} $cells {
+            lappend groups [cellGroup [dict get $entry cell] [dict get $entry measured] [dict get $entry grid]]
+
+            # The header's driver waveform and templates serve every cell.
+            if {$grid ne "" && ([dict get $grid slews] ne [dict get $entry grid slews]
+                    || [llength [dict get $grid loads]] != [llength [dict get $entry grid loads]])} {
+                error "$name has another slew index or load count than the cells before it"
+            }
+            set grid [dict get $entry grid]
+        }
+        set path [file join $out ${library}__$corner.lib]
+        liberty::write $path [libraryGroup [deck::corner $corner] $grid $groups] \
+            "${library}__$corner.lib : written by char/characterise.tcl"
+        lappend paths $path
+    }
+    return $paths
+}
+
+proc char::main {argv} {
+    set options [dict create --jobs [Cores] --corners "" --out "" --indices ""]
+    set names {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        if {[dict exists $options $word]} {
+            if {![llength $argv]} {
+                error "$word needs a value"
+            }
+            set argv [lassign $argv value]
+            dict set options $word $value
+        } elseif {[string match -* $word]} {
+            error "unknown option $word"
+        } else {
+            lappend names $word
+        }
+    }
+    if {![llength $names]} {
+        error "usage: characterise.tcl --jobs N --corners \"CORNER ...\" --out DIR CELL ..."
+    }
+    foreach key {--corners --out} {
+        if {[dict get $options $key] eq ""} {
+            error "$key is required"
+        }
+    }
+    set cells [lmap name $names {describe $name}]
+    set found [characterise $cells [dict get $options --corners] \
+        -jobs [dict get $options --jobs] -indices [dict get $options --indices]]
+    foreach path [write $found [dict get $options --out]] {
+        puts "wrote $path"
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "characterise.tcl"} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr "characterise.tcl: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,130 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : findings on the opshift_hd plan and their cover
+.. ----------------------------------------------------------------------------
+
+=================================
+opshift_hd design review findings
+=================================
+
+1 Findings of the plan's review
+===============================
+
+The findings of the plan's design review are tracked below. Each row gives
+the failing case, the severity, the fix (or the reason there is none yet),
+and the test, run or pending row that holds it. A pending row is a key of
+``signoff/pending``, printed on every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1 response in the cold
+     - nornand2_1, A = 1, B = 0, 5 fF, supply 1.80 V to 0.90 V in 10 ns at
+       tt and ss -40 C; an hvt PM4 leaves G near its threshold and Y rises
+       after microseconds
+     - serious
+     - PM4 becomes pfet_01v8_lvt, with its length set by the sizing study
+       before any layout
+     - not built; pending ``plan:study:nornand_sizing`` and
+       ``plan:bench:response``
+   * - R2 skewed corners
+     - switch and truth rows at sf and fs, where the kit's skewed models move
+       V_B out of its window
+     - serious
+     - binding rows at tt, ss and ff; the same window stands as stretch rows
+       at sf and fs (locked in signoff/nornand.limits.toml)
+     - not built; pending ``plan:config:nornand`` and
+       ``plan:study:nornand_sizing``
+   * - R3 one figure, two values
+     - a mismatch row on a figure printed once for each input state
+     - serious
+     - the modes bench prints vb_ab_N and vb_ba_N, each with its own window
+       and 3-sigma row (locked)
+     - not built; pending ``plan:bench:modes``
+   * - R4 response measured from the ramp's end
+     - recovery at every corner, where Y crosses before a 10 ns ramp ends
+     - serious
+     - both times run from the start of the ramp, to Y at 0.45 V and 0.90 V
+     - not built; pending ``plan:bench:response``
+   * - R5 committed views compared with themselves
+     - every CI run, when the build writes into the committed folders
+     - serious
+     - every step writes under build/views/, ``make views`` copies into cdl/,
+       lef/, lib/ and verilog/, and sign-off reads the committed copies
+     - the four [[rebuilt]] entries of signoff/opshift_hd.toml, judged by
+       ``signoff run signoff/opshift_hd.toml`` in every CI run; CI never runs
+       ``make views``
+   * - R6 datasheets before their figures
+     - a clean checkout writing a datasheet before the sign-off run
+     - serious
+     - ``make datasheets`` runs after ``signoff run`` in .ci/run, reads the
+       sign-off report, and fails on a missing file or figure
+     - tests/datasheet.test (committed datasheets against rebuilt ones, and a
+       missing report that must fail)
+   * - R7 CI time
+     - CI on two cores with one ngspice process for each deck
+     - serious
+     - one ngspice process for each cell and corner; stage times printed by
+       .ci/run
+     - the stage table in README.md, measured on two cores
+   * - R8 faults with nothing rebuilt
+     - a fault patch on a recipe or a size row, with the old GDS and CDL kept
+     - serious
+     - ``make CELL=NAME layout cdl`` remakes one cell's views; every
+       [[fault]] comes with the part that it tests
+     - not built; pending ``plan:fault:*``
+   * - R9 adders mapped to kit cells
+     - the platform's adder map file turns full adders into kit cells
+     - minor
+     - the block leaves the adder map out
+     - not built; pending ``plan:block``
+   * - R10 resizer swapping required instances
+     - repair_design replacing an added or polymorphic instance
+     - minor
+     - dont_touch on those instances, and a footprint of its own for nornand2
+     - not built; pending ``plan:block``
+   * - R11 fight current
+     - the 20 uA stretch row against one minimum hvt pull-up
+     - minor
+     - stays a stretch row; the study may lengthen PM0 and PM1
+     - not built; pending ``plan:study:nornand_sizing``
+
+2 Cases from the second review
+==============================
+
+The cases below were found by reading the plan. Each was run in the
+shortest simulation that shows it, where one applies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - What was run
+     - Outcome
+     - Cover
+   * - 1 slowest side state only
+     - the characteriser on the kit's a21oi_1, extracted by ``signoff
+       extract``, at ff_n40C_1v95, at the second slew and load of the kit's
+       index, for each sensitising state of A1 and A2 (tests/review.test)
+     - holds: with B1 falling, Y rises in 41 ps with A1 = A2 = 0, against
+       50 ps and 68 ps with one of them high, so a table of the slowest
+       state alone is 39% slow for hold
+     - fixed in the characteriser, which writes one timing group with
+       ``when`` for each side state where a pin has more than one;
+       tests/review.test keeps the case. The a21oi and o21ai cells are not
+       built, so pending ``plan:case:side_state_hold``
+   * - 2 polymorphic gates swapped for NOR2
+     - nothing to simulate; it is a property of the Liberty files
+     - holds for the plan
+     - not built; the nornand2 family must carry dont_use and dont_touch in
+       every Liberty file, pending ``plan:case:nornand_dont_use``
+   * - 3 characterisation budget
+     - the characterisation stage of .ci/run on two cores
+     - see the stage table in README.md
+     - README.md stage table

@@ -1,0 +1,22 @@
+# ----------------------------------------------------------------------------
+# build_layout.tcl : Magic driver that draws one cell from its recipe
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sizes.tcl]
+source [file join $here layout.tcl]
+
+# Magic keeps running after a script error, so every failure exits here.
+if {[catch {
+    set name $env(CELL)
+    set row [sizes::cell $name]
+    set family [dict get $row family]
+    source [file join $sizes::root cells $family $family.tcl]
+    layout::start $name [concat [dict get $row inputs] [dict get $row output]]
+    ${family}::draw $row
+    layout::finish $name [file join $sizes::root build]
+} message]} {
+    puts stderr "build_layout: $message"
+    exit 1
+}
+quit -noprompt

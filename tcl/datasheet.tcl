@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------------
+# datasheet.tcl : one-page datasheets written after sign-off
+# ----------------------------------------------------------------------------
+
+package require json
+set here [file dirname [file normalize [info script]]]
+source [file join $here sizes.tcl]
+source [file join $here liberty.tcl]
+namespace eval datasheet {
+    variable corners  {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
+    variable checks   {drc abutment lvs pex lef original logic liberty arcs rebuilt}
+    variable site     0.46
+    variable height   2.72
+    variable kit_lef  sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+}
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+proc datasheet::slurp {path what} {
+    if {![file readable $path]} {
+        error "$what $path is missing; run [dict get {report {signoff run signoff/opshift_hd.toml} calibration {make calibrate}} $what] first"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc datasheet::report {path} {
+    set text [slurp $path report]
+    if {[catch {json::json2dict $text} report] || ![dict exists $report checks]} {
+        error "$path is no sign-off report"
+    }
+    return $report
+}
+
+# Lines of "key value" written by char/calibrate.tcl.
+proc datasheet::calibration {path} {
+    set found {}
+    foreach line [split [slurp $path calibration] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(.+)$} $line -> key value]} {
+            error "$path: unreadable line '$line'"
+        }
+        dict set found $key $value
+    }
+    foreach key {corner points median_error_pct} {
+        if {![dict exists $found $key]} {
+            error "$path has no $key"
+        }
+    }
+    return $found
+}
+
+# Width of a kit cell in sites, from the kit's LEF.
+proc datasheet::kit_sites {name} {
+    variable kit_lef
+    variable site
+    set text [slurp [file join $::env(PDK_ROOT) $kit_lef] report]
+    if {![regexp "MACRO $name\\s.*?SIZE (\\S+) BY" $text -> width]} {
+        error "the kit's LEF has no size for $name"
+    }
+    return [expr {round($width / $site)}]
+}
+
+# Status of one check for one cell: a cell's own items decide, and a check
+# with no item of the cell (abutment, rebuilt) speaks for every cell.
+proc datasheet::status {report check name} {
+    if {![dict exists $report checks $check]} {
+        error "the sign-off report has no $check check"
+    }
+    set entry [dict get $report checks $check]
+    set own {}
+    foreach item [dict get $entry items] {
+        set item_name [dict get $item name]
+        if {$item_name eq $name || [string match $name/* $item_name]} {
+            lappend own [dict get $item status]
+        }
+    }
+    if {![llength $own]} {
+        return [dict get $entry status]
+    }
+    if {"fail" in $own} {
+        return fail
+    }
+    return pass
+}
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+proc datasheet::ps {seconds_ns} {
+    return [format %.1f [expr {$seconds_ns * 1000.0}]]
+}
+
+proc datasheet::figures {library row} {
+    set name [dict get $row name]
+    set cell [liberty::cell $library $name]
+    set output [liberty::pin $cell [dict get $row output]]
+    set found [dict create leakage [liberty::leakage $cell] arcs {}]
+    foreach input [dict get $row inputs] {
+        set pin [liberty::pin $cell $input]
+        dict set found capacitance $input [liberty::capacitance $pin]
+        foreach edge {rise fall} {
+            set slowest [liberty::slowest $output $input cell_$edge]
+            set transition [liberty::centre [liberty::table [dict get $slowest timing] ${edge}_transition]]
+            dict lappend found arcs [list $input $edge [dict get $slowest delay] $transition]
+        }
+    }
+    set table [liberty::table [lindex [liberty::timings $output] 0] cell_rise]
+    dict set found slew [liberty::Middle [dict get $table index_1]]
+    dict set found load [liberty::Middle [dict get $table index_2]]
+    return $found
+}
+
+# ---------------------------------------------------------------------------
+# Page
+# ---------------------------------------------------------------------------
+
+proc datasheet::title {text mark} {
+    return "$text\n[string repeat $mark [string length $text]]\n"
+}
+
+proc datasheet::table {widths header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: $widths" ""]
+    foreach row [concat [list $header] $rows] {
+        set first 1
+        foreach entry $row {
+            lappend lines "   [expr {$first ? "*" : " "}] - $entry"
+            set first 0
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+proc datasheet::page {row libraries report calibration} {
+    variable corners
+    variable checks
+    variable site
+    variable height
+    set name [dict get $row name]
+    set kit [dict get $row kit]_[dict get $row drive]
+    set sites [dict get $row sites]
+    set kit_sites [kit_sites $kit]
+    set figures {}
+    foreach corner $corners {
+        dict set figures $corner [figures [dict get $libraries $corner] $row]
+    }
+    set typical [dict get $figures tt_025C_1v80]
+    set area_key $name.area_um2
+    if {![dict exists $report figures $area_key]} {
+        error "the sign-off report has no $area_key"
+    }
+
+    set text ".. $name.rst : written by tcl/datasheet.tcl after sign-off\n\n"
+    append text "[string repeat = [string length $name]]\n[title $name =]\n"
+
+    append text [title "1 Function" =] "\n"
+    append text "The cell is a [string toupper [dict get $row family]] of drive [dict get $row drive].\
+        Its Liberty function is ``Y = [dict get $row function]``.\n\n"
+
+    append text [title "2 Pins" =] "\n"
+    append text "The pins are listed below. Input capacitances are the mean of rise and fall at\
+        tt_025C_1v80, from ``make lib``.\n\n"
+    set rows {}
+    foreach input [dict get $row inputs] {
+        lappend rows [list $input input [format %.2f [expr {[dict get $typical capacitance $input] * 1000.0}]]]
+    }
+    lappend rows [list [dict get $row output] output "--"]
+    foreach {pin use} {VPWR power VGND ground VPB "n-well" VNB "p-well"} {
+        lappend rows [list $pin $use "--"]
+    }
+    append text [table "20 20 20" {Pin Direction "Capacitance (fF)"} $rows] "\n"
+
+    append text [title "3 Size" =] "\n"
+    set width [format %.2f [expr {$sites * $site}]]
+    append text "The cell is $sites sites wide ($width um by $height um), against $kit_sites sites for\
+        its kit counterpart $kit, from ``make layout``. Its drawn area is\
+        [dict get $report figures $area_key] um2, from the lvs check of\
+        ``signoff run signoff/opshift_hd.toml``.\n\n"
+
+    append text [title "4 Timing and power" =] "\n"
+    append text "The figures below come from ``make lib`` (char/characterise.tcl on\
+        build/extracted/$name.spice). Delays and output slews are taken at the centre of\
+        the tables, an input slew of [ps [dict get $typical slew]] ps and a load of\
+        [format %.2f [expr {[dict get $typical load] * 1000.0}]] fF, in the slowest side\
+        state. Leakage is the mean over the input states.\n\n"
+    set rows {}
+    foreach corner $corners {
+        foreach arc [dict get $figures $corner arcs] {
+            lassign $arc input edge delay transition
+            lappend rows [list $corner "$input to Y $edge" [ps $delay] [ps $transition]]
+        }
+        lappend rows [list $corner leakage "[format %.3g [expr {[dict get $figures $corner leakage] * 1000.0}]] pW" "--"]
+    }
+    append text [table "24 24 20 20" {Corner Arc "Delay (ps)" "Slew (ps)"} $rows] "\n"
+
+    append text [title "5 Sign-off" =] "\n"
+    append text "The checks of ``signoff run signoff/opshift_hd.toml`` on this cell are listed below.\n\n"
+    set rows {}
+    foreach check $checks {
+        lappend rows [list $check [status $report $check $name]]
+    }
+    append text [table "30 30" {Check Status} $rows] "\n"
+
+    append text [title "6 Characteriser calibration" =] "\n"
+    append text "The characteriser was run on the kit's own nand2_1 and nor2_1 at\
+        [dict get $calibration corner], at [dict get $calibration points] points of the kit's\
+        index, by ``make calibrate``. Its median delay error against the kit's Liberty is\
+        [dict get $calibration median_error_pct]%.\n"
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Committed against rebuilt
+# ---------------------------------------------------------------------------
+
+# Differences between two datasheet texts: words must match, and numbers
+# may differ by 1% and half a unit of their last printed digit, since the
+# rebuilt check lets Liberty figures move by 1%.
+proc datasheet::differences {old new} {
+    set pattern {-?[0-9]+(?:\.[0-9]+)?}
+    set old_words [regsub -all -- $pattern $old #]
+    set new_words [regsub -all -- $pattern $new #]
+    if {$old_words ne $new_words} {
+        set old_lines [split $old_words \n]
+        set new_lines [split $new_words \n]
+        for {set line 0} {$line < max([llength $old_lines], [llength $new_lines])} {incr line} {
+            if {[lindex $old_lines $line] ne [lindex $new_lines $line]} {
+                return [list "line [expr {$line + 1}] differs in its words"]
+            }
+        }
+    }
+    set found {}
+    foreach a [regexp -all -inline -- $pattern $old] b [regexp -all -inline -- $pattern $new] {
+        set digits [string length [lindex [split "$a." .] 1]]
+        set slack [expr {0.01 * max(abs($a), abs($b)) + 0.5 * 10.0 ** -$digits}]
+        if {abs($a - $b) > $slack} {
+            lappend found "$a against $b"
+        }
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+proc datasheet::main {arguments} {
+    variable corners
+    set out build/views/datasheets
+    set report build/signoff/opshift_hd/report.json
+    set calibration build/char/calibration.txt
+    set lib lib
+    set names {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            --out         {set arguments [lassign $arguments out]}
+            --report      {set arguments [lassign $arguments report]}
+            --calibration {set arguments [lassign $arguments calibration]}
+            --lib         {set arguments [lassign $arguments lib]}
+            default       {lappend names $word}
+        }
+    }
+    set report [datasheet::report $report]
+    set calibration [datasheet::calibration $calibration]
+    set libraries {}
+    foreach corner $corners {
+        dict set libraries $corner [liberty::read [file join $lib opshift_hd__$corner.lib] {*}$names]
+    }
+    file mkdir $out
+    foreach name $names {
+        set text [page [sizes::cell $name] $libraries $report $calibration]
+        set handle [open [file join $out $name.rst] w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "datasheet.tcl"} {
+    datasheet::main $argv
+}

@@ -1,0 +1,257 @@
+# ----------------------------------------------------------------------------
+# layout.tcl : Magic procs for the unithd row template and devices
+# ----------------------------------------------------------------------------
+
+namespace eval layout {
+    variable site     0.46
+    variable height   2.72
+
+    # Well and rails, as the kit draws them
+    variable nwell_y  1.305
+    variable nwell_x  0.19
+    variable rail     0.24
+    variable strap    0.085
+
+    # Device strips
+    variable ndiff_y  0.235
+    variable pdiff_y  1.485
+    variable gate     0.15
+    variable cut      0.17
+    variable pitch    0.42
+    variable endcap   0.13
+}
+
+# ---------------------------------------------------------------------------
+# Drawing primitives
+# ---------------------------------------------------------------------------
+
+# Magic's internal unit is 5 nm after scalegrid 1 2.
+proc layout::units {microns} {
+    return [expr {round($microns * 200.0)}]
+}
+
+proc layout::rect {type x1 y1 x2 y2} {
+    box [units $x1] [units $y1] [units $x2] [units $y2]
+    paint $type
+}
+
+# Ports are numbered in the kit's order, which is alphabetical.
+proc layout::pin {name type x1 y1 x2 y2 class use {shape ""}} {
+    variable ports
+    box [units $x1] [units $y1] [units $x2] [units $y2]
+    label $name c $type
+    port make [expr {[lsearch -exact $ports $name] + 1}]
+    port class $class
+    port use $use
+    if {$shape ne ""} {
+        port shape $shape
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Row template
+# ---------------------------------------------------------------------------
+
+proc layout::start {name signals} {
+    variable ports [lsort [concat $signals {VGND VNB VPB VPWR}]]
+    tech unlock *
+    snap internal
+    cellname rename (UNNAMED) $name
+}
+
+proc layout::template {sites} {
+    variable site
+    variable height
+    variable nwell_y
+    variable nwell_x
+    variable rail
+    variable strap
+    set width [expr {$sites * $site}]
+
+    # wells
+    rect nwell [expr {-$nwell_x}] $nwell_y [expr {$width + $nwell_x}] [expr {$height + $nwell_x}]
+    rect pwell 0 0 $width [expr {$nwell_y - 0.29}]
+
+    # rails and straps
+    foreach y [list 0 $height] {
+        rect metal1 0 [expr {$y - $rail}] $width [expr {$y + $rail}]
+        rect locali 0 [expr {$y - $strap}] $width [expr {$y + $strap}]
+        for {set column 0} {$column < $sites} {incr column} {
+            set x [expr {($column + 0.5) * $site}]
+            rect viali [expr {$x - $strap}] [expr {$y - $strap}] [expr {$x + $strap}] [expr {$y + $strap}]
+        }
+    }
+
+    pin VGND metal1 0 [expr {-$rail}] $width $rail inout ground abutment
+    pin VPWR metal1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] inout power abutment
+    pin VNB pwell [expr {$site / 2 - $strap}] 0.2 [expr {$site / 2 + $strap}] 0.37 inout ground
+    pin VPB nwell [expr {$site / 2 - $strap}] 2.0 [expr {$site / 2 + $strap}] 2.17 inout power
+
+    # implants across the whole width, as in the kit's cells, so that
+    # neighbours never leave a notch under the implant spacing
+    set right [units $width]
+    property FIXED_BBOX "0 0 $right [units $height]"
+    property MASKHINTS_NSDM "0 [units -0.19] $right [units 1.015]"
+    property MASKHINTS_PSDM "0 [units 1.355] $right [units 2.91]"
+    property MASKHINTS_HVTP "0 [units 1.25] $right [units $height]"
+    property MASKHINTS_NPC "0 [units 0.975] $right [units 1.345]"
+    property LEFclass CORE
+    property LEFsite unithd
+    property LEFsymmetry "X Y R90"
+    return $width
+}
+
+# ---------------------------------------------------------------------------
+# Device strips
+# ---------------------------------------------------------------------------
+
+# Centres of the contact columns and gates of a strip of gates, on the
+# contacted pitch and centred in the cell.
+proc layout::columns {sites gates} {
+    variable site
+    variable pitch
+    set middle [expr {$sites * $site / 2.0}]
+    set first [expr {$middle - $gates * $pitch / 2.0}]
+    set contacts {}
+    set poly {}
+    for {set k 0} {$k <= $gates} {incr k} {
+        lappend contacts [expr {$first + $k * $pitch}]
+        if {$k < $gates} {
+            lappend poly [expr {$first + ($k + 0.5) * $pitch}]
+        }
+    }
+    return [list $contacts $poly]
+}
+
+# One diffusion strip with its gates. kind is n or p.
+proc layout::strip {kind contacts gates bottom width} {
+    variable cut
+    variable gate
+    variable endcap
+    set diffusion [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set device [expr {$kind eq "n" ? "scnmos" : "scpmoshvt"}]
+    set margin [expr {$cut / 2 + 0.04}]
+    set top [expr {$bottom + $width}]
+    rect $diffusion [expr {[lindex $contacts 0] - $margin}] $bottom [expr {[lindex $contacts end] + $margin}] $top
+    foreach x $gates {
+        rect $device [expr {$x - $gate / 2}] $bottom [expr {$x + $gate / 2}] $top
+    }
+}
+
+# Poly of one gate column, from below the n strip to above the p strip.
+proc layout::poly {x bottom top} {
+    variable gate
+    variable endcap
+    set half [expr {$gate / 2}]
+    rect poly [expr {$x - $half}] [expr {$bottom - $endcap}] [expr {$x + $half}] $bottom
+    rect poly [expr {$x - $half}] $top [expr {$x + $half}] [expr {$top + $endcap}]
+}
+
+proc layout::poly_span {x y1 y2} {
+    variable gate
+    set half [expr {$gate / 2}]
+    rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Diffusion contacts in a column, one cut at each listed bottom edge.
+proc layout::cuts {type x bottoms} {
+    variable cut
+    set half [expr {$cut / 2}]
+    foreach y $bottoms {
+        rect $type [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $cut}]
+    }
+}
+
+# Poly contact centred at (x, y) on a pad joined to the gate at gate_x.
+proc layout::poly_contact {x y gate_x} {
+    variable cut
+    variable gate
+    set half [expr {$cut / 2}]
+    set left [expr {min($x - $half - 0.05, $gate_x - $gate / 2)}]
+    set right [expr {max($x + $half + 0.05, $gate_x + $gate / 2)}]
+    rect poly $left [expr {$y - $half - 0.08}] $right [expr {$y + $half + 0.08}]
+    rect polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# ---------------------------------------------------------------------------
+# Two-input cells
+# ---------------------------------------------------------------------------
+
+# Strips, poly and the gate contacts of a cell with one gate column for each
+# of two inputs. Returns {contacts n_top p_top}.
+proc layout::two_gate_strips {row} {
+    variable ndiff_y
+    variable pdiff_y
+    foreach pair {{MN0 MN1} {MP0 MP1}} {
+        lassign $pair first second
+        if {[sizes::device $row $first] ne [sizes::device $row $second]} {
+            error "[dict get $row name]: $first and $second share one strip and must be sized alike"
+        }
+    }
+    set wn [dict get [sizes::device $row MN0] w]
+    set wp [dict get [sizes::device $row MP0] w]
+    lassign [columns [dict get $row sites] 2] contacts gates
+    set n_top [expr {$ndiff_y + $wn}]
+    set p_top [expr {$pdiff_y + $wp}]
+    strip n $contacts $gates $ndiff_y $wn
+    strip p $contacts $gates $pdiff_y $wp
+    foreach x $gates {
+        poly $x $ndiff_y $p_top
+        poly_span $x $n_top $pdiff_y
+    }
+
+    # gate contacts 0.19 um above the n strip, pulled out to the pins
+    set y [expr {$n_top + 0.275}]
+    poly_contact [expr {[lindex $contacts 0] - 0.02}] $y [lindex $gates 0]
+    poly_contact [expr {[lindex $contacts end] + 0.02}] $y [lindex $gates 1]
+    return [list $contacts $n_top $p_top]
+}
+
+# Input pins B (left) and A (right), each over two met1 tracks (y = 1.19
+# and 1.53 um) and on the li1 tracks at the cell's ends.
+proc layout::two_input_pins {width bottom} {
+    set top 1.615
+    pin B locali 0.085 $bottom 0.415 $top input signal
+    pin A locali [expr {$width - 0.415}] $bottom [expr {$width - 0.085}] $top input signal
+    rect locali 0.085 $bottom 0.415 $top
+    rect locali [expr {$width - 0.415}] $bottom [expr {$width - 0.085}] $top
+    return $top
+}
+
+# Rail contacts of a source column: n strips down to VGND, p strips up to VPWR.
+proc layout::to_rail {kind x bottom top} {
+    variable height
+    if {$kind eq "n"} {
+        cuts ndiffc $x [list [expr {$bottom + 0.08}] [expr {$top - 0.23}]]
+        rect locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$top + 0.02}]
+    } else {
+        cuts pdiffc $x [list [expr {$top - 0.62}] [expr {$top - 0.28}]]
+        rect locali [expr {$x - 0.085}] [expr {$top - 0.70}] [expr {$x + 0.085}] $height
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+proc layout::finish {name folder} {
+    foreach sub {mag gds views/lef} {
+        file mkdir [file join $folder $sub]
+    }
+    set here [pwd]
+    cd [file join $folder mag]
+    select top cell
+    save $name
+    gds write ../gds/$name.gds
+    lef write ../views/lef/$name.lef
+    cd $here
+
+    # generator line ahead of Magic's own header
+    set path [file join $folder views lef $name.lef]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle "# $name.lef : written by Magic lef write through tcl/build_layout.tcl\n$text"
+    close $handle
+}

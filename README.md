@@ -1,0 +1,81 @@
+# opshift_hd
+
+opshift_hd is a SKY130 standard-cell library that drops into
+sky130_fd_sc_hd blocks. Its cells sit on the kit's unithd site, abut the
+kit's cells in both flips, carry the kit's pin names, and are timed on the
+kit's Liberty corners, so a cell can replace its kit counterpart in a
+netlist. The library exists for its supply-polymorphic gate, a NOR at the
+nominal supply that becomes a NAND when the supply is pulled below its
+switch voltage, so that voltage tampering corrupts state instead of reading
+it out.
+
+Every cell is generated from source: a schematic template and a Magic Tcl
+layout recipe for each family, and one row of the size table
+(`cells/sizes.tcl`) for each cell. The CDL comes from the template, the
+layout and LEF from the recipe, and the Liberty from the project's own
+characteriser run on the netlist that `signoff extract` writes.
+
+## 1 Cells
+
+The cells built so far are listed below. The datasheets in doc/datasheets/
+give their figures at each corner.
+
+| Cell | Function | Width (sites) | Kit counterpart width (sites) |
+|---|---|---|---|
+| opshift_hd__nand2_1 | Y = !(A & B) | 3 | 3 |
+| opshift_hd__nor2_1 | Y = !(A \| B) | 3 | 3 |
+
+The cells of the plan that are not built yet stand in `signoff/pending`
+under `plan:` keys.
+
+## 2 Set-up
+
+The PDK is read from `$PDK_ROOT/sky130A`. The tools are Magic, Netgen,
+ngspice, KLayout (with its Python module), Yosys, OpenSTA, Icarus Verilog,
+tclsh 8.6 with tcllib, GNU make, and `signoff`.
+
+`signoff` is a tool that the project needs. It is the project's sign-off:
+it judges layouts, netlists and views, and builds nothing. Its last line is
+the verdict, and only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
+
+The two set-up commands are:
+
+    make          # every view of every listed cell, under build/
+    make check    # sign-off, calibration, datasheets and tests
+
+The test command is:
+
+    make test
+
+`make views` copies the views from build/views/ into the committed folders
+(cdl/, lef/, lib/, verilog/ and doc/datasheets/). CI never runs it, so a
+stale committed view fails the rebuilt check. `make CELL=NAME layout cdl`
+remakes one cell.
+
+## 3 Folders
+
+The folders of the repository are listed below.
+
+| Folder | Contents |
+|---|---|
+| cells/ | size table, and one folder for each family with its schematic template and layout recipe |
+| tcl/ | row template and device procs, CDL, Verilog, Liberty and datasheet writers |
+| char/ | characteriser and kit calibration |
+| signoff/ | sign-off configuration, locked limits copies, pending list |
+| cdl/, lef/, lib/, verilog/ | committed views, each generated |
+| doc/ | datasheets, design review findings |
+| tests/ | tcltest suites, cases/ and fixtures/ |
+
+## 4 CI
+
+`.ci/run` installs what it needs, rebuilds every cell from source,
+characterises, runs `signoff run signoff/opshift_hd.toml` whole, writes the
+datasheets, runs the tests through `make test`, prints `signoff/pending`,
+and prints the time of each stage.
+
+The stage times below were measured with the whole of `.ci/run` pinned to
+two cores (`taskset -c 0,1`).
+
+STAGE TABLE
