@@ -6,7 +6,10 @@
 # Families
 # ---------------------------------------------------------------------------
 
-# Liberty function, Verilog primitive and the kit counterpart of drive 1.
+# Liberty function, Verilog primitive and the kit counterpart's prefix. A
+# family given "dont_use 1" is written dont_use and dont_touch in every
+# Liberty file, so that no tool maps or swaps it by its function; the
+# polymorphic nornand2 must carry it.
 set families {
     nand2 {inputs {A B} output Y function "(!A) | (!B)" primitive nand kit sky130_fd_sc_hd__nand2}
     nor2  {inputs {A B} output Y function "(!A&!B)"     primitive nor  kit sky130_fd_sc_hd__nor2}

@@ -45,7 +45,8 @@ proc char::describe {name} {
     set cell [dict create name $name family [dict get $row family] \
         inputs [dict get $row inputs] output [dict get $row output] \
         function [dict get $row function] drive [dict get $row drive] \
-        sites [dict get $row sites] kit [dict get $row kit]_[dict get $row drive]]
+        sites [dict get $row sites] kit [dict get $row kit]_[dict get $row drive] \
+        dont_use [expr {[dict exists $row dont_use] && [dict get $row dont_use]}]]
     dict set cell ports [deck::ports $name]
     dict set cell netlist [file join $root [deck::netlist $name]]
     return $cell
@@ -386,6 +387,12 @@ proc char::cellGroup {cell measured grid} {
         [Number cell_leakage_power [mean $watts]]
     if {[Ramp $grid]} {
         lappend items [Text driver_waveform_fall ramp] [Text driver_waveform_rise ramp]
+    }
+
+    # A family that mapping must never choose, nor resizing swap, however its
+    # function matches: instances of it are made by name.
+    if {[dict exists $cell dont_use] && [dict get $cell dont_use]} {
+        lappend items [list a dont_touch true] [list a dont_use true]
     }
 
     # Supply pins

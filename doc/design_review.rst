@@ -120,10 +120,12 @@ shortest simulation that shows it, where one applies.
        tests/review.test keeps the case. The a21oi and o21ai cells are not
        built, so pending ``plan:case:side_state_hold``
    * - 2 polymorphic gates swapped for NOR2
-     - nothing to simulate; it is a property of the Liberty files
-     - holds for the plan
-     - not built; the nornand2 family must carry dont_use and dont_touch in
-       every Liberty file, pending ``plan:case:nornand_dont_use``
+     - nothing to simulate, since it is a property of the Liberty files
+     - holds for the plan: nornand2 has the pins and function of nor2
+     - the Liberty writer marks every cell of a family given ``dont_use 1``
+       in cells/sizes.tcl with ``dont_use`` and ``dont_touch``
+       (tests/char.test, group-dont-use); the nornand2 family is not built,
+       so pending ``plan:case:nornand_dont_use``
    * - 3 characterisation budget
      - the characterisation stage of .ci/run on two cores
      - see the stage table in README.md

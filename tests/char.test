@@ -254,6 +254,15 @@ test group-one-side "a pin with one side state has one timing group without when
     }
 } -result {{A none} {B none}}
 
+test group-dont-use "a family marked dont_use is written dont_use and dont_touch, others are not" -body {
+    set measured [measuredFigures {A {B 1} B {A 1}} \
+        {A {rise 0.002 fall 0.003} B {rise 0.005 fall 0.004}} {!A&!B 1 !A&B 2 A&!B 3 A&B 6}]
+    lmap flag {1 0} {
+        set group [char::cellGroup [dict merge $nand2 [list dont_use $flag]] $measured $grid]
+        list [liberty::attribute $group dont_use false] [liberty::attribute $group dont_touch false]
+    }
+} -result {{true true} {false false}}
+
 test group-no-ramp "without the kit's ramp waveform the cell names none" -body {
     set measured [measuredFigures {A {B 1} B {A 1}} \
         {A {rise 0.002 fall 0.003} B {rise 0.005 fall 0.004}} {!A&!B 1 !A&B 2 A&!B 3 A&B 6}]
