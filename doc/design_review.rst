@@ -127,6 +127,13 @@ shortest simulation that shows it, where one applies.
        (tests/char.test, group-dont-use); the nornand2 family is not built,
        so pending ``plan:case:nornand_dont_use``
    * - 3 characterisation budget
-     - the characterisation stage of .ci/run on two cores
-     - see the stage table in README.md
-     - README.md stage table
+     - one characteriser process for each cell and corner, timed on one
+       core for a two-input cell (opshift_hd__nand2_1) and for a three-input
+       cell with three side states on B1 (the kit's a21oi_1), and the whole
+       of .ci/run on two cores
+     - does not hold for this characteriser: a process loads the models
+       once and runs every arc, side state and grid point, so a three-input
+       cell costs 31 s against 15 s for a two-input one, and the 42
+       processes of the plan come to about 7.5 min on two cores
+     - the stage table of README.md, which counts processes by cell kind
+       and has a line for the installs

@@ -425,9 +425,7 @@ proc liberty::centre {table} {
 proc liberty::slowest {pin related kind {slew ""} {load ""}} {
     set best {}
     foreach timing [timings $pin $related] {
-        if {[catch {table $timing $kind} table]} {
-            continue
-        }
+        set table [table $timing $kind]
         if {$slew eq ""} {
             set delay [centre $table]
         } else {

@@ -206,6 +206,41 @@ test collect-enough "the same run at 81% passes" -body {
     list [llength [dict get $measured arcs]] [dict get $measured capacitance A]
 } -result {2 {rise 0.0022222222222222222 fall 0.0022222222222222222}}
 
+# B1 of an a21oi has three side states, each with its own input charge.
+proc sideCharges {charges} {
+    global nand2 typical
+    set runs [deck::plan {A1 A2 B1} "(!A1&!B1) | (!A2&!B1)" {0.01} {0.0005} arcs]
+    set results [syntheticResults $runs [lrepeat [llength $runs] 0.1]]
+    foreach id {0 1 2 3 4 5 6 7} {
+        dict set results leakage $id 1e-14
+    }
+    set states {}
+    foreach run $runs id [deck::Count $runs] {
+        if {[dict get $run pin] ne "B1"} {
+            continue
+        }
+        set side [dict get $run side]
+        if {$side ni $states} {
+            lappend states $side
+        }
+        set coulombs [expr {-[lindex $charges [lsearch -exact $states $side]]}]
+        dict set results runs $id qb1 $coulombs
+        dict set results runs $id final [expr {[dict get $run edge] ? 0.1 : 1.7}]
+    }
+    foreach run $runs id [deck::Count $runs] {
+        if {[dict get $run pin] ne "B1"} {
+            set high [deck::evaluate "(!A1&!B1) | (!A2&!B1)" [dict merge [dict get $run side] [list [dict get $run pin] [dict get $run edge]]]]
+            dict set results runs $id final [expr {$high ? 1.7 : 0.1}]
+        }
+    }
+    set cell [dict merge $nand2 [dict create inputs {A1 A2 B1} function "(!A1&!B1) | (!A2&!B1)"]]
+    return [dict get [char::collect $cell $typical $runs $results] capacitance B1 rise]
+}
+
+test collect-largest-side "a pin's capacitance is its largest side state's, whichever comes first" -body {
+    list [format %.4f [sideCharges {2e-15 3e-15 9e-15}]] [format %.4f [sideCharges {9e-15 3e-15 2e-15}]]
+} -result {0.0050 0.0050}
+
 # ---------------------------------------------------------------------------
 # Cell groups from set figures
 # ---------------------------------------------------------------------------

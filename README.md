@@ -75,7 +75,24 @@ characterises, runs `signoff run signoff/opshift_hd.toml` whole, writes the
 datasheets, runs the tests through `make test`, prints `signoff/pending`,
 and prints the time of each stage.
 
-The stage times below were measured with the whole of `.ci/run` pinned to
-two cores (`taskset -c 0,1`).
+The stage times below were measured by `.ci/run` on a fresh clone of
+commit c060d82, with the whole run pinned to two cores (`taskset -c 0,1`)
+and an empty HOME. The projection adds the cells, block and benches of the
+plan that are not built yet, counted by deck: one ngspice process for each
+cell and corner took 15 s for a two-input cell and 31 s for a three-input
+cell (the kit's a21oi_1, whose B1 has three side states and so three
+arcs), each on one core.
 
-STAGE TABLE
+| Stage | Measured (s) | Projected for the plan (min) | Basis of the projection |
+|---|---|---|---|
+| install | 0 | 2 | apt-get update and tcl, tcllib, make where missing |
+| layouts, CDL, LEF | 0 | 0.5 | 14 cells |
+| extraction | 5 | 0.6 | 2.5 s a cell, 14 cells |
+| characterisation | 45 | 7.5 | 24 two-input and 18 three-input processes on 2 cores |
+| verilog | 0 | 0.1 | 14 cells |
+| routed block | not built | 8 | the plan's budget |
+| signoff run opshift_hd | 19 | 7 | 7 times the cells, and the routed block's DRC and LVS |
+| signoff run nornand | not built | 9 | the plan's budget for about 130 bench runs |
+| calibration, datasheets | 17 | 1.5 | one more process for each kit cell compared |
+| tests | 32 | 1.5 | |
+| total | 118 | 37.7 | within the 60 min limit |
