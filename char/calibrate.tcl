@@ -110,19 +110,8 @@ proc calibrate::save {path text} {
 proc calibrate::main {argv} {
     variable indices
     variable corner
-    set options [dict create --out [file join $char::root build char calibration.txt] --jobs ""]
-    set cells {}
-    while {[llength $argv]} {
-        set argv [lassign $argv word]
-        if {[dict exists $options $word] && [llength $argv]} {
-            set argv [lassign $argv value]
-            dict set options $word $value
-        } elseif {[string match -* $word]} {
-            error "usage: calibrate.tcl ?--out FILE? ?--jobs N? ?KITCELL ...?"
-        } else {
-            lappend cells $word
-        }
-    }
+    lassign [char::arguments $argv [dict create --out [file join $char::root build char calibration.txt] --jobs ""]] \
+        options cells
     if {![llength $cells]} {
         set cells $calibrate::cells
     }

@@ -683,9 +683,11 @@ proc char::write {found out} {
     return $paths
 }
 
-proc char::main {argv} {
-    set options [dict create --jobs [Cores] --corners "" --out "" --indices ""]
-    set names {}
+# Options given as --key value, checked against DEFAULTS, and the words
+# left over: {options words}.
+proc char::arguments {argv defaults} {
+    set options $defaults
+    set words {}
     while {[llength $argv]} {
         set argv [lassign $argv word]
         if {[dict exists $options $word]} {
@@ -697,9 +699,14 @@ proc char::main {argv} {
         } elseif {[string match -* $word]} {
             error "unknown option $word"
         } else {
-            lappend names $word
+            lappend words $word
         }
     }
+    return [list $options $words]
+}
+
+proc char::main {argv} {
+    lassign [arguments $argv [dict create --jobs [Cores] --corners "" --out "" --indices ""]] options names
     if {![llength $names]} {
         error "usage: characterise.tcl --jobs N --corners \"CORNER ...\" --out DIR CELL ..."
     }
