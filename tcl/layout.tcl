@@ -162,13 +162,13 @@ proc layout::cuts {type x bottoms} {
     }
 }
 
-# Poly contact centred at (x, y) on a pad joined to the gate at gate_x.
-proc layout::poly_contact {x y gate_x} {
+# Poly contact centred at (x, y) on a pad that runs across the listed gates.
+proc layout::poly_contact {x y gates} {
     variable cut
     variable gate
     set half [expr {$cut / 2}]
-    set left [expr {min($x - $half - 0.05, $gate_x - $gate / 2)}]
-    set right [expr {max($x + $half + 0.05, $gate_x + $gate / 2)}]
+    set left [expr {min($x - $half - 0.05, [lindex $gates 0] - $gate / 2)}]
+    set right [expr {max($x + $half + 0.05, [lindex $gates end] + $gate / 2)}]
     rect poly $left [expr {$y - $half - 0.08}] $right [expr {$y + $half + 0.08}]
     rect polycont [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -177,20 +177,74 @@ proc layout::poly_contact {x y gate_x} {
 # Two-input cells
 # ---------------------------------------------------------------------------
 
-# Strips, poly and the gate contacts of a cell with one gate column for each
-# of two inputs. Returns {contacts n_top p_top}.
+proc layout::fingers {row} {
+    return [dict get [sizes::device $row MN0] nf]
+}
+
+# Nets of the contact columns, left to right, with the B fingers on the left
+# and the A fingers on the right. The series strip alternates rail and middle
+# node under B and middle node and output under A; the parallel strip
+# alternates rail and output.
+proc layout::series_nets {fingers} {
+    set nets {}
+    for {set k 0} {$k <= 2 * $fingers} {incr k} {
+        if {($k - $fingers) % 2 == 0} {
+            lappend nets middle
+        } elseif {$k < $fingers} {
+            lappend nets rail
+        } else {
+            lappend nets output
+        }
+    }
+    return $nets
+}
+
+proc layout::parallel_nets {fingers} {
+    set nets {}
+    for {set k 0} {$k <= 2 * $fingers} {incr k} {
+        lappend nets [expr {$k % 2 ? "output" : "rail"}]
+    }
+    return $nets
+}
+
+# Centre of the li1 routing track nearest to x.
+proc layout::track {x} {
+    variable site
+    return [expr {(floor($x / $site) + 0.5) * $site}]
+}
+
+# Strips, poly and the gate contacts of a cell with one group of gate columns
+# for each of two inputs, B on the left and A on the right. Returns
+# {contacts n_top p_top}.
 proc layout::two_gate_strips {row} {
+    variable site
     variable ndiff_y
     variable pdiff_y
+    variable pitch
+    variable cut
+    set name [dict get $row name]
     foreach pair {{MN0 MN1} {MP0 MP1}} {
         lassign $pair first second
         if {[sizes::device $row $first] ne [sizes::device $row $second]} {
-            error "[dict get $row name]: $first and $second share one strip and must be sized alike"
+            error "$name: $first and $second share one strip and must be sized alike"
         }
     }
+    set fingers [fingers $row]
+    if {[dict get [sizes::device $row MP0] nf] != $fingers} {
+        error "$name: the n and p strips share their gates and need one finger count"
+    }
+
+    # diffusion at least half its spacing (0.135 um) from each side
+    set sites [dict get $row sites]
+    set needed [expr {2 * $fingers * $pitch + $cut + 0.08 + 0.27}]
+    if {$needed > $sites * $site + 1e-6} {
+        set least [expr {int(ceil($needed / $site - 1e-6))}]
+        error "$name: $fingers fingers need $least sites, not $sites"
+    }
+
     set wn [dict get [sizes::device $row MN0] w]
     set wp [dict get [sizes::device $row MP0] w]
-    lassign [columns [dict get $row sites] 2] contacts gates
+    lassign [columns $sites [expr {2 * $fingers}]] contacts gates
     set n_top [expr {$ndiff_y + $wn}]
     set p_top [expr {$pdiff_y + $wp}]
     strip n $contacts $gates $ndiff_y $wn
@@ -200,10 +254,11 @@ proc layout::two_gate_strips {row} {
         poly_span $x $n_top $pdiff_y
     }
 
-    # gate contacts 0.19 um above the n strip, pulled out to the pins
+    # gate contacts 0.19 um above the n strip, under the input pins
     set y [expr {$n_top + 0.275}]
-    poly_contact [expr {[lindex $contacts 0] - 0.02}] $y [lindex $gates 0]
-    poly_contact [expr {[lindex $contacts end] + 0.02}] $y [lindex $gates 1]
+    set width [expr {$sites * $site}]
+    poly_contact 0.25 $y [lrange $gates 0 $fingers-1]
+    poly_contact [expr {$width - 0.25}] $y [lrange $gates $fingers end]
     return [list $contacts $n_top $p_top]
 }
 
@@ -228,6 +283,20 @@ proc layout::to_rail {kind x bottom top} {
         cuts pdiffc $x [list [expr {$top - 0.62}] [expr {$top - 0.28}]]
         rect locali [expr {$x - 0.085}] [expr {$top - 0.70}] [expr {$x + 0.085}] $height
     }
+}
+
+# li1 of a contact column, reaching half to each side of x.
+proc layout::wire {x half y1 y2} {
+    rect locali [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Output of a fingered cell: one li1 column from the n side to the p side,
+# widened in the pin band over the nearest li1 track, which carries Y.
+proc layout::output_column {x y1 y2 bottom top} {
+    set track [track $x]
+    wire $x 0.085 $y1 $y2
+    rect locali [expr {min($x, $track) - 0.085}] $bottom [expr {max($x, $track) + 0.085}] $top
+    pin Y locali [expr {$track - 0.085}] $bottom [expr {$track + 0.085}] $top output signal
 }
 
 # ---------------------------------------------------------------------------
