@@ -31,6 +31,24 @@ set sizes {
             MP1 {1.00 0.15 1}
         }
     }
+    opshift_hd__nand2_2 {
+        family nand2  drive 2  sites 5
+        devices {
+            MN0 {0.65 0.15 2}
+            MN1 {0.65 0.15 2}
+            MP0 {1.00 0.15 2}
+            MP1 {1.00 0.15 2}
+        }
+    }
+    opshift_hd__nand2_4 {
+        family nand2  drive 4  sites 9
+        devices {
+            MN0 {0.65 0.15 4}
+            MN1 {0.65 0.15 4}
+            MP0 {1.00 0.15 4}
+            MP1 {1.00 0.15 4}
+        }
+    }
     opshift_hd__nor2_1 {
         family nor2  drive 1  sites 3
         devices {
@@ -38,6 +56,24 @@ set sizes {
             MN1 {0.65 0.15 1}
             MP0 {1.00 0.15 1}
             MP1 {1.00 0.15 1}
+        }
+    }
+    opshift_hd__nor2_2 {
+        family nor2  drive 2  sites 5
+        devices {
+            MN0 {0.65 0.15 2}
+            MN1 {0.65 0.15 2}
+            MP0 {1.00 0.15 2}
+            MP1 {1.00 0.15 2}
+        }
+    }
+    opshift_hd__nor2_4 {
+        family nor2  drive 4  sites 9
+        devices {
+            MN0 {0.65 0.15 4}
+            MN1 {0.65 0.15 4}
+            MP0 {1.00 0.15 4}
+            MP1 {1.00 0.15 4}
         }
     }
 }
