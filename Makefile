@@ -77,7 +77,7 @@ build/views/verilog/%.v: $(TYPICAL) tcl/verilog.tcl tcl/liberty.tcl cells/sizes.
 # ---------------------------------------------------------------------------
 
 views:
-	for view in $(VIEWS); do mkdir -p $$view && cp build/views/$$view/* $$view/; done
+	for view in $(VIEWS); do if [ -d build/views/$$view ]; then mkdir -p $$view && cp build/views/$$view/* $$view/; fi; done
 	if [ -d build/views/datasheets ]; then mkdir -p doc/datasheets && cp build/views/datasheets/*.rst doc/datasheets/; fi
 
 # ---------------------------------------------------------------------------

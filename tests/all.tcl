@@ -41,7 +41,9 @@ foreach suite [lsort [glob -directory $here $pattern]] {
     incr passed $pass
     incr failed $fail
     foreach {-> name} [regexp -all -inline -line {^==== (\S+) .*FAILED$} $output] {
-        lappend failures $name
+        if {$name ni $failures} {
+            lappend failures $name
+        }
     }
 }
 

@@ -1,0 +1,36 @@
+// opshift_hd__nor2_2.v : written by tcl/verilog.tcl from lib/opshift_hd__tt_025C_1v80.lib
+`timescale 1ns / 1ps
+
+`celldefine
+module opshift_hd__nor2_2 (
+    Y,
+    A,
+    B
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+
+    output Y;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`endif
+
+    nor (Y, A, B);
+
+    specify
+        (A => Y) = (0.145, 0.060);
+        (B => Y) = (0.165, 0.068);
+    endspecify
+
+endmodule
+`endcelldefine

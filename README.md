@@ -23,7 +23,15 @@ give their figures at each corner.
 | Cell | Function | Width (sites) | Kit counterpart width (sites) |
 |---|---|---|---|
 | opshift_hd__nand2_1 | Y = !(A & B) | 3 | 3 |
+| opshift_hd__nand2_2 | Y = !(A & B) | 5 | 5 |
+| opshift_hd__nand2_4 | Y = !(A & B) | 9 | 9 |
 | opshift_hd__nor2_1 | Y = !(A \| B) | 3 | 3 |
+| opshift_hd__nor2_2 | Y = !(A \| B) | 5 | 5 |
+| opshift_hd__nor2_4 | Y = !(A \| B) | 9 | 9 |
+
+A drive is a size row: the recipes draw as many fingers as the row gives,
+with the B fingers on the left and the A fingers on the right, each group
+joined by one poly bar under its pin.
 
 The cells of the plan that are not built yet stand in `signoff/pending`
 under `plan:` keys.
