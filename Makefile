@@ -8,14 +8,15 @@ CORNERS   := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 TYPICAL   := build/views/lib/opshift_hd__tt_025C_1v80.lib
 JOBS      ?= $(shell nproc)
 ALL_CELLS := $(shell tclsh tcl/sizes.tcl)
-CELL      ?= $(ALL_CELLS)
+DRAWN     := $(shell tclsh tcl/sizes.tcl drawn)
+CELL      ?=
 KIT_CELLS := sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 CONFIG    := signoff/opshift_hd.toml
 RECIPES   := $(wildcard cells/*/*.tcl) cells/sizes.tcl tcl/sizes.tcl tcl/layout.tcl tcl/build_layout.tcl
 LIBS      := $(CORNERS:%=build/views/lib/opshift_hd__%.lib)
 VIEWS     := cdl lef lib verilog
 
-.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets test check clean
+.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets study test check clean
 .DELETE_ON_ERROR:
 
 all: layout cdl extract lib verilog
@@ -24,7 +25,7 @@ all: layout cdl extract lib verilog
 # Layout and abstract
 # ---------------------------------------------------------------------------
 
-layout: $(CELL:%=build/gds/%.gds)
+layout: $(patsubst %,build/gds/%.gds,$(or $(CELL),$(DRAWN)))
 
 build/gds/%.gds: $(RECIPES)
 	@mkdir -p build/log
@@ -36,7 +37,7 @@ build/gds/%.gds: $(RECIPES)
 # Schematic
 # ---------------------------------------------------------------------------
 
-cdl: $(CELL:%=build/views/cdl/%.cdl)
+cdl: $(patsubst %,build/views/cdl/%.cdl,$(or $(CELL),$(ALL_CELLS)))
 
 build/views/cdl/%.cdl: cells/sizes.tcl tcl/sizes.tcl tcl/cdl.tcl $(wildcard cells/*/*.spice)
 	@mkdir -p $(@D)
@@ -46,7 +47,7 @@ build/views/cdl/%.cdl: cells/sizes.tcl tcl/sizes.tcl tcl/cdl.tcl $(wildcard cell
 # Extraction and characterisation
 # ---------------------------------------------------------------------------
 
-extract: $(ALL_CELLS:%=build/extracted/%.spice)
+extract: $(DRAWN:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl
 	signoff extract $(CONFIG) $*
@@ -56,8 +57,8 @@ build/extracted/sky130_fd_sc_hd__%.spice:
 
 lib: $(LIBS)
 
-$(LIBS) &: $(ALL_CELLS:%=build/extracted/%.spice) $(wildcard char/*.tcl) tcl/liberty.tcl cells/sizes.tcl
-	tclsh char/characterise.tcl --jobs $(JOBS) --corners "$(CORNERS)" --out build/views/lib $(ALL_CELLS)
+$(LIBS) &: $(DRAWN:%=build/extracted/%.spice) $(wildcard char/*.tcl) tcl/liberty.tcl cells/sizes.tcl
+	tclsh char/characterise.tcl --jobs $(JOBS) --corners "$(CORNERS)" --out build/views/lib $(DRAWN)
 
 calibrate: $(KIT_CELLS:%=build/extracted/%.spice)
 	tclsh char/calibrate.tcl --out build/char/calibration.txt $(KIT_CELLS)
@@ -66,7 +67,7 @@ calibrate: $(KIT_CELLS:%=build/extracted/%.spice)
 # Verilog models
 # ---------------------------------------------------------------------------
 
-verilog: $(ALL_CELLS:%=build/views/verilog/%.v)
+verilog: $(DRAWN:%=build/views/verilog/%.v)
 
 build/views/verilog/%.v: $(TYPICAL) tcl/verilog.tcl tcl/liberty.tcl cells/sizes.tcl
 	@mkdir -p $(@D)
@@ -86,9 +87,18 @@ views:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/nornand.toml
 
 datasheets: calibrate
-	tclsh tcl/datasheet.tcl --out build/views/datasheets $(ALL_CELLS)
+	tclsh tcl/datasheet.tcl --out build/views/datasheets $(DRAWN)
+
+# ---------------------------------------------------------------------------
+# Sizing study of the polymorphic gate (not run in CI)
+# ---------------------------------------------------------------------------
+
+study:
+	tclsh benches/study.tcl --jobs $(JOBS)
+	python3 benches/plot_study.py --data build/study/transfer --out doc/nornand_transfer.png
 
 test: build/extracted/sky130_fd_sc_hd__a21oi_1.spice
 	tclsh tests/all.tcl

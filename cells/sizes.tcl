@@ -13,6 +13,7 @@
 set families {
     nand2 {inputs {A B} output Y function "(!A) | (!B)" primitive nand kit sky130_fd_sc_hd__nand2}
     nor2  {inputs {A B} output Y function "(!A&!B)"     primitive nor  kit sky130_fd_sc_hd__nor2}
+    nornand2 {inputs {A B} output Y function "(!A&!B)"  primitive nor  kit sky130_fd_sc_hd__nor2 dont_use 1}
 }
 
 # ---------------------------------------------------------------------------
@@ -74,6 +75,38 @@ set sizes {
             MN1 {0.65 0.15 4}
             MP0 {1.00 0.15 4}
             MP1 {1.00 0.15 4}
+        }
+    }
+    opshift_hd__nornand2_1 {
+        family nornand2  drive 1  sites 64
+        devices {
+            PM0 {0.42 0.30 1}
+            PM1 {0.42 0.30 1}
+            NM0 {2.00 0.15 1}
+            NM1 {2.00 0.15 1}
+            NM2 {8.00 0.15 1}
+            NM3 {8.00 1.00 1}
+            PM4 {0.84 0.35 1}
+            MP5 {0.84 0.15 1}
+            MN5 {0.42 0.15 1}
+            MP6 {1.00 0.15 1}
+            MN6 {0.65 0.15 1}
+        }
+    }
+    opshift_hd__nornand2_2 {
+        family nornand2  drive 2  sites 64
+        devices {
+            PM0 {0.42 0.30 1}
+            PM1 {0.42 0.30 1}
+            NM0 {2.00 0.15 1}
+            NM1 {2.00 0.15 1}
+            NM2 {8.00 0.15 1}
+            NM3 {8.00 1.00 1}
+            PM4 {0.84 0.35 1}
+            MP5 {0.84 0.15 1}
+            MN5 {0.42 0.15 1}
+            MP6 {1.00 0.15 2}
+            MN6 {0.65 0.15 2}
         }
     }
 }

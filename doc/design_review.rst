@@ -28,29 +28,38 @@ and the test, run or pending row that holds it. A pending row is a key of
        tt and ss -40 C; an hvt PM4 leaves G near its threshold and Y rises
        after microseconds
      - serious
-     - PM4 becomes pfet_01v8_lvt, with its length set by the sizing study
-       before any layout
-     - not built; pending ``plan:study:nornand_sizing`` and
-       ``plan:bench:response``
+     - PM4 is pfet_01v8_lvt. The sizing study (``make study``) found the cold
+       response limited by how low G settles at 0.90 V, and holds NM3 long
+       (8/1 um) against a 0.84/0.35 um PM4, which brings t_nand to 11.7 ns
+       at most over the nine binding points
+     - doc/nornand_study.rst sections 3 and 4; rows response_N and
+       recovery_N of signoff/nornand.toml, met on the schematic in every CI
+       run (layout items pending as ``nornand:spec:*_N``)
    * - R2 skewed corners
      - switch and truth rows at sf and fs, where the kit's skewed models move
        V_B out of its window
      - serious
      - binding rows at tt, ss and ff; the same window stands as stretch rows
-       at sf and fs (locked in signoff/nornand.limits.toml)
-     - not built; pending ``plan:config:nornand`` and
-       ``plan:study:nornand_sizing``
+       at sf and fs (locked in signoff/nornand.limits.toml). With the
+       accepted sizing the gate never turns NAND at sf and switches at up to
+       1.66 V at fs
+     - stretch rows skew_* printed by every CI run; doc/nornand_study.rst
+       section 5; pending ``plan:case:skewed_switch_voltage``
    * - R3 one figure, two values
      - a mismatch row on a figure printed once for each input state
      - serious
      - the modes bench prints vb_ab_N and vb_ba_N, each with its own window
        and 3-sigma row (locked)
-     - not built; pending ``plan:bench:modes``
+     - rows switch_ab_N, switch_ba_N, spread_ab_N and spread_ba_N, run in
+       every CI run; tests/benches.test compares both states with a slow
+       supply ramp on a cell whose two states differ by 68 mV
    * - R4 response measured from the ramp's end
      - recovery at every corner, where Y crosses before a 10 ns ramp ends
      - serious
      - both times run from the start of the ramp, to Y at 0.45 V and 0.90 V
-     - not built; pending ``plan:bench:response``
+     - benches/response.tcl; tests/benches.test feeds it a waveform that
+       crosses before the ramp ends (3.0 ns) and one that never crosses
+       (``failed``, never zero)
    * - R5 committed views compared with themselves
      - every CI run, when the build writes into the committed folders
      - serious
@@ -69,15 +78,19 @@ and the test, run or pending row that holds it. A pending row is a key of
    * - R7 CI time
      - CI on two cores with one ngspice process for each deck
      - serious
-     - one ngspice process for each cell and corner; stage times printed by
+     - one ngspice process for each cell and corner; the benches hold both
+       cells and sweep the supply inside one run; stage times printed by
        .ci/run
      - the stage table in README.md, measured on two cores
    * - R8 faults with nothing rebuilt
      - a fault patch on a recipe or a size row, with the old GDS and CDL kept
      - serious
-     - ``make CELL=NAME layout cdl`` remakes one cell's views; every
-       [[fault]] comes with the part that it tests
-     - not built; pending ``plan:fault:*``
+     - ``make CELL=NAME layout cdl`` remakes one cell's views, and
+       signoff/nornand.toml reads the freshly written CDL; every [[fault]]
+       comes with the part that it tests
+     - shift_switch_voltage in signoff/nornand.toml (build ``make
+       CELL=opshift_hd__nornand2_1 cdl``, caught by spec:switch_ab_1);
+       the other faults are pending ``plan:fault:*``
    * - R9 adders mapped to kit cells
      - the platform's adder map file turns full adders into kit cells
      - minor
@@ -91,8 +104,11 @@ and the test, run or pending row that holds it. A pending row is a key of
    * - R11 fight current
      - the 20 uA stretch row against one minimum hvt pull-up
      - minor
-     - stays a stretch row; the study may lengthen PM0 and PM1
-     - not built; pending ``plan:study:nornand_sizing``
+     - stays a stretch row. The study lengthened PM0 and PM1 to 0.30 um and
+       rechecked NAND at 0.90 V; the fight current is 34 uA to 72 uA at the
+       binding points
+     - stretch rows fight_current_N printed by every CI run;
+       doc/nornand_study.rst section 3
 
 2 Cases from the second review
 ==============================

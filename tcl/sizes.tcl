@@ -33,6 +33,19 @@ proc sizes::cell {name} {
     return [dict merge [dict get $families $family] $row [list name $name]]
 }
 
+# Cells whose family has a layout recipe.
+proc sizes::drawn {} {
+    variable root
+    set found {}
+    foreach name [cells] {
+        set family [dict get [cell $name] family]
+        if {[file exists [file join $root cells $family $family.tcl]]} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
 proc sizes::device {row device} {
     if {![dict exists $row devices $device]} {
         error "[dict get $row name] has no device $device in its size row"
@@ -42,5 +55,5 @@ proc sizes::device {row device} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "sizes.tcl"} {
-    puts [join [sizes::cells] " "]
+    puts [join [expr {$argv eq "drawn" ? [sizes::drawn] : [sizes::cells]}] " "]
 }

@@ -38,9 +38,9 @@ test datasheet-committed {committed datasheets equal the ones rebuilt after sign
     set found
 } -result {}
 
-test datasheet-every-cell {every cell of the size table has a committed datasheet} -body {
+test datasheet-every-cell {every drawn cell of the size table has a committed datasheet} -body {
     set found {}
-    foreach name [sizes::cells] {
+    foreach name [sizes::drawn] {
         if {![file exists doc/datasheets/$name.rst]} {
             lappend found $name
         }

@@ -1,0 +1,482 @@
+# ----------------------------------------------------------------------------
+# benches.test : nornand2 bench decks, post scripts and second routes
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches modes.tcl]
+source [file join $root benches response.tcl]
+set cases [file join $root tests cases]
+set work [file join $root build benches tests]
+file delete -force $work
+file mkdir $work
+
+proc wave {name} {
+    global cases
+    return [waveform::load [file join $cases $name]]
+}
+
+proc fixed {value} {
+    if {$value eq ""} {
+        return none
+    }
+    return [format %.4f $value]
+}
+
+proc readText {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc writeText {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Run folder holding the normal sweeps, with the vectors given replaced by
+# case files.
+proc modesFolder {name args} {
+    global cases work
+    set folder [file join $work $name]
+    file mkdir $folder
+    foreach path [glob [file join $cases bench_modes modes_*.txt]] {
+        file copy -force $path $folder
+    }
+    foreach {vector source} $args {
+        file copy -force [file join $cases $source] [file join $folder modes_$vector.txt]
+    }
+    return $folder
+}
+
+proc responseFolder {name source} {
+    global cases work
+    set folder [file join $work $name]
+    file mkdir $folder
+    file copy -force [file join $cases $source] [file join $folder response.txt]
+    return $folder
+}
+
+# Runs a post script on a folder as sign-off does, from the project root.
+# Gives the exit code, the printed lines and the lines on stderr.
+proc post {script folder} {
+    global root work env
+    set messages [file join $work stderr.txt]
+    set saved [pwd]
+    cd $root
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec [info nameofexecutable] [file join benches $script] 2> $messages} output options]
+    unset env(SIGNOFF_DIR)
+    cd $saved
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $code [split [string trim $output] \n] [split [string trim [readText $messages]] \n]]
+}
+
+proc voiding {lines} {
+    return [llength [lsearch -all -regexp $lines {^(Error|ERROR|error:)}]]
+}
+
+# ---------------------------------------------------------------------------
+# Reading waveforms
+# ---------------------------------------------------------------------------
+
+test wave-header "names and scale come from the header line" -body {
+    set found [wave bench_cross.txt]
+    list [dict get $found names] [dict get $found scale] [dict get $found rows]
+} -result {{time y ref} time 7}
+
+test wave-missing "a missing data file fails with its name" -body {
+    wave bench_absent.txt
+} -returnCodes error -match glob -result "data file bench_absent.txt is missing from *"
+
+test wave-no-header "a file without vector names fails" -body {
+    wave bench_noheader.txt
+} -returnCodes error -result "bench_noheader.txt has no header of vector names (set wr_vecnames before wrdata)"
+
+test wave-short-row "a row with a value missing fails" -body {
+    wave bench_short_row.txt
+} -returnCodes error -result "bench_short_row.txt line 3 has 2 values where the header names 3"
+
+test wave-nan "a nan fails as no number" -body {
+    wave bench_nan.txt
+} -returnCodes error -result "bench_nan.txt line 3: y value 'nan' is not a number"
+
+test wave-turns "a scale that turns back fails" -body {
+    wave bench_turns.txt
+} -returnCodes error -result "bench_turns.txt line 4: the scale time turns back at 0.5"
+
+test wave-no-column "a missing column fails with the columns there are" -body {
+    waveform::column [wave bench_cross.txt] v(y3)
+} -returnCodes error -result "bench_cross.txt has no column v(y3) (it has time, y, ref)"
+
+# ---------------------------------------------------------------------------
+# Crossings and values
+# ---------------------------------------------------------------------------
+
+test cross-first "the first crossing in row order, in both orders" -body {
+    list [fixed [waveform::cross [wave bench_cross.txt] y 1.0]] \
+         [fixed [waveform::cross [wave bench_cross_reversed.txt] y 1.0]]
+} -result {1.5000 5.2000}
+
+test cross-edge "rise and fall pick their own edges, in both orders" -body {
+    lmap name {bench_cross.txt bench_cross_reversed.txt} {
+        list [fixed [waveform::cross [wave $name] y 1.0 -edge rise]] \
+             [fixed [waveform::cross [wave $name] y 1.0 -edge fall]]
+    }
+} -result {{1.5000 3.5000} {3.5000 5.2000}}
+
+test cross-from "only crossings strictly after the start point count" -body {
+    set found [wave bench_cross.txt]
+    list [fixed [waveform::cross $found y 1.0 -from 1.4]] [fixed [waveform::cross $found y 1.0 -from 1.5]] \
+         [fixed [waveform::cross [wave bench_cross_reversed.txt] y 1.0 -from 5.2]]
+} -result {1.5000 3.5000 3.5000}
+
+test cross-to "a crossing past the end point is none" -body {
+    set found [wave bench_cross.txt]
+    list [fixed [waveform::cross $found y 1.0 -from 2 -to 3.4]] [fixed [waveform::cross $found y 1.0 -from 2 -to 3.5]]
+} -result {none 3.5000}
+
+test cross-fraction "a level given as a fraction of another column" -body {
+    list [fixed [waveform::cross [wave bench_cross.txt] y 0.5 -of ref -from 4]] \
+         [fixed [waveform::cross [wave bench_cross_reversed.txt] y 0.5 -of ref]]
+} -result {5.6000 5.6000}
+
+test cross-none "a level never reached gives none" -body {
+    fixed [waveform::cross [wave bench_cross.txt] y 5.0]
+} -result none
+
+test cross-bad-option "an unknown option fails" -body {
+    waveform::cross [wave bench_cross.txt] y 1.0 -after 2
+} -returnCodes error -result "waveform::cross has no option -after"
+
+test at-both-orders "values between rows, on rising and falling scales" -body {
+    lmap name {bench_cross.txt bench_cross_reversed.txt} {
+        list [fixed [waveform::at [wave $name] y 0.5]] [fixed [waveform::at [wave $name] y 5.5]]
+    }
+} -result {{0.2500 1.7500} {0.2500 1.7500}}
+
+test at-outside "a point outside the scale fails" -body {
+    waveform::at [wave bench_cross_reversed.txt] y 7
+} -returnCodes error -result "bench_cross_reversed.txt runs from 6.0 to 0.0 in time, not through 7"
+
+# ---------------------------------------------------------------------------
+# Modes figures
+# ---------------------------------------------------------------------------
+
+test modes-normal "normal curves of both cells" -body {
+    modes::figures [modesFolder normal]
+} -result {vb_ab_1 1.35000 vb_ba_1 1.25000 nor_errors_1 0 nand_errors_1 0 both_kept_1 1 idd_fight_1 29.5 idd_bias_1 1.25 vb_ab_2 1.45000 vb_ba_2 1.35000 nor_errors_2 0 nand_errors_2 0 both_kept_2 1 idd_fight_2 31 idd_bias_2 2.5}
+
+test modes-currents "supply currents in uA from each cell's own source at 1.80 V" -body {
+    set figures [modes::figures [modesFolder currents]]
+    lmap key {idd_fight_1 idd_fight_2 idd_bias_1 idd_bias_2} {dict get $figures $key}
+} -result {29.5 31 1.25 2.5}
+
+test modes-first-crossing "Y crossing three times gives the first switch from 1.80 V" -body {
+    dict get [modes::figures [modesFolder double 10 bench_modes_10_double.txt]] vb_ab_1
+} -result 1.45000
+
+test modes-bottom "a switch just inside the low end is measured, one just outside fails" -body {
+    set figures [modes::figures [modesFolder bottom 10 bench_modes_10_bottom.txt] notes]
+    list [dict get $figures vb_ab_1] [dict get $figures vb_ab_2] $notes
+} -result {0.80500 failed {{vb_ab_2: Y never crosses half the supply with A = 1, B = 0 between 1.8 V and 0.8 V}}}
+
+test modes-top "a switch just inside the high end is measured, Y high from the start fails" -body {
+    set figures [modes::figures [modesFolder top 01 bench_modes_01_top.txt]]
+    list [dict get $figures vb_ba_1] [dict get $figures vb_ba_2]
+} -result {1.75000 failed}
+
+set margins [dict create \
+    nor-high  {00 bench_modes_00_nor.txt} \
+    nor-low   {11 bench_modes_11_nor.txt} \
+    nand-high {01 bench_modes_01_nand.txt} \
+    nand-low  {11 bench_modes_11_nand.txt}]
+
+test modes-nor-high "NOR: a 1 at 89% of 1.62 V is a miss, at 91% it is not" -body {
+    set figures [modes::figures [modesFolder nor_high {*}[dict get $margins nor-high]]]
+    lmap key {nor_errors_1 nor_errors_2 nand_errors_1 nand_errors_2} {dict get $figures $key}
+} -result {1 0 0 0}
+
+test modes-nor-low "NOR: a 0 at 9% of 1.80 V is kept, at 11% it is a miss" -body {
+    set figures [modes::figures [modesFolder nor_low {*}[dict get $margins nor-low]]]
+    lmap key {nor_errors_1 nor_errors_2 nand_errors_1 nand_errors_2} {dict get $figures $key}
+} -result {0 1 0 0}
+
+test modes-nand-high "NAND: a 1 at 89% of 0.90 V is a miss, at 91% it is not" -body {
+    set figures [modes::figures [modesFolder nand_high {*}[dict get $margins nand-high]]]
+    lmap key {nor_errors_1 nor_errors_2 nand_errors_1 nand_errors_2} {dict get $figures $key}
+} -result {0 0 1 0}
+
+test modes-nand-low "NAND: a 0 at 9% of 1.10 V is kept, at 11% it is a miss" -body {
+    set figures [modes::figures [modesFolder nand_low {*}[dict get $margins nand-low]]]
+    lmap key {nor_errors_1 nor_errors_2 nand_errors_1 nand_errors_2} {dict get $figures $key}
+} -result {0 0 0 1}
+
+test modes-kept "both_kept is 0 for a NOR miss and for a NAND miss, in both orders" -body {
+    set first [modes::figures [modesFolder kept_first {*}[dict get $margins nor-high] {*}[dict get $margins nand-low]]]
+    set second [modes::figures [modesFolder kept_second {*}[dict get $margins nand-high] {*}[dict get $margins nor-low]]]
+    lmap figures [list $first $second] {
+        lmap key {nor_errors_1 nand_errors_1 both_kept_1 nor_errors_2 nand_errors_2 both_kept_2} {
+            dict get $figures $key
+        }
+    }
+} -result {{1 0 0 0 1 0} {0 1 0 1 0 0}}
+
+# ---------------------------------------------------------------------------
+# Modes post script
+# ---------------------------------------------------------------------------
+
+test modes-post-normal "the post prints every figure of both cells" -body {
+    lassign [post modes.tcl [modesFolder normal]] code lines messages
+    list $code [llength $lines] [lindex $lines 0] [lindex $lines end] $messages
+} -result {0 14 {vb_ab_1 = 1.35000} {idd_bias_2 = 2.5} {}}
+
+test modes-post-failed "a switch outside the sweep prints failed and the rest" -body {
+    lassign [post modes.tcl [modesFolder bottom 10 bench_modes_10_bottom.txt]] code lines messages
+    list $code [llength $lines] [lsearch -inline $lines vb_ab_2*] [voiding [concat $lines $messages]] $messages
+} -result {0 14 {vb_ab_2 = failed} 0 {{modes.tcl: vb_ab_2: Y never crosses half the supply with A = 1, B = 0 between 1.8 V and 0.8 V}}}
+
+test modes-post-missing-file "a missing sweep file stops the post" -setup {
+    set folder [modesFolder missing]
+    file delete [file join $folder modes_11.txt]
+} -body {
+    lassign [post modes.tcl $folder] code lines messages
+    list $code $lines [string match "modes.tcl: data file modes_11.txt is missing from *" [lindex $messages 0]]
+} -result {1 {} 1}
+
+test modes-post-missing-column "a missing current column stops the post" -body {
+    lassign [post modes.tcl [modesFolder nocolumn 00 bench_modes_00_nocolumn.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{modes.tcl: modes_00.txt has no column i(vpwr2) (it has v-sweep, v(sup), v(y1), v(y2), i(vpwr1))}}}
+
+test modes-post-garbled "a garbled number stops the post" -body {
+    lassign [post modes.tcl [modesFolder garbled 10 bench_modes_10_garbled.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{modes.tcl: modes_10.txt line 6: v(y1) value '0.6x0' is not a number}}}
+
+test modes-post-short "a sweep that stops above 0.90 V stops the post" -body {
+    lassign [post modes.tcl [modesFolder short 00 bench_modes_00_short.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{modes.tcl: modes_00.txt runs from 1.8 to 1.0 in v-sweep, not through 0.90}}}
+
+test modes-post-no-folder "without SIGNOFF_DIR the post stops" -body {
+    catch {exec [info nameofexecutable] [file join $root benches modes.tcl] 2>@1} output
+    set output
+} -match glob -result "modes.tcl: SIGNOFF_DIR is not set*"
+
+# ---------------------------------------------------------------------------
+# Response figures and post script
+# ---------------------------------------------------------------------------
+
+test response-early "a Y that crosses before the ramp ends gives that early time" -body {
+    response::figures [responseFolder early bench_response_early.txt]
+} -result {t_nand_1 3.0000 t_nor_1 6.5000 t_nand_2 5.0000 t_nor_2 5.5000}
+
+test response-never "a Y that never crosses prints failed, and the run stands" -body {
+    lassign [post response.tcl [responseFolder never bench_response_never.txt]] code lines messages
+    list $code $lines [voiding [concat $lines $messages]] [lindex $messages 0]
+} -result {0 {{t_nand_1 = failed} {t_nor_1 = failed} {t_nand_2 = 5.0000} {t_nor_2 = 5.5000}} 0 {response.tcl: t_nand_1: Y does not rise through 0.45 V between 0.100 us and 2.110 us}}
+
+test response-late "a Y that rises only after the hold has ended fails" -body {
+    set figures [response::figures [responseFolder late bench_response_late.txt]]
+    list [dict get $figures t_nand_1] [dict get $figures t_nand_2]
+} -result {failed 5.0000}
+
+test response-missing-file "a missing response file stops the post" -body {
+    set folder [file join $work response_missing]
+    file mkdir $folder
+    lassign [post response.tcl $folder] code lines messages
+    list $code $lines [string match "response.tcl: data file response.txt is missing from *" [lindex $messages 0]]
+} -result {1 {} 1}
+
+test response-short "a run that stops before the second hold ends stops the post" -body {
+    lassign [post response.tcl [responseFolder short bench_response_short.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{response.tcl: response.txt covers 0.000 us to 3.000 us, not the whole run to 4.120 us}}}
+
+test response-missing-column "a missing output column stops the post" -body {
+    lassign [post response.tcl [responseFolder nocolumn bench_response_nocolumn.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{response.tcl: response.txt has no column v(y2) (it has time, v(sup), v(y1))}}}
+
+test response-garbled "a garbled number stops the post" -body {
+    lassign [post response.tcl [responseFolder garbled bench_response_garbled.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{response.tcl: response.txt line 10: v(y2) value '1,05' is not a number}}}
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+proc spiceNumber {text} {
+    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp {^([-+.0-9eE]+)([fpnum]?)$} [string tolower $text] -> mantissa suffix]} {
+        error "$text is no SPICE number"
+    }
+    return [expr {$mantissa * ($suffix eq "" ? 1 : $scale($suffix))}]
+}
+
+test deck-response-times "the ramps of response.sp are where response.tcl looks" -body {
+    set text [readText [file join $root benches response.sp]]
+    regexp -line {^vsup\s+sup\s+0\s+pwl\(([^)]*)\)} $text -> points
+    regexp -line {^tran\s+\S+\s+(\S+)} $text -> stop
+    set times [lmap {time level} $points {spiceNumber $time}]
+    set levels [lmap {time level} $points {set level}]
+    list $levels \
+        [expr {abs([lindex $times 1] - $response::fallStart) < 1e-15}] \
+        [expr {abs([lindex $times 2] - [lindex $times 1] - 10e-9) < 1e-15}] \
+        [expr {abs([lindex $times 3] - $response::riseStart) < 1e-15}] \
+        [expr {abs([lindex $times 4] - [lindex $times 3] - 10e-9) < 1e-15}] \
+        [expr {abs([lindex $times 5] - $response::end) < 1e-15}] \
+        [expr {abs([spiceNumber $stop] - $response::end) < 1e-15}]
+} -result {{1.8 1.8 0.9 0.9 1.8 1.8} 1 1 1 1 1 1}
+
+test deck-modes-sweeps "each vector of modes.sp is swept from 1.80 V past 0.90 V" -body {
+    set text [readText [file join $root benches modes.sp]]
+    set sweeps [regexp -all -inline -line {^dc\s+vsup\s+(\S+)\s+(\S+)\s+(\S+)} $text]
+    set files [regexp -all -inline -line {^wrdata\s+(\S+)} $text]
+    list [lsort -unique [lmap {line start stop step} $sweeps {
+            expr {$start == 1.8 && $stop < 0.9 && $step < 0}
+         }]] \
+         [lmap {line file} $files {set file}]
+} -result {1 {modes_00.txt modes_01.txt modes_10.txt modes_11.txt}}
+
+# ---------------------------------------------------------------------------
+# Second routes on the asymmetric cells
+# ---------------------------------------------------------------------------
+
+proc prepare {folder text} {
+    file delete -force $folder
+    file mkdir $folder
+    writeText [file join $folder deck.sp] $text
+    writeText [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+}
+
+# The kit models at tt and 25 C go ahead of the bench deck's own body.
+proc scratchDeck {folder title body} {
+    global env cases
+    set header [join [list "* $title" \
+        ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
+        ".include \"[file join $cases bench_asym.spice]\"" \
+        ".temp 25" \
+        ".param vdd=1.8"] \n]
+    prepare $folder "$header\n$body"
+}
+
+proc benchBody {name} {
+    global root
+    set lines [split [readText [file join $root benches $name]] \n]
+    return [join [lrange $lines 1 end] \n]
+}
+
+# Runs ngspice in each folder, two at a time, and gives the output of each.
+proc simulate {folders} {
+    global running outputs
+    set outputs [dict create]
+    set running 0
+    set queue $folders
+    while {[llength $queue] || $running} {
+        while {$running < 2 && [llength $queue]} {
+            set queue [lassign $queue folder]
+            set saved [pwd]
+            cd $folder
+            set pipe [open [list | ngspice -b deck.sp 2>@1] r]
+            cd $saved
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list collect $pipe $folder]
+            dict set outputs $folder ""
+            incr running
+        }
+        vwait running
+    }
+    return $outputs
+}
+
+proc collect {pipe folder} {
+    global running outputs
+    dict append outputs $folder [read $pipe]
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        catch {close $pipe}
+        writeText [file join $folder ngspice.log] [dict get $outputs $folder]
+        incr running -1
+    }
+}
+
+proc measured {output key} {
+    if {![regexp -line "^$key\\s+=\\s+(\\S+)" $output -> value] || ![string is double -strict $value]} {
+        error "ngspice printed no value for $key"
+    }
+    return $value
+}
+
+set modesRun [file join $work sim_modes]
+set responseRun [file join $work sim_response]
+set rampRun [file join $work sim_ramp]
+set failed [catch {
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    scratchDeck $modesRun "modes bench on the asymmetric cells" [benchBody modes.sp]
+    scratchDeck $responseRun "response bench on the asymmetric cells" [string map [list \
+        "\nwrdata response.txt" \
+        "\nmeas tran t_nand_check trig at=100n targ v(y1) val=0.45 rise=1\nwrdata response.txt"] \
+        [benchBody response.sp]]
+    prepare $rampRun [string map [list \
+        @MODELS@ [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
+        @CELLS@ [file join $cases bench_asym.spice]] [readText [file join $cases bench_asym_ramp.sp]]]
+    set outputs [simulate [list $modesRun $rampRun $responseRun]]
+    set ramp [dict create]
+    foreach key {vb_ab_1 vb_ba_1 vb_ab_2 vb_ba_2} {
+        dict set ramp $key [measured [dict get $outputs $rampRun] $key]
+    }
+    set meas [expr {[measured [dict get $outputs $responseRun] t_nand_check] * 1e9}]
+    set bench [modes::figures $modesRun]
+    set response [response::figures $responseRun]
+} problem]
+
+proc simulated {} {
+    global failed problem
+    if {$failed} {
+        error "the simulations did not run: $problem"
+    }
+}
+
+test sim-clean "the bench decks run without ngspice warnings or errors" -body {
+    simulated
+    lmap folder [list $modesRun $responseRun] {
+        regexp -all -inline -nocase -line {^.*\m(warning|error)\M.*$} [dict get $outputs $folder]
+    }
+} -result {{} {}}
+
+foreach drive {1 2} {
+    foreach state {ab ba} {
+        test sim-vb-$state-$drive "vb_${state}_$drive of the modes bench against a slow ramp, within 20 mV" -body {
+            simulated
+            set slow [dict get $ramp vb_${state}_$drive]
+            expr {abs([dict get $bench vb_${state}_$drive] - $slow) <= 0.020 ? 1 : "bench [dict get $bench vb_${state}_$drive], ramp $slow"}
+        } -result 1
+    }
+
+    test sim-states-$drive "drive $drive: the two states are told apart and not swapped" -body {
+        simulated
+        set rampSplit [expr {[dict get $ramp vb_ba_$drive] - [dict get $ramp vb_ab_$drive]}]
+        set benchSplit [expr {[dict get $bench vb_ba_$drive] - [dict get $bench vb_ab_$drive]}]
+        list [expr {$rampSplit > 0.040}] [expr {$benchSplit > 0.040}]
+    } -result {1 1}
+}
+
+test sim-t-nand "t_nand_1 of the response post against an ngspice meas on the same run" -body {
+    simulated
+    expr {abs([dict get $response t_nand_1] - $meas) <= 0.001 ? 1 : "post [dict get $response t_nand_1], meas $meas"}
+} -result 1
+
+cleanupTests

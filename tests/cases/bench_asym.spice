@@ -1,0 +1,32 @@
+* bench_asym.spice : nornand2 cells with PM1 longer than PM0
+
+* PM1 at 0.90 um against 0.50 um for PM0 weakens the pull-up of X with A = 1,
+* B = 0, which moves that switch voltage some 70 mV below the other.
+
+.subckt opshift_hd__nornand2_1 A B VGND VNB VPB VPWR Y
+XPM0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.50 m=1
+XPM1 X B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.90 m=1
+XNM0 X A Z VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 m=1
+XNM1 X B Z VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 m=1
+XNM2 Z G VGND VNB sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 m=1
+XNM3 VPWR VPWR G VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 m=1
+XPM4 VGND VGND G VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+XMP5 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=1
+XMN5 XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP6 Y XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=1
+XMN6 Y XB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1
+.ends opshift_hd__nornand2_1
+
+.subckt opshift_hd__nornand2_2 A B VGND VNB VPB VPWR Y
+XPM0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.50 m=1
+XPM1 X B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.90 m=1
+XNM0 X A Z VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 m=1
+XNM1 X B Z VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 m=1
+XNM2 Z G VGND VNB sky130_fd_pr__nfet_01v8 w=4.00 l=0.15 m=1
+XNM3 VPWR VPWR G VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 m=1
+XPM4 VGND VGND G VPB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1
+XMP5 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=1
+XMN5 XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
+XMP6 Y XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=2
+XMN6 Y XB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2
+.ends opshift_hd__nornand2_2

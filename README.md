@@ -33,10 +33,31 @@ A drive is a size row: the recipes draw as many fingers as the row gives,
 with the B fingers on the left and the A fingers on the right, each group
 joined by one poly bar under its pin.
 
+The polymorphic gates opshift_hd__nornand2_1 and _2 exist so far as a
+schematic template (cells/nornand2/nornand2.spice) and size rows. They are
+signed off against their specification on the schematic by
+`signoff run signoff/nornand.toml`, and their layout is not drawn yet.
+
+## 2 Polymorphic NOR/NAND
+
+The gate has a NAND pull-up network (PM0, PM1) and a NOR pull-down network
+(NM0, NM1) whose foot NM2 is driven by a node G. NM3 holds G a threshold
+below the supply and PM4 (pfet_01v8_lvt) discharges it when the supply
+falls. Above the switch voltage V_B the pull-down wins and the gate is a
+NOR. Below it G turns NM2 off and the gate is a NAND. Two inverters
+restore the ratioed node X and drive Y, and the drive 2 cell doubles the
+output inverter.
+
+The sizing comes from `make study` (benches/study.tcl), which runs both
+specification benches over tt, ss, ff, sf and fs at -40 C, 25 C and 100 C
+for every candidate and writes doc/nornand_study.rst and its transfer
+curves. The benches in benches/ print the figures that
+signoff/nornand.limits.toml names, with post-processing in Tcl.
+
 The cells of the plan that are not built yet stand in `signoff/pending`
 under `plan:` keys.
 
-## 2 Set-up
+## 3 Set-up
 
 The PDK is read from `$PDK_ROOT/sky130A`. The tools are Magic, Netgen,
 ngspice, KLayout (with its Python module), Yosys, OpenSTA, Icarus Verilog,
@@ -51,18 +72,21 @@ the verdict, and only a last line of `SIGNOFF PASS` is signed off.
 The two set-up commands are:
 
     make          # every view of every listed cell, under build/
-    make check    # sign-off, calibration, datasheets and tests
+    make check    # both sign-offs, calibration, datasheets and tests
 
 The test command is:
 
     make test
+
+`make study` reruns the sizing study of the polymorphic gate. It is not
+part of CI, and it needs matplotlib for its plot.
 
 `make views` copies the views from build/views/ into the committed folders
 (cdl/, lef/, lib/, verilog/ and doc/datasheets/). CI never runs it, so a
 stale committed view fails the rebuilt check. `make CELL=NAME layout cdl`
 remakes one cell.
 
-## 3 Folders
+## 4 Folders
 
 The folders of the repository are listed below.
 
@@ -71,16 +95,17 @@ The folders of the repository are listed below.
 | cells/ | size table, and one folder for each family with its schematic template and layout recipe |
 | tcl/ | row template and device procs, CDL, Verilog, Liberty and datasheet writers |
 | char/ | characteriser and kit calibration |
+| benches/ | specification benches of the polymorphic gate, their post-processing and the sizing study |
 | signoff/ | sign-off configuration, locked limits copies, pending list |
 | cdl/, lef/, lib/, verilog/ | committed views, each generated |
 | doc/ | datasheets, design review findings |
 | tests/ | tcltest suites, cases/ and fixtures/ |
 
-## 4 CI
+## 5 CI
 
 `.ci/run` installs what it needs, rebuilds every cell from source,
-characterises, runs `signoff run signoff/opshift_hd.toml` whole, writes the
-datasheets, runs the tests through `make test`, prints `signoff/pending`,
+characterises, runs `signoff run signoff/opshift_hd.toml` and
+`signoff run signoff/nornand.toml` whole, writes the datasheets, runs the tests through `make test`, prints `signoff/pending`,
 and prints the time of each stage.
 
 The stage times below were measured by `.ci/run` on a fresh clone of
