@@ -147,10 +147,11 @@ shortest simulation that shows it, where one applies.
        core for a two-input cell (opshift_hd__nand2_1) and for a three-input
        cell with three side states on B1 (the kit's a21oi_1), and the whole
        of .ci/run on two cores
-     - holds for the characterisation line: the 42 processes of the plan
-       project to 11.4 min on two cores, 3.4 min over the plan's 8 min, as a
+     - does not hold for this characteriser: a process loads the models
+       once and runs every arc, side state and grid point, so the 42
+       processes of the plan project to 8.0 min on two cores, at the plan's
+       8 min line and short of the 12.1 min that the case computes. A
        three-input cell costs twice a two-input one (31 s against 15 s on
-       one core). The whole of CI projects to about 41 min, within the
-       limit, because the sign-off run measures far below its 20 min line
+       one core). The whole of CI projects to 33 min
      - the stage table of README.md, which counts processes by cell kind
        and has a line for the installs

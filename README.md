@@ -109,29 +109,26 @@ characterises, runs `signoff run signoff/opshift_hd.toml` and
 and prints the time of each stage.
 
 The stage times below were measured by `.ci/run` on a fresh clone of
-commit f78ec0b, with the whole run pinned to two cores (`taskset -c 0,1`)
+commit 3c1a8a6, with the whole run pinned to two cores (`taskset -c 0,1`)
 and an empty HOME. The projection adds the cells, block and benches of the
 plan that are not built yet, counted by deck. The characteriser runs one
 ngspice process for each cell and corner. The 18 processes of the six
-cells built took 204 s on two cores, about half of it for each family. On
-one core a three-input cell (the kit's a21oi_1, whose B1 has three side
-states and so three arcs) took 31 s against 15 s for nand2_1, so a21oi and
-o21ai are counted at twice the cost of nand2.
+plain cells took 147 s on two cores, half of it for each family. On one
+core a three-input cell (the kit's a21oi_1, whose B1 has three side states
+and so three arcs) took 31 s against 15 s for nand2_1, so a21oi and o21ai
+are counted at twice the cost of nand2. The nornand sign-off ran on the
+schematics, and its projection doubles it for the extracted netlists.
 
 | Stage | Measured (s) | Projected for the plan (min) | Basis of the projection |
 |---|---|---|---|
 | install | 0 | 2 | apt-get update and tcl, tcllib, make where missing |
-| layouts, CDL, LEF | 2 | 0.1 | 14 cells |
-| extraction | 13 | 0.5 | 2.2 s a cell, 14 cells |
-| characterisation | 204 | 11.4 | 102 s a two-input family, twice that for a21oi and o21ai, 70 s for nornand2 |
-| verilog | 0 | 0.1 | 14 cells |
+| layouts, CDL, LEF | 2 | 0.1 | 16 cells |
+| extraction | 11 | 0.5 | 2 s a cell, 16 cells |
+| characterisation | 147 | 8.0 | 74 s a two-input family, twice that for a21oi and o21ai, 40 s for nornand2 |
+| verilog | 0 | 0.1 | 16 cells |
 | routed block | not built | 8 | the plan's budget |
-| signoff run opshift_hd | 38 | 6.5 | 14 cells, and the routed block's DRC and LVS (5 min, estimated) |
-| signoff run nornand | not built | 9 | the plan's budget for about 130 bench runs |
-| calibration, datasheets | 17 | 1.5 | one more process for each kit cell compared |
-| tests | 27 | 1.5 | |
-| total | 301 | 40.7 | within the 60 min limit |
-
-The characterisation line exceeds the plan's 8 min by 3.4 min, because of
-the three-input cells and the drive 4 cells. The total stays within the
-limit because the sign-off run measures far below the plan's 20 min.
+| signoff run opshift_hd | 28 | 6.5 | 16 cells, and the routed block's DRC and LVS (5 min, estimated) |
+| signoff run nornand | 157 | 5.2 | twice the schematic run, for the extracted netlists |
+| calibration, datasheets | 10 | 1.5 | one more process for each kit cell compared |
+| tests | 40 | 1.5 | |
+| total | 395 | 33.4 | within the 60 min limit |
