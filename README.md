@@ -109,7 +109,7 @@ characterises, runs `signoff run signoff/opshift_hd.toml` and
 and prints the time of each stage.
 
 The stage times below were measured by `.ci/run` on a fresh clone of
-commit 3c1a8a6, with the whole run pinned to two cores (`taskset -c 0,1`)
+commit c2bc3a1, with the whole run pinned to two cores (`taskset -c 0,1`)
 and an empty HOME. The projection adds the cells, block and benches of the
 plan that are not built yet, counted by deck. The characteriser runs one
 ngspice process for each cell and corner. The 18 processes of the six
