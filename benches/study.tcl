@@ -15,9 +15,9 @@ namespace eval study {
     variable binding    {tt ss ff}
     variable temps      {-40 25 100}
 
-    # Acceptance margins: the switch voltage keeps one mismatch sigma of the
-    # accepted sizing (measured below) from each end of its window, and the
-    # mode change times keep half their limit.
+    # Acceptance margins: the switch voltage keeps 30 mV from each end of its
+    # window, against a mismatch sigma of 16 mV measured on the accepted
+    # sizing, and the mode change times keep half their limit.
     variable window     {1.20 1.50}
     variable sigma      0.030
     variable limit_ns   200.0
@@ -490,11 +490,12 @@ proc study::report {list rows results judgements order mismatch} {
     append text [title "1 Acceptance" =]
     append text "A candidate is accepted when every binding row holds at the nine binding points\
         (tt, ss and ff at each temperature) with margin for mismatch: both switch voltages\
-        at least [format %.0f [expr {$sigma * 1000}]] mV (one mismatch sigma) inside\
+        at least [format %.0f [expr {$sigma * 1000}]] mV inside\
         [lindex $window 0] V to [lindex $window 1] V, no NOR or NAND error, response and\
         recovery within [format %.0f [expr {$time_share * $limit_ns}]] ns (half the limit),\
         and a positive NAND margin at A = B = 1 (the first inverter's threshold less the level\
-        of X, at 1.10 V and 0.90 V).\n\n"
+        of X, at 1.10 V and 0.90 V). The 30 mV margin is about two mismatch sigmas of\
+        the accepted sizing (section 6).\n\n"
     if {$accepted} {
         append text "Candidate [lindex [lindex $list [expr {$best - 1}]] 0] ([dict get [lindex $rows [expr {$best - 1}]] name])\
             is accepted. It is the size row of opshift_hd__nornand2_1 in cells/sizes.tcl.\n\n"

@@ -9,7 +9,7 @@ The polymorphic gate is sized on its schematic with the kit's models, over tt, s
 1 Acceptance
 ============
 
-A candidate is accepted when every binding row holds at the nine binding points (tt, ss and ff at each temperature) with margin for mismatch: both switch voltages at least 30 mV (one mismatch sigma) inside 1.20 V to 1.50 V, no NOR or NAND error, response and recovery within 100 ns (half the limit), and a positive NAND margin at A = B = 1 (the first inverter's threshold less the level of X, at 1.10 V and 0.90 V).
+A candidate is accepted when every binding row holds at the nine binding points (tt, ss and ff at each temperature) with margin for mismatch: both switch voltages at least 30 mV inside 1.20 V to 1.50 V, no NOR or NAND error, response and recovery within 100 ns (half the limit), and a positive NAND margin at A = B = 1 (the first inverter's threshold less the level of X, at 1.10 V and 0.90 V). The 30 mV margin is about two mismatch sigmas of the accepted sizing (section 6).
 
 Candidate PM0/1 L 0.30, NM2 W 8.00, NM3 8.00/1.00 (study_16) is accepted. It is the size row of opshift_hd__nornand2_1 in cells/sizes.tcl.
 
