@@ -98,24 +98,6 @@ proc modes::Misses {waves output points function} {
     return $count
 }
 
-proc modes::main {} {
-    global env
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "modes.tcl: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {figures $env(SIGNOFF_DIR) notes} figures]} {
-        puts stderr "modes.tcl: $figures"
-        exit 1
-    }
-    foreach note $notes {
-        puts stderr "modes.tcl: $note"
-    }
-    dict for {name value} $figures {
-        puts "$name = $value"
-    }
-}
-
 if {[info exists argv0] && [file tail $argv0] eq "modes.tcl"} {
-    modes::main
+    waveform::post modes.tcl modes::figures
 }

@@ -60,24 +60,6 @@ proc response::Microseconds {seconds} {
     return [format %.3f [expr {$seconds * 1e6}]]
 }
 
-proc response::main {} {
-    global env
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "response.tcl: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {figures $env(SIGNOFF_DIR) notes} figures]} {
-        puts stderr "response.tcl: $figures"
-        exit 1
-    }
-    foreach note $notes {
-        puts stderr "response.tcl: $note"
-    }
-    dict for {name value} $figures {
-        puts "$name = $value"
-    }
-}
-
 if {[info exists argv0] && [file tail $argv0] eq "response.tcl"} {
-    response::main
+    waveform::post response.tcl response::figures
 }

@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here modes.tcl]
 source [file join $here response.tcl]
 source [file join [file dirname $here] tcl cdl.tcl]
+source [file join [file dirname $here] tcl rst.tcl]
 source [file join [file dirname $here] char characterise.tcl]
 
 namespace eval study {
@@ -434,20 +435,13 @@ proc study::ranked {results judgements rows} {
 # Report
 # ---------------------------------------------------------------------------
 
+# Report headings and tables stand apart by one blank line.
 proc study::title {text mark} {
-    return "$text\n[string repeat $mark [string length $text]]\n\n"
+    return "[rst::title $text $mark]\n"
 }
 
 proc study::table {widths header rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: $widths" ""]
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach entry $row {
-            lappend lines "   [expr {$first ? "*" : " "}] - $entry"
-            set first 0
-        }
-    }
-    return "[join $lines \n]\n\n"
+    return "[rst::table $widths $header $rows]\n"
 }
 
 proc study::range_text {span format} {

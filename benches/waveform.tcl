@@ -187,3 +187,28 @@ proc waveform::cross {wave name level args} {
     }
     return ""
 }
+
+# ---------------------------------------------------------------------------
+# Post scripts
+# ---------------------------------------------------------------------------
+
+# Prints the figures of the run folder in SIGNOFF_DIR as "name = value",
+# each unmeasured one as "failed" with its reason on stderr. Data that is
+# missing or garbled exits 1, which voids the run.
+proc waveform::post {tag figures} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "$tag: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {$figures $env(SIGNOFF_DIR) notes} found]} {
+        puts stderr "$tag: $found"
+        exit 1
+    }
+    foreach note $notes {
+        puts stderr "$tag: $note"
+    }
+    dict for {name value} $found {
+        puts "$name = $value"
+    }
+}

@@ -6,6 +6,7 @@ package require json
 set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]
 source [file join $here liberty.tcl]
+source [file join $here rst.tcl]
 namespace eval datasheet {
     variable corners  {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
     variable checks   {drc abutment lvs pex lef original logic liberty arcs rebuilt}
@@ -122,22 +123,6 @@ proc datasheet::figures {library row} {
 # Page
 # ---------------------------------------------------------------------------
 
-proc datasheet::title {text mark} {
-    return "$text\n[string repeat $mark [string length $text]]\n"
-}
-
-proc datasheet::table {widths header rows} {
-    set lines [list ".. list-table::" "   :header-rows: 1" "   :widths: $widths" ""]
-    foreach row [concat [list $header] $rows] {
-        set first 1
-        foreach entry $row {
-            lappend lines "   [expr {$first ? "*" : " "}] - $entry"
-            set first 0
-        }
-    }
-    return "[join $lines \n]\n"
-}
-
 proc datasheet::page {row libraries report calibration} {
     variable corners
     variable checks
@@ -158,13 +143,13 @@ proc datasheet::page {row libraries report calibration} {
     }
 
     set text ".. $name.rst : written by tcl/datasheet.tcl after sign-off\n\n"
-    append text "[string repeat = [string length $name]]\n[title $name =]\n"
+    append text "[string repeat = [string length $name]]\n[rst::title $name =]\n"
 
-    append text [title "1 Function" =] "\n"
+    append text [rst::title "1 Function" =] "\n"
     append text "The cell is a [string toupper [dict get $row family]] of drive [dict get $row drive].\
         Its Liberty function is ``Y = [dict get $row function]``.\n\n"
 
-    append text [title "2 Pins" =] "\n"
+    append text [rst::title "2 Pins" =] "\n"
     append text "The pins are listed below. Input capacitances are the mean of rise and fall at\
         tt_025C_1v80, from ``make lib``.\n\n"
     set rows {}
@@ -175,16 +160,16 @@ proc datasheet::page {row libraries report calibration} {
     foreach {pin use} {VPWR power VGND ground VPB "n-well" VNB "p-well"} {
         lappend rows [list $pin $use "--"]
     }
-    append text [table "20 20 20" {Pin Direction "Capacitance (fF)"} $rows] "\n"
+    append text [rst::table "20 20 20" {Pin Direction "Capacitance (fF)"} $rows] "\n"
 
-    append text [title "3 Size" =] "\n"
+    append text [rst::title "3 Size" =] "\n"
     set width [format %.2f [expr {$sites * $site}]]
     append text "The cell is $sites sites wide ($width um by $height um), against $kit_sites sites for\
         its kit counterpart $kit, from ``make layout``. Its drawn area is\
         [dict get $report figures $area_key] um2, from the lvs check of\
         ``signoff run signoff/opshift_hd.toml``.\n\n"
 
-    append text [title "4 Timing and power" =] "\n"
+    append text [rst::title "4 Timing and power" =] "\n"
     append text "The figures below come from ``make lib`` (char/characterise.tcl on\
         build/extracted/$name.spice). Delays and output slews are taken at the centre of\
         the tables, an input slew of [ps [dict get $typical slew]] ps and a load of\
@@ -198,17 +183,17 @@ proc datasheet::page {row libraries report calibration} {
         }
         lappend rows [list $corner leakage "[format %.3g [expr {[dict get $figures $corner leakage] * 1000.0}]] pW" "--"]
     }
-    append text [table "24 24 20 20" {Corner Arc "Delay (ps)" "Slew (ps)"} $rows] "\n"
+    append text [rst::table "24 24 20 20" {Corner Arc "Delay (ps)" "Slew (ps)"} $rows] "\n"
 
-    append text [title "5 Sign-off" =] "\n"
+    append text [rst::title "5 Sign-off" =] "\n"
     append text "The checks of ``signoff run signoff/opshift_hd.toml`` on this cell are listed below.\n\n"
     set rows {}
     foreach check $checks {
         lappend rows [list $check [status $report $check $name]]
     }
-    append text [table "30 30" {Check Status} $rows] "\n"
+    append text [rst::table "30 30" {Check Status} $rows] "\n"
 
-    append text [title "6 Characteriser calibration" =] "\n"
+    append text [rst::title "6 Characteriser calibration" =] "\n"
     append text "The characteriser was run on the kit's own nand2_1 and nor2_1 at\
         [dict get $calibration corner], at [dict get $calibration points] points of the kit's\
         index, by ``make calibrate``. Its median delay error against the kit's Liberty is\
