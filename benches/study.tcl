@@ -371,14 +371,27 @@ proc study::mismatch {row work jobs} {
         if {"failed" in $values} {
             error "$name: a mismatch sample has no $figure"
         }
-        set mean [expr {[tcl::mathop::+ {*}$values] / double($copies)}]
-        set square 0.0
-        foreach value $values {
-            set square [expr {$square + ($value - $mean) ** 2}]
-        }
-        dict set found $figure [dict create mean $mean sigma [expr {sqrt($square / ($copies - 1))}]]
+        dict set found $figure [moments $values]
     }
     return $found
+}
+
+# Mean and sample standard deviation of at least two numbers.
+proc study::moments {values} {
+    if {[llength $values] < 2} {
+        error "a spread needs two samples or more, not [llength $values]"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "mismatch sample '$value' is no number"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set square 0.0
+    foreach value $values {
+        set square [expr {$square + ($value - $mean) ** 2}]
+    }
+    return [dict create mean $mean sigma [expr {sqrt($square / ([llength $values] - 1))}]]
 }
 
 # ---------------------------------------------------------------------------

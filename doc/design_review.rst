@@ -151,7 +151,8 @@ shortest simulation that shows it, where one applies.
        once and runs every arc, side state and grid point, so the 42
        processes of the plan project to 8.0 min on two cores, at the plan's
        8 min line and short of the 12.1 min that the case computes. A
-       three-input cell costs twice a two-input one (31 s against 15 s on
-       one core). The whole of CI projects to 33 min
+       three-input cell costs twice a two-input one (31 s against 15 s,
+       each a full tt characterisation with one job in a single timed run
+       outside CI). The whole of CI projects to 33 min
      - the stage table of README.md, which counts processes by cell kind
        and has a line for the installs

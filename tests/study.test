@@ -156,4 +156,22 @@ test expand-response {the response bench keeps its loads, one per candidate} -bo
     regexp -all -line {^cy\d+ } [study::expand response {study_1 study_2 study_3 study_4}]
 } -result 4
 
+# ---------------------------------------------------------------------------
+# Mismatch statistics
+# ---------------------------------------------------------------------------
+
+test moments-hand {mean and sample sigma against a hand calculation} -body {
+    # 1.30, 1.34, 1.38: mean 1.34, squares 0.0016 + 0 + 0.0016 over 2, sigma 0.04
+    set found [study::moments {1.30 1.34 1.38}]
+    list [format %.4f [dict get $found mean]] [format %.4f [dict get $found sigma]]
+} -result {1.3400 0.0400}
+
+test moments-one {one sample gives no spread} -body {
+    study::moments {1.35}
+} -returnCodes error -match glob -result "*two samples or more*"
+
+test moments-garbled {a sample that is no number fails} -body {
+    study::moments {1.35 failed 1.36}
+} -returnCodes error -match glob -result "*'failed' is no number*"
+
 cleanupTests

@@ -113,10 +113,12 @@ commit c2bc3a1, with the whole run pinned to two cores (`taskset -c 0,1`)
 and an empty HOME. The projection adds the cells, block and benches of the
 plan that are not built yet, counted by deck. The characteriser runs one
 ngspice process for each cell and corner. The 18 processes of the six
-plain cells took 147 s on two cores, half of it for each family. On one
-core a three-input cell (the kit's a21oi_1, whose B1 has three side states
-and so three arcs) took 31 s against 15 s for nand2_1, so a21oi and o21ai
-are counted at twice the cost of nand2. The nornand sign-off ran on the
+plain cells took 147 s on two cores, half of it for each family. A
+three-input cell (the kit's a21oi_1, whose B1 has three side states and so
+three arcs) took 31 s against 15 s for nand2_1, each characterised in full
+at tt_025C_1v80 with one job in a single timed run outside CI
+(`char::characterise` on the kit cell, `char/characterise.tcl --jobs 1` on
+nand2_1), so a21oi and o21ai are counted at twice the cost of nand2. The nornand sign-off ran on the
 schematics, and its projection doubles it for the extracted netlists.
 
 | Stage | Measured (s) | Projected for the plan (min) | Basis of the projection |
