@@ -300,6 +300,113 @@ proc layout::output_column {x y1 y2 bottom top} {
 }
 
 # ---------------------------------------------------------------------------
+# Runs of any flavour
+# ---------------------------------------------------------------------------
+
+# Magic device type and diffusion contact to gate spacing (licon.11) of
+# each kit flavour; lvt devices have no standard-cell type.
+namespace eval layout {
+    variable flavours {
+        nfet_01v8     {scnmos    0.05}
+        pfet_01v8_hvt {scpmoshvt 0.05}
+        nfet_01v8_lvt {nfetlvt   0.055}
+        pfet_01v8_lvt {pfetlvt   0.055}
+    }
+}
+
+# One diffusion run whose left edge is LEFT, with gates {flavour length} in
+# order and a contact column before, between and after them. Returns
+# {contacts gates right}: contact centres, gate centres and the right edge
+# of the diffusion.
+proc layout::run {kind left bottom width gates} {
+    variable cut
+    variable flavours
+    set x [expr {$left + $cut / 2 + 0.04}]
+    set contacts [list $x]
+    set devices {}
+    set centres {}
+    foreach gate $gates {
+        lassign $gate flavour length
+        if {![dict exists $flavours $flavour]} {
+            error "no Magic device type for flavour '$flavour'"
+        }
+        lassign [dict get $flavours $flavour] type space
+        set gateLeft [expr {$x + $cut / 2 + $space}]
+        set gateRight [expr {$gateLeft + $length}]
+        lappend devices [list $type $gateLeft $gateRight]
+        lappend centres [expr {($gateLeft + $gateRight) / 2}]
+        set x [expr {$gateRight + $space + $cut / 2}]
+        lappend contacts $x
+    }
+    set right [expr {$x + $cut / 2 + 0.04}]
+    set top [expr {$bottom + $width}]
+    rect [expr {$kind eq "n" ? "ndiff" : "pdiff"}] $left $bottom $right $top
+    foreach device $devices {
+        lassign $device type gateLeft gateRight
+        rect $type $gateLeft $bottom $gateRight $top
+    }
+
+    # cuts up each column at 0.34 um, 0.06 um clear of the diffusion ends,
+    # under li1 that reaches 0.08 um past the end cuts and keeps 0.17 um
+    # from the rail straps
+    variable height
+    variable strap
+    set type [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]
+    set low [expr {max($bottom + 0.06, $strap + 0.25)}]
+    set high [expr {min($top - 0.06, $height - $strap - 0.25)}]
+    set count [expr {int(floor(($high - $low - $cut) / 0.34 + 1e-6)) + 1}]
+    set first [expr {$low + ($high - $low - $cut - ($count - 1) * 0.34) / 2}]
+    set bottoms {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend bottoms [expr {$first + $k * 0.34}]
+    }
+    foreach x $contacts {
+        cuts $type $x $bottoms
+        wire $x 0.085 [expr {$first - 0.08}] [expr {[lindex $bottoms end] + $cut + 0.08}]
+    }
+    return [list $contacts $centres $right]
+}
+
+# Gate poly of a run from its diffusion to a contact pad in the band
+# between the strips (pc 0.19 um from ndiff and 0.235 um from pdiff), one
+# pad across every gate of the run.
+proc layout::gate_band {kind gates lengths bottom top} {
+    variable endcap
+    set low 1.075
+    set pad [expr {$low - 0.08}]
+    set padTop [expr {$low + 0.17 + 0.08}]
+    foreach x $gates length $lengths {
+        set half [expr {$length / 2}]
+        if {$kind eq "n"} {
+            rect poly [expr {$x - $half}] $top [expr {$x + $half}] $padTop
+            rect poly [expr {$x - $half}] [expr {$bottom - $endcap}] [expr {$x + $half}] $bottom
+        } else {
+            rect poly [expr {$x - $half}] $pad [expr {$x + $half}] $bottom
+            rect poly [expr {$x - $half}] $top [expr {$x + $half}] [expr {$top + $endcap}]
+        }
+    }
+    set left [expr {[lindex $gates 0] - [lindex $lengths 0] / 2}]
+    set right [expr {[lindex $gates end] + [lindex $lengths end] / 2}]
+    set middle [expr {($left + $right) / 2}]
+    rect poly [expr {min($left, $middle - 0.135)}] $pad [expr {max($right, $middle + 0.135)}] $padTop
+    rect polycont [expr {$middle - 0.085}] $low [expr {$middle + 0.085}] [expr {$low + 0.17}]
+
+    # li1 enclosed sideways, so that it keeps 0.17 um from the columns
+    rect locali [expr {$middle - 0.165}] $low [expr {$middle + 0.165}] [expr {$low + 0.17}]
+}
+
+# HVTP hint over the listed x spans only, where lvt devices share the row.
+proc layout::hvtp {spans} {
+    variable height
+    set rects {}
+    foreach span $spans {
+        lassign $span left right
+        lappend rects [units $left] [units 1.25] [units $right] [units $height]
+    }
+    property MASKHINTS_HVTP [join $rects]
+}
+
+# ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
 
