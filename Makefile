@@ -16,7 +16,7 @@ RECIPES   := $(wildcard cells/*/*.tcl) cells/sizes.tcl tcl/sizes.tcl tcl/layout.
 LIBS      := $(CORNERS:%=build/views/lib/opshift_hd__%.lib)
 VIEWS     := cdl lef lib verilog
 
-.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets study test check clean
+.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets study spread test check clean
 .DELETE_ON_ERROR:
 
 all: layout cdl extract lib verilog
@@ -98,7 +98,12 @@ datasheets: calibrate
 
 study:
 	tclsh benches/study.tcl --jobs $(JOBS)
-	python3 benches/plot_study.py --data build/study/transfer --out doc/nornand_transfer.png
+	python3 benches/plot_study.py --data build/study/transfer --out doc/nornand_transfer.png \
+		--front build/study/front.txt --front-out doc/nornand_front.png
+
+# 300 mismatch samples of the committed size rows through signoff sim
+spread: cdl
+	tclsh benches/spread.tcl doc/nornand_spread.rst
 
 test: build/extracted/sky130_fd_sc_hd__a21oi_1.spice
 	tclsh tests/all.tcl

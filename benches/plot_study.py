@@ -1,15 +1,10 @@
 # ----------------------------------------------------------------------------
-# plot_study.py : transfer curves of the nornand2 sizing study
+# plot_study.py : transfer curves and front of the nornand2 sizing study
 # ----------------------------------------------------------------------------
 
 import argparse
 import pathlib
 import sys
-
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 
 CORNERS = ("tt", "ss", "ff")
 TEMPS = (-40, 25, 100)
@@ -33,16 +28,79 @@ def read(path):
     return list(zip(*rows))
 
 
+def read_front(path):
+    """Rows index, sites, fight, bias, time and front flag of front.txt."""
+    if not path.is_file():
+        sys.exit(f"plot_study.py: {path} is missing; run benches/study.tcl first")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["index", "sites", "fight", "bias", "time", "front"]:
+        sys.exit(f"plot_study.py: {path} does not start with the header index sites fight bias time front")
+    try:
+        rows = [[float(value) for value in line] for line in lines[1:]]
+    except ValueError:
+        sys.exit(f"plot_study.py: {path} holds a value that is no number")
+    if not rows or any(len(row) != 6 for row in rows):
+        sys.exit(f"plot_study.py: {path} has no rows or short rows")
+    return rows
+
+
+def pyplot():
+    """matplotlib's pyplot on the Agg back end, loaded once the data are read."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
+
+
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(out)
+    size = pathlib.Path(out).stat().st_size
+    if size >= LIMIT_BYTES:
+        sys.exit(f"plot_study.py: {out} is {size} bytes, not under {LIMIT_BYTES}")
+    print(f"wrote {out} ({size} bytes)")
+
+
+def plot_front(rows, out):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 3, figsize=(9, 3.0), sharex=True, dpi=80)
+    panels = ((2, "greatest fight current (uA)"), (3, "greatest bias current (uA)"),
+              (4, "slowest mode change (ns)"))
+    for axis, (column, label) in zip(axes, panels):
+        others = [row for row in rows if not row[5]]
+        front = sorted((row for row in rows if row[5]), key=lambda row: row[1])
+        axis.scatter([row[1] for row in others], [row[column] for row in others], s=8, color="0.6",
+                     label="held")
+        axis.scatter([row[1] for row in front], [row[column] for row in front], s=14, color="tab:red",
+                     label="front")
+        axis.set_xlabel("estimated width (sites)")
+        axis.set_ylabel(label)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=7)
+    save(figure, out)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--data", default="build/study/transfer")
     parser.add_argument("--out", default="doc/nornand_transfer.png")
+    parser.add_argument("--front", default="build/study/front.txt")
+    parser.add_argument("--front-out", default="doc/nornand_front.png")
     args = parser.parse_args()
 
+    # every input is read before matplotlib loads
+    front = read_front(pathlib.Path(args.front))
+    curves = {(corner, temp): read(pathlib.Path(args.data) / f"{corner}_{temp}.txt")
+              for corner in CORNERS for temp in TEMPS}
+
+    plot_front(front, args.front_out)
+    plt = pyplot()
     figure, axes = plt.subplots(1, 3, figsize=(9, 3.2), sharey=True, dpi=80)
     for axis, corner in zip(axes, CORNERS):
         for temp in TEMPS:
-            supply, y_ab, y_ba = read(pathlib.Path(args.data) / f"{corner}_{temp}.txt")
+            supply, y_ab, y_ba = curves[corner, temp]
             axis.plot(supply, y_ab, color=COLOURS[temp], linewidth=1, label=f"{temp} C, A=1 B=0")
             axis.plot(supply, y_ba, color=COLOURS[temp], linewidth=1, linestyle="--", label=f"{temp} C, A=0 B=1")
         axis.axvspan(1.20, 1.50, color="0.9")
@@ -52,13 +110,7 @@ def main():
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("Y (V)")
     axes[2].legend(fontsize=6, loc="upper left")
-    figure.tight_layout()
-    figure.savefig(args.out)
-
-    size = pathlib.Path(args.out).stat().st_size
-    if size >= LIMIT_BYTES:
-        sys.exit(f"plot_study.py: {args.out} is {size} bytes, not under {LIMIT_BYTES}")
-    print(f"wrote {args.out} ({size} bytes)")
+    save(figure, args.out)
 
 
 if __name__ == "__main__":

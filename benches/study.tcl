@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
-# study.tcl : sizing study of nornand2 on its schematic
+# study.tcl : compact sizing study of nornand2 on its schematic
 # ----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here modes.tcl]
 source [file join $here response.tcl]
 source [file join [file dirname $here] tcl cdl.tcl]
+source [file join [file dirname $here] tcl fingers.tcl]
 source [file join [file dirname $here] tcl rst.tcl]
 source [file join [file dirname $here] char characterise.tcl]
 
@@ -14,76 +15,89 @@ namespace eval study {
     variable base       opshift_hd__nornand2_1
     variable corners    {tt ss ff sf fs}
     variable binding    {tt ss ff}
+    variable skewed     {sf fs}
     variable temps      {-40 25 100}
 
-    # Acceptance margins: the switch voltage keeps 30 mV from each end of its
-    # window, against a mismatch sigma of 16 mV measured on the accepted
-    # sizing, and the mode change times keep half their limit.
+    # Acceptance: both switch voltages two of their own mismatch sigmas
+    # inside the window, and the mode change times within half their limit
+    # to leave room for the extracted wiring.
     variable window     {1.20 1.50}
-    variable sigma      0.030
+    variable sigmas     2.0
     variable limit_ns   200.0
     variable time_share 0.5
+    variable yield      0.99
 
-    # Mismatch check: samples of the chosen sizing, seeds from this one
-    variable copies     100
-    variable seed       1
+    # Random draw, deck size, and the points of the first, coarse screen
+    variable count      600
+    variable seed       7
+    variable chunk      25
+    variable screen     {{tt -40} {ss -40} {ff 100}}
+
+    # Refinement: children of each drawn candidate that held the modes
+    # rows, then closer ones of each accepted candidate
+    variable offspring    4
+    variable refineSeed   8
+    variable refineSpread 0.2
+    variable closeCount   24
+    variable closeSeed    9
+    variable closeSpread  0.1
+
+    # Short mismatch runs, copies of one candidate in a deck at tt_mm
+    variable shortlist  8
+    variable copies     40
 }
 
 # ---------------------------------------------------------------------------
 # Candidates
 # ---------------------------------------------------------------------------
 
-# Each candidate changes some devices of the base size row: {label changes}.
-# The first groups vary one knob of the plan's starting point each. The
-# last group holds NM3 long, so that its subthreshold current at 0.90 V is
-# small against PM4's and G settles low after a supply drop, and makes up
-# the switch voltage with a wider NM2.
-proc study::candidates {} {
+# The first study's accepted sizing and the lead of the architecture's
+# probe, run beside the draw for comparison.
+proc study::references {} {
+    return {
+        "first study" {
+            PM0 {0.42 0.30 1} PM1 {0.42 0.30 1} NM0 {2.00 0.15 1} NM1 {2.00 0.15 1}
+            NM2 {8.00 0.15 1 nfet_01v8} NM3 {8.00 1.00 1 nfet_01v8} PM4 {0.84 0.35 1}
+        }
+        "probe lead" {
+            PM0 {0.42 0.32 1} PM1 {0.42 0.32 1} NM0 {0.98 0.15 1} NM1 {0.98 0.15 1}
+            NM2 {1.27 0.15 1 nfet_01v8_lvt} NM3 {0.59 0.70 1 nfet_01v8_lvt} PM4 {0.75 0.55 1}
+        }
+    }
+}
+
+# Widths on a log scale and lengths on a linear one, in steps of 10 nm.
+proc study::uniform {low high} {
+    return [format %.2f [expr {$low + rand() * ($high - $low)}]]
+}
+
+proc study::spread {low high} {
+    return [format %.2f [expr {$low * exp(rand() * log($high / $low))}]]
+}
+
+proc study::flavour {} {
+    return [expr {rand() < 0.5 ? "nfet_01v8" : "nfet_01v8_lvt"}]
+}
+
+# COUNT core sizings drawn from SEED. The buffer keeps the base row's sizes.
+proc study::draw {count seed} {
+    expr {srand($seed)}
     set found {}
-    set start {
-        PM0 {0.42 0.15 1} PM1 {0.42 0.15 1} NM0 {2.00 0.15 1} NM1 {2.00 0.15 1}
-        NM2 {2.00 0.15 1} NM3 {2.00 0.15 1} PM4 {0.42 0.35 1}
-    }
-    lappend found "plan start" $start
-
-    # PM4 length
-    foreach length {0.50 1.00 2.00 8.00} {
-        lappend found "PM4 L $length" [dict merge $start [list PM4 [list 0.42 $length 1]]]
-    }
-
-    # PM0 and PM1 length
-    foreach length {0.25 0.50} {
-        lappend found "PM0/1 L $length" [dict merge $start \
-            [list PM0 [list 0.42 $length 1] PM1 [list 0.42 $length 1]]]
-    }
-
-    # N stack widths
-    foreach {stack foot} {3.00 3.00 2.00 4.00 2.00 8.00} {
-        lappend found "NM0/1 W $stack, NM2 W $foot" [dict merge $start \
-            [list NM0 [list $stack 0.15 1] NM1 [list $stack 0.15 1] NM2 [list $foot 0.15 1]]]
-    }
-
-    # NM2 against NM3
-    foreach {foot drop} {4.00 1.00 4.00 4.00 2.00 0.42} {
-        lappend found "NM2 W $foot, NM3 W $drop" [dict merge $start \
-            [list NM2 [list $foot 0.15 1] NM3 [list $drop 0.15 1]]]
-    }
-
-    # Long NM3, strong PM4
-    set long [dict merge $start {PM4 {0.84 0.35 1}}]
-    foreach {pull foot drop length} {
-        0.25 10.00  8.00 1.00
-        0.25 11.00  8.00 1.00
-        0.30  8.00  8.00 1.00
-        0.25 10.00 10.00 1.25
-        0.35 10.00  8.00 2.00
-        0.35  6.00 16.00 2.00
-        0.25  8.00 16.00 2.00
-        0.25  8.00 32.00 4.00
-    } {
-        lappend found "PM0/1 L $pull, NM2 W $foot, NM3 $drop/$length" [dict merge $long \
-            [list PM0 [list 0.42 $pull 1] PM1 [list 0.42 $pull 1] NM2 [list $foot 0.15 1] \
-                 NM3 [list $drop $length 1]]]
+    for {set k 1} {$k <= $count} {incr k} {
+        set pull [uniform 0.15 1.00]
+        set input [spread 0.42 2.00]
+        set foot [spread 0.42 3.00]
+        set footFlavour [flavour]
+        set drop [spread 0.42 3.00]
+        set dropLength [spread 0.15 2.00]
+        set dropFlavour [flavour]
+        set bias [uniform 0.42 1.50]
+        set biasLength [uniform 0.35 1.00]
+        lappend found drawn [list \
+            PM0 [list 0.42 $pull 1] PM1 [list 0.42 $pull 1] \
+            NM0 [list $input 0.15 1] NM1 [list $input 0.15 1] \
+            NM2 [list $foot 0.15 1 $footFlavour] NM3 [list $drop $dropLength 1 $dropFlavour] \
+            PM4 [list $bias $biasLength 1]]
     }
     return $found
 }
@@ -118,8 +132,8 @@ proc study::netlist {rows} {
     return [join $parts \n]
 }
 
-# A bench deck with its two cells replaced by COUNT instances of the named
-# subcircuits (study_1 ... or one name for every copy).
+# A bench deck with its two cells replaced by one instance of each named
+# subcircuit (study_1 ... or one name repeated for mismatch copies).
 proc study::expand {bench names} {
     variable root
     set handle [open [file join $root benches $bench.sp]]
@@ -176,55 +190,73 @@ proc study::inverters {deck count} {
     return [regsub {\n\.endc\n} $deck "\n$sweeps.endc\n"]
 }
 
-proc study::header {corner temp cells} {
+proc study::header {title corner temp cells {extra ""}} {
     global env
-    return "* nornand2 sizing study at $corner, $temp C\n.lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" $corner\n.temp $temp\n.param vdd=1.8\n.include \"$cells\"\n"
+    return "* $title\n.lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" $corner\n$extra.temp $temp\n.param vdd=1.8\n.include \"$cells\"\n"
 }
 
-# ---------------------------------------------------------------------------
-# Runs
-# ---------------------------------------------------------------------------
+# Decks of BENCH for the candidates INDICES of ROWS (index -> row) at
+# POINTS, CHUNK candidates a deck; returns a list of {point folder indices}.
+# The coarse bench "sweep" is the modes deck at 10 mV steps without the
+# inverter sweeps, for the first screen.
+proc study::decks {rows indices points bench work} {
+    variable chunk
+    set runs {}
+    set part 0
+    for {set first 0} {$first < [llength $indices]} {incr first $chunk} {
+        set group [lrange $indices $first [expr {$first + $chunk - 1}]]
+        incr part
+        set folder [file join $work $bench part$part]
+        file mkdir $folder
+        set cells [file join $folder cells.spice]
+        set handle [open $cells w]
+        set local {}
+        foreach index $group {
+            set row [dict get $rows $index]
+            lappend local [dict set row name study_[expr {[llength $local] + 1}]]
+        }
+        puts $handle [netlist $local]
+        close $handle
 
-# Writes and runs the modes and response decks of every corner and
-# temperature for ROWS; returns point -> bench -> folder.
-proc study::simulate {rows work jobs} {
-    variable corners
-    variable temps
-    file mkdir $work
-    set cells [file join $work cells.spice]
-    set handle [open $cells w]
-    puts $handle [netlist $rows]
-    close $handle
-
-    set names [lmap row $rows {dict get $row name}]
-    set modes [inverters [expand modes $names] [llength $names]]
-    set response [expand response $names]
-    set folders {}
-    set points {}
-    foreach corner $corners {
-        foreach temp $temps {
-            set header [header $corner $temp $cells]
-            foreach {bench body} [list modes $modes response $response] {
-                set folder [file join $work ${corner}_$temp $bench]
-                char::prepare $folder "$header$body"
-                dict set points [list $corner $temp] $bench $folder
-                lappend folders $folder
-            }
+        set names [lmap k [range [llength $group]] {string cat study_$k}]
+        if {$bench eq "sweep"} {
+            set body [string map {"dc vsup 1.8 0.8 -0.002" "dc vsup 1.8 0.8 -0.01"} [expand modes $names]]
+        } else {
+            set body [expand $bench $names]
+        }
+        if {$bench eq "modes"} {
+            set body [inverters $body [llength $names]]
+        }
+        foreach point $points {
+            lassign $point corner temp
+            set run [file join $folder ${corner}_$temp]
+            char::prepare $run "[header "nornand2 study, $bench, part $part at $corner, $temp C" $corner $temp $cells]$body"
+            lappend runs [list $point $run $group]
         }
     }
-    char::pool $folders $jobs
-    return $points
+    return $runs
 }
 
-# Figures of every candidate at one point: index -> figure -> value.
-proc study::figures {folders count} {
-    set modes::drives [range $count]
-    set response::drives [range $count]
-    set all [dict merge [modes::figures [dict get $folders modes]] \
-        [response::figures [dict get $folders response]]]
+proc study::points {corners} {
+    variable temps
+    set found {}
+    foreach corner $corners {
+        foreach temp $temps {
+            lappend found [list $corner $temp]
+        }
+    }
+    return $found
+}
 
-    # NAND margin: the first inverter's threshold less X with A = B = 1
-    set folder [dict get $folders modes]
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+# Modes figures of one deck, with the NAND margin: the first inverter's
+# threshold less X with A = B = 1, the lower of 1.10 V and 0.90 V.
+proc study::modes_figures {folder count} {
+    set modes::drives [range $count]
+    set all [modes::figures $folder]
     set held [waveform::load [file join $folder modes_11.txt]]
     set found {}
     foreach k [range $count] {
@@ -238,7 +270,7 @@ proc study::figures {folders count} {
             set sweep [waveform::load [file join $folder inverter_[string map {. {}} $supply].txt]]
             set threshold [waveform::cross $sweep v(inv$k) [expr {$supply / 2}]]
             if {$threshold eq ""} {
-                error "study_$k: its first inverter does not switch at $supply V"
+                error "study_$k in $folder: its first inverter does not switch at $supply V"
             }
             lappend margins [expr {$threshold - [waveform::at $held v(x$k.x) $supply]}]
         }
@@ -247,59 +279,175 @@ proc study::figures {folders count} {
     return $found
 }
 
+# FIGURES of every candidate 1 ... COUNT of a bench's printed figures.
+proc study::by_candidate {all count figures} {
+    set found {}
+    foreach k [range $count] {
+        foreach figure $figures {
+            dict set found $k $figure [dict get $all ${figure}_$k]
+        }
+    }
+    return $found
+}
+
+proc study::sweep_figures {folder count} {
+    set modes::drives [range $count]
+    return [by_candidate [modes::figures $folder] $count {vb_ab vb_ba nor_errors nand_errors}]
+}
+
+proc study::response_figures {folder count} {
+    set response::drives [range $count]
+    return [by_candidate [response::figures $folder] $count {t_nand t_nor}]
+}
+
+# Runs RUNS of BENCH and merges their figures into RESULTS, which maps
+# point -> index -> figure -> value.
+proc study::simulate {runs bench jobs results} {
+    char::pool [lmap run $runs {lindex $run 1}] $jobs
+    foreach run $runs {
+        lassign $run point folder group
+        set figures [${bench}_figures $folder [llength $group]]
+        foreach index $group k [range [llength $group]] {
+            dict for {figure value} [dict get $figures $k] {
+                dict set results $point $index $figure $value
+            }
+        }
+    }
+    return $results
+}
+
 # ---------------------------------------------------------------------------
 # Judgement
 # ---------------------------------------------------------------------------
 
+# 1 where the modes rows hold at POINTS (the binding points unless
+# given): both switch voltages in the window, no logic error, and a
+# positive NAND margin where it was measured.
+proc study::screened {results index {points ""}} {
+    variable binding
+    variable window
+    lassign $window low high
+    if {$points eq ""} {
+        set points [points $binding]
+    }
+    foreach point $points {
+        set figures [dict get $results $point $index]
+        foreach figure {vb_ab vb_ba} {
+            set value [dict get $figures $figure]
+            if {$value eq "failed" || $value < $low || $value > $high} {
+                return 0
+            }
+        }
+        if {[dict get $figures nor_errors] > 0 || [dict get $figures nand_errors] > 0
+                || ([dict exists $figures nand_margin] && [dict get $figures nand_margin] <= 0)} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Distance by which each binding row misses at the binding points (0 where
-# it holds), and the margins of the acceptance test, for one candidate.
+# it holds), and whether every row holds with the time share and a positive
+# NAND margin.
 proc study::judge {results index} {
     variable binding
-    variable temps
     variable window
-    variable sigma
     variable limit_ns
     variable time_share
     lassign $window low high
     set misses [dict create switch 0.0 nor_truth 0 nand_truth 0 response 0.0 recovery 0.0]
-    set accepted 1
-    foreach corner $binding {
-        foreach temp $temps {
-            set figures [dict get $results [list $corner $temp] $index]
-            foreach figure {vb_ab vb_ba} {
-                set value [dict get $figures $figure]
-                if {$value eq "failed"} {
-                    dict set misses switch Inf
-                    set accepted 0
-                    continue
-                }
-                set outside [expr {max($low - $value, $value - $high, 0.0)}]
-                dict set misses switch [expr {max([dict get $misses switch], $outside)}]
-                if {$value < $low + $sigma || $value > $high - $sigma} {
-                    set accepted 0
-                }
+    set held 1
+    foreach point [points $binding] {
+        set figures [dict get $results $point $index]
+        foreach figure {vb_ab vb_ba} {
+            set value [dict get $figures $figure]
+            if {$value eq "failed"} {
+                dict set misses switch Inf
+                set held 0
+                continue
             }
-            foreach {row figure} {nor_truth nor_errors nand_truth nand_errors} {
-                set count [dict get $figures $figure]
-                dict set misses $row [expr {max([dict get $misses $row], $count)}]
-                if {$count > 0} {
-                    set accepted 0
-                }
-            }
-            foreach {row figure} {response t_nand recovery t_nor} {
-                set value [dict get $figures $figure]
-                set value [expr {$value eq "failed" ? Inf : $value}]
-                dict set misses $row [expr {max([dict get $misses $row], $value - $limit_ns, 0.0)}]
-                if {$value > $time_share * $limit_ns} {
-                    set accepted 0
-                }
-            }
-            if {[dict get $figures nand_margin] <= 0} {
-                set accepted 0
+            set outside [expr {max($low - $value, $value - $high, 0.0)}]
+            dict set misses switch [expr {max([dict get $misses switch], $outside)}]
+            if {$outside > 0} {
+                set held 0
             }
         }
+        foreach {row figure} {nor_truth nor_errors nand_truth nand_errors} {
+            set count [dict get $figures $figure]
+            dict set misses $row [expr {max([dict get $misses $row], $count)}]
+            if {$count > 0} {
+                set held 0
+            }
+        }
+        foreach {row figure} {response t_nand recovery t_nor} {
+            set value [dict get $figures $figure]
+            set value [expr {$value eq "failed" ? Inf : $value}]
+            dict set misses $row [expr {max([dict get $misses $row], $value - $limit_ns, 0.0)}]
+            if {$value > $time_share * $limit_ns} {
+                set held 0
+            }
+        }
+        if {[dict get $figures nand_margin] <= 0} {
+            set held 0
+        }
     }
-    return [dict create misses $misses accepted $accepted]
+    return [dict create misses $misses held $held]
+}
+
+# Least distance of the switch voltages from the ends of their window.
+proc study::margin {results index} {
+    variable binding
+    variable window
+    lassign $window low high
+    set least Inf
+    foreach point [points $binding] {
+        foreach figure {vb_ab vb_ba} {
+            set value [dict get $results $point $index $figure]
+            if {$value eq "failed"} {
+                return -Inf
+            }
+            set least [expr {min($least, $value - $low, $high - $value)}]
+        }
+    }
+    return $least
+}
+
+# A held candidate is accepted when its switch margin is at least two of
+# its own mismatch sigmas, the larger of the two switch voltages', and its
+# copies keep both modes.
+proc study::accepted {results index spread} {
+    variable sigmas
+    variable yield
+    if {![dict get [judge $results $index] held] || [dict exists $spread failed]} {
+        return 0
+    }
+    set sigma [expr {max([dict get $spread vb_ab sigma], [dict get $spread vb_ba sigma])}]
+    return [expr {[margin $results $index] >= $sigmas * $sigma
+        && [dict get $spread both_kept mean] >= $yield}]
+}
+
+# How far the switch margin of a short-listed candidate falls short of its
+# two sigmas (negative where it holds); Inf where a copy never switched.
+proc study::shortfall {results index spread} {
+    variable sigmas
+    if {[dict exists $spread failed]} {
+        return Inf
+    }
+    set sigma [expr {max([dict get $spread vb_ab sigma], [dict get $spread vb_ba sigma])}]
+    return [expr {$sigmas * $sigma - [margin $results $index]}]
+}
+
+# The short-listed candidate of least shortfall, the lower index first.
+proc study::attempt {results spreads} {
+    set best ""
+    foreach index [lsort -integer [dict keys $spreads]] {
+        set value [shortfall $results $index [dict get $spreads $index]]
+        if {$best eq "" || $value < $least} {
+            set best $index
+            set least $value
+        }
+    }
+    return $best
 }
 
 # Range of a figure over points, as {least greatest}, "failed" counted apart.
@@ -317,61 +465,63 @@ proc study::span {results index figure points} {
     return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
-# Width estimate: every device is split into fingers no taller than its
-# strip and placed on the contacted pitch, with one diffusion break for each
-# of the five groups (NAND pull-up, NOR pull-down, bias branch, two
-# inverters) and 0.9 um for the separate lvtn region of PM4.
-proc study::sites {row} {
-    set strip {n 0.65 p 1.00}
-    set width {n 0.0 p 0.9}
-    dict for {device size} [dict get $row devices] {
-        lassign $size w l nf
-        set kind [expr {[string index $device 0] eq "N" || [string match MN* $device] ? "n" : "p"}]
-        set fingers [expr {$nf * int(ceil($w / [dict get $strip $kind] - 1e-9))}]
-        dict set width $kind [expr {[dict get $width $kind] + $fingers * (0.27 + $l)}]
+# Greatest value of a figure over the binding points; failed is Inf.
+proc study::worst {results index figures} {
+    variable binding
+    set greatest -Inf
+    foreach point [points $binding] {
+        foreach figure $figures {
+            set value [dict get $results $point $index $figure]
+            set greatest [expr {$value eq "failed" ? Inf : max($greatest, $value)}]
+        }
     }
-    set widest [expr {max([dict get $width n], [dict get $width p]) + 5 * 0.55 + 0.3}]
-    return [expr {int(ceil($widest / 0.46 - 1e-9))}]
+    return $greatest
+}
+
+# Static current of a candidate: its greatest fight and bias currents over
+# the binding points, added.
+proc study::current {results index} {
+    return [expr {[worst $results $index idd_fight] + [worst $results $index idd_bias]}]
 }
 
 # ---------------------------------------------------------------------------
 # Mismatch
 # ---------------------------------------------------------------------------
 
-# Switch voltages and mode yield of ROW over COPIES mismatch samples at
-# tt_mm and 25 C, one ngspice run for each seed.
-proc study::mismatch {row work jobs} {
-    global env
+# Switch voltages and mode yield of each of ROWS (index -> row) over COPIES
+# copies in one deck at tt_mm and 25 C; the kit's mismatch draws apart for
+# every instance. Returns index -> figure -> {mean sigma}, or index ->
+# {failed REASON} where a copy has no switch voltage.
+proc study::mismatch {rows work jobs} {
     variable copies
     variable seed
-    file mkdir $work
-    set cells [file join $work mismatch.spice]
-    set handle [open $cells w]
-    puts $handle [netlist [list $row]]
-    close $handle
-    set name [dict get $row name]
-    set deck [expand modes [list $name]]
     set folders {}
-    for {set sample 0} {$sample < $copies} {incr sample} {
-        set folder [file join $work mismatch [expr {$seed + $sample}]]
-        set header "* nornand2 mismatch sample [expr {$seed + $sample}] at tt, 25 C\n.lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt_mm\n.option seed=[expr {$seed + $sample}]\n.temp 25\n.param vdd=1.8\n.include \"$cells\"\n"
-        char::prepare $folder "$header$deck"
-        lappend folders $folder
+    dict for {index row} $rows {
+        set folder [file join $work mismatch $index]
+        file mkdir $folder
+        set cells [file join $folder cells.spice]
+        set handle [open $cells w]
+        puts $handle [netlist [list [dict set row name study_1]]]
+        close $handle
+        set header [header "nornand2 study, $copies mismatch copies of candidate $index" \
+            tt_mm 25 $cells ".option seed=$seed\n"]
+        char::prepare [file join $folder run] "$header[expand modes [lrepeat $copies study_1]]"
+        lappend folders [file join $folder run]
     }
     char::pool $folders $jobs
 
-    set modes::drives {1}
-    set samples {}
-    foreach folder $folders {
-        lappend samples [modes::figures $folder]
-    }
     set found {}
-    foreach figure {vb_ab vb_ba both_kept} {
-        set values [lmap figures $samples {dict get $figures ${figure}_1}]
-        if {"failed" in $values} {
-            error "$name: a mismatch sample has no $figure"
+    set modes::drives [range $copies]
+    foreach index [dict keys $rows] folder $folders {
+        set figures [modes::figures $folder]
+        foreach figure {vb_ab vb_ba both_kept} {
+            set values [lmap k [range $copies] {dict get $figures ${figure}_$k}]
+            if {"failed" in $values} {
+                dict set found $index [list failed "a copy has no $figure"]
+                break
+            }
+            dict set found $index $figure [moments $values]
         }
-        dict set found $figure [moments $values]
     }
     return $found
 }
@@ -398,50 +548,305 @@ proc study::moments {values} {
 # Choice
 # ---------------------------------------------------------------------------
 
-# Least distance of the switch voltages from the ends of their window.
-proc study::margin {results index} {
-    variable binding
-    variable temps
-    variable window
-    lassign $window low high
+# Checked {sites current} of one candidate entry.
+proc study::entry {index entry} {
+    if {![dict exists $entry sites] || ![dict exists $entry current]
+            || ![string is integer -strict [dict get $entry sites]]
+            || ![string is double -strict [dict get $entry current]]} {
+        error "candidate $index: no whole sites and numeric current in {$entry}"
+    }
+    return [list [dict get $entry sites] [dict get $entry current]]
+}
+
+# The pick among CANDIDATES (index -> {sites S current I}): the least width,
+# and among widths within one site of it the lowest current, the lower
+# index breaking a tie.
+proc study::pick {candidates} {
+    if {![dict size $candidates]} {
+        error "no candidate to pick from"
+    }
     set least Inf
-    foreach corner $binding {
-        foreach temp $temps {
-            foreach figure {vb_ab vb_ba} {
-                set value [dict get $results [list $corner $temp] $index $figure]
-                if {$value eq "failed"} {
-                    return -Inf
+    dict for {index entry} $candidates {
+        lassign [entry $index $entry] sites
+        set least [expr {min($least, $sites)}]
+    }
+    set best ""
+    foreach index [lsort -integer [dict keys $candidates]] {
+        lassign [entry $index [dict get $candidates $index]] sites current
+        if {$sites > $least + 1} {
+            continue
+        }
+        if {$best eq "" || $current < $lowest} {
+            set best $index
+            set lowest $current
+        }
+    }
+    return $best
+}
+
+# Candidates of FIGURES (index -> {sites fight bias time}) that no other
+# matches or betters in all four, in order of width.
+proc study::front {figures} {
+    set found {}
+    dict for {index mine} $figures {
+        set beaten 0
+        dict for {other theirs} $figures {
+            if {$other == $index} {
+                continue
+            }
+            set better 0
+            set worse 0
+            foreach a $mine b $theirs {
+                if {$b < $a} {
+                    incr better
+                } elseif {$b > $a} {
+                    incr worse
                 }
-                set least [expr {min($least, $value - $low, $high - $value)}]
+            }
+            if {!$worse && ($better || $other < $index)} {
+                set beaten 1
+                break
+            }
+        }
+        if {!$beaten} {
+            lappend found [list $index {*}$mine]
+        }
+    }
+    return [lmap item [lsort -real -index 1 [lsort -integer -index 0 $found]] {lindex $item 0}]
+}
+
+# Held candidates in the order they are short-listed: width, then current.
+proc study::queue {results indices rows} {
+    set keys [lmap index $indices {
+        list $index [fingers::sites [fingers::width [dict get $rows $index]]] [current $results $index]
+    }]
+    set keys [lsort -real -index 2 [lsort -integer -index 0 $keys]]
+    return [lmap key [lsort -integer -index 1 $keys] {lindex $key 0}]
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+# Runs the candidates INDICES of ROWS through the benches: a coarse sweep
+# at the points of highest and lowest switch voltage and of the weakest
+# NAND mode, the modes bench at every binding point for those that hold
+# there, the response bench for those that hold the modes rows, and the
+# skewed corners for those that hold every binding row. The references
+# go through every stage.
+proc study::evaluate {rows indices references work jobs} {
+    variable screen
+    variable binding
+    variable skewed
+    set sweep [simulate [decks $rows $indices $screen sweep [file join $work screen]] sweep $jobs {}]
+    set swept [lmap index $indices {expr {[screened $sweep $index $screen] ? $index : [continue]}}]
+    set swept [lsort -unique -integer [concat $references $swept]]
+    set results [simulate [decks $rows $swept [points $binding] modes [file join $work binding]] modes $jobs {}]
+    set screened [lmap index $swept {expr {[screened $results $index] ? $index : [continue]}}]
+    set followed [lsort -unique -integer [concat $references $screened]]
+    set results [simulate [decks $rows $followed [points $binding] response [file join $work binding]] \
+        response $jobs $results]
+    set held [lmap index $followed {expr {[dict get [judge $results $index] held] ? $index : [continue]}}]
+    set results [simulate [decks $rows [lsort -unique -integer [concat $references $held]] [points $skewed] \
+        modes [file join $work skewed]] modes $jobs $results]
+    return [dict create results $results swept $swept screened $screened held $held]
+}
+
+# Gaussian draw by the Box-Muller transform.
+proc study::gauss {} {
+    return [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * acos(-1.0) * rand())}]
+}
+
+proc study::clamp {value low high} {
+    return [format %.2f [expr {min(max($value, $low), $high)}]]
+}
+
+# COUNT children of each parent row, every size scaled by its own
+# log-normal factor (sigma SPREAD) and held inside the draw's space, with
+# the parent's flavours.
+proc study::children {parents count seed spread} {
+    expr {srand($seed)}
+    set found {}
+    dict for {parent row} $parents {
+        set devices [dict get $row devices]
+        for {set k 1} {$k <= $count} {incr k} {
+            set scale {}
+            foreach knob {pull input foot drop dropLength bias biasLength} {
+                dict set scale $knob [expr {exp($spread * [gauss])}]
+            }
+            lassign [dict get $devices PM0] - pull
+            lassign [dict get $devices NM0] input
+            lassign [dict get $devices NM2] foot - - footFlavour
+            lassign [dict get $devices NM3] drop dropLength - dropFlavour
+            lassign [dict get $devices PM4] bias biasLength
+            set pull [clamp [expr {$pull * [dict get $scale pull]}] 0.15 1.00]
+            set input [clamp [expr {$input * [dict get $scale input]}] 0.42 2.00]
+            lappend found "child $k of $parent" [list \
+                PM0 [list 0.42 $pull 1] PM1 [list 0.42 $pull 1] \
+                NM0 [list $input 0.15 1] NM1 [list $input 0.15 1] \
+                NM2 [list [clamp [expr {$foot * [dict get $scale foot]}] 0.42 3.00] 0.15 1 $footFlavour] \
+                NM3 [list [clamp [expr {$drop * [dict get $scale drop]}] 0.42 3.00] \
+                    [clamp [expr {$dropLength * [dict get $scale dropLength]}] 0.15 2.00] 1 $dropFlavour] \
+                PM4 [list [clamp [expr {$bias * [dict get $scale bias]}] 0.42 1.50] \
+                    [clamp [expr {$biasLength * [dict get $scale biasLength]}] 0.35 1.00] 1]]
+        }
+    }
+    return $found
+}
+
+# Short mismatch runs of the held candidates in order of width, SHORTLIST
+# at a time, until the narrowest accepted width plus one site is passed.
+# SPREADS holds the runs made so far, which are not run again. Returns
+# {spreads accepted}, accepted being index -> {sites current}.
+proc study::choose {rows results held spreads work jobs} {
+    variable shortlist
+    set queue [queue $results $held $rows]
+    set accepted {}
+    set position 0
+    while {$position < [llength $queue]} {
+        if {[dict size $accepted]} {
+            set least [tcl::mathfunc::min {*}[lmap {index entry} $accepted {dict get $entry sites}]]
+            set next [fingers::sites [fingers::width [dict get $rows [lindex $queue $position]]]]
+            if {$next > $least + 1} {
+                break
+            }
+        }
+        set batch [lrange $queue $position [expr {$position + $shortlist - 1}]]
+        incr position $shortlist
+        set fresh [lmap index $batch {expr {[dict exists $spreads $index] ? [continue] : $index}}]
+        if {[llength $fresh]} {
+            set spreads [dict merge $spreads [mismatch [dict filter $rows script {index row} {
+                expr {$index in $fresh}
+            }] $work $jobs]]
+        }
+        foreach index $batch {
+            if {[accepted $results $index [dict get $spreads $index]]} {
+                dict set accepted $index [dict create \
+                    sites [fingers::sites [fingers::width [dict get $rows $index]]] \
+                    current [current $results $index]]
             }
         }
     }
-    return $least
+    return [list $spreads $accepted]
 }
 
-# Candidates in order of merit: accepted ones by their estimated width and
-# then their switch margin, the rest by rows missed, switch margin and time
-# over the limit.
-proc study::ranked {results judgements rows} {
-    set keys {}
-    dict for {index judgement} $judgements {
-        set misses [dict get $judgement misses]
-        set missed 0
-        dict for {row distance} $misses {
-            incr missed [expr {$distance > 0}]
+# Adds the figures of a stage to RESULTS.
+proc study::merge {results stage} {
+    dict for {point indices} [dict get $stage results] {
+        dict for {index figures} $indices {
+            dict set results $point $index $figures
         }
-        set late [expr {max([dict get $misses response], [dict get $misses recovery])}]
-        set accepted [dict get $judgement accepted]
-        set width [expr {$accepted ? [sites [lindex $rows [expr {$index - 1}]]] : 0}]
-        lappend keys [list $index [expr {!$accepted}] $missed $width \
-            [expr {-[margin $results $index]}] $late]
     }
-    set keys [lsort -real -index 5 $keys]
-    set keys [lsort -real -index 4 $keys]
-    set keys [lsort -integer -index 3 $keys]
-    set keys [lsort -integer -index 2 $keys]
-    set keys [lsort -integer -index 1 $keys]
-    return [lmap key $keys {lindex $key 0}]
+    return $results
+}
+
+# Candidates of a refinement round, numbered on from ROWS.
+proc study::offspring {rows labelsName parents count seed spread} {
+    upvar 1 $labelsName labels
+    set index [tcl::mathfunc::max {*}[dict keys $rows]]
+    set young {}
+    foreach {label changes} [children $parents $count $seed $spread] {
+        incr index
+        dict set labels $index $label
+        dict set rows $index [row $index $changes]
+        lappend young $index
+    }
+    return [list $rows $young]
+}
+
+# Runs STAGE through evaluate, or reads it from SAVED when that file is
+# given, and writes it to NAME.txt in WORK.
+proc study::stage {name rows indices references work jobs saved} {
+    if {$saved ne ""} {
+        return [load $saved]
+    }
+    set found [evaluate $rows $indices $references [file join $work $name] $jobs]
+    set handle [open [file join $work $name.txt] w]
+    puts $handle $found
+    close $handle
+    return $found
+}
+
+# Every simulation of the study; returns the state that the report reads.
+# SAVED may name the files of stages run before with this code and these
+# seeds (draw, refine, spreads), which are then read instead of run.
+proc study::run {work jobs {saved {}}} {
+    variable count
+    variable seed
+    variable binding
+    variable offspring
+    variable refineSeed
+    variable refineSpread
+    variable closeCount
+    variable closeSeed
+    variable closeSpread
+    foreach name {draw refine spreads} {
+        if {![dict exists $saved $name]} {
+            dict set saved $name ""
+        }
+    }
+
+    # draw
+    set labels {}
+    set rows {}
+    set index 0
+    foreach {label changes} [concat [references] [draw $count $seed]] {
+        incr index
+        dict set labels $index $label
+        dict set rows $index [row $index $changes]
+    }
+    set references [list 1 2]
+    set first [stage draw $rows [dict keys $rows] $references $work $jobs [dict get $saved draw]]
+
+    # first refinement, around every drawn candidate that held the modes rows
+    set parents [dict filter $rows script {index row} {
+        expr {$index in [dict get $first screened] && $index ni $references}
+    }]
+    lassign [offspring $rows labels $parents $offspring $refineSeed $refineSpread] rows young
+    set second [stage refine $rows $young {} $work $jobs [dict get $saved refine]]
+    set results [merge [merge {} $first] $second]
+    set held [lsort -integer [concat [dict get $first held] [dict get $second held]]]
+    set spreads [expr {[dict get $saved spreads] eq "" ? {} : [load [dict get $saved spreads]]}]
+    lassign [choose $rows $results $held $spreads $work $jobs] spreads accepted
+
+    # second refinement, close around every accepted candidate
+    set parents [dict filter $rows script {index row} {dict exists $accepted $index}]
+    lassign [offspring $rows labels $parents $closeCount $closeSeed $closeSpread] rows young
+    set third [stage close $rows $young {} $work $jobs ""]
+    set results [merge $results $third]
+    set held [lsort -integer [concat $held [dict get $third held]]]
+    lassign [choose $rows $results $held $spreads $work $jobs] spreads accepted
+    set best [expr {[dict size $accepted] ? [pick $accepted] : ""}]
+
+    # transfer curves of the pick, or of the best attempt, from a modes run
+    # of its own
+    set shown [expr {$best ne "" ? $best : [attempt $results $spreads]}]
+    if {$shown ne ""} {
+        set runs [decks $rows [list $shown] [points $binding] modes [file join $work shown]]
+        simulate $runs modes $jobs {}
+        foreach run $runs {
+            transfer [lindex $run 0] [lindex $run 1] 1 [file join $work transfer]
+        }
+    }
+    return [dict create labels $labels rows $rows results $results draw $first refine $second \
+        close $third held $held spreads $spreads accepted $accepted best $best shown $shown]
+}
+
+# Supply, Y with A = 1, B = 0 and Y with A = 0, B = 1 of one candidate at
+# one point, for benches/plot_study.py.
+proc study::transfer {point folder k out} {
+    lassign $point corner temp
+    file mkdir $out
+    set ab [waveform::load [file join $folder modes_10.txt]]
+    set ba [waveform::load [file join $folder modes_01.txt]]
+    set lines [list "supply y_ab y_ba"]
+    foreach supply [waveform::column $ab v(sup)] high [waveform::column $ab v(y$k)] \
+            low [waveform::column $ba v(y$k)] {
+        lappend lines "$supply $high $low"
+    }
+    set handle [open [file join $out ${corner}_$temp.txt] w]
+    puts $handle [join $lines \n]
+    close $handle
 }
 
 # ---------------------------------------------------------------------------
@@ -469,155 +874,349 @@ proc study::value_text {value format} {
     return [expr {$value eq "failed" ? "failed" : [format $format $value]}]
 }
 
-proc study::report {list rows results judgements order mismatch} {
-    variable corners
+# Drawn width of benches/strip.tcl as {drawn sites model errors}.
+proc study::strip {} {
+    global env
+    variable root
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on the PATH, so the test strip cannot be drawn"
+    }
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set folder [file join $root build study strip]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rc [file join $root benches strip.tcl] 2>@1} output]
+    cd $here
+    if {$failed || ![regexp {strip: drawn ([0-9.]+) um in (\d+) sites, model ([0-9.]+) um in \d+ sites, (\d+) DRC errors} \
+            $output -> drawn sites model errors]} {
+        error "benches/strip.tcl gave no width: [string range $output end-300 end]"
+    }
+    return [list $drawn $sites $model $errors]
+}
+
+# Held candidates with width, worst currents and worst mode change time.
+proc study::measures {state} {
+    set results [dict get $state results]
+    set found {}
+    foreach index [dict get $state held] {
+        dict set found $index [list \
+            [fingers::sites [fingers::width [dict get $state rows $index]]] \
+            [worst $results $index idd_fight] [worst $results $index idd_bias] \
+            [worst $results $index {t_nand t_nor}]]
+    }
+    return $found
+}
+
+proc study::devices_text {row} {
+    set parts {}
+    foreach device {PM0 NM0 NM2 NM3 PM4} {
+        lassign [dict get $row devices $device] w l nf flavour
+        append parts "$device $w/$l[expr {$flavour eq "nfet_01v8_lvt" ? " lvt" : ""}], "
+    }
+    return [string trimright $parts ", "]
+}
+
+proc study::report {state work} {
     variable binding
+    variable skewed
     variable temps
     variable window
-    variable sigma
-    variable copies
-    variable time_share
+    variable sigmas
     variable limit_ns
-    set best [lindex $order 0]
-    set accepted [dict get $judgements $best accepted]
-    set points [lmap point [dict keys $results] {
-        if {[lindex $point 0] ni $binding} continue
-        set point
-    }]
+    variable time_share
+    variable count
+    variable seed
+    variable copies
+    variable shortlist
+    variable yield
+    variable chunk
+    variable screen
+    variable offspring
+    variable refineSeed
+    variable refineSpread
+    variable closeCount
+    variable closeSeed
+    variable closeSpread
+    set results [dict get $state results]
+    set rows [dict get $state rows]
+    set labels [dict get $state labels]
+    set best [dict get $state best]
+    set shown [dict get $state shown]
+    set spreads [dict get $state spreads]
+    set held [dict get $state held]
+    set points [points $binding]
+    set measures [measures $state]
+    set front [front $measures]
+    set first 1
+    lassign $window low high
 
     set text ".. nornand_study.rst : written by benches/study.tcl (make study)\n\n"
     append text [string repeat = 32] "\n" "nornand2 sizing study\n" [string repeat = 32] "\n\n"
-    append text "The polymorphic gate is sized on its schematic with the kit's models,\
-        over tt, ss, ff, sf and fs at -40 C, 25 C and 100 C. Every candidate runs the two\
-        specification benches (benches/modes.sp and benches/response.sp) with their own\
-        post-processing, all candidates of a corner and temperature in one ngspice run.\
-        Every figure below comes from ``make study`` (benches/study.tcl).\n\n"
+    append text "The polymorphic gate is sized on its schematic with the kit's models, over tt,\
+        ss, ff, sf and fs at -40 C, 25 C and 100 C. Each candidate runs the two specification\
+        benches (benches/modes.sp and benches/response.sp) with their own post-processing,\
+        up to $chunk candidates to an ngspice run. The candidates are the first study's\
+        accepted sizing, the lead of the architecture's probe, $count core sizings drawn at\
+        random with seed $seed (Tcl's srand), $offspring children of each drawn candidate\
+        that held the modes rows (seed $refineSeed), and $closeCount closer children of each\
+        candidate accepted after that (seed $closeSeed). Every figure below comes from\
+        ``make study`` (benches/study.tcl) unless a section names another run.\n\n"
 
     # Acceptance
-    append text [title "1 Acceptance" =]
-    append text "A candidate is accepted when every binding row holds at the nine binding points\
-        (tt, ss and ff at each temperature) with margin for mismatch: both switch voltages\
-        at least [format %.0f [expr {$sigma * 1000}]] mV inside\
-        [lindex $window 0] V to [lindex $window 1] V, no NOR or NAND error, response and\
-        recovery within [format %.0f [expr {$time_share * $limit_ns}]] ns (half the limit),\
-        and a positive NAND margin at A = B = 1 (the first inverter's threshold less the level\
-        of X, at 1.10 V and 0.90 V). The 30 mV margin is about two mismatch sigmas of\
-        the accepted sizing (section 6).\n\n"
-    if {$accepted} {
-        append text "Candidate [lindex [lindex $list [expr {$best - 1}]] 0] ([dict get [lindex $rows [expr {$best - 1}]] name])\
-            is accepted. It is the size row of opshift_hd__nornand2_1 in cells/sizes.tcl.\n\n"
-    } else {
-        append text "No candidate meets every binding row. The three best attempts are\
-            listed in section 4, and the rows they miss stand in signoff/pending with the\
-            measured distance.\n\n"
+    append text [title "1 Search and acceptance" =]
+    append text "The draw covers the space listed below. The buffer keeps MP5 0.84 um, MN5\
+        0.42 um, MP6 1.00 um and MN6 0.65 um, all at 0.15 um. Widths and NM3's length are\
+        drawn on a log scale and the other lengths on a linear one, in steps of 10 nm.\n\n"
+    append text [table "20 20 20 40" {Device "Width (um)" "Length (um)" Flavour} {
+        {"PM0, PM1" 0.42 "0.15 to 1.00" pfet_01v8_hvt}
+        {"NM0, NM1" "0.42 to 2.00" 0.15 nfet_01v8}
+        {NM2 "0.42 to 3.00" 0.15 "nfet_01v8 or nfet_01v8_lvt, even odds"}
+        {NM3 "0.42 to 3.00" "0.15 to 2.00" "nfet_01v8 or nfet_01v8_lvt, even odds"}
+        {PM4 "0.42 to 1.50" "0.35 to 1.00" pfet_01v8_lvt}
+    }]
+    append text "A child scales each drawn size of its parent by its own log-normal factor\
+        (sigma $refineSpread for the first children, $closeSpread for the closer ones), keeps\
+        its parent's flavours and is held inside the same space.\
+        A coarse modes sweep at 10 mV steps at [join [lmap point $screen {join $point { }}] {, }] C\
+        passes the candidates whose switch voltages lie in the window and whose logic levels hold\
+        there. A candidate holds the binding rows when, at each of the nine binding points\
+        (tt, ss and ff at each temperature), both switch voltages lie in $low V to $high V,\
+        no NOR or NAND error occurs, response and recovery end within\
+        [format %.0f [expr {$time_share * $limit_ns}]] ns (half the [format %.0f $limit_ns] ns\
+        limit, to leave room for the extracted wiring), and the NAND margin at A = B = 1\
+        (the first inverter's threshold less the level of X, at 1.10 V and 0.90 V) is positive.\
+        The held candidates are short-listed in order of estimated width, $shortlist at a time,\
+        and each is run as $copies mismatch copies at tt and 25 C. It is accepted when the\
+        least distance of its switch voltages from the ends of the window is at least\
+        [format %.0f $sigmas] of its own sigmas, the larger of the two switch voltages',\
+        and at least [format %.0f [expr {$yield * 100}]]% of its copies keep both modes.\
+        Short-listing stops once the next width exceeds the narrowest accepted width by more\
+        than one site. The pick is the narrowest accepted candidate, and among those within one\
+        site of it, the one with the lowest sum of its greatest fight current and greatest\
+        bias current over the binding points.\n\n"
+    append text "The candidates went through the stages below.\n\n"
+    set stages [lmap name {draw refine close} {dict get $state $name}]
+    set parents [llength [lmap index [dict get $state draw screened] {expr {$index > 2 ? $index : [continue]}}]]
+    set young [expr {$offspring * $parents}]
+    set sizes [list "$count and 2 references" $young [expr {[dict size $rows] - $count - 2 - $young}]]
+    set table [list [linsert $sizes 0 candidates]]
+    foreach {label key} {
+        "held the coarse sweep (references always run on)" swept
+        "held the modes rows at the binding points" screened
+        "held every binding row" held
+    } {
+        lappend table [concat [list $label] [lmap stage $stages {llength [dict get $stage $key]}]]
+    }
+    lappend table [list "short-listed (own mismatch run), all stages" [dict size $spreads] -- --]
+    lappend table [list "accepted, all stages" [dict size [dict get $state accepted]] -- --]
+    append text [table "46 18 18 18" {Stage Draw "First children" "Closer children"} $table]
+
+    if {$shown eq ""} {
+        append text "No candidate holds every binding row.\n"
+        return $text
+    }
+    set row [dict get $rows $shown]
+    set estimate [fingers::width $row]
+    set sigma ""
+    if {[dict exists $spreads $shown vb_ab]} {
+        set sigma [expr {max([dict get $spreads $shown vb_ab sigma], [dict get $spreads $shown vb_ba sigma])}]
     }
 
     # Sizing
     append text [title "2 Sizing" =]
-    append text "The devices of the [expr {$accepted ? "accepted sizing" : "best attempt"}] are listed below.\n\n"
-    set table {}
-    dict for {device size} [dict get [lindex $rows [expr {$best - 1}]] devices] {
-        lassign $size w l nf
-        lappend table [list $device $w $l $nf]
+    if {$best ne ""} {
+        append text "Candidate $best ([dict get $labels $best]) is accepted, with an estimated width\
+            of [fingers::sites $estimate] sites ([format %.2f $estimate] um). Its devices are\
+            listed below, and they are the size row of opshift_hd__nornand2_1 in cells/sizes.tcl.\n\n"
+    } else {
+        append text "No candidate is accepted. The best attempt, the short-listed candidate whose\
+            switch margin falls least short of its two sigmas, is candidate $shown\
+            ([dict get $labels $shown]), with an estimated width of [fingers::sites $estimate] sites\
+            ([format %.2f $estimate] um). Its margin is [format %.1f [expr {1000 * [margin $results $shown]}]] mV\
+            against [format %.1f [expr {2000 * $sigma}]] mV for two of its sigmas. Its devices are\
+            listed below.\n\n"
     }
-    append text [table "25 25 25 25" {Device "W (um)" "L (um)" Fingers} $table]
+    set table {}
+    dict for {device size} [dict get $row devices] {
+        lassign $size w l nf flavour
+        if {$flavour eq ""} {
+            set flavour [expr {$device eq "PM4" ? "pfet_01v8_lvt" : [lindex [fingers::kind $device $size] 1]}]
+        }
+        lappend table [list $device $flavour $w $l $nf]
+    }
+    append text [table "20 30 15 15 15" {Device Flavour "W (um)" "L (um)" Fingers} $table]
+
+    # Width
+    append text [title "3 Width estimate" =]
+    append text "The estimate (tcl/fingers.tcl) splits each device into fingers no taller than its\
+        strip of the row template (0.65 um n, 1.00 um p), places them on the contacted pitch of\
+        their own length (0.27 um beside standard-cell devices, 0.28 um beside lvt ones, from\
+        the contact spacing of licon.11), and adds the two outer cuts and the diffusion spacing\
+        for each run. An lvt NMOS finger below an hvt pull-up is held to\
+        [format %.2f $fingers::under] um, so that its LVTN keeps 0.38 um from the template's\
+        HVTP strip (lvtn.9). For nornand2 the narrower of two floorplans counts: one with NM2\
+        and NM3 in a middle column below PM4 and without HVTP, and one that packs every run along\
+        its side with lvt fingers below the pull-ups. Pin access and inner wiring are not\
+        modelled. The checks below compare the estimate with drawn layouts. The nand2 cells are\
+        drawn by their recipes and pass signoff's drc. The test strip (benches/strip.tcl)\
+        holds an hvt pull-up, an lvt NMOS group of two fingers and a long lvt device in a\
+        column apart, and a 0.45 um lvt finger below an hvt pull-up, and is checked by\
+        Magic's DRC in the same run.\n\n"
+    set table {}
+    foreach name {opshift_hd__nand2_1 opshift_hd__nand2_4} {
+        set cell [sizes::cell $name]
+        set model [fingers::width $cell]
+        set drawn [expr {[dict get $cell sites] * $fingers::site}]
+        lappend table [list $name [format %.2f $model] [fingers::sites $model] [format %.2f $drawn] \
+            [dict get $cell sites] [format %+.0f%% [expr {100 * ($model - $drawn) / $drawn}]] \
+            [expr {[fingers::sites $model] - [dict get $cell sites]}] "signoff drc"]
+    }
+    lassign [strip] drawn sites model errors
+    lappend table [list "test strip" [format %.2f $model] [fingers::sites $model] [format %.2f $drawn] \
+        $sites [format %+.0f%% [expr {100 * ($model - $drawn) / $drawn}]] \
+        [expr {[fingers::sites $model] - $sites}] "$errors Magic DRC errors"]
+    append text [table "22 12 10 12 10 10 10 14" {Layout "Model (um)" "Model (sites)" "Drawn (um)" "Drawn (sites)" \
+        "Error" "Error (sites)" "DRC"} $table]
+    append text "The drawn width of a nand2 cell is its whole width in sites, while the strip's\
+        is the extent of its diffusion with half the diffusion spacing at each end. The width\
+        that counts for nornand2 is the drawn one of its layout.\n\n"
 
     # Candidates
-    append text [title "3 Candidates" =]
-    append text "The candidates tried are listed below, with their figures over the nine\
-        binding points. Currents are at 1.80 V. The width is an estimate in sites.\n\n"
+    append text [title "4 Held candidates" =]
+    append text "The candidates that hold every binding row are listed below in order of width,\
+        with their figures over the nine binding points. Currents are at 1.80 V. The margin is\
+        the least distance of a switch voltage from the ends of the window, and sigma the larger\
+        switch-voltage sigma of the candidate's own mismatch run, where it had one.\n\n"
     set table {}
-    foreach index $order {
-        set label [lindex [lindex $list [expr {$index - 1}]] 0]
-        set misses [dict get $judgements $index misses]
-        set missed [lmap row [dict keys $misses] {
-            if {[dict get $misses $row] == 0} continue
-            set row
-        }]
-        set verdict [expr {[dict get $judgements $index accepted] ? "accepted" :
-            ([llength $missed] ? "misses [join $missed {, }]" : "short of margin")}]
-        lappend table [list $index $label \
+    foreach index [queue $results $held $rows] {
+        set deviation --
+        set verdict "not short-listed"
+        if {[dict exists $spreads $index]} {
+            set spread [dict get $spreads $index]
+            if {[dict exists $spread failed]} {
+                set verdict "a copy has no switch"
+            } else {
+                set value [expr {max([dict get $spread vb_ab sigma], [dict get $spread vb_ba sigma])}]
+                set deviation [format %.1f [expr {$value * 1000}]]
+                set verdict [expr {[accepted $results $index $spread] ? "accepted" :
+                    "short by [format %.1f [expr {1000 * [shortfall $results $index $spread]}]] mV"}]
+            }
+        }
+        if {$index eq $best} {
+            set verdict "accepted, picked"
+        }
+        lappend table [list $index [dict get $labels $index] [devices_text [dict get $rows $index]] \
+            [fingers::sites [fingers::width [dict get $rows $index]]] \
             [range_text [span $results $index vb_ab $points] %.3f] \
             [range_text [span $results $index vb_ba $points] %.3f] \
-            [range_text [span $results $index t_nand $points] %.1f] \
-            [range_text [span $results $index t_nor $points] %.1f] \
+            [format %.1f [worst $results $index t_nand]] [format %.1f [worst $results $index t_nor]] \
             [range_text [span $results $index idd_fight $points] %.1f] \
             [range_text [span $results $index idd_bias $points] %.2f] \
-            [range_text [span $results $index nand_margin $points] %.3f] \
-            [sites [lindex $rows [expr {$index - 1}]]] $verdict]
+            [format %.1f [expr {1000 * [margin $results $index]}]] $deviation $verdict]
     }
-    append text [table "4 14 9 9 8 8 8 8 8 5 19" \
-        {"" Candidate "vb_ab (V)" "vb_ba (V)" "t_nand (ns)" "t_nor (ns)" "fight (uA)" "bias (uA)" "NAND margin (V)" Sites Verdict} $table]
+    append text [table "4 8 26 5 8 8 6 6 8 8 6 6 10" \
+        {"" Candidate "Core devices (W/L um)" Sites "vb_ab (V)" "vb_ba (V)" "t_nand max (ns)" "t_nor max (ns)" \
+         "fight (uA)" "bias (uA)" "Margin (mV)" "Sigma (mV)" Verdict} $table]
 
-    # Best attempts at each point
-    append text [title "4 Binding points" =]
-    set shown [expr {$accepted ? [list $best] : [lrange $order 0 2]}]
-    foreach index $shown {
-        set label [lindex [lindex $list [expr {$index - 1}]] 0]
-        append text "The figures of candidate $index ($label) at the binding points are listed below.\n\n"
-        set table {}
-        foreach corner $binding {
-            foreach temp $temps {
-                set figures [dict get $results [list $corner $temp] $index]
-                lappend table [list $corner $temp \
-                    [value_text [dict get $figures vb_ab] %.3f] [value_text [dict get $figures vb_ba] %.3f] \
-                    [dict get $figures nor_errors] [dict get $figures nand_errors] \
-                    [value_text [dict get $figures t_nand] %.1f] [value_text [dict get $figures t_nor] %.1f] \
-                    [value_text [dict get $figures idd_fight] %.1f] [value_text [dict get $figures idd_bias] %.2f]]
-            }
-        }
-        append text [table "8 8 10 10 8 8 10 10 10 10" \
-            {Corner "T (C)" "vb_ab (V)" "vb_ba (V)" "NOR errors" "NAND errors" "t_nand (ns)" "t_nor (ns)" "fight (uA)" "bias (uA)"} $table]
+    # Front
+    append text [title "5 Front" =]
+    append text "The held candidates that no other held candidate matches or betters in width,\
+        greatest fight current, greatest bias current and slowest mode change are listed below.\
+        The figure after them, drawn by benches/plot_study.py from this run, shows every held\
+        candidate with the front in red.\n\n"
+    set table {}
+    foreach index $front {
+        lassign [dict get $measures $index] sites fight bias time
+        lappend table [list $index [dict get $labels $index] $sites [format %.1f $fight] \
+            [format %.2f $bias] [format %.1f $time]]
     }
+    append text [table "10 20 15 15 15 20" {"" Candidate Sites "Fight max (uA)" "Bias max (uA)" "Slowest change (ns)"} $table]
+    append text ".. image:: nornand_front.png\n\n"
+    set handle [open [file join $work front.txt] w]
+    puts $handle "index sites fight bias time front"
+    dict for {index values} $measures {
+        puts $handle "$index $values [expr {$index in $front}]"
+    }
+    close $handle
+
+    # Binding points
+    append text [title "6 Binding points" =]
+    append text "The figures of candidate $shown at the binding points are listed below, with the\
+        fight and bias currents of the first study's sizing (candidate $first) at the same\
+        point in brackets.\n\n"
+    set table {}
+    foreach point $points {
+        lassign $point corner temp
+        set figures [dict get $results $point $shown]
+        set old [dict get $results $point $first]
+        lappend table [list $corner $temp \
+            [value_text [dict get $figures vb_ab] %.3f] [value_text [dict get $figures vb_ba] %.3f] \
+            [dict get $figures nor_errors] [dict get $figures nand_errors] \
+            [value_text [dict get $figures t_nand] %.1f] [value_text [dict get $figures t_nor] %.1f] \
+            [format %.3f [dict get $figures nand_margin]] \
+            "[format %.1f [dict get $figures idd_fight]] ([format %.1f [dict get $old idd_fight]])" \
+            "[format %.2f [dict get $figures idd_bias]] ([format %.2f [dict get $old idd_bias]])"]
+    }
+    append text [table "6 6 9 9 7 7 9 9 9 14 14" \
+        {Corner "T (C)" "vb_ab (V)" "vb_ba (V)" "NOR errors" "NAND errors" "t_nand (ns)" "t_nor (ns)" \
+         "NAND margin (V)" "Fight, first study (uA)" "Bias, first study (uA)"} $table]
 
     # Skewed corners
-    append text [title "5 Skewed corners" =]
-    append text "The stretch rows hold the same window at sf and fs. The figures of candidate\
-        $best there are listed below, with the distance by which the switch voltage leaves\
-        [lindex $window 0] V to [lindex $window 1] V.\n\n"
+    append text [title "7 Skewed corners" =]
+    append text "The stretch rows hold the same window at sf and fs. The switch voltages of\
+        candidate $shown and of the front there are listed below, each point with its count of\
+        NOR errors (at 1.80 V and 1.62 V) and NAND errors (at 1.10 V and 0.90 V). A switch\
+        voltage shown as failed means that Y never crosses half the supply between 1.80 V and\
+        0.80 V. With NAND errors the gate then stays a NOR throughout, and with NOR errors it\
+        is a NAND even at the nominal supply.\n\n"
     set table {}
-    foreach corner {sf fs} {
-        foreach temp $temps {
-            set figures [dict get $results [list $corner $temp] $best]
-            set distance ""
-            foreach figure {vb_ab vb_ba} {
-                set value [dict get $figures $figure]
-                if {$value eq "failed"} {
-                    set distance "no switch"
-                } elseif {$distance ne "no switch"} {
-                    set outside [expr {max([lindex $window 0] - $value, $value - [lindex $window 1], 0.0)}]
-                    set distance [format %.3f [expr {max($outside, $distance eq "" ? 0.0 : $distance)}]]
-                }
+    foreach index [lsort -unique -integer [concat [list $shown] $front]] {
+        foreach corner $skewed {
+            set cells [list $index $corner]
+            foreach temp $temps {
+                set figures [dict get $results [list $corner $temp] $index]
+                lappend cells "[value_text [dict get $figures vb_ab] %.3f] / [value_text [dict get $figures vb_ba] %.3f]\
+                    ([dict get $figures nor_errors] NOR, [dict get $figures nand_errors] NAND)"
             }
-            lappend table [list $corner $temp [value_text [dict get $figures vb_ab] %.3f] \
-                [value_text [dict get $figures vb_ba] %.3f] [dict get $figures nor_errors] \
-                [dict get $figures nand_errors] $distance]
+            lappend table $cells
         }
     }
-    append text [table "10 10 14 14 14 14 24" \
-        {Corner "T (C)" "vb_ab (V)" "vb_ba (V)" "NOR errors" "NAND errors" "Outside window (V)"} $table]
+    append text [table "10 10 26 26 26" {"" Corner "-40 C vb_ab / vb_ba (V), errors" "25 C" "100 C"} $table]
 
     # Mismatch
-    append text [title "6 Mismatch" =]
-    append text "Candidate $best was run for $copies mismatch samples at tt and 25 C with\
-        the kit's mismatch models, seeds 1 to $copies. The spread rows need the\
-        mean plus and minus three sigma inside the window, and the yield row a mean of at\
-        least 0.99 for both_kept.\n\n"
+    append text [title "8 Mismatch" =]
+    append text "Each short-listed candidate was run as $copies copies in one deck at tt_mm and\
+        25 C with seed $seed, the kit drawing the mismatch of every instance apart. Its figures\
+        are listed below. Section 9 gives the sigma of the committed sizing over 300 seeds at\
+        tt and 25 C, one ngspice run each, which is a second simulation of the figure that\
+        this section measures with copies in one deck.\n\n"
     set table {}
-    foreach figure {vb_ab vb_ba} {
-        set mean [dict get $mismatch $figure mean]
-        set deviation [dict get $mismatch $figure sigma]
-        lappend table [list $figure [format %.3f $mean] [format %.1f [expr {$deviation * 1000}]] \
-            "[format %.3f [expr {$mean - 3 * $deviation}]] to [format %.3f [expr {$mean + 3 * $deviation}]]"]
+    foreach index [lsort -integer [dict keys $spreads]] {
+        set spread [dict get $spreads $index]
+        if {[dict exists $spread failed]} {
+            lappend table [list $index -- -- -- -- -- -- [dict get $spread failed]]
+            continue
+        }
+        lappend table [list $index \
+            [format %.3f [dict get $spread vb_ab mean]] [format %.1f [expr {1000 * [dict get $spread vb_ab sigma]}]] \
+            [format %.3f [dict get $spread vb_ba mean]] [format %.1f [expr {1000 * [dict get $spread vb_ba sigma]}]] \
+            [format %.2f [dict get $spread both_kept mean]] [format %.1f [expr {1000 * [margin $results $index]}]] \
+            [expr {[accepted $results $index $spread] ? "accepted" :
+                "short by [format %.1f [expr {1000 * [shortfall $results $index $spread]}]] mV"}]]
     }
-    lappend table [list both_kept [format %.2f [dict get $mismatch both_kept mean]] -- --]
-    append text [table "25 25 25 25" {Figure Mean "Sigma (mV)" "Mean +- 3 sigma (V)"} $table]
+    append text [table "6 12 12 12 12 10 12 20" {"" "vb_ab mean (V)" "vb_ab sigma (mV)" "vb_ba mean (V)" \
+        "vb_ba sigma (mV)" "both_kept" "Margin (mV)" Verdict} $table]
+
+    # Spread
+    append text [title "9 Spread of the committed sizing" =]
+    append text ".. include:: nornand_spread.rst\n\n"
 
     # Transfer curves
-    append text [title "7 Transfer curves" =]
+    append text [title "10 Transfer curves" =]
     append text "The figure below shows Y against the supply for A = 1, B = 0 and for\
-        A = 0, B = 1 at each binding corner, drawn by benches/plot_study.py from the study's\
-        modes runs of candidate $best.\n\n"
+        A = 0, B = 1 at each binding corner, drawn by benches/plot_study.py from a modes run\
+        of candidate $shown alone.\n\n"
     append text ".. image:: nornand_transfer.png\n"
     return $text
 }
@@ -626,65 +1225,43 @@ proc study::report {list rows results judgements order mismatch} {
 # Command line
 # ---------------------------------------------------------------------------
 
-# Supply, Y with A = 1, B = 0 and Y with A = 0, B = 1 of one candidate at
-# each binding point, for benches/plot_study.py.
-proc study::transfer {points index out} {
-    variable binding
-    file mkdir $out
-    dict for {point folders} $points {
-        lassign $point corner temp
-        if {$corner ni $binding} {
-            continue
-        }
-        set folder [dict get $folders modes]
-        set ab [waveform::load [file join $folder modes_10.txt]]
-        set ba [waveform::load [file join $folder modes_01.txt]]
-        set lines [list "supply y_ab y_ba"]
-        foreach supply [waveform::column $ab v(sup)] high [waveform::column $ab v(y$index)] \
-                low [waveform::column $ba v(y$index)] {
-            lappend lines "$supply $high $low"
-        }
-        set handle [open [file join $out ${corner}_$temp.txt] w]
-        puts $handle [join $lines \n]
-        close $handle
-    }
-}
-
 proc study::main {argv} {
     variable root
-    lassign [char::arguments $argv [dict create --jobs [char::Cores] \
-        --out [file join $root doc nornand_study.rst] --work [file join $root build study]]] options extra
+    variable count
+    lassign [char::arguments $argv [dict create --jobs [char::Cores] --count $count --saved {} \
+        --out [file join $root doc nornand_study.rst] --work [file join $root build study] --reuse 0]] options extra
     if {[llength $extra]} {
-        error "usage: study.tcl ?--jobs N? ?--out FILE? ?--work DIR?"
+        error "usage: study.tcl ?--jobs N? ?--count N? ?--saved {draw FILE ...}? ?--out FILE? ?--work DIR? ?--reuse 1?"
     }
+    set count [dict get $options --count]
     set work [dict get $options --work]
-    set list [candidates]
-    set rows {}
-    set index 0
-    foreach {label changes} $list {
-        lappend rows [row [incr index] $changes]
+    file mkdir $work
+    set saved [file join $work state.txt]
+    if {[dict get $options --reuse]} {
+        set state [load $saved]
+    } else {
+        set state [run $work [dict get $options --jobs] [dict get $options --saved]]
+        set handle [open $saved w]
+        puts $handle $state
+        close $handle
     }
-    set list [lmap {label changes} $list {list $label $changes}]
-
-    set points [simulate $rows $work [dict get $options --jobs]]
-    set results {}
-    dict for {point folders} $points {
-        dict set results $point [figures $folders [llength $rows]]
-    }
-    set judgements {}
-    foreach index [range [llength $rows]] {
-        dict set judgements $index [judge $results $index]
-    }
-    set order [ranked $results $judgements $rows]
-    set best [lindex $order 0]
-    set mismatch [mismatch [lindex $rows [expr {$best - 1}]] $work [dict get $options --jobs]]
-    transfer $points $best [file join $work transfer]
 
     set handle [open [dict get $options --out] w]
-    puts -nonewline $handle [report $list $rows $results $judgements $order $mismatch]
+    puts -nonewline $handle [report $state $work]
     close $handle
-    puts "wrote [dict get $options --out]; candidate $best ([lindex [lindex $list [expr {$best - 1}]] 0]) is\
-        [expr {[dict get $judgements $best accepted] ? "accepted" : "the best attempt"}]"
+    set best [dict get $state best]
+    puts "wrote [dict get $options --out]; [expr {$best eq "" ? "no candidate is accepted" :
+        "candidate $best ([dict get $state labels $best]) is accepted"}]"
+}
+
+proc study::load {path} {
+    if {![file readable $path]} {
+        error "$path is missing; it is written by an earlier run"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "study.tcl"} {

@@ -1,13 +1,13 @@
 * opshift_hd__nornand2_2.cdl : written by tcl/cdl.tcl from cells/nornand2/nornand2.spice
 
 .subckt opshift_hd__nornand2_2 A B VGND VNB VPB VPWR Y
-XPM0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.30 m=1
-XPM1 X B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.30 m=1
-XNM0 X A Z VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 m=1
-XNM1 X B Z VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 m=1
-XNM2 Z G VGND VNB sky130_fd_pr__nfet_01v8 w=8.00 l=0.15 m=1
-XNM3 VPWR VPWR G VNB sky130_fd_pr__nfet_01v8 w=8.00 l=1.00 m=1
-XPM4 VGND VGND G VPB sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=1
+XPM0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.24 m=1
+XPM1 X B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.24 m=1
+XNM0 X A Z VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNM1 X B Z VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNM2 Z G VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.80 l=0.15 m=1
+XNM3 VPWR VPWR G VNB sky130_fd_pr__nfet_01v8_lvt w=0.70 l=2.00 m=1
+XPM4 VGND VGND G VPB sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 m=1
 XMP5 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=1
 XMN5 XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XMP6 Y XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=2

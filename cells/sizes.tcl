@@ -20,8 +20,11 @@ set families {
 # Size rows
 # ---------------------------------------------------------------------------
 
-# Each device is {W L fingers}, with W per finger in um. Names follow the
-# family's schematic template.
+# Each device is {W L fingers ?flavour?}, with W per finger in um. Names
+# follow the family's schematic template, and a device whose model the
+# template leaves open carries the kit's flavour, such as nfet_01v8_lvt.
+# The nornand2 widths are the estimate of tcl/fingers.tcl until their
+# layout is drawn.
 set sizes {
     opshift_hd__nand2_1 {
         family nand2  drive 1  sites 3
@@ -78,15 +81,15 @@ set sizes {
         }
     }
     opshift_hd__nornand2_1 {
-        family nornand2  drive 1  sites 64
+        family nornand2  drive 1  sites 22
         devices {
-            PM0 {0.42 0.30 1}
-            PM1 {0.42 0.30 1}
-            NM0 {2.00 0.15 1}
-            NM1 {2.00 0.15 1}
-            NM2 {8.00 0.15 1}
-            NM3 {8.00 1.00 1}
-            PM4 {0.84 0.35 1}
+            PM0 {0.42 0.24 1}
+            PM1 {0.42 0.24 1}
+            NM0 {0.58 0.15 1}
+            NM1 {0.58 0.15 1}
+            NM2 {1.80 0.15 1 nfet_01v8_lvt}
+            NM3 {0.70 2.00 1 nfet_01v8_lvt}
+            PM4 {1.50 1.00 1}
             MP5 {0.84 0.15 1}
             MN5 {0.42 0.15 1}
             MP6 {1.00 0.15 1}
@@ -94,15 +97,15 @@ set sizes {
         }
     }
     opshift_hd__nornand2_2 {
-        family nornand2  drive 2  sites 64
+        family nornand2  drive 2  sites 23
         devices {
-            PM0 {0.42 0.30 1}
-            PM1 {0.42 0.30 1}
-            NM0 {2.00 0.15 1}
-            NM1 {2.00 0.15 1}
-            NM2 {8.00 0.15 1}
-            NM3 {8.00 1.00 1}
-            PM4 {0.84 0.35 1}
+            PM0 {0.42 0.24 1}
+            PM1 {0.42 0.24 1}
+            NM0 {0.58 0.15 1}
+            NM1 {0.58 0.15 1}
+            NM2 {1.80 0.15 1 nfet_01v8_lvt}
+            NM3 {0.70 2.00 1 nfet_01v8_lvt}
+            PM4 {1.50 1.00 1}
             MP5 {0.84 0.15 1}
             MN5 {0.42 0.15 1}
             MP6 {1.00 0.15 2}

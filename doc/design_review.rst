@@ -28,11 +28,11 @@ and the test, run or pending row that holds it. A pending row is a key of
        tt and ss -40 C; an hvt PM4 leaves G near its threshold and Y rises
        after microseconds
      - serious
-     - PM4 is pfet_01v8_lvt. The sizing study (``make study``) found the cold
-       response limited by how low G settles at 0.90 V, and holds NM3 long
-       (8/1 um) against a 0.84/0.35 um PM4, which brings t_nand to 11.7 ns
-       at most over the nine binding points
-     - doc/nornand_study.rst sections 3 and 4; rows response_N and
+     - PM4 is pfet_01v8_lvt. The cold response is limited by how low G
+       settles at 0.90 V. The compact sizing of ``make study`` holds NM3
+       long (0.70/2.00 um, lvt) against a 1.50/1.00 um PM4, and t_nand is at
+       most 7.1 ns over the nine binding points
+     - doc/nornand_study.rst sections 4 and 6; rows response_N and
        recovery_N of signoff/nornand.toml, met on the schematic in every CI
        run (layout items pending as ``nornand:spec:*_N``)
    * - R2 skewed corners
@@ -41,10 +41,11 @@ and the test, run or pending row that holds it. A pending row is a key of
      - serious
      - binding rows at tt, ss and ff; the same window stands as stretch rows
        at sf and fs (locked in signoff/nornand.limits.toml). With the
-       accepted sizing the gate never turns NAND at sf and switches at up to
-       1.66 V at fs
+       compact sizing the gate never turns NAND at sf, and at fs it
+       switches at 1.79 V at -40 C and is a NAND at the nominal supply at
+       25 C and 100 C
      - stretch rows skew_* printed by every CI run; doc/nornand_study.rst
-       section 5; pending ``plan:case:skewed_switch_voltage``
+       section 7; pending ``plan:case:skewed_switch_voltage``
    * - R3 one figure, two values
      - a mismatch row on a figure printed once for each input state
      - serious
@@ -104,11 +105,12 @@ and the test, run or pending row that holds it. A pending row is a key of
    * - R11 fight current
      - the 20 uA stretch row against one minimum hvt pull-up
      - minor
-     - stays a stretch row. The study lengthened PM0 and PM1 to 0.30 um and
-       rechecked NAND at 0.90 V; the fight current is 34 uA to 72 uA at the
-       binding points
+     - stays a stretch row. The compact sizing keeps PM0 and PM1 at
+       0.42/0.24 um so that the NAND mode holds at 0.90 V and responds in
+       the cold; the fight current is 34.8 uA to 58.9 uA at the binding
+       points
      - stretch rows fight_current_N printed by every CI run;
-       doc/nornand_study.rst section 3
+       doc/nornand_study.rst sections 4 and 6
 
 2 Cases from the second review
 ==============================
@@ -156,3 +158,61 @@ shortest simulation that shows it, where one applies.
        outside CI). The whole of CI projects to 33 min
      - the stage table of README.md, which counts processes by cell kind
        and has a line for the installs
+
+3 Findings of the compact sizing review
+=======================================
+
+The findings below concern the width and static current of the
+polymorphic gate, and the two findings of the review of the compact
+sizing (R15 and R16). Each row gives the failing case, the fix and the run
+or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Cover
+   * - C1 width and static current
+     - the first study's sizing of nornand2_1 (NM2 8 um, NM3 8/1 um): an
+       estimated 64 sites, 21 times the kit's nor2_1, up to 72 uA of fight
+       current and 30 uA of bias current for one gate
+     - a second study draws 600 core sizings with NM2 and NM3 in either
+       flavour, refines around those that hold the modes rows, and picks
+       the narrowest that holds every binding row with two of its own
+       mismatch sigmas. The accepted sizing has an estimated 22 sites, 34.8
+       uA to 58.9 uA of fight current and 1.5 uA to 7.1 uA of bias current.
+       Its fight current at ss -40 C is 0.7 uA above the first sizing's
+     - ``make study`` (doc/nornand_study.rst sections 2 and 6); the
+       schematic rows of signoff/nornand.toml in every CI run; pending
+       ``plan:study:fight_below_first_sizing`` for the point at ss -40 C
+   * - R15 finger model blind to lvt
+     - the probe sizing on the kit's strip positions, where an lvt NMOS
+       finger below an hvt pull-up must keep its LVTN 0.38 um from HVTP
+     - tcl/fingers.tcl holds lvt fingers below the pull-ups to 0.45 um,
+       places lvt gates on their own contact spacing (0.055 um, licon.11),
+       and takes the narrower of a floorplan with NM2 and NM3 in a column
+       apart below PM4 and one that packs every run along its strip
+     - tests/fingers.test (the strip limits, the lvt pitch, both
+       floorplans, nand2_1 and nand2_4 against their drawn widths, and the
+       drawn test strip of benches/strip.tcl, clean in Magic's DRC at the
+       model's width, with a 0.52 um lvt finger that Magic must flag);
+       doc/nornand_study.rst section 3. The drawn width of nornand2 comes
+       with its layout (pending ``plan:cells:opshift_hd__nornand2_1``)
+   * - R16 mismatch margin set for other devices
+     - the probe sizing with NM2 and NM3 in nfet_01v8_lvt, whose switch
+       voltage spreads more than the fixed 30 mV margin assumed
+     - each short-listed candidate gets a 40-copy mismatch run of its own
+       and is accepted only with two of its sigmas of margin. The probe
+       lead measured 45 mV of sigma, not 21 mV, and is not accepted. The
+       accepted sizing measured 41 mV over 40 copies and 35 mV to 37 mV
+       over 300 seeds at each point of ``make spread``, where every sample
+       kept both modes. Its mean -+ 3 sigma leaves the window by up to 33
+       mV at ff -40 C and 25 mV at ss 100 C, outside tt, where the spread
+       rows are held
+     - doc/nornand_study.rst sections 4 and 8; ``make spread``
+       (doc/nornand_spread.rst, 300 samples at tt, ss and ff and at the
+       points of the highest and lowest switch voltage); tests/study.test
+       (accepted-margin, shortfall-hand, attempt-order)

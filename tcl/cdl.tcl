@@ -5,17 +5,23 @@
 source [file join [file dirname [info script]] sizes.tcl]
 namespace eval cdl {}
 
-# Fills {cell} and {DEVICE.w|l|nf} of a template from one size row.
+# Fills {cell} and {DEVICE.w|l|nf|flavour} of a template from one size row.
 proc cdl::render {row text source} {
     set name [dict get $row name]
     set map [list "{cell}" $name]
     dict for {device size} [dict get $row devices] {
-        if {[llength $size] != 3 || ![string is double -strict [lindex $size 0]]
+        if {[llength $size] ni {3 4} || ![string is double -strict [lindex $size 0]]
                 || ![string is double -strict [lindex $size 1]] || ![string is integer -strict [lindex $size 2]]} {
-            error "$name: device $device needs {W L fingers}, not {$size}"
+            error "$name: device $device needs {W L fingers ?flavour?}, not {$size}"
         }
-        lassign $size w l nf
+        lassign $size w l nf flavour
         lappend map "{$device.w}" $w "{$device.l}" $l "{$device.nf}" $nf
+        if {[llength $size] == 4} {
+            if {![regexp {^[np]fet_01v8(_lvt|_hvt)?$} $flavour]} {
+                error "$name: device $device has no kit flavour '$flavour'"
+            }
+            lappend map "{$device.flavour}" $flavour
+        }
     }
     set text [string map $map $text]
     if {[regexp {\{[^\}]*\}} $text unknown]} {

@@ -50,8 +50,8 @@ proc sizes::device {row device} {
     if {![dict exists $row devices $device]} {
         error "[dict get $row name] has no device $device in its size row"
     }
-    lassign [dict get $row devices $device] w l nf
-    return [dict create w $w l $l nf $nf]
+    lassign [dict get $row devices $device] w l nf flavour
+    return [dict create w $w l $l nf $nf flavour $flavour]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "sizes.tcl"} {

@@ -19,11 +19,25 @@ test cdl-unknown-device {a template device with no size row fails} -body {
 
 test cdl-garbled-size {a size that is no number fails} -body {
     cdl::render {name t_inv_1 devices {M0 {0.42 wide 1}}} $template cells/t/t.spice
-} -returnCodes error -match glob -result "*needs {W L fingers}*"
+} -returnCodes error -match glob -result "*needs {W L fingers ?flavour?}*"
 
 test cdl-short-size {a size row with two fields fails} -body {
     cdl::render {name t_inv_1 devices {M0 {0.42 0.15}}} $template cells/t/t.spice
-} -returnCodes error -match glob -result "*needs {W L fingers}*"
+} -returnCodes error -match glob -result "*needs {W L fingers ?flavour?}*"
+
+set flavoured "* test template\n\n.subckt {cell} A VGND Y\nXM0 Y A VGND VGND sky130_fd_pr__{M0.flavour} w={M0.w} l={M0.l} m={M0.nf}\n.ends {cell}\n"
+
+test cdl-flavour {the flavour of a size row names the model} -body {
+    regexp -inline -line {^XM0 .*$} [cdl::render {name t_inv_1 devices {M0 {0.42 0.15 1 nfet_01v8_lvt}}} $flavoured cells/t/t.spice]
+} -result {{XM0 Y A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 m=1}}
+
+test cdl-flavour-missing {a template that asks for a flavour the row lacks fails} -body {
+    cdl::render $row $flavoured cells/t/t.spice
+} -returnCodes error -match glob -result "*no value for {M0.flavour}*"
+
+test cdl-flavour-unknown {a flavour that is no kit device fails} -body {
+    cdl::render {name t_inv_1 devices {M0 {0.42 0.15 1 nfet_lowvt}}} $flavoured cells/t/t.spice
+} -returnCodes error -match glob -result "*no kit flavour 'nfet_lowvt'*"
 
 test cdl-no-subckt {a template without its .subckt line fails} -body {
     cdl::render $row "* nothing\n" cells/t/t.spice

@@ -1,0 +1,199 @@
+# ----------------------------------------------------------------------------
+# spread.tcl : 300-sample mismatch runs of the nornand2 sizing
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl rst.tcl]
+
+namespace eval spread {
+    variable root     [file dirname [file dirname [file normalize [info script]]]]
+    variable config   signoff/nornand.toml
+    variable samples  300
+    variable binding  {tt ss ff}
+    variable drives   {1 2}
+}
+
+# ---------------------------------------------------------------------------
+# Parsing
+# ---------------------------------------------------------------------------
+
+# Figures of one "modes CORNER temp=T: name=value, ..." line as a dict.
+proc spread::figures {text} {
+    set found {}
+    foreach item [split $text ,] {
+        if {![regexp {^\s*(\w+)=(\S.*?)\s*$} $item -> name value]} {
+            error "unreadable figure '[string trim $item]'"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Nominal switch voltages of drive 1 at the binding points of a
+# "signoff sim" output: {corner temp} -> {vb_ab vb_ba}.
+proc spread::nominal {output} {
+    variable binding
+    set found {}
+    foreach line [split $output \n] {
+        if {![regexp {^modes (\w+) temp=(-?[0-9.]+): (.*)$} $line -> corner temp text]
+                || $corner ni $binding} {
+            continue
+        }
+        set figures [figures $text]
+        set pair {}
+        foreach name {vb_ab_1 vb_ba_1} {
+            if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+                error "no $name at $corner, $temp C"
+            }
+            lappend pair [dict get $figures $name]
+        }
+        dict set found [list $corner [expr {round($temp)}]] $pair
+    }
+    if {[dict size $found] != 9} {
+        error "the output holds [dict size $found] binding points, not 9"
+    }
+    return $found
+}
+
+# Points with the highest and the lowest switch voltage of either state.
+proc spread::extremes {nominal} {
+    set high {}
+    set low {}
+    dict for {point pair} $nominal {
+        foreach value $pair {
+            if {$high eq "" || $value > [lindex $high 1]} {
+                set high [list $point $value]
+            }
+            if {$low eq "" || $value < [lindex $low 1]} {
+                set low [list $point $value]
+            }
+        }
+    }
+    return [list [lindex $high 0] [lindex $low 0]]
+}
+
+# Sigmas and mean -+ 3 sigma of the switch voltages and samples that kept
+# both modes, for each drive, from the output of one mismatch run.
+proc spread::mismatch {output} {
+    variable drives
+    if {![regexp -line {^modes \S+ temp=\S+ mismatch: (.*)$} $output -> text]} {
+        error "the output has no mismatch line"
+    }
+    set figures [figures $text]
+    set found {}
+    foreach drive $drives {
+        foreach {name row} [list vb_ab_$drive spread_ab_$drive vb_ba_$drive spread_ba_$drive] {
+            if {![dict exists $figures $name]
+                    || ![regexp {^[0-9.]+\.\.[0-9.]+\(sigma ([0-9.eE+-]+)\)$} [dict get $figures $name] -> sigma]} {
+                error "no spread of $name in the mismatch line"
+            }
+            if {![regexp -line "^row $row, \[^:\]*:.*3sigma of \\d+ samples; 2 values from (\[0-9.\]+) to (\[0-9.\]+)" \
+                    $output -> low high]} {
+                error "no $row row"
+            }
+            dict set found $drive $name [list $low $high $sigma]
+        }
+        if {![regexp -line "^row mode_yield_$drive, \[^:\]*: (\[0-9.eE+-\]+) .*mean of (\\d+) samples" $output -> mean count]} {
+            error "no mode_yield_$drive row"
+        }
+        dict set found $drive kept [expr {round($mean * $count)}]
+        dict set found $drive samples $count
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+# Output of one signoff sim run. The command exits 1 when a row misses,
+# which still counts as a finished run once it has printed its last line.
+proc spread::sim {arguments} {
+    variable root
+    variable config
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff sim $config modes --schematic {*}$arguments 2>@1} output options]
+    cd $here
+    set code [expr {$failed ? [lindex [dict get $options -errorcode] end] : 0}]
+    if {$code ni {0 1} || ![regexp -line {^Not a sign-off\.} $output]} {
+        error "signoff sim $arguments failed: [string range $output end-400 end]"
+    }
+    return $output
+}
+
+proc spread::report {high low runs} {
+    variable samples
+    set text ".. nornand_spread.rst : written by benches/spread.tcl (make spread)\n\n"
+    append text "The size rows of opshift_hd__nornand2_1 and _2 were run for $samples mismatch\
+        samples on their schematic with ``signoff sim signoff/nornand.toml modes --schematic\
+        --samples $samples``, at tt, ss and ff at 25 C and at the points of the highest and the\
+        lowest nominal switch voltage over the binding points ([join $high {, }] C and\
+        [join $low {, }] C, from the same command without samples). The results are listed\
+        below. A sample keeps both modes when all four NOR vectors hold at 1.62 V and all\
+        four NAND vectors at 1.10 V.\n\n"
+    set rows {}
+    foreach {point found} $runs {
+        lassign $point corner temp
+        dict for {drive figures} $found {
+            set cells [list "$corner, $temp C" opshift_hd__nornand2_$drive \
+                "[dict get $figures kept] of [dict get $figures samples]"]
+            foreach name [list vb_ab_$drive vb_ba_$drive] {
+                lassign [dict get $figures $name] low high sigma
+                lappend cells [format %.1f [expr {$sigma * 1000}]] "$low to $high"
+            }
+            lappend rows $cells
+        }
+    }
+    append text [rst::table "12 22 12 10 16 10 16" {Point Cell "Both modes kept" "vb_ab sigma (mV)" \
+        "vb_ab mean -+ 3 sigma (V)" "vb_ba sigma (mV)" "vb_ba mean -+ 3 sigma (V)"} $rows]
+    append text "\n[outside $runs]\n"
+    return $text
+}
+
+# Sentence on the points where mean -+ 3 sigma leaves 1.20 V to 1.50 V.
+proc spread::outside {runs} {
+    set found {}
+    foreach {point results} $runs {
+        set worst 0.0
+        dict for {drive figures} $results {
+            foreach name [list vb_ab_$drive vb_ba_$drive] {
+                lassign [dict get $figures $name] low high
+                set worst [expr {max($worst, 1.20 - $low, $high - 1.50)}]
+            }
+        }
+        if {$worst > 0} {
+            lappend found "[join $point {, }] C by [format %.0f [expr {$worst * 1000}]] mV"
+        }
+    }
+    if {![llength $found]} {
+        return "At every point mean -+ 3 sigma lies inside 1.20 V to 1.50 V."
+    }
+    return "Mean -+ 3 sigma leaves 1.20 V to 1.50 V at [join $found {, and at }]. The spread rows of\
+        the specification are held at tt only."
+}
+
+proc spread::main {out} {
+    variable samples
+    set nominal [nominal [sim {--samples 0}]]
+    lassign [extremes $nominal] high low
+    set runs {}
+    foreach point [list {tt 25} {ss 25} {ff 25} $high $low] {
+        if {[dict exists $runs $point]} {
+            continue
+        }
+        lassign $point corner temp
+        puts "spread: $samples samples at $corner, $temp C"
+        dict set runs $point [mismatch [sim [list --samples $samples --corner $corner --at temp=$temp]]]
+    }
+    set handle [open $out w]
+    puts -nonewline $handle [report $high $low $runs]
+    close $handle
+    puts "wrote $out"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "spread.tcl"} {
+    if {[catch {spread::main [lindex $argv 0]} message]} {
+        puts stderr "spread.tcl: $message"
+        exit 1
+    }
+}

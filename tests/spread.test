@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# spread.test : parsing of the 300-sample mismatch runs
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches spread.tcl]
+
+proc text {folder name} {
+    global root
+    set handle [open [file join $root tests $folder $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Nominal run
+# ---------------------------------------------------------------------------
+
+test nominal-points {nine binding points from a nominal run, skewed corners left out} -body {
+    set found [spread::nominal [text fixtures spread_nominal.txt]]
+    list [dict size $found] [dict get $found {ss -40}] [dict exists $found {fs 25}]
+} -result {9 {1.463 1.463} 0}
+
+test nominal-short {a run with eight binding points fails} -body {
+    spread::nominal [text cases spread_eight.txt]
+} -returnCodes error -match glob -result "*8 binding points, not 9*"
+
+test extremes-fixture {highest and lowest switch voltage of the fixture} -body {
+    spread::extremes [spread::nominal [text fixtures spread_nominal.txt]]
+} -result {{tt -40} {ff 100}}
+
+test extremes-order {the extremes do not hang on the order or the state} -body {
+    list [spread::extremes {{tt 25} {1.30 1.45} {ss -40} {1.44 1.21}}] \
+         [spread::extremes {{ss -40} {1.21 1.44} {tt 25} {1.45 1.30}}]
+} -result {{{tt 25} {ss -40}} {{tt 25} {ss -40}}}
+
+# ---------------------------------------------------------------------------
+# Mismatch run
+# ---------------------------------------------------------------------------
+
+test mismatch-fixture {sigmas and kept samples of a three-sample run} -body {
+    set found [spread::mismatch [text fixtures spread_mismatch.txt]]
+    list [dict get $found 1 vb_ab_1] [dict get $found 2 vb_ba_2] [dict get $found 1 kept] [dict get $found 2 samples]
+} -result {{1.4213 1.5114 0.015} {1.4042 1.5458 0.0236} 3 3}
+
+test mismatch-garbled {a switch voltage without its spread fails} -body {
+    spread::mismatch [text cases spread_garbled.txt]
+} -returnCodes error -match glob -result "*no spread of vb_ba_1*"
+
+test mismatch-missing {an output without a mismatch line fails} -body {
+    spread::mismatch [text fixtures spread_nominal.txt]
+} -returnCodes error -match glob -result "*no mismatch line*"
+
+test mismatch-no-yield {a mismatch line without the mode_yield row fails} -body {
+    set lines [lsearch -all -inline -not [split [text fixtures spread_mismatch.txt] \n] "row mode_yield_2*"]
+    spread::mismatch [join $lines \n]
+} -returnCodes error -match glob -result "*no mode_yield_2 row*"
+
+test mismatch-no-spread-row {a mismatch run without the spread_ba_1 row fails} -body {
+    set lines [lsearch -all -inline -not [split [text fixtures spread_mismatch.txt] \n] "row spread_ba_1*"]
+    spread::mismatch [join $lines \n]
+} -returnCodes error -match glob -result "*no spread_ba_1 row*"
+
+test outside-edges {mean -+ 3 sigma 1 mV past either end is named, and inside is not} -body {
+    set inside {1 {vb_ab_1 {1.2000 1.5000 0.03} vb_ba_1 {1.21 1.49 0.03}}}
+    list [spread::outside [list {tt 25} $inside]] \
+        [spread::outside [list {tt 25} $inside {ss 100} {1 {vb_ab_1 {1.30 1.501 0.03} vb_ba_1 {1.30 1.45 0.03}}} \
+            {ff -40} {1 {vb_ab_1 {1.25 1.45 0.03} vb_ba_1 {1.199 1.45 0.03}}}]]
+} -result {{At every point mean -+ 3 sigma lies inside 1.20 V to 1.50 V.} {Mean -+ 3 sigma leaves 1.20 V to 1.50 V at ss, 100 C by 1 mV, and at ff, -40 C by 1 mV. The spread rows of the specification are held at tt only.}}
+
+test figures-garbled {a figure without a value fails} -body {
+    spread::figures "vb_ab_1=1.3, vb_ba_1"
+} -returnCodes error -match glob -result "*unreadable figure 'vb_ba_1'*"
+
+cleanupTests

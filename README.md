@@ -46,12 +46,19 @@ below the supply and PM4 (pfet_01v8_lvt) discharges it when the supply
 falls. Above the switch voltage V_B the pull-down wins and the gate is a
 NOR. Below it G turns NM2 off and the gate is a NAND. Two inverters
 restore the ratioed node X and drive Y, and the drive 2 cell doubles the
-output inverter.
+output inverter. NM2 and NM3 are nfet_01v8_lvt in the committed sizing,
+whose estimated width is 22 sites (doc/nornand_study.rst, from `make
+study`).
 
-The sizing comes from `make study` (benches/study.tcl), which runs both
-specification benches over tt, ss, ff, sf and fs at -40 C, 25 C and 100 C
-for every candidate and writes doc/nornand_study.rst and its transfer
-curves. The benches in benches/ print the figures that
+The sizing comes from `make study` (benches/study.tcl). It draws core
+sizings at random with a fixed seed, with NM2 and NM3 in nfet_01v8 or
+nfet_01v8_lvt, runs both specification benches over tt, ss, ff, sf and fs
+at -40 C, 25 C and 100 C, gives each short-listed candidate a mismatch run
+of its own, and picks the narrowest candidate by a finger model of the row
+template (tcl/fingers.tcl). It writes doc/nornand_study.rst with its
+front and transfer-curve plots. `make spread` runs the committed size rows
+for 300 mismatch samples through `signoff sim` and writes
+doc/nornand_spread.rst. The benches in benches/ print the figures that
 signoff/nornand.limits.toml names, with post-processing in Tcl.
 
 The cells of the plan that are not built yet stand in `signoff/pending`
@@ -78,8 +85,9 @@ The test command is:
 
     make test
 
-`make study` reruns the sizing study of the polymorphic gate. It is not
-part of CI, and it needs matplotlib for its plot.
+`make study` reruns the sizing study of the polymorphic gate and `make
+spread` its 300-sample mismatch runs. Neither is part of CI, and the study
+needs matplotlib for its plots.
 
 `make views` copies the views from build/views/ into the committed folders
 (cdl/, lef/, lib/, verilog/ and doc/datasheets/). CI never runs it, so a
