@@ -828,8 +828,9 @@ proc study::run {work jobs {saved {}}} {
             transfer [lindex $run 0] [lindex $run 1] 1 [file join $work transfer]
         }
     }
+    set resumed [lmap name {draw refine spreads} {expr {[dict get $saved $name] eq "" ? [continue] : $name}}]
     return [dict create labels $labels rows $rows results $results draw $first refine $second \
-        close $third held $held spreads $spreads accepted $accepted best $best shown $shown]
+        close $third held $held spreads $spreads accepted $accepted best $best shown $shown resumed $resumed]
 }
 
 # Supply, Y with A = 1, B = 0 and Y with A = 0, B = 1 of one candidate at
@@ -962,6 +963,13 @@ proc study::report {state work} {
         that held the modes rows (seed $refineSeed), and $closeCount closer children of each\
         candidate accepted after that (seed $closeSeed). Every figure below comes from\
         ``make study`` (benches/study.tcl) unless a section names another run.\n\n"
+    set resumed [expr {[dict exists $state resumed] ? [dict get $state resumed] : {}}]
+    if {[llength $resumed]} {
+        set names {draw "the draw" refine "the first children" spreads "the mismatch runs made before"}
+        append text "This report comes from a run that read the saved results of earlier runs\
+            with the same seeds for [join [lmap name $resumed {dict get $names $name}] {, }]\
+            (option --saved), and ran the rest.\n\n"
+    }
 
     # Acceptance
     append text [title "1 Search and acceptance" =]

@@ -6,6 +6,8 @@ nornand2 sizing study
 
 The polymorphic gate is sized on its schematic with the kit's models, over tt, ss, ff, sf and fs at -40 C, 25 C and 100 C. Each candidate runs the two specification benches (benches/modes.sp and benches/response.sp) with their own post-processing, up to 25 candidates to an ngspice run. The candidates are the first study's accepted sizing, the lead of the architecture's probe, 600 core sizings drawn at random with seed 7 (Tcl's srand), 4 children of each drawn candidate that held the modes rows (seed 8), and 24 closer children of each candidate accepted after that (seed 9). Every figure below comes from ``make study`` (benches/study.tcl) unless a section names another run.
 
+This report comes from a run that read the saved results of earlier runs with the same seeds for the draw, the first children, the mismatch runs made before (option --saved), and ran the rest.
+
 1 Search and acceptance
 =======================
 

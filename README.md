@@ -87,7 +87,9 @@ The test command is:
 
 `make study` reruns the sizing study of the polymorphic gate and `make
 spread` its 300-sample mismatch runs. Neither is part of CI, and the study
-needs matplotlib for its plots.
+needs matplotlib for its plots. The study writes each stage under
+build/study/, and `tclsh benches/study.tcl --saved "draw FILE refine FILE
+spreads FILE"` reads those stages back instead of running them again.
 
 `make views` copies the views from build/views/ into the committed folders
 (cdl/, lef/, lib/, verilog/ and doc/datasheets/). CI never runs it, so a
