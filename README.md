@@ -119,28 +119,32 @@ characterises, runs `signoff run signoff/opshift_hd.toml` and
 and prints the time of each stage.
 
 The stage times below were measured by `.ci/run` on a fresh clone of
-commit c2bc3a1, with the whole run pinned to two cores (`taskset -c 0,1`)
+commit d23c1c5, with the whole run pinned to two cores (`taskset -c 0,1`)
 and an empty HOME. The projection adds the cells, block and benches of the
 plan that are not built yet, counted by deck. The characteriser runs one
 ngspice process for each cell and corner. The 18 processes of the six
-plain cells took 147 s on two cores, half of it for each family. A
+plain cells took 251 s on two cores, half of it for each family. The same
+stage took 147 s in the measuring run of commit c2bc3a1, with no change to
+the characteriser or its cells between the two, so the machines that run
+CI differ by up to 1.7 times and the projection uses the slower figure. A
 three-input cell (the kit's a21oi_1, whose B1 has three side states and so
 three arcs) took 31 s against 15 s for nand2_1, each characterised in full
 at tt_025C_1v80 with one job in a single timed run outside CI
 (`char::characterise` on the kit cell, `char/characterise.tcl --jobs 1` on
-nand2_1), so a21oi and o21ai are counted at twice the cost of nand2. The nornand sign-off ran on the
-schematics, and its projection doubles it for the extracted netlists.
+nand2_1), so a21oi and o21ai are counted at twice the cost of nand2. The
+nornand sign-off ran on the schematics, and its projection doubles it for
+the extracted netlists.
 
 | Stage | Measured (s) | Projected for the plan (min) | Basis of the projection |
 |---|---|---|---|
-| install | 0 | 2 | apt-get update and tcl, tcllib, make where missing |
+| install | 1 | 2 | apt-get update and tcl, tcllib, make where missing |
 | layouts, CDL, LEF | 2 | 0.1 | 16 cells |
-| extraction | 11 | 0.5 | 2 s a cell, 16 cells |
-| characterisation | 147 | 8.0 | 74 s a two-input family, twice that for a21oi and o21ai, 40 s for nornand2 |
+| extraction | 14 | 0.5 | 2 s a cell, 16 cells |
+| characterisation | 251 | 13.6 | 125 s a two-input family, twice that for a21oi and o21ai, 68 s for nornand2 |
 | verilog | 0 | 0.1 | 16 cells |
 | routed block | not built | 8 | the plan's budget |
-| signoff run opshift_hd | 28 | 6.5 | 16 cells, and the routed block's DRC and LVS (5 min, estimated) |
-| signoff run nornand | 157 | 5.2 | twice the schematic run, for the extracted netlists |
-| calibration, datasheets | 10 | 1.5 | one more process for each kit cell compared |
-| tests | 40 | 1.5 | |
-| total | 395 | 33.4 | within the 60 min limit |
+| signoff run opshift_hd | 49 | 7.2 | 16 cells, and the routed block's DRC and LVS (5 min, estimated) |
+| signoff run nornand | 193 | 6.4 | twice the schematic run, for the extracted netlists |
+| calibration, datasheets | 18 | 2.7 | one more process for each kit cell compared |
+| tests | 78 | 2.5 | |
+| total | 606 | 43.1 | within the 60 min limit |
