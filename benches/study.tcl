@@ -220,7 +220,7 @@ proc study::decks {rows indices points bench work} {
 
         set names [lmap k [range [llength $group]] {string cat study_$k}]
         if {$bench eq "sweep"} {
-            set body [string map {"dc vsup 1.8 0.8 -0.002" "dc vsup 1.8 0.8 -0.01"} [expand modes $names]]
+            set body [coarse [expand modes $names]]
         } else {
             set body [expand $bench $names]
         }
@@ -235,6 +235,16 @@ proc study::decks {rows indices points bench work} {
         }
     }
     return $runs
+}
+
+# The modes deck at 10 mV steps; a deck whose sweeps differ fails.
+proc study::coarse {deck} {
+    set fine "dc vsup 1.8 0.8 -0.002"
+    set count [regexp -all -line "^[string map {. \\.} $fine]\$" $deck]
+    if {$count != 4} {
+        error "the modes deck has $count sweeps '$fine', not 4"
+    }
+    return [string map [list $fine "dc vsup 1.8 0.8 -0.01"] $deck]
 }
 
 proc study::points {corners} {
@@ -755,12 +765,18 @@ proc study::offspring {rows labelsName parents count seed spread} {
 }
 
 # Runs STAGE through evaluate, or reads it from SAVED when that file is
-# given, and writes it to NAME.txt in WORK.
-proc study::stage {name rows indices references work jobs saved} {
+# given, and writes it to NAME.txt in WORK. TAG (its seeds and counts) is
+# stored with the stage, and a saved stage with another tag fails.
+proc study::stage {name tag rows indices references work jobs saved} {
     if {$saved ne ""} {
-        return [load $saved]
+        set found [load $saved]
+        if {![dict exists $found tag] || [dict get $found tag] ne $tag} {
+            error "$saved was made with [expr {[dict exists $found tag] ? [dict get $found tag] : "no tag"}], not $tag"
+        }
+        return $found
     }
     set found [evaluate $rows $indices $references [file join $work $name] $jobs]
+    dict set found tag $tag
     set handle [open [file join $work $name.txt] w]
     puts $handle $found
     close $handle
@@ -796,27 +812,42 @@ proc study::run {work jobs {saved {}}} {
         dict set rows $index [row $index $changes]
     }
     set references [list 1 2]
-    set first [stage draw $rows [dict keys $rows] $references $work $jobs [dict get $saved draw]]
+    set first [stage draw [list count $count seed $seed] $rows [dict keys $rows] $references \
+        $work $jobs [dict get $saved draw]]
 
     # first refinement, around every drawn candidate that held the modes rows
     set parents [dict filter $rows script {index row} {
         expr {$index in [dict get $first screened] && $index ni $references}
     }]
     lassign [offspring $rows labels $parents $offspring $refineSeed $refineSpread] rows young
-    set second [stage refine $rows $young {} $work $jobs [dict get $saved refine]]
+    set second [stage refine [list count $offspring seed $refineSeed spread $refineSpread] $rows $young {} \
+        $work $jobs [dict get $saved refine]]
     set results [merge [merge {} $first] $second]
     set held [lsort -integer [concat [dict get $first held] [dict get $second held]]]
-    set spreads [expr {[dict get $saved spreads] eq "" ? {} : [load [dict get $saved spreads]]}]
+    variable copies
+    set tag [list copies $copies seed $seed]
+    set spreads {}
+    if {[dict get $saved spreads] ne ""} {
+        set found [load [dict get $saved spreads]]
+        if {![dict exists $found tag] || [dict get $found tag] ne $tag} {
+            error "[dict get $saved spreads] holds no mismatch runs tagged $tag"
+        }
+        set spreads [dict get $found runs]
+    }
     lassign [choose $rows $results $held $spreads $work $jobs] spreads accepted
 
     # second refinement, close around every accepted candidate
     set parents [dict filter $rows script {index row} {dict exists $accepted $index}]
     lassign [offspring $rows labels $parents $closeCount $closeSeed $closeSpread] rows young
-    set third [stage close $rows $young {} $work $jobs ""]
+    set third [stage close [list count $closeCount seed $closeSeed spread $closeSpread] $rows $young {} \
+        $work $jobs ""]
     set results [merge $results $third]
     set held [lsort -integer [concat $held [dict get $third held]]]
     lassign [choose $rows $results $held $spreads $work $jobs] spreads accepted
     set best [expr {[dict size $accepted] ? [pick $accepted] : ""}]
+    set handle [open [file join $work spreads.txt] w]
+    puts $handle [list tag $tag runs $spreads]
+    close $handle
 
     # transfer curves of the pick, or of the best attempt, from a modes run
     # of its own
@@ -875,25 +906,24 @@ proc study::value_text {value format} {
     return [expr {$value eq "failed" ? "failed" : [format $format $value]}]
 }
 
-# Drawn width of benches/strip.tcl as {drawn sites model errors}.
-proc study::strip {} {
+# Magic run of a strip script (benches/strip.tcl or a case that sources
+# it) in FOLDER, as {drawn sites model modelSites errors}.
+proc study::strip {script folder} {
     global env
-    variable root
     if {[auto_execok magic] eq ""} {
         error "magic is not on the PATH, so the test strip cannot be drawn"
     }
     set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set folder [file join $root build study strip]
     file mkdir $folder
     set here [pwd]
     cd $folder
-    set failed [catch {exec magic -dnull -noconsole -rcfile $rc [file join $root benches strip.tcl] 2>@1} output]
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script 2>@1} output]
     cd $here
-    if {$failed || ![regexp {strip: drawn ([0-9.]+) um in (\d+) sites, model ([0-9.]+) um in \d+ sites, (\d+) DRC errors} \
-            $output -> drawn sites model errors]} {
-        error "benches/strip.tcl gave no width: [string range $output end-300 end]"
+    if {$failed || ![regexp {strip: drawn ([0-9.]+) um in (\d+) sites, model ([0-9.]+) um in (\d+) sites, (\d+) DRC errors} \
+            $output -> drawn sites model modelSites errors]} {
+        error "$script gave no width: [string range $output end-300 end]"
     }
-    return [list $drawn $sites $model $errors]
+    return [list $drawn $sites $model $modelSites $errors]
 }
 
 # Held candidates with width, worst currents and worst mode change time.
@@ -1080,7 +1110,8 @@ proc study::report {state work} {
             [dict get $cell sites] [format %+.0f%% [expr {100 * ($model - $drawn) / $drawn}]] \
             [expr {[fingers::sites $model] - [dict get $cell sites]}] "signoff drc"]
     }
-    lassign [strip] drawn sites model errors
+    variable root
+    lassign [strip [file join $root benches strip.tcl] [file join $work strip]] drawn sites model - errors
     lappend table [list "test strip" [format %.2f $model] [fingers::sites $model] [format %.2f $drawn] \
         $sites [format %+.0f%% [expr {100 * ($model - $drawn) / $drawn}]] \
         [expr {[fingers::sites $model] - $sites}] "$errors Magic DRC errors"]

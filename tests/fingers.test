@@ -7,6 +7,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl sizes.tcl]
 source [file join $root tcl fingers.tcl]
+source [file join $root benches study.tcl]
 
 proc um {value} {
     return [format %.3f $value]
@@ -132,19 +133,11 @@ test drawn-nand2 {the model's sites match the drawn nand2_1 and nand2_4} -body {
     }
 } -result {{3 3} {9 9}}
 
+# Sites drawn, sites of the model and Magic's DRC errors of a strip script.
 proc strip {script} {
-    global env root
-    set folder [makeDirectory strip_[file rootname [file tail $script]]]
-    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script 2>@1} output]
-    cd $here
-    if {$failed || ![regexp {strip: drawn ([0-9.]+) um in (\d+) sites, model [0-9.]+ um in (\d+) sites, (\d+) DRC errors} \
-            $output -> drawn sites model errors]} {
-        error "no strip line from $script: [string range $output end-300 end]"
-    }
-    return [list $sites $model $errors]
+    lassign [study::strip $script [makeDirectory strip_[file rootname [file tail $script]]]] \
+        drawn sites model modelSites errors
+    return [list $sites $modelSites $errors]
 }
 
 test drawn-strip {the drawn lvt strip is clean in Magic's DRC at the model's width} -body {

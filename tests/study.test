@@ -226,6 +226,30 @@ test expand-inner {the A = B = 1 sweep also writes each candidate's X} -body {
     regexp -line {^wrdata modes_11.txt .* v\(x1.x\) v\(x2.x\)$} $deck
 } -result 1
 
+test coarse-sweep {the coarse screen runs every modes sweep at 10 mV steps} -body {
+    set deck [study::coarse [study::expand modes {study_1 study_2}]]
+    list [regexp -all -line {^dc vsup 1.8 0.8 -0.01$} $deck] [regexp -all {\-0\.002} $deck]
+} -result {4 0}
+
+test coarse-changed {a modes deck whose sweeps differ fails} -body {
+    study::coarse [string map {"dc vsup 1.8 0.8 -0.002" "dc vsup 1.8 0.8 -0.001"} [study::expand modes {study_1}]]
+} -returnCodes error -match glob -result "*has 0 sweeps*not 4*"
+
+test stage-tag {a saved stage made with other seeds fails} -body {
+    set path [makeFile {results {} swept {} screened {} held {} tag {count 600 seed 8}} draw.txt]
+    study::stage draw {count 600 seed 7} {} {} {} [temporaryDirectory] 1 $path
+} -returnCodes error -match glob -result "*made with count 600 seed 8, not count 600 seed 7*"
+
+test stage-untagged {a saved stage without a tag fails} -body {
+    set path [makeFile {results {} swept {} screened {} held {}} draw.txt]
+    study::stage draw {count 600 seed 7} {} {} {} [temporaryDirectory] 1 $path
+} -returnCodes error -match glob -result "*made with no tag*"
+
+test stage-saved {a saved stage with its own tag is read back} -body {
+    set path [makeFile {results {} swept {3} screened {} held {} tag {count 600 seed 7}} draw.txt]
+    dict get [study::stage draw {count 600 seed 7} {} {} {} [temporaryDirectory] 1 $path] swept
+} -result 3
+
 test expand-response {the response bench keeps its loads, one per candidate} -body {
     regexp -all -line {^cy\d+ } [study::expand response {study_1 study_2 study_3 study_4}]
 } -result 4
