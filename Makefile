@@ -10,13 +10,14 @@ JOBS      ?= $(shell nproc)
 ALL_CELLS := $(shell tclsh tcl/sizes.tcl)
 DRAWN     := $(shell tclsh tcl/sizes.tcl drawn)
 CELL      ?=
+POLYMORPHIC := $(filter opshift_hd__nornand2_%,$(DRAWN))
 KIT_CELLS := sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 CONFIG    := signoff/opshift_hd.toml
 RECIPES   := $(wildcard cells/*/*.tcl) cells/sizes.tcl tcl/sizes.tcl tcl/layout.tcl tcl/build_layout.tcl
 LIBS      := $(CORNERS:%=build/views/lib/opshift_hd__%.lib)
 VIEWS     := cdl lef lib verilog
 
-.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets study spread test check clean
+.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets ramp study spread test check clean
 .DELETE_ON_ERROR:
 
 all: layout cdl extract lib verilog
@@ -79,7 +80,7 @@ build/views/verilog/%.v: $(TYPICAL) tcl/verilog.tcl tcl/liberty.tcl cells/sizes.
 
 views:
 	for view in $(VIEWS); do if [ -d build/views/$$view ]; then mkdir -p $$view && cp build/views/$$view/* $$view/; fi; done
-	if [ -d build/views/datasheets ]; then mkdir -p doc/datasheets && cp build/views/datasheets/*.rst doc/datasheets/; fi
+	if [ -d build/views/datasheets ]; then mkdir -p doc/datasheets && cp build/views/datasheets/*.rst build/views/datasheets/*.png doc/datasheets/; fi
 
 # ---------------------------------------------------------------------------
 # Sign-off, datasheets and tests
@@ -91,6 +92,14 @@ signoff:
 
 datasheets: calibrate
 	tclsh tcl/datasheet.tcl --out build/views/datasheets $(DRAWN)
+	for cell in $(POLYMORPHIC); do \
+	    klayout -zz -r doc/layout_png.py -rd gds=build/gds/$$cell.gds -rd out=build/views/datasheets/$$cell.png || exit 1; \
+	done
+
+# V_B of the nornand sign-off run against a slow supply ramp
+ramp:
+	@mkdir -p build/ramp
+	tclsh benches/ramp.tcl --out build/ramp/nornand_ramp.txt
 
 # ---------------------------------------------------------------------------
 # Sizing study of the polymorphic gate (not run in CI)
@@ -108,7 +117,7 @@ spread: cdl
 test: build/extracted/sky130_fd_sc_hd__a21oi_1.spice
 	tclsh tests/all.tcl
 
-check: signoff datasheets test
+check: signoff datasheets ramp test
 
 clean:
 	rm -rf build

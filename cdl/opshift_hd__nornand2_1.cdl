@@ -5,9 +5,9 @@ XPM0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.24 m=1
 XPM1 X B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.24 m=1
 XNM0 X A Z VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 XNM1 X B Z VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNM2 Z G VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1.80 l=0.15 m=1
+XNM2 Z G VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.50 l=0.15 m=5
 XNM3 VPWR VPWR G VNB sky130_fd_pr__nfet_01v8_lvt w=0.70 l=2.00 m=1
-XPM4 VGND VGND G VPB sky130_fd_pr__pfet_01v8_lvt w=1.50 l=1.00 m=1
+XPM4 VGND VGND G VPB sky130_fd_pr__pfet_01v8_lvt w=0.50 l=1.00 m=3
 XMP5 XB X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 m=1
 XMN5 XB X VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XMP6 Y XB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=1

@@ -23,8 +23,8 @@ set families {
 # Each device is {W L fingers ?flavour?}, with W per finger in um. Names
 # follow the family's schematic template, and a device whose model the
 # template leaves open carries the kit's flavour, such as nfet_01v8_lvt.
-# The nornand2 widths are the estimate of tcl/fingers.tcl until their
-# layout is drawn.
+# The nornand2 rows give the drawn fingers: NM2 in five and PM4 in three,
+# PM4 at the foot of the n-well so that its LVTN clears the next row's HVTP.
 set sizes {
     opshift_hd__nand2_1 {
         family nand2  drive 1  sites 3
@@ -81,15 +81,15 @@ set sizes {
         }
     }
     opshift_hd__nornand2_1 {
-        family nornand2  drive 1  sites 22
+        family nornand2  drive 1  sites 19
         devices {
             PM0 {0.42 0.24 1}
             PM1 {0.42 0.24 1}
             NM0 {0.58 0.15 1}
             NM1 {0.58 0.15 1}
-            NM2 {1.80 0.15 1 nfet_01v8_lvt}
+            NM2 {0.50 0.15 5 nfet_01v8_lvt}
             NM3 {0.70 2.00 1 nfet_01v8_lvt}
-            PM4 {1.50 1.00 1}
+            PM4 {0.50 1.00 3}
             MP5 {0.84 0.15 1}
             MN5 {0.42 0.15 1}
             MP6 {1.00 0.15 1}
@@ -97,15 +97,15 @@ set sizes {
         }
     }
     opshift_hd__nornand2_2 {
-        family nornand2  drive 2  sites 23
+        family nornand2  drive 2  sites 20
         devices {
             PM0 {0.42 0.24 1}
             PM1 {0.42 0.24 1}
             NM0 {0.58 0.15 1}
             NM1 {0.58 0.15 1}
-            NM2 {1.80 0.15 1 nfet_01v8_lvt}
+            NM2 {0.50 0.15 5 nfet_01v8_lvt}
             NM3 {0.70 2.00 1 nfet_01v8_lvt}
-            PM4 {1.50 1.00 1}
+            PM4 {0.50 1.00 3}
             MP5 {0.84 0.15 1}
             MN5 {0.42 0.15 1}
             MP6 {1.00 0.15 2}

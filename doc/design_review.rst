@@ -29,38 +29,49 @@ and the test, run or pending row that holds it. A pending row is a key of
        after microseconds
      - serious
      - PM4 is pfet_01v8_lvt. The cold response is limited by how low G
-       settles at 0.90 V. The compact sizing of ``make study`` holds NM3
-       long (0.70/2.00 um, lvt) against a 1.50/1.00 um PM4, and t_nand is at
-       most 7.1 ns over the nine binding points
-     - doc/nornand_study.rst sections 4 and 6; rows response_N and
-       recovery_N of signoff/nornand.toml, met on the schematic in every CI
-       run (layout items pending as ``nornand:spec:*_N``)
+       settles at 0.90 V. NM3 is long (0.70/2.00 um, lvt) against a PM4 of
+       three 0.50/1.00 um fingers at the foot of the n-well. On the
+       extracted netlists t_nand is at most 111 ns (X1) and 99 ns (X2), at
+       ss -40 C, against 7.1 ns on the study's schematic with one 1.50 um
+       finger. A standard-threshold PM4 of three 0.495/1.00 um fingers was
+       tried on the schematic and never switched at tt or ss -40 C
+     - rows response_N and recovery_N of ``signoff run
+       signoff/nornand.toml``, on the extracted netlists in every CI run;
+       doc/nornand_study.rst sections 4 and 6 for the schematic study
    * - R2 skewed corners
      - switch and truth rows at sf and fs, where the kit's skewed models move
        V_B out of its window
      - serious
      - binding rows at tt, ss and ff; the same window stands as stretch rows
-       at sf and fs (locked in signoff/nornand.limits.toml). With the
-       compact sizing the gate never turns NAND at sf, and at fs it
-       switches at 1.79 V at -40 C and is a NAND at the nominal supply at
-       25 C and 100 C
-     - stretch rows skew_* printed by every CI run; doc/nornand_study.rst
-       section 7; pending ``plan:case:skewed_switch_voltage``
+       at sf and fs (locked in signoff/nornand.limits.toml). On the
+       extracted cells the gate never turns NAND at sf, and at fs it is a
+       NAND over the whole sweep from 1.80 V down at -40 C, 25 C and 100 C
+     - stretch rows skew_* of ``signoff run signoff/nornand.toml``, on the
+       extracted netlists in every CI run, and section 7 of each nornand2
+       datasheet; doc/nornand_study.rst section 7; pending
+       ``plan:case:skewed_switch_voltage``
    * - R3 one figure, two values
      - a mismatch row on a figure printed once for each input state
      - serious
      - the modes bench prints vb_ab_N and vb_ba_N, each with its own window
        and 3-sigma row (locked)
-     - rows switch_ab_N, switch_ba_N, spread_ab_N and spread_ba_N, run in
+     - rows switch_ab_N, switch_ba_N, spread_ab_N and spread_ba_N of
+       ``signoff run signoff/nornand.toml``, on the extracted netlists in
        every CI run; tests/benches.test compares both states with a slow
-       supply ramp on a cell whose two states differ by 68 mV
+       supply ramp on a cell whose two states differ by 68 mV; benches/ramp.tcl
+       repeats V_B of A = 1, B = 0 at tt 25 C with a 20 us supply ramp on
+       the extracted netlist of nornand2_1 (doc/nornand_ramp.txt). On the
+       drawn cell the two states give the same switch voltage, so the ramp
+       catches a state with no switch (A = B) or a sweep off by a factor of
+       2, not A and B exchanged
    * - R4 response measured from the ramp's end
      - recovery at every corner, where Y crosses before a 10 ns ramp ends
      - serious
      - both times run from the start of the ramp, to Y at 0.45 V and 0.90 V
-     - benches/response.tcl; tests/benches.test feeds it a waveform that
-       crosses before the ramp ends (3.0 ns) and one that never crosses
-       (``failed``, never zero)
+     - benches/response.tcl, run on the extracted netlists by ``signoff run
+       signoff/nornand.toml`` in every CI run; tests/benches.test feeds it a
+       waveform that crosses before the ramp ends (3.0 ns) and one that
+       never crosses (``failed``, never zero)
    * - R5 committed views compared with themselves
      - every CI run, when the build writes into the committed folders
      - serious
@@ -199,8 +210,11 @@ or test that covers it.
        floorplans, nand2_1 and nand2_4 against their drawn widths, and the
        drawn test strip of benches/strip.tcl, clean in Magic's DRC at the
        model's width, with a 0.52 um lvt finger that Magic must flag);
-       doc/nornand_study.rst section 3. The drawn width of nornand2 comes
-       with its layout (pending ``plan:cells:opshift_hd__nornand2_1``)
+       doc/nornand_study.rst section 3. The drawn nornand2 is 19 sites
+       (X1) and 20 sites (X2) against the model's 22 and 23: the model
+       split NM3 into two 0.35 um fingers, under the 0.42 um least width of
+       nfet_01v8_lvt, where the layout draws one 0.70 um finger, and it
+       cannot see the drawn NM2 of five 0.50 um fingers
    * - R16 mismatch margin set for other devices
      - the probe sizing with NM2 and NM3 in nfet_01v8_lvt, whose switch
        voltage spreads more than the fixed 30 mV margin assumed
@@ -216,3 +230,27 @@ or test that covers it.
        (doc/nornand_spread.rst, 300 samples at tt, ss and ff and at the
        points of the highest and lowest switch voltage); tests/study.test
        (accepted-margin, shortfall-hand, attempt-order)
+   * - R17 lvt implants at the row edges
+     - two nornand2 cells in adjacent rows at some site offsets, where the
+       HVTP gap over the lvt column at the top edge meets the other cell's
+       HVTP sides closer than 0.38 um (hvtp.1, hvtp.2)
+     - PM4 sits at the foot of the n-well, so that its LVTN keeps 0.38 um
+       from the HVTP of any cell in the next row, and the LVTN of NM2 and
+       NM3 reaches the bottom edge with its sides on the site grid. Kit
+       cells next to it in every direction are clean. Closing the HVTP gap
+       at the top edge needs a full-width HVTP band there, which leaves no
+       room for a PM4 finger of the least width (0.42 um) under the 1.305
+       um n-well edge
+     - abutment check of ``signoff run signoff/opshift_hd.toml``; pending
+       ``opshift_hd:abutment:rows_2.72um/hvtp.*``
+   * - R18 drawn fingers move the switch voltage
+     - the study's NM2 of one 1.80 um lvt finger redrawn as four 0.45 um
+       fingers, which the row template allows below the G pad: V_B rose by
+       up to 88 mV, to 1.539 V at ss 100 C, on the schematic and after
+       extraction alike
+     - NM2 is five 0.50 um fingers (2.50 um) and PM4 three 0.50 um
+       fingers; the size rows give the drawn fingers, so the schematic and
+       the layout simulate the same devices. V_B is 1.291 V to 1.451 V and
+       its mean +- 3 sigma 1.26 V to 1.47 V at tt after extraction
+     - rows switch_*_N and spread_*_N of ``signoff run
+       signoff/nornand.toml`` in every CI run

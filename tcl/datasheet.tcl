@@ -13,6 +13,18 @@ namespace eval datasheet {
     variable site     0.46
     variable height   2.72
     variable kit_lef  sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+
+    # Rows of the polymorphic sign-off shown on a nornand2 page, by figure
+    variable modes {
+        switch_ab     "Switch voltage, A = 1, B = 0"   V
+        switch_ba     "Switch voltage, A = 0, B = 1"   V
+        spread_ab     "Mean +- 3 sigma, A = 1, B = 0"  V
+        spread_ba     "Mean +- 3 sigma, A = 0, B = 1"  V
+        response      "Response, 1.80 V to 0.90 V"     ns
+        recovery      "Recovery, 0.90 V to 1.80 V"     ns
+        fight_current "Fight current, A = 1, B = 0"    uA
+        bias_current  "Bias current, A = B = 0"        uA
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -21,7 +33,7 @@ namespace eval datasheet {
 
 proc datasheet::slurp {path what} {
     if {![file readable $path]} {
-        error "$what $path is missing; run [dict get {report {signoff run signoff/opshift_hd.toml} calibration {make calibrate}} $what] first"
+        error "$what $path is missing; run [dict get {report {signoff run signoff/opshift_hd.toml} calibration {make calibrate} values {signoff run signoff/nornand.toml} picture {make datasheets}} $what] first"
     }
     set handle [open $path]
     set text [read $handle]
@@ -91,6 +103,53 @@ proc datasheet::status {report check name} {
     return pass
 }
 
+# Records of the polymorphic sign-off's values.csv: dicts of row, where,
+# value and unit, from the extracted netlists only.
+proc datasheet::values {path} {
+    set lines [split [string trim [slurp $path values]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with the header row,where,value,unit,netlist"
+    }
+    set records {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {![regexp {^([a-z_0-9]+),("[^"]*"|[^,"]*),([^,]*),([^,]*),([a-z]+)$} $line -> row where value unit netlist]} {
+            error "$path line $number is not understood: $line"
+        }
+        if {![string is double -strict $value]} {
+            error "$path line $number has no number: $line"
+        }
+        if {$netlist eq "layout"} {
+            lappend records [dict create row $row where [string trim $where \"] value $value unit $unit]
+        }
+    }
+    return $records
+}
+
+# Least and greatest value of one row, each with the point that gave it,
+# as {least where greatest where}; empty when the row has no value.
+proc datasheet::span {records row} {
+    set least {}
+    set greatest {}
+    foreach record $records {
+        if {[dict get $record row] ne $row} {
+            continue
+        }
+        set value [dict get $record value]
+        if {$least eq "" || $value < [lindex $least 0]} {
+            set least [list $value [dict get $record where]]
+        }
+        if {$greatest eq "" || $value > [lindex $greatest 0]} {
+            set greatest [list $value [dict get $record where]]
+        }
+    }
+    if {$least eq ""} {
+        return {}
+    }
+    return [concat $least $greatest]
+}
+
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
@@ -123,11 +182,12 @@ proc datasheet::figures {library row} {
 # Page
 # ---------------------------------------------------------------------------
 
-proc datasheet::page {row libraries report calibration} {
+proc datasheet::page {row libraries report calibration {values {}}} {
     variable corners
     variable checks
     variable site
     variable height
+    set polymorphic [expr {[dict get $row family] eq "nornand2"}]
     set name [dict get $row name]
     set kit [dict get $row kit]_[dict get $row drive]
     set sites [dict get $row sites]
@@ -146,8 +206,17 @@ proc datasheet::page {row libraries report calibration} {
     append text "[string repeat = [string length $name]]\n[rst::title $name =]\n"
 
     append text [rst::title "1 Function" =] "\n"
-    append text "The cell is a [string toupper [dict get $row family]] of drive [dict get $row drive].\
-        Its Liberty function is ``Y = [dict get $row function]``.\n\n"
+    if {$polymorphic} {
+        append text "The cell is a NOR2 of drive [dict get $row drive] at the nominal supply and\
+            turns into a NAND2 once the supply falls below its switch voltage, so that a supply\
+            pulled down corrupts the state it holds. Its Liberty function and Verilog model are\
+            the NOR2, ``Y = [dict get $row function]``, and it is marked dont_use and dont_touch\
+            with a footprint of its own, so it is placed only by name. Section 7 gives the NAND\
+            mode.\n\n"
+    } else {
+        append text "The cell is a [string toupper [dict get $row family]] of drive [dict get $row drive].\
+            Its Liberty function is ``Y = [dict get $row function]``.\n\n"
+    }
 
     append text [rst::title "2 Pins" =] "\n"
     append text "The pins are listed below. Input capacitances are the mean of rise and fall at\
@@ -168,6 +237,14 @@ proc datasheet::page {row libraries report calibration} {
         its kit counterpart $kit, from ``make layout``. Its drawn area is\
         [dict get $report figures $area_key] um2, from the lvs check of\
         ``signoff run signoff/opshift_hd.toml``.\n\n"
+    if {$polymorphic} {
+        set nor2 [kit_sites sky130_fd_sc_hd__nor2_1]
+        append text "Its area is [format %.1f [expr {double($sites) / $nor2}]] times that of\
+            sky130_fd_sc_hd__nor2_1 ($nor2 sites). The layout is shown below, drawn from\
+            build/gds/$name.gds by doc/layout_png.py in ``make datasheets``. Z and X cross\
+            the cell on met1.\n\n"
+        append text ".. image:: $name.png\n   :width: 100%\n\n"
+    }
 
     append text [rst::title "4 Timing and power" =] "\n"
     append text "The figures below come from ``make lib`` (char/characterise.tcl on\
@@ -198,6 +275,54 @@ proc datasheet::page {row libraries report calibration} {
         [dict get $calibration corner], at [dict get $calibration points] points of the kit's\
         index, by ``make calibrate``. Its median delay error against the kit's Liberty is\
         [dict get $calibration median_error_pct]%.\n"
+    if {$polymorphic} {
+        append text "\n" [modes $row $values]
+    }
+    return $text
+}
+
+# NAND mode of a nornand2 page, from the polymorphic sign-off.
+proc datasheet::modes {row records} {
+    variable modes
+    set drive [dict get $row drive]
+    set text [rst::title "7 NAND mode" =]
+    append text "\nThe figures below come from ``signoff run signoff/nornand.toml`` on the netlist\
+        extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The switch\
+        voltage is the supply at which Y crosses half the supply as the supply falls. The\
+        spread rows are the mean +- 3 sigma of 100 mismatch samples at tt. The fight current\
+        flows for as long as the inputs differ, and the bias current in every state, both at\
+        1.80 V. The cell's Liberty leakage states carry them.\n\n"
+    set rows {}
+    foreach {figure label unit} $modes {
+        set span [span $records ${figure}_$drive]
+        if {![llength $span]} {
+            error "the polymorphic sign-off has no value of ${figure}_$drive"
+        }
+        lassign $span least low greatest high
+        lappend rows [list $label $unit [format %.4g $least] $low [format %.4g $greatest] $high]
+    }
+    append text [rst::table "28 8 12 20 12 20" {Figure Unit Least Where Greatest Where} $rows] "\n"
+
+    # skewed corners, held by stretch rows only
+    append text "At the skewed corners the switch point rests on fights between n and p devices\
+        that the kit's models move by a few hundred millivolts. "
+    set skew [span $records skew_ab_$drive]
+    if {![llength $skew]} {
+        append text "In the sign-off run no switch voltage was found at sf or fs: "
+    } else {
+        append text "In the sign-off run the switch voltage at sf and fs lay between\
+            [format %.3f [lindex $skew 0]] V ([lindex $skew 1]) and [format %.3f [lindex $skew 2]] V\
+            ([lindex $skew 3]) where one was found. "
+    }
+    set nor [span $records skew_nor_$drive]
+    set nand [span $records skew_nand_$drive]
+    if {![llength $nor] || ![llength $nand]} {
+        error "the polymorphic sign-off has no skew_nor_$drive or skew_nand_$drive"
+    }
+    append text "up to [format %.0f [lindex $nor 2]] of the four NOR vectors failed at 1.80 V and\
+        1.62 V ([lindex $nor 3]), and up to [format %.0f [lindex $nand 2]] of the four NAND\
+        vectors at 1.10 V and 0.90 V ([lindex $nand 3]). The skewed corners are a known\
+        weakness of this structure.\n"
     return $text
 }
 
@@ -241,6 +366,7 @@ proc datasheet::main {arguments} {
     set out build/views/datasheets
     set report build/signoff/opshift_hd/report.json
     set calibration build/char/calibration.txt
+    set values build/signoff/nornand/spec/values.csv
     set lib lib
     set names {}
     while {[llength $arguments]} {
@@ -249,6 +375,7 @@ proc datasheet::main {arguments} {
             --out         {set arguments [lassign $arguments out]}
             --report      {set arguments [lassign $arguments report]}
             --calibration {set arguments [lassign $arguments calibration]}
+            --values      {set arguments [lassign $arguments values]}
             --lib         {set arguments [lassign $arguments lib]}
             default       {lappend names $word}
         }
@@ -260,8 +387,14 @@ proc datasheet::main {arguments} {
         dict set libraries $corner [liberty::read [file join $lib opshift_hd__$corner.lib] {*}$names]
     }
     file mkdir $out
+    set records {}
     foreach name $names {
-        set text [page [sizes::cell $name] $libraries $report $calibration]
+        if {[dict get [sizes::cell $name] family] eq "nornand2" && ![llength $records]} {
+            set records [datasheet::values $values]
+        }
+    }
+    foreach name $names {
+        set text [page [sizes::cell $name] $libraries $report $calibration $records]
         set handle [open [file join $out $name.rst] w]
         puts -nonewline $handle $text
         close $handle

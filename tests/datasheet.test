@@ -106,3 +106,35 @@ test datasheet-kit-missing {a cell missing from the kit's LEF fails} -body {
 } -returnCodes error -match glob -result "*no size for nokit__nand2_1*"
 
 cleanupTests
+
+# ---------------------------------------------------------------------------
+# Polymorphic sign-off figures
+# ---------------------------------------------------------------------------
+
+test values-layout-only {rows of the extracted netlists are read, the schematic's left out} -body {
+    set records [datasheet::values tests/cases/datasheet_values.csv]
+    list [llength $records] [dict get [lindex $records 3] where]
+} -result {5 {tt, 3sigma of 100 samples}}
+
+test values-garbled {a value that is no number fails} -body {
+    datasheet::values tests/cases/datasheet_values_garbled.csv
+} -returnCodes error -match glob -result "*line 2 has no number*"
+
+test values-header {a file without the unit column fails} -body {
+    datasheet::values tests/cases/datasheet_values_header.csv
+} -returnCodes error -match glob -result "*does not start with the header*"
+
+test values-missing {a missing file names the run that writes it} -body {
+    datasheet::values tests/cases/no_such_values.csv
+} -returnCodes error -match glob -result "*missing; run signoff run signoff/nornand.toml first"
+
+test span-both-orders {least and greatest with their points, whatever the order} -body {
+    set records [datasheet::values tests/cases/datasheet_values.csv]
+    list [datasheet::span $records switch_ab_1] [datasheet::span [lreverse $records] switch_ab_1]
+} -result {{1.29 {ff temp=-40} 1.45 {ss temp=100}} {1.29 {ff temp=-40} 1.45 {ss temp=100}}}
+
+test span-absent {a row with no value gives nothing, and the page fails on it} -body {
+    set records [datasheet::values tests/cases/datasheet_values.csv]
+    list [datasheet::span $records response_1] \
+        [catch {datasheet::modes {drive 1} $records} message] $message
+} -result {{} 1 {the polymorphic sign-off has no value of switch_ba_1}}

@@ -201,3 +201,35 @@ test number-format "numbers take the kit's fixed form, tiny ones an exponent" -b
 } -result {0.0023000000 3.000000e-08 0.0000000000}
 
 cleanupTests
+
+# ---------------------------------------------------------------------------
+# Committed Liberty of the polymorphic cells
+# ---------------------------------------------------------------------------
+
+set typical [file join $root lib opshift_hd__tt_025C_1v80.lib]
+
+test polymorphic-dont-use "nornand2 is dont_use and dont_touch on a footprint of its own, and nor2 is neither" -body {
+    set library [liberty::read $typical opshift_hd__nornand2_1 opshift_hd__nornand2_2 opshift_hd__nor2_1]
+    set found {}
+    foreach name {opshift_hd__nornand2_1 opshift_hd__nornand2_2 opshift_hd__nor2_1} {
+        set cell [liberty::cell $library $name]
+        lappend found [liberty::attribute $cell dont_use false] [liberty::attribute $cell dont_touch false] \
+            [liberty::bare [liberty::attribute $cell cell_footprint]]
+    }
+    set found
+} -result {true true opshift_hd__nornand2 true true opshift_hd__nornand2 false false opshift_hd__nor2}
+
+test polymorphic-fight-leakage "the states with A and B apart carry the fight current, over 20 uW and five times the others" -body {
+    set library [liberty::read $typical opshift_hd__nornand2_1 opshift_hd__nornand2_2]
+    set found {}
+    foreach name {opshift_hd__nornand2_1 opshift_hd__nornand2_2} {
+        set states {}
+        foreach group [liberty::groups [liberty::cell $library $name] leakage_power] {
+            dict set states [liberty::bare [liberty::attribute $group when]] [liberty::attribute $group value]
+        }
+        set apart [expr {min([dict get $states A&!B], [dict get $states !A&B])}]
+        set alike [expr {max([dict get $states A&B], [dict get $states !A&!B])}]
+        lappend found [expr {$apart > 20000.0 && $apart > 5.0 * $alike}]
+    }
+    set found
+} -result {1 1}

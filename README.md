@@ -28,15 +28,20 @@ give their figures at each corner.
 | opshift_hd__nor2_1 | Y = !(A \| B) | 3 | 3 |
 | opshift_hd__nor2_2 | Y = !(A \| B) | 5 | 5 |
 | opshift_hd__nor2_4 | Y = !(A \| B) | 9 | 9 |
+| opshift_hd__nornand2_1 | Y = !(A \| B), and !(A & B) below V_B | 19 | 3 (nor2_1) |
+| opshift_hd__nornand2_2 | Y = !(A \| B), and !(A & B) below V_B | 20 | 5 (nor2_2) |
 
 A drive is a size row: the recipes draw as many fingers as the row gives,
 with the B fingers on the left and the A fingers on the right, each group
 joined by one poly bar under its pin.
 
-The polymorphic gates opshift_hd__nornand2_1 and _2 exist so far as a
-schematic template (cells/nornand2/nornand2.spice) and size rows. They are
-signed off against their specification on the schematic by
-`signoff run signoff/nornand.toml`, and their layout is not drawn yet.
+The polymorphic gates opshift_hd__nornand2_1 and _2 are signed off with
+the others by `signoff run signoff/opshift_hd.toml`, as NOR2 cells that no
+tool may map or swap (dont_use, dont_touch, a footprint of their own), and
+against their specification on the extracted netlists by
+`signoff run signoff/nornand.toml`. Two of them in adjacent rows fail the
+abutment check at some site offsets (signoff/pending, finding R17 of
+doc/design_review.rst).
 
 ## 2 Polymorphic NOR/NAND
 
@@ -46,9 +51,14 @@ below the supply and PM4 (pfet_01v8_lvt) discharges it when the supply
 falls. Above the switch voltage V_B the pull-down wins and the gate is a
 NOR. Below it G turns NM2 off and the gate is a NAND. Two inverters
 restore the ratioed node X and drive Y, and the drive 2 cell doubles the
-output inverter. NM2 and NM3 are nfet_01v8_lvt in the committed sizing,
-whose estimated width is 22 sites (doc/nornand_study.rst, from `make
-study`).
+output inverter. NM2 and NM3 are nfet_01v8_lvt. The layout
+(cells/nornand2/nornand2.tcl) places the inputs, the lvt devices and the
+buffer in three columns, with Z and X crossing on met1, and is 19 sites
+wide for X1 and 20 for X2. NM2 is drawn in five 0.50 um fingers, wider than
+the study's single 1.80 um finger, because narrow lvt fingers raised V_B by
+up to 88 mV (finding R18). `benches/ramp.tcl` repeats the switch voltage of
+the sign-off run with a slow supply ramp on the extracted netlist and
+writes doc/nornand_ramp.txt.
 
 The sizing comes from `make study` (benches/study.tcl). It draws core
 sizings at random with a fixed seed, with NM2 and NM3 in nfet_01v8 or
