@@ -114,7 +114,7 @@ study:
 spread: cdl
 	tclsh benches/spread.tcl doc/nornand_spread.rst
 
-test: build/extracted/sky130_fd_sc_hd__a21oi_1.spice
+test: build/extracted/opshift_hd__a21oi_1.spice
 	tclsh tests/all.tcl
 
 check: signoff datasheets ramp test

@@ -6,7 +6,8 @@
 # Families
 # ---------------------------------------------------------------------------
 
-# Liberty function, Verilog primitive and the kit counterpart's prefix. A
+# Liberty function, Verilog primitive (or gates {primitive output inputs}
+# through internal wires) and the kit counterpart's prefix. A
 # family given "dont_use 1" is written dont_use and dont_touch in every
 # Liberty file, so that no tool maps or swaps it by its function; the
 # polymorphic nornand2 must carry it.
@@ -14,6 +15,18 @@ set families {
     nand2 {inputs {A B} output Y function "(!A) | (!B)" primitive nand kit sky130_fd_sc_hd__nand2}
     nor2  {inputs {A B} output Y function "(!A&!B)"     primitive nor  kit sky130_fd_sc_hd__nor2}
     nornand2 {inputs {A B} output Y function "(!A&!B)"  primitive nor  kit sky130_fd_sc_hd__nor2 dont_use 1}
+    a21oi {inputs {A1 A2 B1} output Y function "(!A1&!B1) | (!A2&!B1)"
+           primitive {{and and0 A1 A2} {nor Y and0 B1}} kit sky130_fd_sc_hd__a21oi}
+    o21ai {inputs {A1 A2 B1} output Y function "(!A1&!A2) | (!B1)"
+           primitive {{or or0 A1 A2} {nand Y or0 B1}} kit sky130_fd_sc_hd__o21ai}
+}
+
+# Why a family is wider than its kit counterpart, for the datasheet
+foreach family {a21oi o21ai} {
+    dict set families $family width_reason "The recipe gives B1 a diffusion run of its own\
+        beside the A inputs' run, so that every input takes its poly contact and a pin over two\
+        met1 tracks in the one row between the strips, clear of the drain wiring. The second run\
+        costs one site."
 }
 
 # ---------------------------------------------------------------------------
@@ -110,6 +123,72 @@ set sizes {
             MN5 {0.42 0.15 1}
             MP6 {1.00 0.15 2}
             MN6 {0.65 0.15 2}
+        }
+    }
+    opshift_hd__a21oi_1 {
+        family a21oi  drive 1  sites 5
+        devices {
+            MN0 {0.65 0.15 1}
+            MN1 {0.65 0.15 1}
+            MN2 {0.65 0.15 1}
+            MP0 {1.00 0.15 1}
+            MP1 {1.00 0.15 1}
+            MP2 {1.00 0.15 1}
+        }
+    }
+    opshift_hd__a21oi_2 {
+        family a21oi  drive 2  sites 8
+        devices {
+            MN0 {0.65 0.15 2}
+            MN1 {0.65 0.15 2}
+            MN2 {0.65 0.15 2}
+            MP0 {1.00 0.15 2}
+            MP1 {1.00 0.15 2}
+            MP2 {1.00 0.15 2}
+        }
+    }
+    opshift_hd__a21oi_4 {
+        family a21oi  drive 4  sites 14
+        devices {
+            MN0 {0.65 0.15 4}
+            MN1 {0.65 0.15 4}
+            MN2 {0.65 0.15 4}
+            MP0 {1.00 0.15 4}
+            MP1 {1.00 0.15 4}
+            MP2 {1.00 0.15 4}
+        }
+    }
+    opshift_hd__o21ai_1 {
+        family o21ai  drive 1  sites 5
+        devices {
+            MN0 {0.65 0.15 1}
+            MN1 {0.65 0.15 1}
+            MN2 {0.65 0.15 1}
+            MP0 {1.00 0.15 1}
+            MP1 {1.00 0.15 1}
+            MP2 {1.00 0.15 1}
+        }
+    }
+    opshift_hd__o21ai_2 {
+        family o21ai  drive 2  sites 8
+        devices {
+            MN0 {0.65 0.15 2}
+            MN1 {0.65 0.15 2}
+            MN2 {0.65 0.15 2}
+            MP0 {1.00 0.15 2}
+            MP1 {1.00 0.15 2}
+            MP2 {1.00 0.15 2}
+        }
+    }
+    opshift_hd__o21ai_4 {
+        family o21ai  drive 4  sites 14
+        devices {
+            MN0 {0.65 0.15 4}
+            MN1 {0.65 0.15 4}
+            MN2 {0.65 0.15 4}
+            MP0 {1.00 0.15 4}
+            MP1 {1.00 0.15 4}
+            MP2 {1.00 0.15 4}
         }
     }
 }

@@ -214,7 +214,9 @@ proc datasheet::page {row libraries report calibration {values {}}} {
             with a footprint of its own, so it is placed only by name. Section 7 gives the NAND\
             mode.\n\n"
     } else {
-        append text "The cell is a [string toupper [dict get $row family]] of drive [dict get $row drive].\
+        set family [string toupper [dict get $row family]]
+        set article [expr {[string match {[AEIOU]*} $family] ? "an" : "a"}]
+        append text "The cell is $article $family of drive [dict get $row drive].\
             Its Liberty function is ``Y = [dict get $row function]``.\n\n"
     }
 
@@ -237,6 +239,9 @@ proc datasheet::page {row libraries report calibration {values {}}} {
         its kit counterpart $kit, from ``make layout``. Its drawn area is\
         [dict get $report figures $area_key] um2, from the lvs check of\
         ``signoff run signoff/opshift_hd.toml``.\n\n"
+    if {$sites > $kit_sites && [dict exists $row width_reason]} {
+        append text "[dict get $row width_reason]\n\n"
+    }
     if {$polymorphic} {
         set nor2 [kit_sites sky130_fd_sc_hd__nor2_1]
         append text "Its area is [format %.1f [expr {double($sites) / $nor2}]] times that of\

@@ -199,6 +199,11 @@ proc layout::series_nets {fingers} {
     return $nets
 }
 
+# Contact columns of a series strip that carry NET.
+proc layout::series_columns {contacts fingers net} {
+    return [lmap x $contacts kind [series_nets $fingers] {expr {$kind eq $net ? $x : [continue]}}]
+}
+
 proc layout::parallel_nets {fingers} {
     set nets {}
     for {set k 0} {$k <= 2 * $fingers} {incr k} {
@@ -297,6 +302,335 @@ proc layout::output_column {x y1 y2 bottom top} {
     wire $x 0.085 $y1 $y2
     rect locali [expr {min($x, $track) - 0.085}] $bottom [expr {max($x, $track) + 0.085}] $top
     pin Y locali [expr {$track - 0.085}] $bottom [expr {$track + 0.085}] $top output signal
+}
+
+# ---------------------------------------------------------------------------
+# Strips of fingered cells
+# ---------------------------------------------------------------------------
+
+# Series n strip. The schematic shares the middle node between the fingers,
+# so every middle column is contacted. The node runs above the ground cuts
+# under B and below the output cuts under A. Ground columns are narrow and
+# the other cuts are enclosed from the sides, which keeps 0.17 um of li1
+# spacing at the 0.42 um pitch.
+proc layout::series_n {contacts fingers n_top} {
+    set bottom $layout::ndiff_y
+    set low [expr {$bottom + 0.08}]
+    set high [expr {$n_top - 0.23}]
+    set nets [layout::series_nets $fingers]
+
+    # contact columns
+    set k 0
+    foreach x $contacts net $nets {
+        switch $net {
+            rail {
+                if {$k == 0} {
+                    layout::to_rail n $x $bottom $n_top
+                } else {
+                    layout::cuts ndiffc $x [list $low]
+                    layout::wire $x 0.085 0 [expr {$low + 0.25}]
+                }
+            }
+            middle {
+                layout::cuts ndiffc $x [list $low]
+                layout::wire $x 0.165 $low [expr {$low + 0.17}]
+                if {$k <= $fingers} {
+                    layout::cuts ndiffc $x [list $high]
+                    layout::wire $x 0.085 $low [expr {$n_top + 0.02}]
+                }
+            }
+            output {
+                layout::cuts ndiffc $x [list $high]
+                layout::wire $x 0.165 $high [expr {$high + 0.17}]
+            }
+        }
+        incr k
+    }
+
+    # middle node
+    set nodes [lsearch -all $nets middle]
+    set first [lindex $contacts [lindex $nodes 0]]
+    set centre [lindex $contacts $fingers]
+    set last [lindex $contacts [lindex $nodes end]]
+    layout::rect locali [expr {$first - 0.085}] [expr {$n_top - 0.15}] [expr {$centre + 0.085}] [expr {$n_top + 0.02}]
+    layout::rect locali $centre $low $last [expr {$low + 0.17}]
+
+    # output drains
+    set outputs [lsearch -all $nets output]
+    set first [lindex $contacts [lindex $outputs 0]]
+    set last [lindex $contacts [lindex $outputs end]]
+    layout::rect locali $first $high $last [expr {$high + 0.17}]
+}
+
+# Parallel p strip, with the output drains joined below the supply cuts.
+proc layout::parallel_p {contacts fingers p_top} {
+    set bottom $layout::pdiff_y
+    lassign [list [expr {$bottom + 0.05}] [expr {$bottom + 0.39}] [expr {$p_top - 0.27}]] low mid high
+    set nets [layout::parallel_nets $fingers]
+    set end [expr {2 * $fingers}]
+
+    # contact columns
+    set k 0
+    foreach x $contacts net $nets {
+        if {$net eq "output"} {
+            layout::cuts pdiffc $x [list $low $mid $high]
+            layout::wire $x 0.085 [expr {$low - 0.08}] [expr {$high + 0.25}]
+        } elseif {$k == 0 || $k == $end} {
+            layout::to_rail p $x $bottom $p_top
+        } else {
+            layout::cuts pdiffc $x [list $mid $high]
+            layout::wire $x 0.165 $mid $layout::height
+        }
+        incr k
+    }
+
+    # output drains
+    layout::rect locali [expr {[lindex $contacts 1] - 0.085}] $low \
+        [expr {[lindex $contacts end-1] + 0.085}] [expr {$low + 0.17}]
+}
+
+# Parallel n strip, with the output drains joined above the ground cuts.
+proc layout::parallel_n {contacts fingers n_top} {
+    set bottom $layout::ndiff_y
+    set low [expr {$bottom + 0.08}]
+    set high [expr {$n_top - 0.23}]
+    set nets [layout::parallel_nets $fingers]
+    set end [expr {2 * $fingers}]
+
+    # contact columns
+    set k 0
+    foreach x $contacts net $nets {
+        if {$net eq "output"} {
+            layout::cuts ndiffc $x [list $low $high]
+            layout::wire $x 0.165 $low [expr {$low + 0.17}]
+            layout::wire $x 0.085 $low [expr {$n_top + 0.02}]
+        } elseif {$k == 0 || $k == $end} {
+            layout::to_rail n $x $bottom $n_top
+        } else {
+            layout::cuts ndiffc $x [list $low]
+            layout::wire $x 0.085 0 [expr {$low + 0.25}]
+        }
+        incr k
+    }
+
+    # output drains
+    layout::rect locali [expr {[lindex $contacts 1] - 0.085}] [expr {$n_top - 0.15}] \
+        [expr {[lindex $contacts end-1] + 0.085}] [expr {$n_top + 0.02}]
+}
+
+# Series p strip. The schematic shares the middle node between the fingers,
+# so every middle column is contacted. The node runs below the supply cuts
+# under B and above the output cuts under A, and the output drains are
+# joined level with the lower run. The end columns are contacted no lower
+# than the middle row to keep their li1 clear of the input pins.
+# LOW_DRAINS 0 leaves the drains their middle cut only, clear of pins in
+# the band.
+proc layout::series_p {contacts fingers p_top {low_drains 1}} {
+    set bottom $layout::pdiff_y
+    lassign [list [expr {$bottom + 0.05}] [expr {$bottom + 0.39}] [expr {$p_top - 0.27}]] low mid high
+    set nets [layout::series_nets $fingers]
+    set end [expr {2 * $fingers}]
+
+    # contact columns
+    set k 0
+    foreach x $contacts net $nets {
+        switch $net {
+            rail {
+                if {$k == 0} {
+                    layout::to_rail p $x $bottom $p_top
+                } else {
+                    layout::cuts pdiffc $x [list $high]
+                    layout::wire $x 0.085 [expr {$high - 0.08}] $layout::height
+                }
+            }
+            middle {
+                if {$k <= $fingers} {
+                    layout::cuts pdiffc $x [list $mid $high]
+                    layout::wire $x 0.085 [expr {$mid - 0.08}] [expr {$high + 0.25}]
+                } else {
+                    layout::cuts pdiffc $x [list $high]
+                    layout::wire $x 0.085 [expr {$high - 0.08}] [expr {$high + 0.25}]
+                }
+            }
+            output {
+                if {$k == $end || !$low_drains} {
+                    layout::cuts pdiffc $x [list $mid]
+                    layout::wire $x 0.085 [expr {$mid - 0.08}] [expr {$mid + 0.25}]
+                } else {
+                    layout::cuts pdiffc $x [list $low $mid]
+                    layout::wire $x 0.085 [expr {$low - 0.08}] [expr {$mid + 0.25}]
+                }
+            }
+        }
+        incr k
+    }
+
+    # middle node
+    set nodes [lsearch -all $nets middle]
+    set first [lindex $contacts [lindex $nodes 0]]
+    set centre [lindex $contacts $fingers]
+    set last [lindex $contacts [lindex $nodes end]]
+    layout::rect locali [expr {$first - 0.085}] [expr {$mid - 0.08}] [expr {$centre + 0.085}] [expr {$mid + 0.09}]
+    layout::rect locali [expr {$centre - 0.085}] [expr {$high + 0.08}] [expr {$last + 0.085}] [expr {$high + 0.25}]
+
+    # output drains
+    set outputs [lsearch -all $nets output]
+    set first [lindex $contacts [lindex $outputs 0]]
+    set last [lindex $contacts [lindex $outputs end]]
+    layout::rect locali [expr {$first - 0.085}] [expr {$mid - 0.08}] [expr {$last + 0.085}] [expr {$mid + 0.09}]
+}
+
+# Outline of the two-input cells: the strips, then either the recipe's one
+# finger or the strips' contacts, the pins and the output column. SPAN gives
+# the output column's ends from the n strip's top and the p strip's bottom.
+proc layout::two_input {row one_finger down up span} {
+    variable pdiff_y
+    set width [template [dict get $row sites]]
+    lassign [two_gate_strips $row] contacts n_top p_top
+    set fingers [fingers $row]
+    if {$fingers == 1} {
+        $one_finger $width $contacts $n_top $p_top
+        return
+    }
+
+    $down $contacts $fingers $n_top
+    $up $contacts $fingers $p_top
+    set bottom [expr {$n_top + 0.19}]
+    set top [two_input_pins $width $bottom]
+
+    # output from the first A drain
+    lassign $span below above
+    set output [lindex $contacts $fingers+1]
+    output_column $output [expr {$n_top + $below}] [expr {$pdiff_y + $above}] $bottom $top
+}
+
+# ---------------------------------------------------------------------------
+# Three-input cells
+# ---------------------------------------------------------------------------
+
+# Strips of the a21oi and o21ai families. The A inputs share one run, LEFT
+# first, and B1 has a run of its own 0.27 um to the right, so that every
+# input can take its pad in one row above the n strip. Returns a dict of
+# width, the stack's and B1's contact columns, the strip tops and the gates
+# of each input.
+proc layout::grouped_strips {row left right} {
+    variable ndiff_y
+    variable pdiff_y
+    variable pitch
+    variable gate
+    variable site
+    set name [dict get $row name]
+    set n [sizes::device $row MN0]
+    set p [sizes::device $row MP0]
+    foreach {device like} {MN1 MN0 MN2 MN0 MP1 MP0 MP2 MP0} {
+        if {[sizes::device $row $device] ne [sizes::device $row $like]} {
+            error "$name: $device and $like share their strips and must be sized alike"
+        }
+    }
+    set fingers [dict get $n nf]
+    if {[dict get $p nf] != $fingers || [dict get $n l] != $gate || [dict get $p l] != $gate} {
+        error "$name: the n and p strips need one finger count and $gate um gates"
+    }
+    set width [template [dict get $row sites]]
+    set n_top [expr {$ndiff_y + [dict get $n w]}]
+    set p_top [expr {$pdiff_y + [dict get $p w]}]
+
+    # columns on the contacted pitch, the B1 run a diffusion spacing on
+    set stack {}
+    for {set k 0} {$k <= 2 * $fingers} {incr k} {
+        lappend stack [expr {0.26 + $k * $pitch}]
+    }
+    set b1 {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend b1 [expr {[lindex $stack end] + 0.52 + $k * $pitch}]
+    }
+    set edge [expr {[lindex $b1 end] + 0.125 + 0.135}]
+    if {$edge > $width + 1e-6} {
+        error "$name: $fingers fingers need [expr {int(ceil($edge / $site - 1e-6))}] sites, not [dict get $row sites]"
+    }
+
+    # strips and gates, each gate's poly straight through the band
+    set gates [dict create $left {} $right {} B1 {}]
+    foreach run [list $stack $b1] names [list [list $left $right] B1] {
+        set centres {}
+        for {set k 0} {$k < [llength $run] - 1} {incr k} {
+            lappend centres [expr {([lindex $run $k] + [lindex $run $k+1]) / 2}]
+        }
+        strip n $run $centres $ndiff_y [dict get $n w]
+        strip p $run $centres $pdiff_y [dict get $p w]
+        set k 0
+        foreach x $centres {
+            poly $x $ndiff_y $p_top
+            poly_span $x $n_top $pdiff_y
+            dict lappend gates [lindex $names [expr {$k / $fingers}]] $x
+            incr k
+        }
+    }
+    return [dict create width $width stack $stack b1 $b1 n_top $n_top p_top $p_top \
+        fingers $fingers gates $gates]
+}
+
+# Poly bar across GATES in the pad row, 0.19 um above the n strip, with its
+# contact centred on X.
+proc layout::input_bar {x gates} {
+    variable gate
+    set y 1.075
+    set left [expr {min($x - 0.135, [lindex $gates 0] - $gate / 2)}]
+    set right [expr {max($x + 0.135, [lindex $gates end] + $gate / 2)}]
+    rect poly $left [expr {$y - 0.08}] $right [expr {$y + 0.25}]
+    rect polycont [expr {$x - 0.085}] $y [expr {$x + 0.085}] [expr {$y + 0.17}]
+}
+
+# Pins over the met1 tracks at y = 1.19 and 1.53 um, left to right. Each
+# entry is {name x open class}: the li1 spreads OPEN round the column at X
+# (0.165 um over a poly contact, 0.085 um on a bare column) and over the li1
+# track below or above it. Of the choices that keep 0.17 um between pins,
+# the one nearest the columns is taken. An entry without a name is li1
+# already in the band, which the pins keep clear of.
+proc layout::band_pins {pins} {
+    set best [Tracks $pins -1.0]
+    if {$best eq ""} {
+        error "pins [lmap entry $pins {lindex $entry 0}] find no li1 tracks 0.17 um apart"
+    }
+    foreach entry $pins rect [lindex $best 1] {
+        lassign $entry name x open class
+        lassign $rect left right
+        if {$name ne ""} {
+            pin $name locali $left 1.075 $right 1.615 $class signal
+            rect locali $left 1.075 $right 1.615
+        }
+    }
+}
+
+# Cheapest placement of PINS right of EDGE as {cost rects}, or "" for none.
+proc layout::Tracks {pins edge} {
+    variable site
+    if {![llength $pins]} {
+        return [list 0.0 {}]
+    }
+    lassign [lindex $pins 0] name x open
+    set below [expr {floor(($x - $site / 2) / $site + 1e-6) * $site + $site / 2}]
+    set tracks [expr {$name eq "" ? [list $x] : [list $below [expr {$below + $site}]]}]
+    set best ""
+    foreach track $tracks {
+        set left [expr {min($x - $open, $track - 0.085)}]
+        set right [expr {max($x + $open, $track + 0.085)}]
+        if {$name eq ""} {
+            lassign [list [expr {$x - $open}] [expr {$x + $open}]] left right
+        }
+        if {$left < $edge + 0.17 - 1e-6} {
+            continue
+        }
+        set rest [Tracks [lrange $pins 1 end] $right]
+        if {$rest eq ""} {
+            continue
+        }
+        set cost [expr {abs($track - $x) + [lindex $rest 0]}]
+        if {$best eq "" || $cost < [lindex $best 0]} {
+            set best [list $cost [concat [list [list $left $right]] [lindex $rest 1]]]
+        }
+    }
+    return $best
 }
 
 # ---------------------------------------------------------------------------

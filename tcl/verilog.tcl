@@ -45,7 +45,20 @@ proc verilog::model {row delays source} {
         lappend lines "    inout  $supply;"
     }
     lappend lines "`endif" ""
-    lappend lines "    [dict get $row primitive] ([join [concat $output $inputs] {, }]);" ""
+    set primitive [dict get $row primitive]
+    if {[llength $primitive] == 1} {
+        lappend lines "    $primitive ([join [concat $output $inputs] {, }]);" ""
+    } else {
+        foreach gate $primitive {
+            if {[lindex $gate 1] ne $output} {
+                lappend lines "    wire [lindex $gate 1];"
+            }
+        }
+        foreach gate $primitive {
+            lappend lines "    [lindex $gate 0] ([join [lrange $gate 1 end] {, }]);"
+        }
+        lappend lines ""
+    }
     lappend lines "    specify"
     foreach {input rise fall} $delays {
         lappend lines "        ($input => $output) = ($rise, $fall);"

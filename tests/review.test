@@ -9,17 +9,14 @@ source [file join $root char characterise.tcl]
 
 # B1 of an a21oi falls and Y rises through B1's pull-up in series with the
 # A1 and A2 pull-ups, so the side state with both low is the fast one, which
-# a table of the slowest state alone would hide from hold checks. The kit's
-# own a21oi_1 stands in until the a21oi family is drawn.
-test case-side-state-hold {each side state of a21oi B1 keeps its own arc, and both low is the fastest} -body {
-    set name sky130_fd_sc_hd__a21oi_1
+# a table of the slowest state alone would hide from hold checks.
+test case-side-state-hold {each side state of B1 of our a21oi_1 keeps its own arc at ff_n40C_1v95, and both A low is the fastest} -body {
+    set name opshift_hd__a21oi_1
     set netlist [file join $root build extracted $name.spice]
     if {![file exists $netlist]} {
-        error "$netlist is missing; run make build/extracted/$name.spice"
+        error "$netlist is missing; run make extract"
     }
-    set kit [liberty::read [char::kitLiberty tt_025C_1v80] $name]
-    set cell [char::describeKit $name [liberty::cell $kit $name]]
-    set found [char::characterise [list $cell] ff_n40C_1v95 -indices {1} -parts {arcs} -jobs 1 \
+    set found [char::characterise [list [char::describe $name]] ff_n40C_1v95 -indices {1} -parts {arcs} -jobs 1 \
         -work [file join $root build review]]
     set delays {}
     foreach arc [dict get $found ff_n40C_1v95 $name measured arcs] {

@@ -50,4 +50,10 @@ test verilog-compiles {the written model compiles in Icarus with and without pow
     set results
 } -result {0 0}
 
+test verilog-gates {a family of two gates declares its inner wire and drives Y from the last} -body {
+    set row {name t_a21oi_1 inputs {A1 A2 B1} output Y primitive {{and and0 A1 A2} {nor Y and0 B1}}}
+    set text [verilog::model $row {A1 0.1 0.1 A2 0.1 0.1 B1 0.1 0.1} test.lib]
+    regexp -all -inline {    (wire|and|nor) [^\n]*} $text
+} -result {{    wire and0;} wire {    and (and0, A1, A2);} and {    nor (Y, and0, B1);} nor}
+
 cleanupTests

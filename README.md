@@ -28,12 +28,22 @@ give their figures at each corner.
 | opshift_hd__nor2_1 | Y = !(A \| B) | 3 | 3 |
 | opshift_hd__nor2_2 | Y = !(A \| B) | 5 | 5 |
 | opshift_hd__nor2_4 | Y = !(A \| B) | 9 | 9 |
+| opshift_hd__a21oi_1 | Y = !((A1 & A2) \| B1) | 5 | 4 |
+| opshift_hd__a21oi_2 | Y = !((A1 & A2) \| B1) | 8 | 7 |
+| opshift_hd__a21oi_4 | Y = !((A1 & A2) \| B1) | 14 | 13 |
+| opshift_hd__o21ai_1 | Y = !((A1 \| A2) & B1) | 5 | 4 |
+| opshift_hd__o21ai_2 | Y = !((A1 \| A2) & B1) | 8 | 7 |
+| opshift_hd__o21ai_4 | Y = !((A1 \| A2) & B1) | 14 | 13 |
 | opshift_hd__nornand2_1 | Y = !(A \| B), and !(A & B) below V_B | 19 | 3 (nor2_1) |
 | opshift_hd__nornand2_2 | Y = !(A \| B), and !(A & B) below V_B | 20 | 5 (nor2_2) |
 
 A drive is a size row: the recipes draw as many fingers as the row gives,
-with the B fingers on the left and the A fingers on the right, each group
-joined by one poly bar under its pin.
+each input's fingers side by side and joined by one poly bar under its
+pin. The nand2 and nor2 recipes put B on the left and A on the right and
+share their outline and strips (tcl/layout.tcl). The a21oi and o21ai
+recipes put the two A inputs in one run and B1 in a run of its own, which
+makes each one site wider than its kit counterpart, and share that outline
+and the series strips of nand2 and nor2.
 
 The polymorphic gates opshift_hd__nornand2_1 and _2 are signed off with
 the others by `signoff run signoff/opshift_hd.toml`, as NOR2 cells that no
