@@ -139,32 +139,28 @@ characterises, runs `signoff run signoff/opshift_hd.toml` and
 and prints the time of each stage.
 
 The stage times below were measured by `.ci/run` on a fresh clone of
-commit d23c1c5, with the whole run pinned to two cores (`taskset -c 0,1`)
-and an empty HOME. The projection adds the cells, block and benches of the
-plan that are not built yet, counted by deck. The characteriser runs one
-ngspice process for each cell and corner. The 18 processes of the six
-plain cells took 251 s on two cores, half of it for each family. The same
-stage took 147 s in the measuring run of commit c2bc3a1, with no change to
-the characteriser or its cells between the two, so the machines that run
-CI differ by up to 1.7 times and the projection uses the slower figure. A
-three-input cell (the kit's a21oi_1, whose B1 has three side states and so
-three arcs) took 31 s against 15 s for nand2_1, each characterised in full
-at tt_025C_1v80 with one job in a single timed run outside CI
-(`char::characterise` on the kit cell, `char/characterise.tcl --jobs 1` on
-nand2_1), so a21oi and o21ai are counted at twice the cost of nand2. The
-nornand sign-off ran on the schematics, and its projection doubles it for
-the extracted netlists.
+commit 6ed4312, with the whole run pinned to two cores (`taskset -c 0,1`)
+and an empty HOME. That commit holds all fourteen cells of the first
+release, and the nornand sign-off runs on the extracted netlists. The
+characteriser runs one ngspice process for each cell and corner, and a
+three-input cell has an arc for each side state of its inputs, so the
+six a21oi and o21ai cells take more than half of that stage. The routed
+block and its checks are not built yet and are projected from the plan's
+budget. Two earlier measuring runs (commits c2bc3a1 and d23c1c5) found
+the machines that run CI to differ by up to 1.7 times, and at that factor
+the projected run would pass 60 minutes, so the characterisation stage is
+the one to shorten next.
 
-| Stage | Measured (s) | Projected for the plan (min) | Basis of the projection |
+| Stage | Measured (s) | Projected with the block (min) | Basis of the projection |
 |---|---|---|---|
-| install | 1 | 2 | apt-get update and tcl, tcllib, make where missing |
-| layouts, CDL, LEF | 2 | 0.1 | 16 cells |
-| extraction | 14 | 0.5 | 2 s a cell, 16 cells |
-| characterisation | 251 | 13.6 | 125 s a two-input family, twice that for a21oi and o21ai, 68 s for nornand2 |
-| verilog | 0 | 0.1 | 16 cells |
+| install | 0 | 2 | apt-get update and tcl, tcllib, make where missing |
+| layouts, CDL, LEF | 6 | 0.1 | |
+| extraction | 29 | 0.5 | |
+| characterisation | 724 | 12.1 | |
+| verilog | 0 | 0.1 | |
 | routed block | not built | 8 | the plan's budget |
-| signoff run opshift_hd | 49 | 7.2 | 16 cells, and the routed block's DRC and LVS (5 min, estimated) |
-| signoff run nornand | 193 | 6.4 | twice the schematic run, for the extracted netlists |
-| calibration, datasheets | 18 | 2.7 | one more process for each kit cell compared |
-| tests | 78 | 2.5 | |
-| total | 606 | 43.1 | within the 60 min limit |
+| signoff run opshift_hd | 143 | 7.4 | and the routed block's DRC and LVS (5 min, estimated) |
+| signoff run nornand | 401 | 6.7 | |
+| calibration, datasheets, ramp | 30 | 0.5 | |
+| tests | 46 | 0.8 | |
+| total | 1379 | 38.2 | within the 60 min limit here; 64.9 min on a machine 1.7 times slower |
