@@ -75,12 +75,42 @@ build/views/verilog/%.v: $(TYPICAL) tcl/verilog.tcl tcl/liberty.tcl cells/sizes.
 	tclsh tcl/verilog.tcl $* $(TYPICAL) $@
 
 # ---------------------------------------------------------------------------
+# Routed block
+# ---------------------------------------------------------------------------
+
+BLOCK_OUT     := build/block
+BLOCK_WORK    := $(BLOCK_OUT)/flow
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/adder16/base
+BLOCK_FILES   := 6_final.odb 6_final.gds 6_final.v 6_final.sdc 6_final.spef
+BLOCK_SOURCES := $(filter-out block/report.tcl,$(wildcard block/*.v block/*.sdc block/*.tcl block/*.mk)) \
+                 tcl/sizes.tcl cells/sizes.tcl
+BLOCK_FLOW     = $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+                     DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK)
+
+.PHONY: block
+
+block: $(BLOCK_OUT)/report.txt
+
+# Only a missing Liberty is built here. One older than its extraction is
+# not characterised again for the block.
+$(BLOCK_FILES:%=$(BLOCK_OUT)/%) &: $(BLOCK_SOURCES) $(DRAWN:%=build/gds/%.gds) $(filter-out $(wildcard $(LIBS)),$(LIBS))
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name OpenROAD-flow-scripts' flow folder"; exit 1; }
+	rm -rf $(BLOCK_WORK)
+	@mkdir -p $(BLOCK_OUT)
+	$(BLOCK_FLOW) finish > $(BLOCK_OUT)/flow.log 2>&1 || { tail -20 $(BLOCK_OUT)/flow.log; exit 1; }
+	cp $(BLOCK_FILES:%=$(BLOCK_RESULTS)/%) $(BLOCK_OUT)/
+
+$(BLOCK_OUT)/report.txt: $(BLOCK_FILES:%=$(BLOCK_OUT)/%) block/report.tcl block/tally.tcl
+	openroad -no_init -exit block/report.tcl > $(BLOCK_OUT)/report.log 2>&1 || { tail -5 $(BLOCK_OUT)/report.log; exit 1; }
+
+# ---------------------------------------------------------------------------
 # Committed copies
 # ---------------------------------------------------------------------------
 
 views:
 	for view in $(VIEWS); do if [ -d build/views/$$view ]; then mkdir -p $$view && cp build/views/$$view/* $$view/; fi; done
 	if [ -d build/views/datasheets ]; then mkdir -p doc/datasheets && cp build/views/datasheets/*.rst build/views/datasheets/*.png doc/datasheets/; fi
+	if [ -f build/block/report.txt ]; then cp build/block/report.txt doc/block_report.txt; fi
 
 # ---------------------------------------------------------------------------
 # Sign-off, datasheets and tests
@@ -117,7 +147,7 @@ spread: cdl
 test: build/extracted/opshift_hd__a21oi_1.spice
 	tclsh tests/all.tcl
 
-check: signoff datasheets ramp test
+check: block signoff datasheets ramp test
 
 clean:
 	rm -rf build

@@ -1,0 +1,207 @@
+# ----------------------------------------------------------------------------
+# report.tcl : timing, cells and area of the routed adder block
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root block tally.tcl]
+source [file join $root tcl sizes.tcl]
+
+set results   [file join $root build block]
+set odb       [file join $results 6_final.odb]
+set sdc       [file join $results 6_final.sdc]
+set spef      [file join $results 6_final.spef]
+set inventory [file join $results inventory.txt]
+set report    [file join $results report.txt]
+set kit_lib   [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+set corners   {tt_025C_1v80 ss_100C_1v60}
+
+foreach path [list $odb $sdc $spef] {
+    if {![file readable $path]} {
+        error "no $path: run make block"
+    }
+}
+
+proc number {label value} {
+    if {![string is double -strict $value] || abs($value) >= 1e6} {
+        error "unreadable figure $label: '$value'"
+    }
+    return $value
+}
+
+# ---------------------------------------------------------------------------
+# Design and corners
+# ---------------------------------------------------------------------------
+
+define_corners {*}$corners
+foreach corner $corners {
+    read_liberty -corner $corner [file join $root build views lib opshift_hd__$corner.lib]
+    read_liberty -corner $corner [file join $kit_lib sky130_fd_sc_hd__$corner.lib]
+}
+read_db $odb
+read_sdc $sdc
+read_spef $spef
+set_propagated_clock [all_clocks]
+
+set period [number "clock period" [get_property [get_clocks clk] period]]
+set slacks {}
+foreach corner $corners {
+    dict set slacks $corner [list \
+        [number "setup slack at $corner" [sta::worst_slack -max -corner $corner]] \
+        [number "hold slack at $corner" [sta::worst_slack -min -corner $corner]]]
+}
+
+# ---------------------------------------------------------------------------
+# Inventory
+# ---------------------------------------------------------------------------
+
+set block [ord::get_db_block]
+set unit  [$block getDbUnitsPerMicron]
+
+set handle [open $inventory w]
+puts $handle "# instance master inputs, written by block/report.tcl"
+foreach inst [lsort -command {apply {{left right} {
+    string compare [$left getName] [$right getName]
+}}} [$block getInsts]] {
+    set master [$inst getMaster]
+    set inputs 0
+    foreach mterm [$master getMTerms] {
+        if {[$mterm getIoType] eq "INPUT" && [$mterm getSigType] ni {POWER GROUND}} {
+            incr inputs
+        }
+    }
+    puts $handle [list [$inst getName] [$master getName] $inputs]
+}
+close $handle
+
+set rows   [tally::inventory $inventory]
+set counts [tally::count $rows]
+set share  [tally::share $counts]
+
+# ---------------------------------------------------------------------------
+# Area
+# ---------------------------------------------------------------------------
+
+set core [$block getCoreArea]
+set core_area [number "core area" [expr {double([$core dx]) * [$core dy] / $unit / $unit}]]
+set cell_area 0.0
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[tally::kind [$master getName]] ne "fill"} {
+        set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $unit / $unit}]
+    }
+}
+set utilisation [number "utilisation" [expr {100.0 * $cell_area / $core_area}]]
+
+# ---------------------------------------------------------------------------
+# nornand2 spacing
+# ---------------------------------------------------------------------------
+
+# Two nornand2 cells in adjacent rows within 10 um of each other can break
+# HVTP spacing.
+set places {}
+foreach inst [$block getInsts] {
+    if {[string match opshift_hd__nornand2_* [[$inst getMaster] getName]]} {
+        set box [$inst getBBox]
+        lappend places [list [$inst getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
+    }
+}
+if {[llength $places] < 2} {
+    error "[llength $places] nornand2 instances in the block, not two"
+}
+set row_height [[[lindex [$block getRows] 0] getSite] getHeight]
+set closest ""
+foreach first $places {
+    foreach second $places {
+        lassign $first name_a left_a bottom_a right_a
+        lassign $second name_b left_b bottom_b right_b
+        if {[string compare $name_a $name_b] >= 0} {
+            continue
+        }
+        set rows_apart [expr {abs($bottom_a - $bottom_b) / $row_height}]
+        set gap [expr {double(max($left_a - $right_b, $left_b - $right_a, 0)) / $unit}]
+        if {$rows_apart <= 1 && $gap < 10.0} {
+            error "$name_a and $name_b are $rows_apart rows and $gap um apart"
+        }
+        lappend closest [format "%s and %s: %d rows apart, %.2f um gap" $name_a $name_b $rows_apart $gap]
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+set out {}
+lappend out "Generated by block/report.tcl (OpenROAD and OpenSTA) from build/block/6_final.odb, 6_final.sdc and 6_final.spef."
+lappend out ""
+lappend out "1. Timing"
+lappend out ""
+lappend out [format "Worst slack with clock clk at %.3f ns, propagated, with the routed parasitics:" $period]
+lappend out ""
+lappend out [format "%-16s %16s %16s" Corner "Setup slack (ns)" "Hold slack (ns)"]
+foreach corner $corners {
+    lassign [dict get $slacks $corner] setup hold
+    lappend out [format "%-16s %16.3f %16.3f" $corner $setup $hold]
+}
+lappend out ""
+lappend out "2. Area"
+lappend out ""
+lappend out "Areas of the core and of every instance but fill:"
+lappend out ""
+lappend out [format "%-24s %10.1f" "Core area (um2)" $core_area]
+lappend out [format "%-24s %10.1f" "Cell area (um2)" $cell_area]
+lappend out [format "%-24s %10.1f" "Utilisation (%)" $utilisation]
+lappend out ""
+lappend out "3. opshift_hd cells"
+lappend out ""
+lappend out "Instances of each row cell:"
+lappend out ""
+lappend out [format "%-28s %9s" Cell Instances]
+set masters [dict get $counts masters]
+set total 0
+foreach name [sizes::drawn] {
+    set count [expr {[dict exists $masters $name] ? [dict get $masters $name] : 0}]
+    incr total $count
+    lappend out [format "%-28s %9d" $name $count]
+}
+lappend out [format "%-28s %9d" Total $total]
+lappend out ""
+lappend out "4. Kit cells"
+lappend out ""
+lappend out "Kit logic cells that remain, with the reason and the step that placed them:"
+lappend out ""
+lappend out [format "%-10s %-28s %9s   %s" Kind Cell Instances Reason]
+set labels {flop flip-flop inverter inverter buffer buffer logic logic}
+foreach kind [dict keys $labels] {
+    foreach name [lsort [dict keys $masters]] {
+        if {[tally::kind $name] eq $kind} {
+            set steps [join [lmap {step count} [dict get $counts origins $name] {format "%s %d" $step $count}] ", "]
+            lappend out [format "%-10s %-28s %9d   %s (%s)" [dict get $labels $kind] $name \
+                [dict get $masters $name] [tally::reason $kind] $steps]
+        }
+    }
+}
+lappend out ""
+lappend out "Instances of each kind, with the cells that are not logic and are left out of the share:"
+lappend out ""
+set kinds [dict get $counts kinds]
+foreach {kind label} {flop flip-flops inverter inverters buffer buffers tap taps fill fill tie ties diode diodes} {
+    lappend out [format "%-28s %9d" [string totitle $label] [expr {[dict exists $kinds $kind] ? [dict get $kinds $kind] : 0}]]
+}
+lappend out ""
+lappend out "5. Share"
+lappend out ""
+lappend out [format "%d of the %d combinational instances with two or more inputs are opshift_hd cells (%.1f %%, at least %.0f %% is required)." \
+    [dict get $counts own] [dict get $counts wide] $share $tally::minimum_share]
+lappend out ""
+lappend out "6. nornand2 spacing"
+lappend out ""
+lappend out "Every pair of nornand2 instances is clear of the HVTP hazard:"
+lappend out ""
+lappend out {*}$closest
+
+set handle [open $report w]
+puts $handle [join $out \n]
+close $handle
+puts [join $out \n]
+
+tally::judge $share

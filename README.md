@@ -84,10 +84,35 @@ signoff/nornand.limits.toml names, with post-processing in Tcl.
 The cells of the plan that are not built yet stand in `signoff/pending`
 under `plan:` keys.
 
-## 3 Set-up
+## 3 Routed block
+
+`make block` builds a registered 16-bit adder with an equality comparator
+(block/adder16.v) with OpenROAD-flow-scripts on the sky130hd platform,
+with the row cells' LEF, GDS and typical Liberty from build/. Yosys maps
+the logic onto the opshift_hd cells, with the kit's flip-flops, inverters,
+buffers, taps, fill and tie cells allowed and the platform's adder map left
+out. block/spares.tcl then adds one instance of every row cell that the
+mapping did not use (so far the two nornand2 cells, which are never
+inferred), fed from the input registers and observed at an extra output,
+`spare`, and marks them dont_touch. block/fix_spares.tcl places the two
+nornand2 cells 27 rows apart, because two of them in adjacent rows can meet
+HVTP to HVTP too closely (finding R17). The results are in build/block/,
+and `signoff run signoff/opshift_hd.toml` checks the routed GDS and
+database with its routed check.
+
+block/report.tcl times the routed block with OpenSTA at tt_025C_1v80 and
+ss_100C_1v60 and writes build/block/report.txt, committed as
+doc/block_report.txt. In the run of `make block` that wrote that copy, the
+clock of 5.0 ns left 3.014 ns of setup slack at tt and 1.608 ns at ss,
+and all 205 combinational instances with two or more inputs are
+opshift_hd cells. The kit cells that remain are flip-flops, inverters and
+buffers, which the library does not have.
+
+## 4 Set-up
 
 The PDK is read from `$PDK_ROOT/sky130A`. The tools are Magic, Netgen,
-ngspice, KLayout (with its Python module), Yosys, OpenSTA, Icarus Verilog,
+ngspice, KLayout (with its Python module), Yosys, OpenSTA, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` (platform sky130hd), Icarus Verilog,
 tclsh 8.6 with tcllib, GNU make, and `signoff`.
 
 `signoff` is a tool that the project needs. It is the project's sign-off:
@@ -99,7 +124,7 @@ the verdict, and only a last line of `SIGNOFF PASS` is signed off.
 The two set-up commands are:
 
     make          # every view of every listed cell, under build/
-    make check    # both sign-offs, calibration, datasheets and tests
+    make check    # the routed block, both sign-offs, calibration, datasheets and tests
 
 The test command is:
 
@@ -112,11 +137,12 @@ build/study/, and `tclsh benches/study.tcl --saved "draw FILE refine FILE
 spreads FILE"` reads those stages back instead of running them again.
 
 `make views` copies the views from build/views/ into the committed folders
-(cdl/, lef/, lib/, verilog/ and doc/datasheets/). CI never runs it, so a
+(cdl/, lef/, lib/, verilog/ and doc/datasheets/), and the block report
+into doc/block_report.txt. CI never runs it, so a
 stale committed view fails the rebuilt check. `make CELL=NAME layout cdl`
 remakes one cell.
 
-## 4 Folders
+## 5 Folders
 
 The folders of the repository are listed below.
 
@@ -126,12 +152,13 @@ The folders of the repository are listed below.
 | tcl/ | row template and device procs, CDL, Verilog, Liberty and datasheet writers |
 | char/ | characteriser and kit calibration |
 | benches/ | specification benches of the polymorphic gate, their post-processing and the sizing study |
+| block/ | the routed adder block: RTL, constraints, flow set-up, spare-cell and report scripts |
 | signoff/ | sign-off configuration, locked limits copies, pending list |
 | cdl/, lef/, lib/, verilog/ | committed views, each generated |
-| doc/ | datasheets, design review findings |
+| doc/ | datasheets, design review findings, block report |
 | tests/ | tcltest suites, cases/ and fixtures/ |
 
-## 5 CI
+## 6 CI
 
 `.ci/run` installs what it needs, rebuilds every cell from source,
 characterises, runs `signoff run signoff/opshift_hd.toml` and
