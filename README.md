@@ -161,33 +161,35 @@ The folders of the repository are listed below.
 ## 6 CI
 
 `.ci/run` installs what it needs, rebuilds every cell from source,
-characterises, runs `signoff run signoff/opshift_hd.toml` and
+characterises, builds the routed block, runs `signoff run signoff/opshift_hd.toml` and
 `signoff run signoff/nornand.toml` whole, writes the datasheets, runs the tests through `make test`, prints `signoff/pending`,
 and prints the time of each stage.
 
 The stage times below were measured by `.ci/run` on a fresh clone of
-commit 6ed4312, with the whole run pinned to two cores (`taskset -c 0,1`)
+commit ac8c5ab, with the whole run pinned to two cores (`taskset -c 0,1`)
 and an empty HOME. That commit holds all fourteen cells of the first
-release, and the nornand sign-off runs on the extracted netlists. The
-characteriser runs one ngspice process for each cell and corner, and a
-three-input cell has an arc for each side state of its inputs, so the
-six a21oi and o21ai cells take more than half of that stage. The routed
-block and its checks are not built yet and are projected from the plan's
-budget. Two earlier measuring runs (commits c2bc3a1 and d23c1c5) found
-the machines that run CI to differ by up to 1.7 times, and at that factor
-the projected run would pass 60 minutes, so the characterisation stage is
-the one to shorten next.
+release and the routed block, and the nornand sign-off runs on the
+extracted netlists. The characteriser runs one ngspice process for each
+cell and corner, and a three-input cell has an arc for each side state of
+its inputs, so the six a21oi and o21ai cells take more than half of that
+stage. The same stage took 724 s in the measuring run of commit 6ed4312,
+with no change to the characteriser or its cells between the two, and two
+earlier runs (commits c2bc3a1 and d23c1c5) differed by 1.7 times, so the
+machines that run CI differ that much. The kit comparison of the plan is
+not built yet; its projection counts one ngspice process for each of the
+fourteen kit counterparts at each corner.
 
-| Stage | Measured (s) | Projected with the block (min) | Basis of the projection |
+| Stage | Measured (s) | Projected with the comparison (min) | Basis of the projection |
 |---|---|---|---|
 | install | 0 | 2 | apt-get update and tcl, tcllib, make where missing |
 | layouts, CDL, LEF | 6 | 0.1 | |
-| extraction | 29 | 0.5 | |
-| characterisation | 724 | 12.1 | |
+| extraction | 27 | 0.5 | |
+| characterisation | 607 | 12.1 | the slower of the two measured runs (724 s) |
 | verilog | 0 | 0.1 | |
-| routed block | not built | 8 | the plan's budget |
-| signoff run opshift_hd | 143 | 7.4 | and the routed block's DRC and LVS (5 min, estimated) |
-| signoff run nornand | 401 | 6.7 | |
-| calibration, datasheets, ramp | 30 | 0.5 | |
-| tests | 46 | 0.8 | |
-| total | 1379 | 38.2 | within the 60 min limit here; 64.9 min on a machine 1.7 times slower |
+| routed block | 121 | 2.0 | |
+| signoff run opshift_hd | 139 | 2.3 | |
+| signoff run nornand | 422 | 7.0 | |
+| kit comparison | not built | 4 | 42 single-point processes and 14 at the 3 x 3 subset |
+| calibration, datasheets, ramp | 37 | 0.6 | |
+| tests | 61 | 1.0 | |
+| total | 1420 | 31.7 | within the 60 min limit; 53.9 min on a machine 1.7 times slower |
