@@ -17,7 +17,7 @@ RECIPES   := $(wildcard cells/*/*.tcl) cells/sizes.tcl tcl/sizes.tcl tcl/layout.
 LIBS      := $(CORNERS:%=build/views/lib/opshift_hd__%.lib)
 VIEWS     := cdl lef lib verilog
 
-.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets ramp study spread test check clean
+.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets ramp compare study spread test check clean
 .DELETE_ON_ERROR:
 
 all: layout cdl extract lib verilog
@@ -63,6 +63,17 @@ $(LIBS) &: $(DRAWN:%=build/extracted/%.spice) $(wildcard char/*.tcl) tcl/liberty
 
 calibrate: $(KIT_CELLS:%=build/extracted/%.spice)
 	tclsh char/calibrate.tcl --out build/char/calibration.txt $(KIT_CELLS)
+
+# Kit counterparts: the same name for a plain cell, the nor2 of the same
+# drive for a polymorphic one. Our figures come from the Liberty already built.
+COMPARE_KIT := $(sort $(patsubst opshift_hd__%,sky130_fd_sc_hd__%,$(filter-out $(POLYMORPHIC),$(DRAWN))) \
+                      $(patsubst opshift_hd__nornand2_%,sky130_fd_sc_hd__nor2_%,$(POLYMORPHIC)))
+
+.PHONY: compare
+
+compare: $(COMPARE_KIT:%=build/extracted/%.spice)
+	@mkdir -p build/views
+	tclsh char/compare.tcl --jobs $(JOBS) --out build/views/comparison.rst $(DRAWN)
 
 # ---------------------------------------------------------------------------
 # Verilog models
@@ -111,6 +122,7 @@ views:
 	for view in $(VIEWS); do if [ -d build/views/$$view ]; then mkdir -p $$view && cp build/views/$$view/* $$view/; fi; done
 	if [ -d build/views/datasheets ]; then mkdir -p doc/datasheets && cp build/views/datasheets/*.rst build/views/datasheets/*.png doc/datasheets/; fi
 	if [ -f build/block/report.txt ]; then cp build/block/report.txt doc/block_report.txt; fi
+	if [ -f build/views/comparison.rst ]; then cp build/views/comparison.rst doc/comparison.rst; fi
 
 # ---------------------------------------------------------------------------
 # Sign-off, datasheets and tests
@@ -147,7 +159,7 @@ spread: cdl
 test: build/extracted/opshift_hd__a21oi_1.spice
 	tclsh tests/all.tcl
 
-check: block signoff datasheets ramp test
+check: block signoff datasheets ramp compare test
 
 clean:
 	rm -rf build

@@ -27,7 +27,7 @@ namespace eval ramp {
     # and a ramp of 1 V in 20 us lags one five times slower by under 0.5 mV.
     # This catches a sweep scaled by 2 either way. It cannot catch vb_ba_1
     # read in place of vb_ab_1, because the sign-off figures of the two
-    # states are equal (1.433 V at tt, 25 C), so the row is picked by name.
+    # states are equal at every point, so the row is picked by name.
     variable limit    0.005
 }
 

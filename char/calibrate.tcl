@@ -24,14 +24,15 @@ proc calibrate::median {values} {
     return [expr {([lindex $sorted $half-1] + [lindex $sorted $half]) / 2.0}]
 }
 
-# Point of POINTS with the largest error; the first of equal ones.
-proc calibrate::worst {points} {
+# Point of POINTS with the largest KEY; the first of equal ones. WHAT
+# names the points in the error for an empty list.
+proc calibrate::worst {points {key error} {what "calibration points"}} {
     if {![llength $points]} {
-        error "no calibration points"
+        error "no $what"
     }
     set found [lindex $points 0]
     foreach point $points {
-        if {[dict get $point error] > [dict get $found error]} {
+        if {[dict get $point $key] > [dict get $found $key]} {
             set found $point
         }
     }

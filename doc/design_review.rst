@@ -174,9 +174,10 @@ shortest simulation that shows it, where one applies.
 =======================================
 
 The findings below concern the width and static current of the
-polymorphic gate, and the two findings of the review of the compact
-sizing (R15 and R16). Each row gives the failing case, the fix and the run
-or test that covers it.
+polymorphic gate, the two findings of the review of the compact sizing
+(R15 and R16), and two found when its layout was drawn (R17 and R18).
+Each row gives the failing case, the fix and the run or test that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +255,51 @@ or test that covers it.
        its mean +- 3 sigma 1.26 V to 1.47 V at tt after extraction
      - rows switch_*_N and spread_*_N of ``signoff run
        signoff/nornand.toml`` in every CI run
+
+4 Findings on the kit comparison
+================================
+
+The findings below concern the comparison of every plain cell with its
+sky130_fd_sc_hd counterpart in doc/comparison.rst, written by ``make
+compare`` (char/compare.tcl). Each row gives the failing case, the fix and
+the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Cover
+   * - R12 kit comparison at full tables
+     - the twelve kit counterparts characterised at 7 x 7 over three
+       corners, which adds decks that the comparison never reads and
+       brings CI near its limit
+     - the kit cells are simulated only at the comparison point of each
+       corner (two loads round it, interpolated to four times the input
+       capacitance that the same run measures) and at the 3 x 3
+       calibration subset at tt, one ngspice process for each kit cell and
+       corner
+     - the kit comparison stage of ``.ci/run``, and the README stage table
+       measured on two cores
+   * - R13 calibration against states the kit does not name
+     - sky130_fd_sc_hd__a21oi_1, pin B1, at tt: the kit has one timing
+       group with no ``when``, where the characteriser has one group for
+       each side state
+     - a kit group without ``when`` is compared with each of our side
+       states and the range is reported, and the median error is formed
+       from single-state arcs only
+     - section 5 of doc/comparison.rst; tests/compare.test (the calibration
+       against states the kit does not name, the single-state median)
+   * - R14 energy ratios set by the window and the sign
+     - nornand2_1 against nor2_1 at tt, where the fight current after an
+       edge grows with the integration window and the kit's falling-output
+       internal energy is negative
+     - the comparison uses the energy of a full output cycle into the
+       comparison load, with each state's static current times its time
+       taken out, and lists the fight and bias currents apart
+     - tests/compare.test, which repeats one cycle energy of the kit's
+       nand2_1 and one of nornand2_1 with a plain transient that integrates
+       the supply current (within 1%, against 332 fJ with the static
+       current left in)

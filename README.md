@@ -108,7 +108,25 @@ and all 205 combinational instances with two or more inputs are
 opshift_hd cells. The kit cells that remain are flip-flops, inverters and
 buffers, which the library does not have.
 
-## 4 Set-up
+## 4 Kit comparison
+
+`make compare` (char/compare.tcl) measures every plain cell beside its
+sky130_fd_sc_hd counterpart, and each nornand2 cell beside the kit's nor2
+of the same drive, and writes doc/comparison.rst. Both cells of a pair are
+extracted by `signoff extract` and measured by the characteriser's decks.
+Our figures come from the Liberty of `make lib`, and the kit cells are
+simulated only at the comparison point of each corner (an input slew of
+50 ps into four times the cell's own input capacitance) and at the 3 x 3
+calibration subset at tt. The summary names the worst ratio of each
+figure at each corner, and every figure where our cell is more than 2%
+worse than the kit's is listed with its cause. The run fails when such a
+figure has no cause. The largest are the width of a21oi_1 and o21ai_1
+(5 sites against 4), the B input of nor2 (up to 8.4% in delay and 9.0%
+in output slew, because our pull-up stack is in the reverse order to the
+kit's) and B1 of o21ai_1, whose pull-up is 1.00 um wide against the kit's
+0.70 um.
+
+## 5 Set-up
 
 The PDK is read from `$PDK_ROOT/sky130A`. The tools are Magic, Netgen,
 ngspice, KLayout (with its Python module), Yosys, OpenSTA, OpenROAD with
@@ -124,7 +142,7 @@ the verdict, and only a last line of `SIGNOFF PASS` is signed off.
 The two set-up commands are:
 
     make          # every view of every listed cell, under build/
-    make check    # the routed block, both sign-offs, calibration, datasheets and tests
+    make check    # the routed block, both sign-offs, datasheets, kit comparison and tests
 
 The test command is:
 
@@ -137,12 +155,12 @@ build/study/, and `tclsh benches/study.tcl --saved "draw FILE refine FILE
 spreads FILE"` reads those stages back instead of running them again.
 
 `make views` copies the views from build/views/ into the committed folders
-(cdl/, lef/, lib/, verilog/ and doc/datasheets/), and the block report
-into doc/block_report.txt. CI never runs it, so a
+(cdl/, lef/, lib/, verilog/ and doc/datasheets/), the block report into
+doc/block_report.txt and the kit comparison into doc/comparison.rst. CI never runs it, so a
 stale committed view fails the rebuilt check. `make CELL=NAME layout cdl`
 remakes one cell.
 
-## 5 Folders
+## 6 Folders
 
 The folders of the repository are listed below.
 
@@ -155,14 +173,14 @@ The folders of the repository are listed below.
 | block/ | the routed adder block: RTL, constraints, flow set-up, spare-cell and report scripts |
 | signoff/ | sign-off configuration, locked limits copies, pending list |
 | cdl/, lef/, lib/, verilog/ | committed views, each generated |
-| doc/ | datasheets, design review findings, block report |
+| doc/ | datasheets, design review findings, block report, kit comparison |
 | tests/ | tcltest suites, cases/ and fixtures/ |
 
-## 6 CI
+## 7 CI
 
 `.ci/run` installs what it needs, rebuilds every cell from source,
 characterises, builds the routed block, runs `signoff run signoff/opshift_hd.toml` and
-`signoff run signoff/nornand.toml` whole, writes the datasheets, runs the tests through `make test`, prints `signoff/pending`,
+`signoff run signoff/nornand.toml` whole, writes the datasheets and the kit comparison, runs the tests through `make test`, prints `signoff/pending`,
 and prints the time of each stage.
 
 The stage times below were measured by `.ci/run` on a fresh clone of
