@@ -36,6 +36,23 @@ foreach name [dict keys $used] {
 }
 
 set row_cells $::env(BLOCK_ROW_CELLS)
+
+# One instance of each row cell that synthesis used is dont_touch too, so
+# that resizing cannot swap the last of them for another drive.
+foreach name [lsort [dict keys $used]] {
+    if {$name ni $row_cells} {
+        continue
+    }
+    set first ""
+    foreach inst [$block getInsts] {
+        if {[[$inst getMaster] getName] eq $name
+                && ($first eq "" || [string compare [$inst getName] [$first getName]] < 0)} {
+            set first $inst
+        }
+    }
+    $first setDoNotTouch 1
+    puts "kept [$first getName]: $name"
+}
 foreach name {opshift_hd__nornand2_1 opshift_hd__nornand2_2} {
     if {$name ni $row_cells} {
         error "$name is not among the row cells"

@@ -126,7 +126,7 @@ set sizes {
         }
     }
     opshift_hd__a21oi_1 {
-        family a21oi  drive 1  sites 5
+        family a21oi  drive 1  sites 4
         devices {
             MN0 {0.65 0.15 1}
             MN1 {0.65 0.15 1}

@@ -58,7 +58,7 @@ The worst ratio of each figure over the 12 plain cells is listed below for each 
    * - all
      - Width
      - 1.250
-     - opshift_hd__a21oi_1
+     - opshift_hd__o21ai_1
      - --
    * - tt_025C_1v80
      - Input capacitance
@@ -157,12 +157,6 @@ The figures in which our cell is worse than the kit's by more than 2% are listed
    * - opshift_hd__nor2_4
      - B to Y rise delay 1.062, B to Y fall delay 1.056, B to Y fall slew 1.059, B cycle energy 1.060
      - B drives the pull-up at VPWR and A the one at Y, the reverse of the kit's order, so every edge on B also moves the node between the two pull-ups with Y. A is faster than the kit's A and takes less energy for the same reason.
-   * - opshift_hd__a21oi_1
-     - Width 1.250
-     - The recipe gives B1 a diffusion run of its own beside the A inputs' run, so that every input takes its poly contact and a pin over two met1 tracks in the one row between the strips, clear of the drain wiring. The second run costs one site.
-   * - opshift_hd__a21oi_1
-     - Mean leakage 1.233 (ss_100C_1v60 only)
-     - Attributed to the junction leakage of the larger drain and source areas of B1's own diffusion run, which shows at 100 C only. At tt and ff the ratio is within the 2% mark.
    * - opshift_hd__a21oi_2
      - Width 1.143
      - The recipe gives B1 a diffusion run of its own beside the A inputs' run, so that every input takes its poly contact and a pin over two met1 tracks in the one row between the strips, clear of the drain wiring. The second run costs one site.
@@ -1780,345 +1774,345 @@ The cell is compared with sky130_fd_sc_hd__a21oi_1 in the table below.
    * - all
      - Width
      - sites
-     - 5
      - 4
-     - 1.250
+     - 4
+     - 1.000
    * - tt_025C_1v80
      - A1 capacitance
      - fF
-     - 2.45
+     - 2.47
      - 2.61
-     - 0.941
+     - 0.948
    * - tt_025C_1v80
      - A2 capacitance
      - fF
-     - 2.34
+     - 2.37
      - 2.36
-     - 0.993
+     - 1.005
    * - tt_025C_1v80
      - B1 capacitance
      - fF
-     - 2.53
+     - 2.54
      - 2.57
-     - 0.986
+     - 0.990
    * - tt_025C_1v80
      - A1 to Y rise delay
      - ps
-     - 240.3
+     - 233.9
      - 239.2
-     - 1.005
+     - 0.978
    * - tt_025C_1v80
      - A1 to Y fall delay
      - ps
-     - 98.5
+     - 96.8
      - 98.8
-     - 0.997
+     - 0.980
    * - tt_025C_1v80
      - A2 to Y rise delay
      - ps
-     - 260.0
+     - 252.6
      - 256.5
-     - 1.014
+     - 0.985
    * - tt_025C_1v80
      - A2 to Y fall delay
      - ps
-     - 101.9
+     - 99.7
      - 101.2
-     - 1.006
+     - 0.985
    * - tt_025C_1v80
      - B1 to Y rise delay
      - ps
-     - 231.2
+     - 230.4
      - 233.9
-     - 0.989
+     - 0.985
    * - tt_025C_1v80
      - B1 to Y fall delay
      - ps
      - 61.2
      - 62.0
-     - 0.987
+     - 0.986
    * - tt_025C_1v80
      - A1 to Y rise slew
      - ps
-     - 248.6
+     - 246.0
      - 250.8
-     - 0.991
+     - 0.981
    * - tt_025C_1v80
      - A1 to Y fall slew
      - ps
-     - 95.0
+     - 92.6
      - 94.5
-     - 1.006
+     - 0.980
    * - tt_025C_1v80
      - A2 to Y rise slew
      - ps
-     - 266.1
+     - 263.0
      - 267.7
-     - 0.994
+     - 0.982
    * - tt_025C_1v80
      - A2 to Y fall slew
      - ps
-     - 95.1
+     - 92.7
      - 94.5
-     - 1.006
+     - 0.980
    * - tt_025C_1v80
      - B1 to Y rise slew
      - ps
-     - 266.1
+     - 263.0
      - 267.7
-     - 0.994
+     - 0.982
    * - tt_025C_1v80
      - B1 to Y fall slew
      - ps
+     - 54.7
      - 55.1
-     - 55.1
-     - 1.000
+     - 0.992
    * - tt_025C_1v80
      - A1 cycle energy
      - fJ
-     - 45.62
+     - 44.42
      - 45.44
-     - 1.004
+     - 0.978
    * - tt_025C_1v80
      - A2 cycle energy
      - fJ
-     - 48.15
+     - 46.85
      - 47.71
-     - 1.009
+     - 0.982
    * - tt_025C_1v80
      - B1 cycle energy
      - fJ
-     - 42.71
+     - 42.49
      - 43.33
-     - 0.986
+     - 0.981
    * - tt_025C_1v80
      - Mean leakage
      - pW
      - 1.51
      - 1.51
-     - 1.001
+     - 1.000
    * - ss_100C_1v60
      - A1 capacitance
      - fF
-     - 2.40
+     - 2.42
      - 2.55
-     - 0.941
+     - 0.949
    * - ss_100C_1v60
      - A2 capacitance
      - fF
-     - 2.29
+     - 2.32
      - 2.30
-     - 0.994
+     - 1.006
    * - ss_100C_1v60
      - B1 capacitance
-     - fF
-     - 2.48
-     - 2.51
-     - 0.986
-   * - ss_100C_1v60
-     - A1 to Y rise delay
-     - ps
-     - 341.9
-     - 338.6
-     - 1.010
-   * - ss_100C_1v60
-     - A1 to Y fall delay
-     - ps
-     - 153.4
-     - 153.3
-     - 1.001
-   * - ss_100C_1v60
-     - A2 to Y rise delay
-     - ps
-     - 370.1
-     - 363.6
-     - 1.018
-   * - ss_100C_1v60
-     - A2 to Y fall delay
-     - ps
-     - 160.8
-     - 159.2
-     - 1.010
-   * - ss_100C_1v60
-     - B1 to Y rise delay
-     - ps
-     - 328.4
-     - 331.3
-     - 0.991
-   * - ss_100C_1v60
-     - B1 to Y fall delay
-     - ps
-     - 85.0
-     - 86.0
-     - 0.988
-   * - ss_100C_1v60
-     - A1 to Y rise slew
-     - ps
-     - 351.5
-     - 353.3
-     - 0.995
-   * - ss_100C_1v60
-     - A1 to Y fall slew
-     - ps
-     - 156.4
-     - 154.9
-     - 1.010
-   * - ss_100C_1v60
-     - A2 to Y rise slew
-     - ps
-     - 375.5
-     - 376.5
-     - 0.997
-   * - ss_100C_1v60
-     - A2 to Y fall slew
-     - ps
-     - 156.4
-     - 154.9
-     - 1.010
-   * - ss_100C_1v60
-     - B1 to Y rise slew
-     - ps
-     - 375.5
-     - 376.5
-     - 0.997
-   * - ss_100C_1v60
-     - B1 to Y fall slew
-     - ps
-     - 83.4
-     - 84.1
-     - 0.992
-   * - ss_100C_1v60
-     - A1 cycle energy
-     - fJ
-     - 35.02
-     - 35.01
-     - 1.000
-   * - ss_100C_1v60
-     - A2 cycle energy
-     - fJ
-     - 36.66
-     - 36.50
-     - 1.005
-   * - ss_100C_1v60
-     - B1 cycle energy
-     - fJ
-     - 32.63
-     - 33.21
-     - 0.983
-   * - ss_100C_1v60
-     - Mean leakage
-     - pW
-     - 7.94
-     - 6.44
-     - 1.233
-   * - ff_n40C_1v95
-     - A1 capacitance
      - fF
      - 2.49
+     - 2.51
+     - 0.990
+   * - ss_100C_1v60
+     - A1 to Y rise delay
+     - ps
+     - 331.3
+     - 338.6
+     - 0.978
+   * - ss_100C_1v60
+     - A1 to Y fall delay
+     - ps
+     - 150.1
+     - 153.3
+     - 0.979
+   * - ss_100C_1v60
+     - A2 to Y rise delay
+     - ps
+     - 358.2
+     - 363.6
+     - 0.985
+   * - ss_100C_1v60
+     - A2 to Y fall delay
+     - ps
+     - 156.7
+     - 159.2
+     - 0.985
+   * - ss_100C_1v60
+     - B1 to Y rise delay
+     - ps
+     - 326.4
+     - 331.3
+     - 0.985
+   * - ss_100C_1v60
+     - B1 to Y fall delay
+     - ps
+     - 84.7
+     - 86.0
+     - 0.985
+   * - ss_100C_1v60
+     - A1 to Y rise slew
+     - ps
+     - 346.6
+     - 353.3
+     - 0.981
+   * - ss_100C_1v60
+     - A1 to Y fall slew
+     - ps
+     - 152.0
+     - 154.9
+     - 0.981
+   * - ss_100C_1v60
+     - A2 to Y rise slew
+     - ps
+     - 370.1
+     - 376.5
+     - 0.983
+   * - ss_100C_1v60
+     - A2 to Y fall slew
+     - ps
+     - 152.0
+     - 154.9
+     - 0.981
+   * - ss_100C_1v60
+     - B1 to Y rise slew
+     - ps
+     - 370.1
+     - 376.5
+     - 0.983
+   * - ss_100C_1v60
+     - B1 to Y fall slew
+     - ps
+     - 82.6
+     - 84.1
+     - 0.981
+   * - ss_100C_1v60
+     - A1 cycle energy
+     - fJ
+     - 34.13
+     - 35.01
+     - 0.975
+   * - ss_100C_1v60
+     - A2 cycle energy
+     - fJ
+     - 35.75
+     - 36.50
+     - 0.980
+   * - ss_100C_1v60
+     - B1 cycle energy
+     - fJ
+     - 32.47
+     - 33.21
+     - 0.978
+   * - ss_100C_1v60
+     - Mean leakage
+     - pW
+     - 6.42
+     - 6.44
+     - 0.998
+   * - ff_n40C_1v95
+     - A1 capacitance
+     - fF
+     - 2.51
      - 2.65
-     - 0.941
+     - 0.949
    * - ff_n40C_1v95
      - A2 capacitance
      - fF
-     - 2.38
+     - 2.41
      - 2.40
-     - 0.994
+     - 1.004
    * - ff_n40C_1v95
      - B1 capacitance
      - fF
-     - 2.57
+     - 2.58
      - 2.61
-     - 0.986
+     - 0.990
    * - ff_n40C_1v95
      - A1 to Y rise delay
      - ps
-     - 196.8
+     - 192.3
      - 196.6
-     - 1.001
+     - 0.978
    * - ff_n40C_1v95
      - A1 to Y fall delay
      - ps
-     - 68.6
+     - 67.8
      - 69.1
-     - 0.994
+     - 0.981
    * - ff_n40C_1v95
      - A2 to Y rise delay
      - ps
-     - 212.8
+     - 207.4
      - 210.7
-     - 1.010
+     - 0.984
    * - ff_n40C_1v95
      - A2 to Y fall delay
      - ps
-     - 70.4
+     - 69.2
      - 70.3
-     - 1.002
+     - 0.985
    * - ff_n40C_1v95
      - B1 to Y rise delay
      - ps
-     - 189.3
+     - 189.0
      - 191.8
-     - 0.987
+     - 0.985
    * - ff_n40C_1v95
      - B1 to Y fall delay
      - ps
-     - 46.3
+     - 46.4
      - 47.2
      - 0.982
    * - ff_n40C_1v95
      - A1 to Y rise slew
      - ps
-     - 206.8
+     - 205.2
      - 209.2
-     - 0.988
+     - 0.981
    * - ff_n40C_1v95
      - A1 to Y fall slew
      - ps
-     - 63.5
+     - 62.2
      - 63.0
-     - 1.009
+     - 0.988
    * - ff_n40C_1v95
      - A2 to Y rise slew
      - ps
-     - 221.6
+     - 219.5
      - 223.5
-     - 0.992
+     - 0.982
    * - ff_n40C_1v95
      - A2 to Y fall slew
      - ps
-     - 63.3
+     - 62.0
      - 63.0
-     - 1.006
+     - 0.984
    * - ff_n40C_1v95
      - B1 to Y rise slew
      - ps
-     - 221.6
+     - 219.5
      - 223.5
-     - 0.992
+     - 0.982
    * - ff_n40C_1v95
      - B1 to Y fall slew
      - ps
-     - 41.3
      - 41.1
-     - 1.005
+     - 41.1
+     - 1.000
    * - ff_n40C_1v95
      - A1 cycle energy
      - fJ
-     - 53.37
+     - 52.12
      - 53.28
-     - 1.002
+     - 0.978
    * - ff_n40C_1v95
      - A2 cycle energy
      - fJ
-     - 56.46
+     - 55.06
      - 56.05
-     - 1.007
+     - 0.982
    * - ff_n40C_1v95
      - B1 cycle energy
      - fJ
-     - 50.13
+     - 49.99
      - 50.95
-     - 0.984
+     - 0.981
    * - ff_n40C_1v95
      - Mean leakage
      - pW

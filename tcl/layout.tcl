@@ -36,15 +36,17 @@ proc layout::rect {type x1 y1 x2 y2} {
 }
 
 # Ports are numbered in the kit's order, which is alphabetical.
+# The port is named in each setting, because the box may hold another label
+# (VPB's, say) that would take the setting instead.
 proc layout::pin {name type x1 y1 x2 y2 class use {shape ""}} {
     variable ports
     box [units $x1] [units $y1] [units $x2] [units $y2]
     label $name c $type
     port make [expr {[lsearch -exact $ports $name] + 1}]
-    port class $class
-    port use $use
+    port $name class $class
+    port $name use $use
     if {$shape ne ""} {
-        port shape $shape
+        port $name shape $shape
     }
 }
 

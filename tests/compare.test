@@ -131,7 +131,7 @@ test figures-missing "a pin without its capacitance fails" -body {
 } -returnCodes error -result "Liberty pin B has no attribute capacitance"
 
 test records-width "width compares sites" -body {
-    set entry [compare::widthRecord [sizes::cell opshift_hd__a21oi_1] 4]
+    set entry [compare::widthRecord [sizes::cell opshift_hd__o21ai_1] 4]
     list [dict get $entry ours] [dict get $entry kit] [dict get $entry ratio]
 } -result {5 4 1.25}
 

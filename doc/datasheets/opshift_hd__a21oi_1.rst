@@ -23,13 +23,13 @@ The pins are listed below. Input capacitances are the mean of rise and fall at t
      - Capacitance (fF)
    * - A1
      - input
-     - 2.45
+     - 2.47
    * - A2
      - input
-     - 2.34
+     - 2.37
    * - B1
      - input
-     - 2.53
+     - 2.54
    * - Y
      - output
      - --
@@ -49,9 +49,7 @@ The pins are listed below. Input capacitances are the mean of rise and fall at t
 3 Size
 ======
 
-The cell is 5 sites wide (2.30 um by 2.72 um), against 4 sites for its kit counterpart sky130_fd_sc_hd__a21oi_1, from ``make layout``. Its drawn area is 6.256 um2, from the lvs check of ``signoff run signoff/opshift_hd.toml``.
-
-The recipe gives B1 a diffusion run of its own beside the A inputs' run, so that every input takes its poly contact and a pin over two met1 tracks in the one row between the strips, clear of the drain wiring. The second run costs one site.
+The cell is 4 sites wide (1.84 um by 2.72 um), against 4 sites for its kit counterpart sky130_fd_sc_hd__a21oi_1, from ``make layout``. Its drawn area is 5.0048 um2, from the lvs check of ``signoff run signoff/opshift_hd.toml``.
 
 4 Timing and power
 ==================
@@ -68,84 +66,84 @@ The figures below come from ``make lib`` (char/characterise.tcl on build/extract
      - Slew (ps)
    * - tt_025C_1v80
      - A1 to Y rise
-     - 213.4
-     - 172.2
+     - 205.0
+     - 167.9
    * - tt_025C_1v80
      - A1 to Y fall
-     - 103.9
-     - 74.6
+     - 101.9
+     - 72.4
    * - tt_025C_1v80
      - A2 to Y rise
-     - 234.8
-     - 189.5
+     - 225.6
+     - 184.8
    * - tt_025C_1v80
      - A2 to Y fall
-     - 103.0
-     - 72.0
+     - 100.4
+     - 69.5
    * - tt_025C_1v80
      - B1 to Y rise
-     - 203.3
-     - 189.3
+     - 201.3
+     - 184.7
    * - tt_025C_1v80
      - B1 to Y fall
-     - 72.4
-     - 55.5
+     - 71.9
+     - 54.9
    * - tt_025C_1v80
      - leakage
      - 1.51 pW
      - --
    * - ss_100C_1v60
      - A1 to Y rise
-     - 297.7
-     - 248.6
+     - 284.7
+     - 241.4
    * - ss_100C_1v60
      - A1 to Y fall
-     - 149.5
-     - 115.0
+     - 145.7
+     - 110.0
    * - ss_100C_1v60
      - A2 to Y rise
-     - 327.9
-     - 272.3
+     - 313.8
+     - 264.6
    * - ss_100C_1v60
      - A2 to Y fall
-     - 153.7
-     - 115.3
+     - 149.1
+     - 110.1
    * - ss_100C_1v60
      - B1 to Y rise
-     - 280.2
-     - 272.3
+     - 276.4
+     - 264.6
    * - ss_100C_1v60
      - B1 to Y fall
-     - 98.8
-     - 68.3
+     - 98.0
+     - 67.1
    * - ss_100C_1v60
      - leakage
-     - 7.94 pW
+     - 6.42 pW
      - --
    * - ff_n40C_1v95
      - A1 to Y rise
-     - 174.6
-     - 140.8
+     - 168.6
+     - 138.0
    * - ff_n40C_1v95
      - A1 to Y fall
-     - 74.8
-     - 59.5
+     - 73.2
+     - 58.3
    * - ff_n40C_1v95
      - A2 to Y rise
-     - 192.0
-     - 155.4
+     - 185.3
+     - 152.1
    * - ff_n40C_1v95
      - A2 to Y fall
-     - 73.6
-     - 53.6
+     - 71.9
+     - 52.4
    * - ff_n40C_1v95
      - B1 to Y rise
-     - 167.8
-     - 154.9
+     - 166.6
+     - 151.8
    * - ff_n40C_1v95
      - B1 to Y fall
-     - 50.5
-     - 49.2
+     - 50.2
+     - 48.8
    * - ff_n40C_1v95
      - leakage
      - 4.78 pW

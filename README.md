@@ -28,7 +28,7 @@ give their figures at each corner.
 | opshift_hd__nor2_1 | Y = !(A \| B) | 3 | 3 |
 | opshift_hd__nor2_2 | Y = !(A \| B) | 5 | 5 |
 | opshift_hd__nor2_4 | Y = !(A \| B) | 9 | 9 |
-| opshift_hd__a21oi_1 | Y = !((A1 & A2) \| B1) | 5 | 4 |
+| opshift_hd__a21oi_1 | Y = !((A1 & A2) \| B1) | 4 | 4 |
 | opshift_hd__a21oi_2 | Y = !((A1 & A2) \| B1) | 8 | 7 |
 | opshift_hd__a21oi_4 | Y = !((A1 & A2) \| B1) | 14 | 13 |
 | opshift_hd__o21ai_1 | Y = !((A1 \| A2) & B1) | 5 | 4 |
@@ -43,7 +43,8 @@ pin. The nand2 and nor2 recipes put B on the left and A on the right and
 share their outline and strips (tcl/layout.tcl). The a21oi and o21ai
 recipes put the two A inputs in one run and B1 in a run of its own, which
 makes each one site wider than its kit counterpart, and share that outline
-and the series strips of nand2 and nor2.
+and the series strips of nand2 and nor2. The a21oi recipe draws its single
+finger apart, with B1, A1 and A2 on shared strips in the kit's four sites.
 
 The polymorphic gates opshift_hd__nornand2_1 and _2 are signed off with
 the others by `signoff run signoff/opshift_hd.toml`, as NOR2 cells that no
@@ -94,7 +95,9 @@ buffers, taps, fill and tie cells allowed and the platform's adder map left
 out. block/spares.tcl then adds one instance of every row cell that the
 mapping did not use (so far the two nornand2 cells, which are never
 inferred), fed from the input registers and observed at an extra output,
-`spare`, and marks them dont_touch. block/fix_spares.tcl places the two
+`spare`, and marks them dont_touch, with one instance of each row cell
+that the mapping did use, so that resizing cannot swap the last of a
+drive away. block/fix_spares.tcl places the two
 nornand2 cells 27 rows apart, because two of them in adjacent rows can meet
 HVTP to HVTP too closely (finding R17). The results are in build/block/,
 and `signoff run signoff/opshift_hd.toml` checks the routed GDS and
@@ -103,8 +106,8 @@ database with its routed check.
 block/report.tcl times the routed block with OpenSTA at tt_025C_1v80 and
 ss_100C_1v60 and writes build/block/report.txt, committed as
 doc/block_report.txt. In the run of `make block` that wrote that copy, the
-clock of 5.0 ns left 3.014 ns of setup slack at tt and 1.608 ns at ss,
-and all 205 combinational instances with two or more inputs are
+clock of 5.0 ns left 3.014 ns of setup slack at tt and 1.609 ns at ss,
+and all 187 combinational instances with two or more inputs are
 opshift_hd cells. The kit cells that remain are flip-flops, inverters and
 buffers, which the library does not have.
 
@@ -120,8 +123,8 @@ simulated only at the comparison point of each corner (an input slew of
 calibration subset at tt. The summary names the worst ratio of each
 figure at each corner, and every figure where our cell is more than 2%
 worse than the kit's is listed with its cause. The run fails when such a
-figure has no cause. The largest are the width of a21oi_1 and o21ai_1
-(5 sites against 4), the B input of nor2 (up to 8.4% in delay and 9.0%
+figure has no cause. The largest are the width of o21ai_1 (5 sites
+against 4), the B input of nor2 (up to 8.4% in delay and 9.0%
 in output slew, because our pull-up stack is in the reverse order to the
 kit's) and B1 of o21ai_1, whose pull-up is 1.00 um wide against the kit's
 0.70 um.
