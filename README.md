@@ -98,16 +98,18 @@ inferred), fed from the input registers and observed at an extra output,
 `spare`, and marks them dont_touch, with one instance of each row cell
 that the mapping did use, so that resizing cannot swap the last of a
 drive away. block/fix_spares.tcl places the two
-nornand2 cells 27 rows apart, because two of them in adjacent rows can meet
-HVTP to HVTP too closely (finding R17). The results are in build/block/,
+nornand2 cells at opposite corners of the core (26 rows apart in the
+committed report), because two of them in adjacent rows can meet HVTP to
+HVTP or LVTN to LVTN too closely (finding R17). The results are in build/block/,
 and `signoff run signoff/opshift_hd.toml` checks the routed GDS and
 database with its routed check.
 
 block/report.tcl times the routed block with OpenSTA at tt_025C_1v80 and
 ss_100C_1v60 and writes build/block/report.txt, committed as
-doc/block_report.txt. In the run of `make block` that wrote that copy, the
-clock of 5.0 ns left 3.014 ns of setup slack at tt and 1.609 ns at ss,
-and all 187 combinational instances with two or more inputs are
+doc/block_report.txt. In the run of `make block` that wrote that copy,
+the same as the one in the measuring CI run of commit d45aca0, the
+clock of 5.0 ns left 3.024 ns of setup slack at tt and 1.621 ns at ss,
+and all 209 combinational instances with two or more inputs are
 opshift_hd cells. The kit cells that remain are flip-flops, inverters and
 buffers, which the library does not have.
 
@@ -187,30 +189,35 @@ characterises, builds the routed block, runs `signoff run signoff/opshift_hd.tom
 and prints the time of each stage.
 
 The stage times below were measured by `.ci/run` on a fresh clone of
-commit ac8c5ab, with the whole run pinned to two cores (`taskset -c 0,1`)
-and an empty HOME. That commit holds all fourteen cells of the first
-release and the routed block, and the nornand sign-off runs on the
-extracted netlists. The characteriser runs one ngspice process for each
-cell and corner, and a three-input cell has an arc for each side state of
-its inputs, so the six a21oi and o21ai cells take more than half of that
-stage. The same stage took 724 s in the measuring run of commit 6ed4312,
-with no change to the characteriser or its cells between the two, and two
-earlier runs (commits c2bc3a1 and d23c1c5) differed by 1.7 times, so the
-machines that run CI differ that much. The kit comparison of the plan is
-not built yet; its projection counts one ngspice process for each of the
-fourteen kit counterparts at each corner.
+commit d45aca0, with the whole run pinned to two cores (`taskset -c 0,1`)
+and an empty HOME. That commit holds every cell, bench and check of the
+first release: the fourteen cells, the routed block and the kit
+comparison, with the nornand sign-off on the extracted netlists. The
+characteriser runs one ngspice process for each cell and corner, and a
+three-input cell has an arc for each side state of its inputs, so the six
+a21oi and o21ai cells take more than half of that stage. The kit
+comparison runs one process for each kit counterpart and corner, each at
+the comparison point only, with the 3 x 3 calibration subset in the tt
+one. Earlier measuring runs found the machines that run CI to differ by up
+to 1.7 times (147 s and 251 s for the same characterisation, in the runs
+of commits c2bc3a1 and d23c1c5), so the last column scales each stage by
+that factor.
 
-| Stage | Measured (s) | Projected with the comparison (min) | Basis of the projection |
-|---|---|---|---|
-| install | 0 | 2 | apt-get update and tcl, tcllib, make where missing |
-| layouts, CDL, LEF | 6 | 0.1 | |
-| extraction | 27 | 0.5 | |
-| characterisation | 607 | 12.1 | the slower of the two measured runs (724 s) |
-| verilog | 0 | 0.1 | |
-| routed block | 121 | 2.0 | |
-| signoff run opshift_hd | 139 | 2.3 | |
-| signoff run nornand | 422 | 7.0 | |
-| kit comparison | not built | 4 | 42 single-point processes and 14 at the 3 x 3 subset |
-| calibration, datasheets, ramp | 37 | 0.6 | |
-| tests | 61 | 1.0 | |
-| total | 1420 | 31.7 | within the 60 min limit; 53.9 min on a machine 1.7 times slower |
+| Stage | Measured (s) | At 1.7 times (min) |
+|---|---|---|
+| install | 0 | 0.0 |
+| layouts, CDL, LEF | 5 | 0.1 |
+| extraction | 24 | 0.7 |
+| characterisation | 680 | 19.3 |
+| verilog | 0 | 0.0 |
+| routed block | 131 | 3.7 |
+| signoff run opshift_hd | 156 | 4.4 |
+| signoff run nornand | 372 | 10.5 |
+| calibration, datasheets, ramp | 40 | 1.1 |
+| kit comparison | 249 | 7.1 |
+| tests | 79 | 2.2 |
+| total | 1736 | 49.2 |
+
+The run takes 29 minutes here and would take 49 minutes on a machine 1.7
+times slower, inside the 60 minute limit. The characterisation is the
+stage to shorten first.
