@@ -7,6 +7,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sizes.tcl]
 source [file join $here liberty.tcl]
 source [file join $here rst.tcl]
+source [file join $here values.tcl]
 namespace eval datasheet {
     variable corners  {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
     variable checks   {drc abutment lvs pex lef original logic liberty arcs rebuilt}
@@ -106,22 +107,17 @@ proc datasheet::status {report check name} {
 # Records of the polymorphic sign-off's values.csv: dicts of row, where,
 # value and unit, from the extracted netlists only.
 proc datasheet::values {path} {
-    set lines [split [string trim [slurp $path values]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+    set text [slurp $path values]
+    if {[lindex [split $text \n] 0] ne "row,where,value,unit,netlist"} {
         error "$path does not start with the header row,where,value,unit,netlist"
     }
     set records {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {![regexp {^([a-z_0-9]+),("[^"]*"|[^,"]*),([^,]*),([^,]*),([a-z]+)$} $line -> row where value unit netlist]} {
-            error "$path line $number is not understood: $line"
+    foreach record [values::table $text $path] {
+        if {![string is double -strict [dict get $record value]]} {
+            error "$path line [dict get $record line] has no number: [dict get $record value]"
         }
-        if {![string is double -strict $value]} {
-            error "$path line $number has no number: $line"
-        }
-        if {$netlist eq "layout"} {
-            lappend records [dict create row $row where [string trim $where \"] value $value unit $unit]
+        if {[dict get $record netlist] eq "layout"} {
+            lappend records [dict remove $record line netlist]
         }
     }
     return $records
