@@ -33,23 +33,23 @@ set wr_vecnames
 * cell, so that every vector sees the same mismatch sample of a cell.
 
 * A = 0, B = 0
-dc vsup 1.8 0.8 -0.002
+dc vsup 1.8 0.7 -0.002
 wrdata modes_00.txt v(sup) v(y1) v(y2) i(vpwr1) i(vpwr2)
 
 * A = 0, B = 1
 alter eb gain=1
-dc vsup 1.8 0.8 -0.002
+dc vsup 1.8 0.7 -0.002
 wrdata modes_01.txt v(sup) v(y1) v(y2) i(vpwr1) i(vpwr2)
 
 * A = 1, B = 0
 alter ea gain=1
 alter eb gain=0
-dc vsup 1.8 0.8 -0.002
+dc vsup 1.8 0.7 -0.002
 wrdata modes_10.txt v(sup) v(y1) v(y2) i(vpwr1) i(vpwr2)
 
 * A = 1, B = 1
 alter eb gain=1
-dc vsup 1.8 0.8 -0.002
+dc vsup 1.8 0.7 -0.002
 wrdata modes_11.txt v(sup) v(y1) v(y2) i(vpwr1) i(vpwr2)
 .endc
 

@@ -10,6 +10,9 @@ namespace eval spread {
     variable samples  300
     variable binding  {tt ss ff}
     variable drives   {1 2}
+    # the binding corners at 25 C and the points of the specification's
+    # hot and cold spread rows
+    variable fixed    {{tt 25} {ss 25} {ff 25} {ss 100} {ff -40}}
 }
 
 # ---------------------------------------------------------------------------
@@ -92,6 +95,11 @@ proc spread::mismatch {output} {
             }
             dict set found $drive $name [list $low $high $sigma]
         }
+        if {![dict exists $figures nand_floor_$drive]
+                || ![regexp {^(?:[0-9.]+\.\.)?([0-9.]+)(?:\(sigma [0-9.eE+-]+\))?$} [dict get $figures nand_floor_$drive] -> floor]} {
+            error "no NAND floor of drive $drive in the mismatch line"
+        }
+        dict set found $drive floor $floor
         if {![regexp -line "^row mode_yield_$drive, \[^:\]*: (\[0-9.eE+-\]+) .*mean of (\\d+) samples" $output -> mean count]} {
             error "no mode_yield_$drive row"
         }
@@ -126,11 +134,15 @@ proc spread::report {high low runs} {
     set text ".. nornand_spread.rst : written by benches/spread.tcl (make spread)\n\n"
     append text "The size rows of opshift_hd__nornand2_1 and _2 were run for $samples mismatch\
         samples on their schematic with ``signoff sim signoff/nornand.toml modes --schematic\
-        --samples $samples``, at tt, ss and ff at 25 C and at the points of the highest and the\
+        --samples $samples``, at tt, ss and ff at 25 C, at ss 100 C and ff -40 C, the points of\
+        the specification's hot and cold spread rows, and at the points of the highest and the\
         lowest nominal switch voltage over the binding points ([join $high {, }] C and\
         [join $low {, }] C, from the same command without samples). The results are listed\
-        below. A sample keeps both modes when all four NOR vectors hold at 1.62 V and all\
-        four NAND vectors at 1.10 V.\n\n"
+        below. A sample keeps both modes when all four NOR vectors hold at 1.80 V and 1.62 V, all\
+        four NAND vectors at 1.10 V and 0.90 V, and its NAND floor is 0.80 V or lower. The NAND\
+        floor is the lowest supply down to which every NAND vector holds at every step of the\
+        sweep below V_B, and 0.70 V, the end of the sweep, where none fails; the table gives\
+        the highest over the samples.\n\n"
     set rows {}
     foreach {point found} $runs {
         lassign $point corner temp
@@ -141,11 +153,12 @@ proc spread::report {high low runs} {
                 lassign [dict get $figures $name] low high sigma
                 lappend cells [format %.1f [expr {$sigma * 1000}]] "$low to $high"
             }
+            lappend cells [dict get $figures floor]
             lappend rows $cells
         }
     }
-    append text [rst::table "12 22 12 10 16 10 16" {Point Cell "Both modes kept" "vb_ab sigma (mV)" \
-        "vb_ab mean -+ 3 sigma (V)" "vb_ba sigma (mV)" "vb_ba mean -+ 3 sigma (V)"} $rows]
+    append text [rst::table "11 20 11 9 15 9 15 10" {Point Cell "Both modes kept" "vb_ab sigma (mV)" \
+        "vb_ab mean -+ 3 sigma (V)" "vb_ba sigma (mV)" "vb_ba mean -+ 3 sigma (V)" "Highest NAND floor (V)"} $rows]
     append text "\n[outside $runs]\n"
     return $text
 }
@@ -168,16 +181,16 @@ proc spread::outside {runs} {
     if {![llength $found]} {
         return "At every point mean -+ 3 sigma lies inside 1.20 V to 1.50 V."
     }
-    return "Mean -+ 3 sigma leaves 1.20 V to 1.50 V at [join $found {, and at }]. The spread rows of\
-        the specification are held at tt only."
+    return "Mean -+ 3 sigma leaves 1.20 V to 1.50 V at [join $found {, and at }]."
 }
 
 proc spread::main {out} {
     variable samples
+    variable fixed
     set nominal [nominal [sim {--samples 0}]]
     lassign [extremes $nominal] high low
     set runs {}
-    foreach point [list {tt 25} {ss 25} {ff 25} $high $low] {
+    foreach point [concat $fixed [list $high $low]] {
         if {[dict exists $runs $point]} {
             continue
         }

@@ -122,7 +122,7 @@ proc study::netlist {rows} {
     set handle [open $template]
     set text [read $handle]
     close $handle
-    set inverter "*\n.subckt {cell} A VGND VNB VPB VPWR Y\nXMP5 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={MP5.w} l={MP5.l} m={MP5.nf}\nXMN5 Y A VGND VNB sky130_fd_pr__nfet_01v8 w={MN5.w} l={MN5.l} m={MN5.nf}\n.ends {cell}\n"
+    set inverter "*\n.subckt {cell} A VGND VNB VPB VPWR Y\nXMP5 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w={MP5.w} l={MP5.l} m={MP5.nf} mult={MP5.nf}\nXMN5 Y A VGND VNB sky130_fd_pr__nfet_01v8 w={MN5.w} l={MN5.l} m={MN5.nf} mult={MN5.nf}\n.ends {cell}\n"
     set parts {}
     foreach row $rows {
         lappend parts [cdl::render $row $text cells/nornand2/nornand2.spice]
@@ -239,12 +239,12 @@ proc study::decks {rows indices points bench work} {
 
 # The modes deck at 10 mV steps; a deck whose sweeps differ fails.
 proc study::coarse {deck} {
-    set fine "dc vsup 1.8 0.8 -0.002"
+    set fine "dc vsup 1.8 0.7 -0.002"
     set count [regexp -all -line "^[string map {. \\.} $fine]\$" $deck]
     if {$count != 4} {
         error "the modes deck has $count sweeps '$fine', not 4"
     }
-    return [string map [list $fine "dc vsup 1.8 0.8 -0.01"] $deck]
+    return [string map [list $fine "dc vsup 1.8 0.7 -0.01"] $deck]
 }
 
 proc study::points {corners} {

@@ -93,40 +93,6 @@ foreach inst [$block getInsts] {
 set utilisation [number "utilisation" [expr {100.0 * $cell_area / $core_area}]]
 
 # ---------------------------------------------------------------------------
-# nornand2 spacing
-# ---------------------------------------------------------------------------
-
-# Two nornand2 cells in adjacent rows within 10 um of each other can break
-# HVTP spacing.
-set places {}
-foreach inst [$block getInsts] {
-    if {[string match opshift_hd__nornand2_* [[$inst getMaster] getName]]} {
-        set box [$inst getBBox]
-        lappend places [list [$inst getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
-    }
-}
-if {[llength $places] < 2} {
-    error "[llength $places] nornand2 instances in the block, not two"
-}
-set row_height [[[lindex [$block getRows] 0] getSite] getHeight]
-set closest ""
-foreach first $places {
-    foreach second $places {
-        lassign $first name_a left_a bottom_a right_a
-        lassign $second name_b left_b bottom_b right_b
-        if {[string compare $name_a $name_b] >= 0} {
-            continue
-        }
-        set rows_apart [expr {abs($bottom_a - $bottom_b) / $row_height}]
-        set gap [expr {double(max($left_a - $right_b, $left_b - $right_a, 0)) / $unit}]
-        if {$rows_apart <= 1 && $gap < 10.0} {
-            error "$name_a and $name_b are $rows_apart rows and $gap um apart"
-        }
-        lappend closest [format "%s and %s: %d rows apart, %.2f um gap" $name_a $name_b $rows_apart $gap]
-    }
-}
-
-# ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
 
@@ -192,12 +158,6 @@ lappend out "5. Share"
 lappend out ""
 lappend out [format "%d of the %d combinational instances with two or more inputs are opshift_hd cells (%.1f %%, at least %.0f %% is required)." \
     [dict get $counts own] [dict get $counts wide] $share $tally::minimum_share]
-lappend out ""
-lappend out "6. nornand2 spacing"
-lappend out ""
-lappend out "Every pair of nornand2 instances is clear of the HVTP hazard:"
-lappend out ""
-lappend out {*}$closest
 
 set handle [open $report w]
 puts $handle [join $out \n]

@@ -1,8 +1,10 @@
 * opshift_hd__nand2_2.cdl : written by tcl/cdl.tcl from cells/nand2/nand2.spice
 
+* m gives each device's fingers to ngspice and to LVS; mult gives them to the
+* kit's mismatch model, so that each finger varies on its own as drawn.
 .subckt opshift_hd__nand2_2 A B VGND VNB VPB VPWR Y
-XMN0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2
-XMN1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=2
-XMP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=2
+XMN0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 mult=2
+XMN1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2 mult=2
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=2 mult=2
+XMP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=2 mult=2
 .ends opshift_hd__nand2_2

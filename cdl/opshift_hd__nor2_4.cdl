@@ -1,8 +1,10 @@
 * opshift_hd__nor2_4.cdl : written by tcl/cdl.tcl from cells/nor2/nor2.spice
 
+* m gives each device's fingers to ngspice and to LVS; mult gives them to the
+* kit's mismatch model, so that each finger varies on its own as drawn.
 .subckt opshift_hd__nor2_4 A B VGND VNB VPB VPWR Y
-XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4
-XMN1 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4
-XMP0 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=4
-XMP1 p1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=4
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4
+XMN1 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=4 mult=4
+XMP0 Y A p1 VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=4 mult=4
+XMP1 p1 B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=4 mult=4
 .ends opshift_hd__nor2_4

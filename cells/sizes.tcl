@@ -28,6 +28,11 @@ foreach family {a21oi o21ai} {
         met1 tracks in the one row between the strips, clear of the drain wiring. The second run\
         costs one site."
 }
+dict set families nornand2 width_reason "Beside the NOR2 inputs the cell holds NM3, the ten lvt\
+    fingers of NM2 with PM4 over them, and a buffer of two inverters. The lvt devices keep their\
+    LVTN 0.38 um from the left edge and from the HVTP over the hvt inputs, and the full-width HVTP\
+    band at the top edge leaves PM4 room only over NM2, in an n-well lowered locally (the row-edge\
+    rule of the opshift_hd architecture, section 2)."
 
 # ---------------------------------------------------------------------------
 # Size rows
@@ -36,8 +41,8 @@ foreach family {a21oi o21ai} {
 # Each device is {W L fingers ?flavour?}, with W per finger in um. Names
 # follow the family's schematic template, and a device whose model the
 # template leaves open carries the kit's flavour, such as nfet_01v8_lvt.
-# The nornand2 rows give the drawn fingers: NM2 in five and PM4 in three,
-# PM4 at the foot of the n-well so that its LVTN clears the next row's HVTP.
+# The nornand2 rows give the drawn fingers: NM2 in ten and PM4 in three,
+# PM4 standing over NM2 (cells/nornand2/nornand2.tcl).
 set sizes {
     opshift_hd__nand2_1 {
         family nand2  drive 1  sites 3
@@ -94,15 +99,15 @@ set sizes {
         }
     }
     opshift_hd__nornand2_1 {
-        family nornand2  drive 1  sites 19
+        family nornand2  drive 1  sites 23
         devices {
-            PM0 {0.42 0.24 1}
-            PM1 {0.42 0.24 1}
+            PM0 {0.42 0.18 1}
+            PM1 {0.42 0.18 1}
             NM0 {0.58 0.15 1}
             NM1 {0.58 0.15 1}
-            NM2 {0.50 0.15 5 nfet_01v8_lvt}
-            NM3 {0.70 2.00 1 nfet_01v8_lvt}
-            PM4 {0.50 1.00 3}
+            NM2 {0.42 0.15 10 nfet_01v8_lvt}
+            NM3 {0.59 0.70 1 nfet_01v8_lvt}
+            PM4 {0.42 0.58 3}
             MP5 {0.84 0.15 1}
             MN5 {0.42 0.15 1}
             MP6 {1.00 0.15 1}
@@ -110,15 +115,15 @@ set sizes {
         }
     }
     opshift_hd__nornand2_2 {
-        family nornand2  drive 2  sites 20
+        family nornand2  drive 2  sites 24
         devices {
-            PM0 {0.42 0.24 1}
-            PM1 {0.42 0.24 1}
+            PM0 {0.42 0.18 1}
+            PM1 {0.42 0.18 1}
             NM0 {0.58 0.15 1}
             NM1 {0.58 0.15 1}
-            NM2 {0.50 0.15 5 nfet_01v8_lvt}
-            NM3 {0.70 2.00 1 nfet_01v8_lvt}
-            PM4 {0.50 1.00 3}
+            NM2 {0.42 0.15 10 nfet_01v8_lvt}
+            NM3 {0.59 0.70 1 nfet_01v8_lvt}
+            PM4 {0.42 0.58 3}
             MP5 {0.84 0.15 1}
             MN5 {0.42 0.15 1}
             MP6 {1.00 0.15 2}

@@ -194,26 +194,20 @@ The figures in which our cell is worse than the kit's by more than 2% are listed
      - Mean leakage 1.041 (ss_100C_1v60 only)
      - Attributed to the junction leakage of the larger drain and source areas of B1's own diffusion run, which shows at 100 C only. At tt and ff the ratio is within the 2% mark.
    * - opshift_hd__nornand2_1
-     - Width 6.333
+     - Width 7.667
      - The supply-sensing devices (NM2 in five fingers, NM3 of 2 um length, PM4 in three fingers of 1 um length) and the two-inverter buffer are added to a NOR2, and the lvt devices are kept apart from the hvt pull-ups.
    * - opshift_hd__nornand2_1
-     - A to Y fall delay 4.369, B to Y fall delay 4.742
+     - A to Y fall delay 2.973, B to Y fall delay 3.163
      - Y falls only after NM0 or NM1, in series with NM2, has pulled X down against the other input's conducting pull-up, and then through two inverters.
    * - opshift_hd__nornand2_1
-     - A cycle energy 1.305, B cycle energy 1.401
+     - A cycle energy 1.204, B cycle energy 1.293
      - Each cycle also swings X and XB inside the cell, and X falls in a fight with the other input's pull-up.
-   * - opshift_hd__nornand2_1
-     - B to Y rise delay 1.024 (ss_100C_1v60 only)
-     - Y rises after a single 0.42/0.24 um hvt pull-up (PM0 or PM1) has lifted X, and then through two inverters.
    * - opshift_hd__nornand2_2
-     - Width 4.000
+     - Width 4.800
      - The supply-sensing devices (NM2 in five fingers, NM3 of 2 um length, PM4 in three fingers of 1 um length) and the two-inverter buffer are added to a NOR2, and the lvt devices are kept apart from the hvt pull-ups.
    * - opshift_hd__nornand2_2
-     - A to Y fall delay 4.911, B to Y fall delay 5.414
+     - A to Y fall delay 3.372, B to Y fall delay 3.643
      - Y falls only after NM0 or NM1, in series with NM2, has pulled X down against the other input's conducting pull-up, and then through two inverters.
-   * - opshift_hd__nornand2_2
-     - B to Y rise delay 1.049 (ss_100C_1v60 only)
-     - Y rises after a single 0.42/0.24 um hvt pull-up (PM0 or PM1) has lifted X, and then through two inverters.
 
 3 Plain cells
 =============
@@ -3948,7 +3942,7 @@ The polymorphic cells are compared in their NOR mode, which is the mode of their
 4.1 opshift_hd__nornand2_1
 --------------------------
 
-The cell is compared with sky130_fd_sc_hd__nor2_1 in the table below. It is 19 sites wide against 3, so its area is 6.33 times the kit cell's.
+The cell is compared with sky130_fd_sc_hd__nor2_1 in the table below. It is 23 sites wide against 3, so its area is 7.67 times the kit cell's.
 
 .. list-table::
    :header-rows: 1
@@ -3963,122 +3957,122 @@ The cell is compared with sky130_fd_sc_hd__nor2_1 in the table below. It is 19 s
    * - all
      - Width
      - sites
-     - 19
+     - 23
      - 3
-     - 6.333
+     - 7.667
    * - tt_025C_1v80
      - A to Y rise delay
      - ps
-     - 199.4
+     - 167.7
      - 225.2
-     - 0.885
+     - 0.745
    * - tt_025C_1v80
      - A to Y fall delay
      - ps
-     - 176.0
+     - 155.1
      - 65.0
-     - 2.707
+     - 2.386
    * - tt_025C_1v80
      - B to Y rise delay
      - ps
-     - 199.1
+     - 167.0
      - 210.8
-     - 0.944
+     - 0.792
    * - tt_025C_1v80
      - B to Y fall delay
      - ps
-     - 176.3
+     - 154.8
      - 61.3
-     - 2.879
+     - 2.527
    * - tt_025C_1v80
      - A cycle energy
      - fJ
-     - 55.51
+     - 50.84
      - 43.00
-     - 1.291
+     - 1.182
    * - tt_025C_1v80
      - B cycle energy
      - fJ
-     - 55.48
+     - 50.77
      - 39.96
-     - 1.388
-   * - ss_100C_1v60
-     - A to Y rise delay
-     - ps
-     - 304.9
-     - 318.2
-     - 0.958
-   * - ss_100C_1v60
-     - A to Y fall delay
-     - ps
-     - 396.2
-     - 90.7
-     - 4.369
-   * - ss_100C_1v60
-     - B to Y rise delay
-     - ps
-     - 304.3
-     - 297.2
-     - 1.024
-   * - ss_100C_1v60
-     - B to Y fall delay
-     - ps
-     - 402.3
-     - 84.8
-     - 4.742
-   * - ss_100C_1v60
-     - A cycle energy
-     - fJ
-     - 42.15
-     - 33.20
      - 1.270
    * - ss_100C_1v60
+     - A to Y rise delay
+     - ps
+     - 261.1
+     - 318.2
+     - 0.821
+   * - ss_100C_1v60
+     - A to Y fall delay
+     - ps
+     - 269.6
+     - 90.7
+     - 2.973
+   * - ss_100C_1v60
+     - B to Y rise delay
+     - ps
+     - 259.6
+     - 297.2
+     - 0.874
+   * - ss_100C_1v60
+     - B to Y fall delay
+     - ps
+     - 268.3
+     - 84.8
+     - 3.163
+   * - ss_100C_1v60
+     - A cycle energy
+     - fJ
+     - 39.96
+     - 33.20
+     - 1.204
+   * - ss_100C_1v60
      - B cycle energy
      - fJ
-     - 42.08
+     - 39.89
      - 30.85
-     - 1.364
+     - 1.293
    * - ff_n40C_1v95
      - A to Y rise delay
      - ps
-     - 155.6
+     - 130.5
      - 185.3
-     - 0.840
+     - 0.704
    * - ff_n40C_1v95
      - A to Y fall delay
      - ps
-     - 119.3
+     - 110.9
      - 49.1
-     - 2.429
+     - 2.257
    * - ff_n40C_1v95
      - B to Y rise delay
      - ps
-     - 155.4
+     - 130.0
      - 173.5
-     - 0.895
+     - 0.749
    * - ff_n40C_1v95
      - B to Y fall delay
      - ps
-     - 119.3
+     - 110.7
      - 46.6
-     - 2.562
+     - 2.377
    * - ff_n40C_1v95
      - A cycle energy
      - fJ
-     - 65.86
+     - 60.05
      - 50.49
-     - 1.305
+     - 1.189
    * - ff_n40C_1v95
      - B cycle energy
      - fJ
-     - 65.84
+     - 59.99
      - 46.99
-     - 1.401
+     - 1.277
 
 4.2 opshift_hd__nornand2_2
 --------------------------
 
-The cell is compared with sky130_fd_sc_hd__nor2_2 in the table below. It is 20 sites wide against 5, so its area is 4.00 times the kit cell's.
+The cell is compared with sky130_fd_sc_hd__nor2_2 in the table below. It is 24 sites wide against 5, so its area is 4.80 times the kit cell's.
 
 .. list-table::
    :header-rows: 1
@@ -4093,117 +4087,117 @@ The cell is compared with sky130_fd_sc_hd__nor2_2 in the table below. It is 20 s
    * - all
      - Width
      - sites
-     - 20
+     - 24
      - 5
-     - 4.000
+     - 4.800
    * - tt_025C_1v80
      - A to Y rise delay
      - ps
-     - 187.4
+     - 155.6
      - 219.8
-     - 0.853
+     - 0.708
    * - tt_025C_1v80
      - A to Y fall delay
      - ps
-     - 191.1
+     - 170.4
      - 63.6
-     - 3.005
+     - 2.680
    * - tt_025C_1v80
      - B to Y rise delay
      - ps
-     - 187.1
+     - 154.8
      - 199.9
-     - 0.936
+     - 0.774
    * - tt_025C_1v80
      - B to Y fall delay
      - ps
-     - 191.4
+     - 170.1
      - 59.1
-     - 3.238
+     - 2.877
    * - tt_025C_1v80
      - A cycle energy
      - fJ
-     - 65.51
+     - 60.81
      - 83.39
-     - 0.786
+     - 0.729
    * - tt_025C_1v80
      - B cycle energy
      - fJ
-     - 65.48
+     - 60.75
      - 75.73
-     - 0.865
+     - 0.802
    * - ss_100C_1v60
      - A to Y rise delay
      - ps
-     - 295.7
+     - 250.8
      - 309.7
-     - 0.955
+     - 0.810
    * - ss_100C_1v60
      - A to Y fall delay
      - ps
-     - 434.6
+     - 298.4
      - 88.5
-     - 4.911
+     - 3.372
    * - ss_100C_1v60
      - B to Y rise delay
      - ps
-     - 295.2
+     - 249.3
      - 281.3
-     - 1.049
+     - 0.886
    * - ss_100C_1v60
      - B to Y fall delay
      - ps
-     - 441.5
+     - 297.0
      - 81.5
-     - 5.414
+     - 3.643
    * - ss_100C_1v60
      - A cycle energy
      - fJ
-     - 49.71
+     - 47.66
      - 64.51
-     - 0.771
+     - 0.739
    * - ss_100C_1v60
      - B cycle energy
      - fJ
-     - 49.62
+     - 47.60
      - 58.57
-     - 0.847
+     - 0.813
    * - ff_n40C_1v95
      - A to Y rise delay
      - ps
-     - 140.1
+     - 115.1
      - 181.2
-     - 0.773
+     - 0.635
    * - ff_n40C_1v95
      - A to Y fall delay
      - ps
-     - 130.6
+     - 122.7
      - 48.1
+     - 2.549
+   * - ff_n40C_1v95
+     - B to Y rise delay
+     - ps
+     - 114.6
+     - 164.9
+     - 0.695
+   * - ff_n40C_1v95
+     - B to Y fall delay
+     - ps
+     - 122.5
+     - 45.1
      - 2.714
    * - ff_n40C_1v95
-     - B to Y rise delay
-     - ps
-     - 139.9
-     - 164.9
-     - 0.849
-   * - ff_n40C_1v95
-     - B to Y fall delay
-     - ps
-     - 130.6
-     - 45.1
-     - 2.895
-   * - ff_n40C_1v95
      - A cycle energy
      - fJ
-     - 77.71
+     - 71.87
      - 97.97
-     - 0.793
+     - 0.734
    * - ff_n40C_1v95
      - B cycle energy
      - fJ
-     - 77.69
+     - 71.82
      - 89.16
-     - 0.871
+     - 0.806
 
 The static currents of the polymorphic cells are listed below beside the mean leakage current of the kit's nor2. The fight current flows while A = 1 and B = 0 and the bias current in every state. Both come from ``signoff run signoff/nornand.toml`` at the corner's process and temperature and at 1.80 V. The kit's leakage current is its mean leakage power over the supply of the corner.
 
@@ -4219,38 +4213,38 @@ The static currents of the polymorphic cells are listed below beside the mean le
      - Kit leakage (pA)
    * - opshift_hd__nornand2_1
      - tt_025C_1v80
-     - 44.56
-     - 4.18
+     - 59.65
+     - 8.18
      - sky130_fd_sc_hd__nor2_1
      - 0.828
    * - opshift_hd__nornand2_1
      - ss_100C_1v60
-     - 35.59
-     - 3.45
+     - 44.80
+     - 6.23
      - sky130_fd_sc_hd__nor2_1
      - 3.4
    * - opshift_hd__nornand2_1
      - ff_n40C_1v95
-     - 52.18
-     - 5.38
+     - 74.75
+     - 11.16
      - sky130_fd_sc_hd__nor2_1
      - 2.46
    * - opshift_hd__nornand2_2
      - tt_025C_1v80
-     - 44.56
-     - 4.18
+     - 59.65
+     - 8.18
      - sky130_fd_sc_hd__nor2_2
      - 1.66
    * - opshift_hd__nornand2_2
      - ss_100C_1v60
-     - 35.59
-     - 3.45
+     - 44.80
+     - 6.23
      - sky130_fd_sc_hd__nor2_2
      - 5.54
    * - opshift_hd__nornand2_2
      - ff_n40C_1v95
-     - 52.18
-     - 5.38
+     - 74.75
+     - 11.16
      - sky130_fd_sc_hd__nor2_2
      - 4.91
 

@@ -34,7 +34,10 @@ and the test, run or pending row that holds it. A pending row is a key of
        extracted netlists t_nand is at most 111 ns (X1) and 99 ns (X2), at
        ss -40 C, against 7.1 ns on the study's schematic with one 1.50 um
        finger. A standard-threshold PM4 of three 0.495/1.00 um fingers was
-       tried on the schematic and never switched at tt or ss -40 C
+       tried on the schematic and never switched at tt or ss -40 C. The
+       gate redrawn for the row edges (section 5) has NM3 of 0.59/0.70 um
+       and PM4 of three 0.42/0.58 um fingers over NM2, and turns NAND in
+       at most 63.7 ns (X1) and 39.3 ns (X2), at ss -40 C
      - rows response_N and recovery_N of ``signoff run
        signoff/nornand.toml``, on the extracted netlists in every CI run;
        doc/nornand_study.rst sections 4 and 6 for the schematic study
@@ -212,7 +215,8 @@ it.
        drawn test strip of benches/strip.tcl, clean in Magic's DRC at the
        model's width, with a 0.52 um lvt finger that Magic must flag);
        doc/nornand_study.rst section 3. The drawn nornand2 is 19 sites
-       (X1) and 20 sites (X2) against the model's 22 and 23: the model
+       (X1) and 20 sites (X2), before the row-edge repair of section 5
+       made it 23 and 24, against the model's 22 and 23: the model
        split NM3 into two 0.35 um fingers, under the 0.42 um least width of
        nfet_01v8_lvt, where the layout draws one 0.70 um finger, and it
        cannot see the drawn NM2 of five 0.50 um fingers
@@ -242,8 +246,9 @@ it.
        at the top edge needs a full-width HVTP band there, which leaves no
        room for a PM4 finger of the least width (0.42 um) under the 1.305
        um n-well edge
-     - abutment check of ``signoff run signoff/opshift_hd.toml``; pending
-       ``opshift_hd:abutment:rows_2.72um/hvtp.*``
+     - closed by the redrawn gate of section 5, whose abutment items of
+       ``signoff run signoff/opshift_hd.toml`` pass with nornand2 beside,
+       above and below itself and the kit's cells
    * - R18 drawn fingers move the switch voltage
      - the study's NM2 of one 1.80 um lvt finger redrawn as four 0.45 um
        fingers, which the row template allows below the G pad: V_B rose by
@@ -252,7 +257,8 @@ it.
      - NM2 is five 0.50 um fingers (2.50 um) and PM4 three 0.50 um
        fingers; the size rows give the drawn fingers, so the schematic and
        the layout simulate the same devices. V_B is 1.291 V to 1.451 V and
-       its mean +- 3 sigma 1.26 V to 1.47 V at tt after extraction
+       its mean +- 3 sigma 1.26 V to 1.47 V at tt after extraction. The
+       redrawn gate of section 5 keeps that rule with NM2 in ten fingers
      - rows switch_*_N and spread_*_N of ``signoff run
        signoff/nornand.toml`` in every CI run
 
@@ -303,3 +309,146 @@ the run or test that covers it.
        nand2_1 and one of nornand2_1 with a plain transient that integrates
        the supply current (within 1%, against 332 fJ with the static
        current left in)
+
+5 Findings of the row-edge and cold-floor repair
+================================================
+
+The findings below concern the polymorphic gate after the row-edge rule
+of architecture section 2 and the rows of its section 4.5 (nand_floor,
+mode_yield_cold, spread_hot and spread_cold) were added to the
+specification. Each row gives the failing case, the fix and the run or
+test that covers it. The figures of the repaired gate come from the run of
+``signoff run signoff/nornand.toml`` on the extracted netlists of the tree
+that committed it, 100 mismatch samples a point with signoff's own seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Cover
+   * - R17 lvt implants at the row edges
+     - two nornand2 cells in adjacent rows (section 3)
+     - the gate is redrawn (cells/nornand2/nornand2.tcl): a full-width HVTP
+       band from y = 2.34 um to the top edge, LVTN from y = 0.19 um to 1.96
+       um and from x = 0.38 um, HVTP over the hvt inputs and the buffer up
+       to the right edge, so that the hole over the lvt devices reaches the
+       left edge only. NM3 stands at the left, NM2's ten fingers low in the
+       cell with their gates from y = 0.37 um, and PM4 in three fingers
+       over NM2 under an n-well lowered to y = 1.175 um, with only lvt NMOS
+       below it
+     - the abutment item of ``signoff run signoff/opshift_hd.toml`` in
+       every CI run, where each cell meets itself above and below and 500
+       sampled side-by-side junctions. A scratch run of the kit's KLayout
+       deck (sky130A_mr.drc), not in the repository, over nornand2_1 and
+       _2 beside each other and themselves in all four flips and above and
+       below each other at every site offset found no violation; the same
+       run over the first release's drawing found 96 (hvtp.1, hvtp.2,
+       lvtn.1a and lvtn.2). The routed block places the two nornand2 cells freely
+   * - R19 LVTN against a kit neighbour's HVTP
+     - an LVTN region 0.19 um from a side edge, next to a kit cell whose
+       HVTP covers its side edge from y = 1.25 um (lvtn.9)
+     - the LVTN keeps 0.38 um from the left edge and ends 0.38 um short of
+       the HVTP of the input column, which reaches the right edge
+     - drc and abutment items of ``signoff run signoff/opshift_hd.toml``
+   * - R21 and the NAND floor in the cold
+     - 300 mismatch samples of the extracted nornand2_1 of the first
+       release: at ff -40 C 15 samples turned NAND below V_B and back to
+       NOR above 0.80 V (architecture section 4.5)
+     - the modes bench sweeps the supply down to 0.70 V, and
+       benches/modes.tcl prints nand_floor_N, the lowest supply down to
+       which every NAND vector holds at every 2 mV step below V_B (the
+       step where a switch is first seen is left out, since Y is still
+       inside its transition there), 0.70 V when none fails. The pull-ups
+       PM0 and PM1 are 0.42/0.18 um, shorter than the first release's
+       0.24 um, so that the hvt pull-ups still win at low supply in the
+       cold. The floor is 0.70 V at all nine binding points, and all 100
+       samples keep both modes at ss -40 C and at ff -40 C
+     - rows nand_floor_N and mode_yield_cold_N of ``signoff run
+       signoff/nornand.toml``; tests/benches.test (floor-back,
+       floor-switch-step, floor-soft, floor-072, floor-080, floor-0798,
+       floor-never, floor-highest, floor-equal-inputs, floor-short,
+       floor-no-output, and floor-by-hand, where one floor of a raw sweep
+       of the first release's cell was read by hand)
+   * - Spread at the hot and cold ends
+     - the first release's gate: mean +- 3 sigma of V_B 1.352 V to 1.538 V
+       at ss 100 C and 1.181 V to 1.380 V at ff -40 C over 300 samples,
+       with a sigma of 31 mV to 33 mV, most of it from NM2 and the next
+       largest part from PM4 in scratch runs on the schematic
+     - NM2 is ten lvt fingers of 0.42/0.15 um (4.2 um, against five of
+       0.50 um), NM3 one lvt finger of 0.59/0.70 um and PM4 three lvt
+       fingers of 0.42/0.58 um. The sigma of V_B is 22 mV to 27 mV, and at
+       ss V_B falls with temperature (1.471 V at -40 C, 1.417 V at 100 C),
+       where the first release's rose. Over 100 samples
+       the mean +- 3 sigma is 1.330 V to 1.490 V at ss 100 C and 1.257 V to
+       1.401 V at ff -40 C
+     - rows spread_ab_hot_N, spread_ba_hot_N, spread_ab_cold_N and
+       spread_ba_cold_N; ``make spread`` (doc/nornand_spread.rst), whose
+       300 samples on the schematic give 1.333 V to 1.499 V at ss 100 C
+       and 1.264 V to 1.411 V at ff -40 C, with every sample keeping both
+       modes at all seven of its points
+   * - Spread at ss in the cold, against the cold response
+     - ``make spread`` at ss 25 C and ss -40 C, where the specification
+       has no spread row: mean + 3 sigma of V_B reaches 1.521 V and 1.553
+       V over 300 schematic samples, above the window's 1.50 V. Every
+       sample keeps its NOR vectors at 1.62 V
+     - none yet. The nominal V_B at ss -40 C (1.471 V) is held up for the
+       cold response (below), and with a sigma of 26 mV the spread there
+       fits the window only with a nominal V_B of 1.42 V or less, while
+       the sizing with a V_B of 1.451 V there already took 490.8 ns to
+       turn NAND
+     - pending ``study:spread_ss_cold``
+   * - Cold response against the hot spread
+     - the same gate with PM4 in two fingers: V_B is 1.451 V at ss -40 C
+       and the gate turns NAND 490.8 ns (X1) and 461.9 ns (X2) after the
+       start of the supply ramp there, against 200 ns. G falls only as
+       fast as PM4 and the coupling of G to the falling rail allow, and
+       the schematic runs of the search found the response fast only
+       where V_B at ss -40 C is about 1.465 V or higher
+     - PM4 in three fingers raises V_B by 20 mV to 56 mV over the binding
+       points and turns the gate NAND in 63.7 ns (X1) and 39.3 ns (X2) at
+       ss -40 C, but leaves 10 mV between the spread at ss 100 C and 1.50
+       V, against 48 mV with two fingers. G runs on met1 under the VPWR
+       rail, a coupling that sped the response in the schematic runs
+     - rows response_N of ``signoff run signoff/nornand.toml``
+   * - Schematic mismatch of drawn fingers
+     - ``make spread`` on the committed size rows with every schematic
+       template giving a device of N fingers as one instance with m = N:
+       the kit's mismatch model then draws one sample for all N fingers,
+       and the schematic sigma of V_B came out at 57 mV to 64 mV, against
+       22 mV to 27 mV over 100 samples of the extracted netlist, where each
+       finger is its own device
+     - every template passes the fingers to the kit's ``mult`` parameter
+       beside ``m``, which scales the model's mismatch to them. LVS passes
+       as before, and the nominal figures are unchanged (V_B 1.379 V and
+       59.645 uA of fight current at tt 25 C either way). A 100-sample
+       schematic run at tt then gave a sigma of 24 mV to 28 mV. The
+       schematic figures of the first release in R16 came from the
+       netlists written the old way
+     - ``make spread`` (doc/nornand_spread.rst); lvs items of both
+       ``signoff run`` configurations
+   * - Width and static current of the repair
+     - the row-edge rule keeps the LVTN 0.38 um from the left edge and
+       from the HVTP over the inputs, and the narrower spread needs twice
+       NM2's fingers
+     - the gate is 23 sites (X1) and 24 sites (X2), four more than the
+       first release. The fight current at the nine binding points is 43.7
+       uA to 81.2 uA and the bias current 2.9 uA to 14.8 uA, against 34.8
+       uA to 59.3 uA and 1.5 uA to 7.3 uA for the first release's gate,
+       from the shorter pull-ups and the stronger PM4
+     - stretch rows fight_current_N and bias_current_N; pending
+       ``plan:stretch:fight_current``, ``plan:stretch:bias_current`` and
+       ``plan:study:fight_below_first_sizing``
+
+The sizing of the repair was searched on the schematic with scratch
+drivers that call the procedures of benches/study.tcl, which are not in
+the repository: about 1,500 core sizings, with each finger as its own
+device with its diffusion areas and, in the later rounds, the wire
+capacitance of the drawn G and Z nodes, screened at the nine binding
+points on the rows old and new, with 40-copy mismatch runs at four points
+for the short list. Candidates from the short list were then drawn at
+their least width and extracted. With PM4 in two fingers every binding
+row held but the response at ss -40 C (above), and the committed sizing,
+with three, holds every binding row after extraction.

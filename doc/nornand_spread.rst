@@ -1,10 +1,10 @@
 .. nornand_spread.rst : written by benches/spread.tcl (make spread)
 
-The size rows of opshift_hd__nornand2_1 and _2 were run for 300 mismatch samples on their schematic with ``signoff sim signoff/nornand.toml modes --schematic --samples 300``, at tt, ss and ff at 25 C and at the points of the highest and the lowest nominal switch voltage over the binding points (ss, 100 C and ff, -40 C, from the same command without samples). The results are listed below. A sample keeps both modes when all four NOR vectors hold at 1.62 V and all four NAND vectors at 1.10 V.
+The size rows of opshift_hd__nornand2_1 and _2 were run for 300 mismatch samples on their schematic with ``signoff sim signoff/nornand.toml modes --schematic --samples 300``, at tt, ss and ff at 25 C, at ss 100 C and ff -40 C, the points of the specification's hot and cold spread rows, and at the points of the highest and the lowest nominal switch voltage over the binding points (ss, -40 C and ff, 100 C, from the same command without samples). The results are listed below. A sample keeps both modes when all four NOR vectors hold at 1.80 V and 1.62 V, all four NAND vectors at 1.10 V and 0.90 V, and its NAND floor is 0.80 V or lower. The NAND floor is the lowest supply down to which every NAND vector holds at every step of the sweep below V_B, and 0.70 V, the end of the sweep, where none fails; the table gives the highest over the samples.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 22 12 10 16 10 16
+   :widths: 11 20 11 9 15 9 15 10
 
    * - Point
      - Cell
@@ -13,75 +13,118 @@ The size rows of opshift_hd__nornand2_1 and _2 were run for 300 mismatch samples
      - vb_ab mean -+ 3 sigma (V)
      - vb_ba sigma (mV)
      - vb_ba mean -+ 3 sigma (V)
+     - Highest NAND floor (V)
    * - tt, 25 C
      - opshift_hd__nornand2_1
      - 300 of 300
-     - 34.9
-     - 1.2485 to 1.4581
-     - 36.0
-     - 1.2443 to 1.4603
+     - 25.0
+     - 1.3031 to 1.4534
+     - 26.1
+     - 1.2993 to 1.456
+     - 0.7
    * - tt, 25 C
      - opshift_hd__nornand2_2
      - 300 of 300
-     - 36.0
-     - 1.2414 to 1.4572
-     - 35.6
-     - 1.2418 to 1.4554
+     - 24.9
+     - 1.3014 to 1.4509
+     - 24.6
+     - 1.302 to 1.4494
+     - 0.7
    * - ss, 25 C
      - opshift_hd__nornand2_1
      - 300 of 300
-     - 35.4
-     - 1.2868 to 1.4992
-     - 36.3
-     - 1.2831 to 1.5011
+     - 26.3
+     - 1.3605 to 1.5183
+     - 27.5
+     - 1.3562 to 1.5214
+     - 0.7
    * - ss, 25 C
      - opshift_hd__nornand2_2
      - 300 of 300
-     - 36.5
-     - 1.2796 to 1.4984
-     - 36.0
-     - 1.2802 to 1.4964
+     - 26.2
+     - 1.3587 to 1.5159
+     - 25.7
+     - 1.3594 to 1.5139
+     - 0.7
    * - ff, 25 C
      - opshift_hd__nornand2_1
      - 300 of 300
-     - 34.3
-     - 1.1825 to 1.3884
-     - 35.6
-     - 1.1772 to 1.391
+     - 23.9
+     - 1.2452 to 1.3884
+     - 24.9
+     - 1.2417 to 1.3909
+     - 0.7
    * - ff, 25 C
      - opshift_hd__nornand2_2
      - 300 of 300
-     - 35.3
-     - 1.1752 to 1.3872
-     - 35.2
-     - 1.175 to 1.3862
+     - 23.8
+     - 1.2435 to 1.3861
+     - 23.6
+     - 1.2436 to 1.3849
+     - 0.7
    * - ss, 100 C
      - opshift_hd__nornand2_1
      - 300 of 300
-     - 35.9
-     - 1.3076 to 1.5229
-     - 36.8
-     - 1.304 to 1.525
+     - 26.5
+     - 1.337 to 1.496
+     - 27.7
+     - 1.3329 to 1.4989
+     - 0.7
    * - ss, 100 C
      - opshift_hd__nornand2_2
      - 300 of 300
-     - 36.8
-     - 1.3009 to 1.5216
-     - 36.5
-     - 1.3011 to 1.52
+     - 26.4
+     - 1.3353 to 1.4934
+     - 26.0
+     - 1.3356 to 1.4917
+     - 0.7
    * - ff, -40 C
      - opshift_hd__nornand2_1
      - 300 of 300
-     - 35.7
-     - 1.1741 to 1.3885
-     - 37.2
-     - 1.1684 to 1.3914
+     - 23.7
+     - 1.2667 to 1.4086
+     - 24.6
+     - 1.2636 to 1.4109
+     - 0.7
    * - ff, -40 C
      - opshift_hd__nornand2_2
      - 300 of 300
-     - 36.8
-     - 1.1666 to 1.3875
-     - 36.4
-     - 1.1671 to 1.3857
+     - 23.5
+     - 1.2652 to 1.4064
+     - 23.2
+     - 1.2656 to 1.4051
+     - 0.7
+   * - ss, -40 C
+     - opshift_hd__nornand2_1
+     - 300 of 300
+     - 26.5
+     - 1.3915 to 1.5502
+     - 27.6
+     - 1.3876 to 1.5531
+     - 0.7
+   * - ss, -40 C
+     - opshift_hd__nornand2_2
+     - 300 of 300
+     - 26.3
+     - 1.3901 to 1.5478
+     - 25.8
+     - 1.3908 to 1.5455
+     - 0.718
+   * - ff, 100 C
+     - opshift_hd__nornand2_1
+     - 300 of 300
+     - 24.3
+     - 1.2363 to 1.3823
+     - 25.3
+     - 1.2327 to 1.3846
+     - 0.7
+   * - ff, 100 C
+     - opshift_hd__nornand2_2
+     - 300 of 300
+     - 24.2
+     - 1.2345 to 1.3796
+     - 24.0
+     - 1.2346 to 1.3786
+     - 0.7
 
-Mean -+ 3 sigma leaves 1.20 V to 1.50 V at ss, 25 C by 1 mV, and at ff, 25 C by 25 mV, and at ss, 100 C by 25 mV, and at ff, -40 C by 33 mV. The spread rows of the specification are held at tt only.
+Mean -+ 3 sigma leaves 1.20 V to 1.50 V at ss, 25 C by 21 mV, and at ss, -40 C by 53 mV.

@@ -17,14 +17,21 @@ namespace eval datasheet {
 
     # Rows of the polymorphic sign-off shown on a nornand2 page, by figure
     variable modes {
-        switch_ab     "Switch voltage, A = 1, B = 0"   V
-        switch_ba     "Switch voltage, A = 0, B = 1"   V
-        spread_ab     "Mean +- 3 sigma, A = 1, B = 0"  V
-        spread_ba     "Mean +- 3 sigma, A = 0, B = 1"  V
-        response      "Response, 1.80 V to 0.90 V"     ns
-        recovery      "Recovery, 0.90 V to 1.80 V"     ns
-        fight_current "Fight current, A = 1, B = 0"    uA
-        bias_current  "Bias current, A = B = 0"        uA
+        switch_ab        "Switch voltage, A = 1, B = 0"              V
+        switch_ba        "Switch voltage, A = 0, B = 1"              V
+        spread_ab        "Mean +- 3 sigma at tt, A = 1, B = 0"       V
+        spread_ba        "Mean +- 3 sigma at tt, A = 0, B = 1"       V
+        spread_ab_hot    "Mean +- 3 sigma at ss 100 C, A = 1, B = 0" V
+        spread_ba_hot    "Mean +- 3 sigma at ss 100 C, A = 0, B = 1" V
+        spread_ab_cold   "Mean +- 3 sigma at ff -40 C, A = 1, B = 0" V
+        spread_ba_cold   "Mean +- 3 sigma at ff -40 C, A = 0, B = 1" V
+        nand_floor       "NAND floor"                                V
+        mode_yield       "Share of samples keeping both modes at tt" --
+        mode_yield_cold  "Share keeping both modes at ss, ff -40 C"  --
+        response         "Response, 1.80 V to 0.90 V"                ns
+        recovery         "Recovery, 0.90 V to 1.80 V"                ns
+        fight_current    "Fight current, A = 1, B = 0"               uA
+        bias_current     "Bias current, A = B = 0"                   uA
     }
 }
 
@@ -242,8 +249,8 @@ proc datasheet::page {row libraries report calibration {values {}}} {
         set nor2 [kit_sites sky130_fd_sc_hd__nor2_1]
         append text "Its area is [format %.1f [expr {double($sites) / $nor2}]] times that of\
             sky130_fd_sc_hd__nor2_1 ($nor2 sites). The layout is shown below, drawn from\
-            build/gds/$name.gds by doc/layout_png.py in ``make datasheets``. Z and X cross\
-            the cell on met1.\n\n"
+            build/gds/$name.gds by doc/layout_png.py in ``make datasheets``. G, Z and X run\
+            on met1.\n\n"
         append text ".. image:: $name.png\n   :width: 100%\n\n"
     }
 
@@ -290,9 +297,13 @@ proc datasheet::modes {row records} {
     append text "\nThe figures below come from ``signoff run signoff/nornand.toml`` on the netlist\
         extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The switch\
         voltage is the supply at which Y crosses half the supply as the supply falls. The\
-        spread rows are the mean +- 3 sigma of 100 mismatch samples at tt. The fight current\
-        flows for as long as the inputs differ, and the bias current in every state, both at\
-        1.80 V. The cell's Liberty leakage states carry them.\n\n"
+        NAND floor is the lowest supply down to which every NAND vector holds within 10% of\
+        its rail at each 2 mV step below the one where the switch is seen, and 0.70 V, the end\
+        of the sweep, where none fails. The spread and sample rows come from 100 mismatch samples at each of\
+        their points, the cold samples at ss and ff -40 C, and a sample keeps both modes when\
+        both truth tables hold and its NAND floor is 0.80 V or lower. The fight current flows\
+        for as long as the inputs differ, and the bias current in every state, both at 1.80\
+        V. The cell's Liberty leakage states carry them.\n\n"
     set rows {}
     foreach {figure label unit} $modes {
         set span [span $records ${figure}_$drive]
@@ -335,7 +346,7 @@ proc datasheet::modes {row records} {
 # may differ by 1% and half a unit of their last printed digit, since the
 # rebuilt check lets Liberty figures move by 1%.
 proc datasheet::differences {old new} {
-    set pattern {-?[0-9]+(?:\.[0-9]+)?}
+    set pattern {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
     set old_words [regsub -all -- $pattern $old #]
     set new_words [regsub -all -- $pattern $new #]
     if {$old_words ne $new_words} {
@@ -349,9 +360,14 @@ proc datasheet::differences {old new} {
     }
     set found {}
     foreach a [regexp -all -inline -- $pattern $old] b [regexp -all -inline -- $pattern $new] {
-        set digits [string length [lindex [split "$a." .] 1]]
-        set slack [expr {0.01 * max(abs($a), abs($b)) + 0.5 * 10.0 ** -$digits}]
-        if {abs($a - $b) > $slack} {
+        # read as decimals (a leading zero is no octal), the rounding of
+        # the last printed digit allowed beside 1%
+        regexp {^-?[0-9]+(?:\.([0-9]*))?(?:[eE]([-+]?[0-9]+))?$} $a -> fraction exponent
+        set exponent [expr {$exponent eq "" ? 0 : [scan $exponent %d]}]
+        set x [scan $a %g]
+        set y [scan $b %g]
+        set slack [expr {0.01 * max(abs($x), abs($y)) + 0.5 * 10.0 ** ($exponent - [string length $fraction])}]
+        if {abs($x - $y) > $slack} {
             lappend found "$a against $b"
         }
     }

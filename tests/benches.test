@@ -173,7 +173,7 @@ test at-outside "a point outside the scale fails" -body {
 
 test modes-normal "normal curves of both cells" -body {
     modes::figures [modesFolder normal]
-} -result {vb_ab_1 1.35000 vb_ba_1 1.25000 nor_errors_1 0 nand_errors_1 0 both_kept_1 1 idd_fight_1 29.5 idd_bias_1 1.25 vb_ab_2 1.45000 vb_ba_2 1.35000 nor_errors_2 0 nand_errors_2 0 both_kept_2 1 idd_fight_2 31 idd_bias_2 2.5}
+} -result {vb_ab_1 1.35000 vb_ba_1 1.25000 nor_errors_1 0 nand_errors_1 0 nand_floor_1 0.70000 both_kept_1 1 idd_fight_1 29.5 idd_bias_1 1.25 vb_ab_2 1.45000 vb_ba_2 1.35000 nor_errors_2 0 nand_errors_2 0 nand_floor_2 0.70000 both_kept_2 1 idd_fight_2 31 idd_bias_2 2.5}
 
 test modes-currents "supply currents in uA from each cell's own source at 1.80 V" -body {
     set figures [modes::figures [modesFolder currents]]
@@ -187,7 +187,7 @@ test modes-first-crossing "Y crossing three times gives the first switch from 1.
 test modes-bottom "a switch just inside the low end is measured, one just outside fails" -body {
     set figures [modes::figures [modesFolder bottom 10 bench_modes_10_bottom.txt] notes]
     list [dict get $figures vb_ab_1] [dict get $figures vb_ab_2] $notes
-} -result {0.80500 failed {{vb_ab_2: Y never crosses half the supply with A = 1, B = 0 between 1.8 V and 0.8 V}}}
+} -result {0.70500 failed {{vb_ab_2: Y never crosses half the supply with A = 1, B = 0 between 1.8 V and 0.7 V} {nand_floor_2: no floor without both switch voltages}}}
 
 test modes-top "a switch just inside the high end is measured, Y high from the start fails" -body {
     set figures [modes::figures [modesFolder top 01 bench_modes_01_top.txt]]
@@ -231,18 +231,89 @@ test modes-kept "both_kept is 0 for a NOR miss and for a NAND miss, in both orde
 } -result {{1 0 0 0 1 0} {0 1 0 1 0 0}}
 
 # ---------------------------------------------------------------------------
+# NAND floor
+# ---------------------------------------------------------------------------
+
+proc floorOf {name args} {
+    set figures [modes::figures [modesFolder $name {*}$args]]
+    lmap key {nand_floor_1 both_kept_1 nand_floor_2 both_kept_2} {dict get $figures $key}
+}
+
+test floor-back "a turn back to NOR at the second step below V_B gives the first step" -body {
+    set figures [modes::figures [modesFolder floor_back 10 bench_modes_10_floor_back.txt]]
+    lmap key {vb_ab_1 nand_floor_1 nand_errors_1 both_kept_1} {dict get $figures $key}
+} -result {1.30100 1.30000 2 0}
+
+test floor-switch-step "the step that first sees the switch, at 60% of its rail, is not judged" -body {
+    set figures [modes::figures [modesFolder floor_switch 10 bench_modes_10_floor_switch.txt]]
+    lmap key {vb_ab_1 nand_floor_1 both_kept_1} {dict get $figures $key}
+} -result {1.30033 0.70000 1}
+
+test floor-soft "a switch still at 80% of its rail one step later misses there" -body {
+    floorOf floor_soft 10 bench_modes_10_floor_soft.txt
+} -result {1.30000 0 0.70000 1}
+
+test floor-072 "a miss at 0.720 V gives 0.722 V, inside the limit" -body {
+    floorOf floor_072 01 bench_modes_01_floor_072.txt
+} -result {0.72200 1 0.70000 1}
+
+test floor-080 "a miss at exactly 0.800 V gives 0.802 V, which loses the mode" -body {
+    floorOf floor_080 01 bench_modes_01_floor_080.txt
+} -result {0.80200 0 0.70000 1}
+
+test floor-0798 "a miss at 0.798 V gives 0.800 V, which keeps it" -body {
+    floorOf floor_0798 01 bench_modes_01_floor_0798.txt
+} -result {0.80000 1 0.70000 1}
+
+test floor-never "a cell that never turns back has the end of the sweep" -body {
+    floorOf floor_never
+} -result {0.70000 1 0.70000 1}
+
+test floor-highest "the highest floor of the vectors counts, in both orders" -body {
+    list [floorOf floor_order_a 01 bench_modes_01_floor_072.txt 10 bench_modes_10_floor_080.txt] \
+         [floorOf floor_order_b 01 bench_modes_01_floor_080.txt 10 bench_modes_10_floor_072.txt]
+} -result {{0.80200 0 0.70000 1} {0.80200 0 0.70000 1}}
+
+test floor-equal-inputs "A = B counts below the lower switch voltage (1.25 V), not between the two" -body {
+    list [floorOf floor_between 11 bench_modes_11_floor_between.txt] \
+         [floorOf floor_below 11 bench_modes_11_floor_below.txt]
+} -result {{0.70000 1 0.70000 1} {1.26000 0 0.70000 1}}
+
+# The fixture is modes_10.txt of mismatch seed 11 at ff -40 C from
+# "signoff sim signoff/nornand.toml modes --corner ff --at temp=-40" on the
+# nornand2_1 extracted at commit af6a54d. Read off its rows by hand: Y1 is
+# 0.8228 V (93% of the rail) at 0.882 V and 0.0028 V at 0.880 V, the first
+# miss below its switch voltage, so the floor is 0.882 V.
+test floor-by-hand "a floor read by hand from a mismatch sweep at ff -40 C" -setup {
+    set folder [modesFolder floor_hand]
+    file copy -force [file join $root tests fixtures nornand2_ff_cold_modes_10.txt] \
+        [file join $folder modes_10.txt]
+} -body {
+    set figures [modes::figures $folder]
+    lmap key {nand_floor_1 both_kept_1} {dict get $figures $key}
+} -result {0.88200 0}
+
+test floor-short "a sweep that stops above 0.70 V stops the floor" -body {
+    modes::figures [modesFolder floor_end 01 bench_modes_01_floor_end.txt]
+} -returnCodes error -result {modes_01.txt stops at 0.8 V, above the end of the NAND sweep at 0.70 V}
+
+test floor-no-output "a vector without its output column stops the floor" -body {
+    modes::figures [modesFolder floor_noout 11 bench_modes_11_noout.txt]
+} -returnCodes error -result {modes_11.txt has no column v(y2) (it has v-sweep, v(sup), v(y1), i(vpwr1), i(vpwr2))}
+
+# ---------------------------------------------------------------------------
 # Modes post script
 # ---------------------------------------------------------------------------
 
 test modes-post-normal "the post prints every figure of both cells" -body {
     lassign [post modes.tcl [modesFolder normal]] code lines messages
     list $code [llength $lines] [lindex $lines 0] [lindex $lines end] $messages
-} -result {0 14 {vb_ab_1 = 1.35000} {idd_bias_2 = 2.5} {}}
+} -result {0 16 {vb_ab_1 = 1.35000} {idd_bias_2 = 2.5} {}}
 
 test modes-post-failed "a switch outside the sweep prints failed and the rest" -body {
     lassign [post modes.tcl [modesFolder bottom 10 bench_modes_10_bottom.txt]] code lines messages
     list $code [llength $lines] [lsearch -inline $lines vb_ab_2*] [voiding [concat $lines $messages]] $messages
-} -result {0 14 {vb_ab_2 = failed} 0 {{modes.tcl: vb_ab_2: Y never crosses half the supply with A = 1, B = 0 between 1.8 V and 0.8 V}}}
+} -result {0 16 {vb_ab_2 = failed} 0 {{modes.tcl: vb_ab_2: Y never crosses half the supply with A = 1, B = 0 between 1.8 V and 0.7 V} {modes.tcl: nand_floor_2: no floor without both switch voltages}}}
 
 test modes-post-missing-file "a missing sweep file stops the post" -setup {
     set folder [modesFolder missing]
@@ -339,12 +410,12 @@ test deck-response-times "the ramps of response.sp are where response.tcl looks"
         [expr {abs([spiceNumber $stop] - $response::end) < 1e-15}]
 } -result {{1.8 1.8 0.9 0.9 1.8 1.8} 1 1 1 1 1 1}
 
-test deck-modes-sweeps "each vector of modes.sp is swept from 1.80 V past 0.90 V" -body {
+test deck-modes-sweeps "each vector of modes.sp is swept from 1.80 V down to 0.70 V" -body {
     set text [readText [file join $root benches modes.sp]]
     set sweeps [regexp -all -inline -line {^dc\s+vsup\s+(\S+)\s+(\S+)\s+(\S+)} $text]
     set files [regexp -all -inline -line {^wrdata\s+(\S+)} $text]
     list [lsort -unique [lmap {line start stop step} $sweeps {
-            expr {$start == 1.8 && $stop < 0.9 && $step < 0}
+            expr {$start == 1.8 && $stop <= 0.7 && $step < 0}
          }]] \
          [lmap {line file} $files {set file}]
 } -result {1 {modes_00.txt modes_01.txt modes_10.txt modes_11.txt}}

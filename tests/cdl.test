@@ -47,13 +47,13 @@ test cdl-no-row {a cell with no size row fails} -body {
     cdl::netlist opshift_hd__nokit_1
 } -returnCodes error -match glob -result "*no size row*"
 
-test cdl-library {every listed cell is written, with the size table's widths} -body {
+test cdl-library {every listed cell is written, with the size table's widths and its fingers as m and mult} -body {
     set found {}
     foreach name [sizes::cells] {
         set text [cdl::netlist $name]
         dict for {device size} [dict get [sizes::cell $name] devices] {
             lassign $size w l nf
-            if {![regexp -line "^X$device \[^\\n\]* w=$w l=$l m=$nf\$" $text]} {
+            if {![regexp -line "^X$device \[^\\n\]* w=$w l=$l m=$nf mult=$nf\$" $text]} {
                 lappend found "$name $device"
             }
         }

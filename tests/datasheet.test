@@ -60,6 +60,17 @@ test datasheet-same-past {a figure 1.2% away fails, in either order} -body {
     list [datasheet::differences "delay 100.0 ps" "delay 101.2 ps"] [datasheet::differences "delay 101.2 ps" "delay 100.0 ps"]
 } -result {{{100.0 against 101.2}} {{101.2 against 100.0}}}
 
+test datasheet-same-exponent {a figure with an exponent is one number, and a zero-led exponent no octal} -body {
+    list [datasheet::differences "leakage 1.1e+08 pW" "leakage 1.1e+08 pW"] \
+        [datasheet::differences "leakage 1.1e+08 pW" "leakage 1.3e+08 pW"] \
+        [datasheet::differences "leakage 1.3e+08 pW" "leakage 1.1e+08 pW"] \
+        [datasheet::differences "leakage 9.0e+07 pW" "leakage 1.1e+08 pW"]
+} -result {{} {{1.1e+08 against 1.3e+08}} {{1.3e+08 against 1.1e+08}} {{9.0e+07 against 1.1e+08}}}
+
+test datasheet-same-exponent-rounding {the last printed digit of a mantissa is allowed} -body {
+    datasheet::differences "leakage 1.1e+08 pW" "leakage 1.14e+08 pW"
+} -result {}
+
 test datasheet-same-words {changed words fail with their line} -body {
     datasheet::differences "a\nA to Y rise 1.0" "a\nB to Y rise 1.0"
 } -result {{line 2 differs in its words}}

@@ -41,10 +41,24 @@ test extremes-order {the extremes do not hang on the order or the state} -body {
 # Mismatch run
 # ---------------------------------------------------------------------------
 
-test mismatch-fixture {sigmas and kept samples of a three-sample run} -body {
-    set found [spread::mismatch [text fixtures spread_mismatch.txt]]
-    list [dict get $found 1 vb_ab_1] [dict get $found 2 vb_ba_2] [dict get $found 1 kept] [dict get $found 2 samples]
-} -result {{1.4213 1.5114 0.015} {1.4042 1.5458 0.0236} 3 3}
+test mismatch-fixture {sigmas, kept samples and NAND floors of a three-sample run} -body {
+    set found [spread::mismatch [text fixtures spread_mismatch_floor.txt]]
+    list [dict get $found 1 vb_ab_1] [dict get $found 2 vb_ba_2] [dict get $found 1 kept] [dict get $found 2 samples] \
+        [dict get $found 1 floor]
+} -result {{1.1409 1.5624 0.0703} {1.1494 1.548 0.0664} 3 3 0.7}
+
+test mismatch-floor-range {the highest floor of a spread of floors, and a single one} -body {
+    set found [spread::mismatch [text cases spread_floor_range.txt]]
+    list [dict get $found 1 floor] [dict get $found 2 floor]
+} -result {0.836 0.802}
+
+test mismatch-floor-garbled {a NAND floor with no value fails} -body {
+    spread::mismatch [text cases spread_floor_garbled.txt]
+} -returnCodes error -match glob -result "*no NAND floor of drive 2*"
+
+test mismatch-floor-missing {a mismatch line from before the NAND floor fails} -body {
+    spread::mismatch [text fixtures spread_mismatch.txt]
+} -returnCodes error -match glob -result "*no NAND floor of drive 1*"
 
 test mismatch-garbled {a switch voltage without its spread fails} -body {
     spread::mismatch [text cases spread_garbled.txt]
@@ -55,12 +69,12 @@ test mismatch-missing {an output without a mismatch line fails} -body {
 } -returnCodes error -match glob -result "*no mismatch line*"
 
 test mismatch-no-yield {a mismatch line without the mode_yield row fails} -body {
-    set lines [lsearch -all -inline -not [split [text fixtures spread_mismatch.txt] \n] "row mode_yield_2*"]
+    set lines [lsearch -all -inline -not [split [text fixtures spread_mismatch_floor.txt] \n] "row mode_yield_2*"]
     spread::mismatch [join $lines \n]
 } -returnCodes error -match glob -result "*no mode_yield_2 row*"
 
 test mismatch-no-spread-row {a mismatch run without the spread_ba_1 row fails} -body {
-    set lines [lsearch -all -inline -not [split [text fixtures spread_mismatch.txt] \n] "row spread_ba_1*"]
+    set lines [lsearch -all -inline -not [split [text fixtures spread_mismatch_floor.txt] \n] "row spread_ba_1*"]
     spread::mismatch [join $lines \n]
 } -returnCodes error -match glob -result "*no spread_ba_1 row*"
 
@@ -69,7 +83,7 @@ test outside-edges {mean -+ 3 sigma 1 mV past either end is named, and inside is
     list [spread::outside [list {tt 25} $inside]] \
         [spread::outside [list {tt 25} $inside {ss 100} {1 {vb_ab_1 {1.30 1.501 0.03} vb_ba_1 {1.30 1.45 0.03}}} \
             {ff -40} {1 {vb_ab_1 {1.25 1.45 0.03} vb_ba_1 {1.199 1.45 0.03}}}]]
-} -result {{At every point mean -+ 3 sigma lies inside 1.20 V to 1.50 V.} {Mean -+ 3 sigma leaves 1.20 V to 1.50 V at ss, 100 C by 1 mV, and at ff, -40 C by 1 mV. The spread rows of the specification are held at tt only.}}
+} -result {{At every point mean -+ 3 sigma lies inside 1.20 V to 1.50 V.} {Mean -+ 3 sigma leaves 1.20 V to 1.50 V at ss, 100 C by 1 mV, and at ff, -40 C by 1 mV.}}
 
 test figures-garbled {a figure without a value fails} -body {
     spread::figures "vb_ab_1=1.3, vb_ba_1"

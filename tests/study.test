@@ -228,11 +228,11 @@ test expand-inner {the A = B = 1 sweep also writes each candidate's X} -body {
 
 test coarse-sweep {the coarse screen runs every modes sweep at 10 mV steps} -body {
     set deck [study::coarse [study::expand modes {study_1 study_2}]]
-    list [regexp -all -line {^dc vsup 1.8 0.8 -0.01$} $deck] [regexp -all {\-0\.002} $deck]
+    list [regexp -all -line {^dc vsup 1.8 0.7 -0.01$} $deck] [regexp -all {\-0\.002} $deck]
 } -result {4 0}
 
 test coarse-changed {a modes deck whose sweeps differ fails} -body {
-    study::coarse [string map {"dc vsup 1.8 0.8 -0.002" "dc vsup 1.8 0.8 -0.001"} [study::expand modes {study_1}]]
+    study::coarse [string map {"dc vsup 1.8 0.7 -0.002" "dc vsup 1.8 0.7 -0.001"} [study::expand modes {study_1}]]
 } -returnCodes error -match glob -result "*has 0 sweeps*not 4*"
 
 test stage-tag {a saved stage made with other seeds fails} -body {

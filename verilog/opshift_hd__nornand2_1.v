@@ -28,8 +28,8 @@ module opshift_hd__nornand2_1 (
     nor (Y, A, B);
 
     specify
-        (A => Y) = (0.202, 0.200);
-        (B => Y) = (0.201, 0.200);
+        (A => Y) = (0.167, 0.183);
+        (B => Y) = (0.166, 0.182);
     endspecify
 
 endmodule

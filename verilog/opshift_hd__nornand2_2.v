@@ -28,8 +28,8 @@ module opshift_hd__nornand2_2 (
     nor (Y, A, B);
 
     specify
-        (A => Y) = (0.202, 0.221);
-        (B => Y) = (0.201, 0.221);
+        (A => Y) = (0.166, 0.204);
+        (B => Y) = (0.165, 0.203);
     endspecify
 
 endmodule

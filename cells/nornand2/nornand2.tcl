@@ -2,13 +2,22 @@
 # nornand2.tcl : layout recipe of the polymorphic nornand2 family
 # ----------------------------------------------------------------------------
 
-# Three columns, left to right:
-#   inputs  NM1 and NM0 below PM1 and PM0, sharing X in the middle
-#   lvt     NM2 (its fingers sharing Z with the inputs) and NM3 below PM4,
-#           under LVTN and with no HVTP
-#   buffer  the two inverters, X to XB to Y
-# Z joins the input run to NM2 on a met1 strip low in the cell, and X
-# reaches the buffer on a met1 strip above the pins. Everything else is li1.
+# Left to right:
+#   NM3     lvt, VPWR | gate | G, its gate 0.18 um inside the LVTN, which
+#           keeps 0.38 um from the left edge
+#   NM2     lvt fingers low in the cell, their gates on a thin bar just
+#           above the strip; the last column Z is shared with the inputs
+#   PM4     lvt, over NM2 in an n-well lowered locally, its pitch a whole
+#           number of NM2's so that its VGND columns stand on NM2's
+#   inputs  hvt, NM1 and NM0 below PM1 and PM0, sharing X in the middle,
+#           on the site grid
+#   buffer  the two inverters, X to XB to Y, beside the inputs
+# Row edges (architecture, section 2): HVTP covers the hvt columns and a
+# full-width band against the top edge; the LVTN keeps 0.19 um from the
+# top and bottom edges and 0.38 um from the left one, so the cell abuts
+# the kit's cells and itself in every direction. G rises to a met1 run
+# under the VPWR rail; X reaches the buffer on a short met1 strip over pin
+# A; everything else is li1.
 
 namespace eval nornand2 {
     # Diffusion contact columns: cut, enclosure and spacing to the gates
@@ -18,10 +27,15 @@ namespace eval nornand2 {
     # Cut rows of the n strips, clear of the rail straps
     variable n_low  0.335
     variable z_cut  0.41
+    variable lvt_cut 0.43
 
-    # Top of the HVTP hint, the kit's, which every hvt gate keeps 0.18 um
-    # inside
-    variable hvtp_top 2.72
+    # Row edges: lvt n strips start 0.18 um inside LVTN that keeps 0.19 um
+    # from the bottom edge; PM4 starts 0.18 um above the n-well it lowers,
+    # and its LVTN ends 0.38 um below the full-width HVTP band
+    variable lvt_y    0.37
+    variable pm4_y    1.355
+    variable lvtn_top 1.96
+    variable band     2.34
 }
 
 # ---------------------------------------------------------------------------
@@ -108,7 +122,6 @@ proc nornand2::inverter {nmos pmos left pad} {
     variable cut
     variable half
     variable n_low
-    variable hvtp_top
     set ny $layout::ndiff_y
     set py $layout::pdiff_y
     lassign [list [dict get $nmos nf] [dict get $pmos nf]] n p
@@ -118,7 +131,7 @@ proc nornand2::inverter {nmos pmos left pad} {
     set l [dict get $nmos l]
     set n_top [expr {$ny + [dict get $nmos w]}]
     set p_top [expr {$py + [dict get $pmos w]}]
-    if {$p_top > $hvtp_top - 0.18 + 1e-6} {
+    if {$p_top > $layout::height - 0.18 + 1e-6} {
         error "p fingers of [dict get $pmos w] um reach above the HVTP"
     }
     set columns {}
@@ -177,18 +190,16 @@ proc nornand2::draw {row} {
     variable half
     variable n_low
     variable z_cut
-    variable hvtp_top
+    variable lvt_cut
+    variable lvt_y
+    variable pm4_y
+    variable lvtn_top
+    variable band
     set name [dict get $row name]
     foreach device {PM0 PM1 NM0 NM1 NM3} {
         if {[dict get [sizes::device $row $device] nf] != 1} {
             error "$name: the recipe draws $device as one finger"
         }
-    }
-    if {[dict get [sizes::device $row PM4] nf] != 3} {
-        error "$name: the recipe draws PM4 as three fingers"
-    }
-    if {[dict get [sizes::device $row NM2] nf] < 2} {
-        error "$name: the recipe draws NM2 as two fingers or more"
     }
     foreach pair {{PM0 PM1} {NM0 NM1}} {
         lassign $pair first second
@@ -203,225 +214,270 @@ proc nornand2::draw {row} {
     set py $layout::pdiff_y
     set sites [dict get $row sites]
     set width [layout::template $sites]
+    set lvtn_left 0.38
 
     # ------------------------------------------------------------------
-    # Inputs: n strip Z | B | X | A | Z, p strip VPWR | B | X | A | VPWR
+    # NM3: VPWR | VPWR gate | G, the first strip, its gate 0.18 um inside
+    # the LVTN, which keeps 0.38 um from the left edge
+    # ------------------------------------------------------------------
+    set l3 [dict get $NM3 l]
+    set w3 [dict get $NM3 w]
+    set type3 [flavour [dict get $NM3 flavour]]
+    set top3 [expr {$lvt_y + $w3}]
+    if {$top3 > $layout::nwell_y - 0.34 + 1e-6} {
+        error "$name: NM3 of [format %.2f $w3] um reaches within 0.34 um of the n-well"
+    }
+    set g3 [expr {$lvtn_left + 0.18}]
+    if {$top3 + 0.125 > 1.015 + 1e-6} {
+        # its NSDM rises above the template's, so it keeps 0.38 um from the
+        # NSDM of a tap's n-tap beside the left edge (nsdm.1)
+        set g3 [expr {max($g3, 0.35 + 0.125 + 0.055 + $half)}]
+    }
+    set d1 [expr {$g3 - 0.055 - $half}]
+    set d0 [expr {$g3 + $l3 + 0.055 + $half}]
+    layout::rect ndiff [expr {$d1 - 0.125}] $lvt_y [expr {$d0 + 0.125}] $top3
+    gate $type3 $g3 $l3 $lvt_y $top3 [expr {$lvt_y - 0.13}] [expr {$top3 + 0.13}]
+    foreach x [list $d0 $d1] {
+        layout::rect ndiffc [expr {$x - $half}] $lvt_cut [expr {$x + $half}] [expr {$lvt_cut + $cut}]
+    }
+
+    # gate to VPWR: a neck from its left end to a pad on the drain column,
+    # which rises to the rail
+    set v_cut [expr {$top3 + 0.19}]
+    layout::rect poly $g3 $top3 [expr {$g3 + 0.15}] [expr {$v_cut + $cut + 0.08}]
+    layout::rect poly [expr {$d1 - $half - 0.05}] [expr {$v_cut - 0.08}] [expr {$g3 + 0.15}] [expr {$v_cut + $cut + 0.08}]
+    layout::rect polycont [expr {$d1 - $half}] $v_cut [expr {$d1 + $half}] [expr {$v_cut + $cut}]
+    li [expr {$d1 - $half}] [expr {$lvt_cut - 0.08}] [expr {$d1 + $half}] $layout::height
+
+    # ------------------------------------------------------------------
+    # NM2: its gates meet on a thin bar just above the strip, low enough
+    # for PM4 to sit above it, with the contact on a pad between NM3 and
+    # NM2, 0.19 um from NM3's diffusion; the last column is Z, shared with
+    # the inputs
+    # ------------------------------------------------------------------
+    set l2 [dict get $NM2 l]
+    set w2 [dict get $NM2 w]
+    set nf2 [dict get $NM2 nf]
+    set type2 [flavour [dict get $NM2 flavour]]
+    set top2 [expr {$lvt_y + $w2}]
+    set bar [expr {$top2 + 0.075}]
+    if {$bar + 0.15 + 0.21 > $pm4_y - 0.13 + 1e-6} {
+        error "$name: NM2 fingers of [format %.2f $w2] um leave no room for their bar under PM4"
+    }
+    set g_cut [expr {$top2 + 0.19}]
+    set g_x [grid [expr {$d0 + 0.125 + 0.19 + $half}]]
+    set c0 [grid [expr {max($d0 + 0.52, $g_x + $half + 0.08 - 0.055)}]]
+    set pitch2 [expr {$l2 + 2 * 0.055 + $cut}]
+    set contacts {}
+    set nm2 {}
+    for {set k 0} {$k <= $nf2} {incr k} {
+        set x [expr {$c0 + $k * $pitch2}]
+        lappend contacts $x
+        if {$k < $nf2} {
+            lappend nm2 [expr {$x + $half + 0.055}]
+        }
+    }
+    set last [lindex $contacts end]
+    set z_columns {}
+    set ground {}
+    foreach x [lreverse $contacts] {
+        if {[llength $z_columns] == [llength $ground]} {
+            lappend z_columns $x
+        } else {
+            lappend ground $x
+        }
+    }
+    set ground [lreverse $ground]
+    foreach x $nm2 {
+        gate $type2 $x $l2 $lvt_y $top2 [expr {$lvt_y - 0.13}] [expr {$bar + 0.15}]
+    }
+    layout::rect poly [expr {$g_x - $half - 0.08}] $bar [expr {[lindex $nm2 end] + $l2}] [expr {$bar + 0.15}]
+    layout::rect poly [expr {$g_x - $half - 0.08}] [expr {$g_cut - 0.05}] [expr {$g_x + $half + 0.08}] [expr {$g_cut + $cut + 0.05}]
+    layout::rect polycont [expr {$g_x - $half}] $g_cut [expr {$g_x + $half}] [expr {$g_cut + $cut}]
+
+    # ------------------------------------------------------------------
+    # PM4 over NM2, in the n-well lowered to 0.18 um below its diffusion,
+    # its LVTN 0.38 um below the HVTP band. Its pitch is a whole number of
+    # NM2's, and its VGND columns stand on NM2's and share their drop to
+    # the rail; its G columns rise.
+    # ------------------------------------------------------------------
+    set l4 [dict get $PM4 l]
+    set w4 [dict get $PM4 w]
+    set nf4 [dict get $PM4 nf]
+    set p4_top [expr {$pm4_y + $w4}]
+    if {$p4_top + 0.18 > $lvtn_top + 1e-6} {
+        error "$name: PM4 fingers of [format %.2f $w4] um bring its LVTN within 0.38 um of the HVTP band"
+    }
+    set pitch4 [expr {$l4 + 2 * 0.055 + $cut}]
+    set ratio [expr {round($pitch4 / $pitch2)}]
+    if {$ratio < 1 || abs($ratio * $pitch2 - $pitch4) > 1e-6} {
+        error "$name: PM4's pitch of [format %.3f $pitch4] um is no whole number of NM2's ([format %.3f $pitch2] um)"
+    }
+
+    # first VGND column of NM2 whose PM4 gate clears the pad by 0.21 um
+    set start ""
+    foreach x $ground {
+        if {$x + $half + 0.055 >= $g_x + $half + 0.08 + 0.21 - 1e-6} {
+            set start $x
+            break
+        }
+    }
+    if {$start eq "" || $start + $nf4 * $pitch4 > $last + 1e-6} {
+        error "$name: PM4 of $nf4 fingers does not fit over NM2's VGND columns"
+    }
+    set q {}
+    set g4 {}
+    set v4 {}
+    set gates4 {}
+    for {set k 0} {$k <= $nf4} {incr k} {
+        set x [expr {$start + $k * $pitch4}]
+        lappend q $x
+        if {$k % 2 == 0} {
+            lappend v4 $x
+        } else {
+            lappend g4 $x
+        }
+        if {$k < $nf4} {
+            lappend gates4 [expr {$x + $half + 0.055}]
+        }
+    }
+    set q0 [lindex $q 0]
+    set q_last [lindex $q end]
+    layout::rect pdiff [expr {$q0 - 0.125}] $pm4_y [expr {$q_last + 0.125}] $p4_top
+    set t_cut [expr {$p4_top + 0.235}]
+    foreach x $gates4 {
+        gate pfetlvt $x $l4 $pm4_y $p4_top [expr {$pm4_y - 0.13}] [expr {$t_cut + $cut + 0.05}]
+    }
+    set p4_cut [expr {$pm4_y + ($w4 - $cut) / 2}]
+    foreach x $q {
+        layout::rect pdiffc [expr {$x - $half}] $p4_cut [expr {$x + $half}] [expr {$p4_cut + $cut}]
+    }
+
+    # gates to VGND on a bar above the strip, its contact on the first
+    # VGND column
+    set v_first [lindex $v4 0]
+    layout::rect poly [expr {$v_first - $half - 0.08}] [expr {$t_cut - 0.05}] [expr {[lindex $gates4 end] + $l4}] [expr {$t_cut + $cut + 0.05}]
+    layout::rect polycont [expr {$v_first - $half}] $t_cut [expr {$v_first + $half}] [expr {$t_cut + $cut}]
+    li [expr {$v_first - $half - 0.08}] $t_cut [expr {$v_first + $half + 0.08}] [expr {$t_cut + $cut}]
+
+    # NM2's VGND columns go down to the rail, up to PM4's cuts where they
+    # stand under it; its Z columns carry the met1 strip on li1 that
+    # encloses their cuts sideways. The lvt strip's cuts sit 0.06 um above
+    # its diffusion edge.
+    foreach x $ground {
+        layout::rect ndiffc [expr {$x - $half}] $lvt_cut [expr {$x + $half}] [expr {$lvt_cut + $cut}]
+        set top [expr {$lvt_cut + $cut + 0.08}]
+        if {$x == $v_first} {
+            set top [expr {$t_cut + $cut}]
+        } elseif {[lsearch -real $v4 $x] >= 0} {
+            set top [expr {$p4_cut + $cut + 0.08}]
+        }
+        li [expr {$x - $half}] 0 [expr {$x + $half}] $top
+    }
+
+    # ------------------------------------------------------------------
+    # G: NM3's source, the bar's contact and PM4's G columns rise to a met1
+    # run under the VPWR rail, which it couples to, so that a falling
+    # supply pulls G down with it
+    # ------------------------------------------------------------------
+    set g_run [expr {$layout::height - $layout::rail - 0.14 - 0.23}]
+    set g_mcon [expr {$g_run + 0.03}]
+    foreach x [concat [list $d0 $g_x] $g4] {
+        set bottom [expr {$x == $d0 ? $lvt_cut - 0.08 : ($x == $g_x ? $g_cut - 0.08 : $p4_cut - 0.08)}]
+        li [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$g_mcon + $cut + 0.08}]
+        mcon $x $g_mcon
+    }
+    layout::rect metal1 [expr {$d0 - $half - 0.06}] $g_run [expr {[lindex $g4 end] + $half + 0.06}] [expr {$g_run + 0.23}]
+
+    # ------------------------------------------------------------------
+    # Inputs on the site grid: n strip Z | B | X | A | Z, p strip VPWR |
+    # B | X | A | VPWR, their hvt gates 0.74 um from NM2's last gate (LVTN
+    # enclosure, LVTN to HVTP and HVTP enclosure)
     # ------------------------------------------------------------------
     set ln [dict get $NM0 l]
     set lp [dict get $PM0 l]
     set wn [dict get $NM0 w]
     set wp [dict get $PM0 w]
-    set v0 0.26
+    set lvtn_right [grid [expr {max([lindex $nm2 end] + $l2, $g3 + $l3, [lindex $gates4 end] + $l4) + 0.18}]]
+    set hvtp_left [grid [expr {$lvtn_right + 0.38}]]
+    set ox [site [expr {max($hvtp_left + 0.18 - 0.395, $last + 0.5 - 0.26 - $lp + $ln)}]]
+    set v0 [expr {$ox + 0.26}]
     set x1 [expr {$v0 + 0.27 + $lp}]
     set v2 [expr {$x1 + 0.27 + $lp}]
     set z0 [expr {$x1 - 0.27 - $ln}]
     set z2 [expr {$x1 + 0.27 + $ln}]
     set n_top [expr {$ny + $wn}]
-    set p_bottom $py
     set p_top [expr {$py + $wp}]
-    if {$p_top > $hvtp_top - 0.18 + 1e-6} {
+    if {$p_top > $layout::height - 0.18 + 1e-6} {
         error "$name: PM0 and PM1 of [format %.2f $wp] um reach above the HVTP"
     }
-
-    # gates B (left) and A (right), joined across the band by their pads
     set pad 1.075
     set bn [expr {$x1 - 0.135 - $ln}]
     set bp [expr {$x1 - 0.135 - $lp}]
     set an [expr {$x1 + 0.135}]
+    if {$bp < $hvtp_left + 0.18 - 1e-6 || $bn < $lvtn_right + 0.18 - 1e-6} {
+        error "$name: the B gates lie too near the LVTN"
+    }
     gate scnmos $bn $ln $ny $n_top [expr {$ny - 0.13}] [expr {$pad + 0.22}]
-    gate scpmoshvt $bp $lp $p_bottom $p_top [expr {$pad - 0.05}] [expr {$p_top + 0.13}]
+    gate scpmoshvt $bp $lp $py $p_top [expr {$pad - 0.05}] [expr {$p_top + 0.13}]
     gate scnmos $an $ln $ny $n_top [expr {$ny - 0.13}] [expr {$pad + 0.22}]
-    gate scpmoshvt $an $lp $p_bottom $p_top [expr {$pad - 0.05}] [expr {$p_top + 0.13}]
-    layout::rect pdiff [expr {$v0 - 0.125}] $p_bottom [expr {$v2 + 0.125}] $p_top
+    gate scpmoshvt $an $lp $py $p_top [expr {$pad - 0.05}] [expr {$p_top + 0.13}]
+    layout::rect pdiff [expr {$v0 - 0.125}] $py [expr {$v2 + 0.125}] $p_top
 
-    # pins on the li1 tracks at x = 0.23 and 1.15 um, over their contacts
-    # and the met1 tracks at y = 0.85 and 1.19 um
+    # one n diffusion from NM2 to the inputs, stepped down 0.075 um past
+    # NM2's last gate
+    layout::rect ndiff [expr {$c0 - 0.125}] $lvt_y [expr {$last + 0.125}] $top2
+    layout::rect ndiff [expr {[lindex $nm2 end] + $l2 + 0.075}] $ny [expr {$z2 + 0.125}] $n_top
+
+    # pins on the li1 tracks over their contacts and the met1 tracks at
+    # y = 0.85 and 1.19 um
     set pin_bottom 0.765
     set pin_top [expr {$pad + $cut + 0.08}]
-    poly_contact 0.33 $pad
-    layout::rect poly 0.165 [expr {$pad - 0.05}] [expr {$x1 - 0.135}] [expr {$pad + 0.22}]
-    layout::pin B locali 0.085 $pin_bottom 0.415 $pin_top input signal
-    li 0.085 $pin_bottom 0.415 $pin_top
-    poly_contact 1.15 $pad
-    layout::rect poly $an [expr {$pad - 0.05}] 1.235 [expr {$pad + 0.22}]
-    layout::pin A locali 1.065 $pin_bottom 1.395 $pin_top input signal
-    li 1.065 $pin_bottom 1.395 $pin_top
+    poly_contact [expr {$ox + 0.33}] $pad
+    layout::rect poly [expr {$ox + 0.165}] [expr {$pad - 0.05}] [expr {$x1 - 0.135}] [expr {$pad + 0.22}]
+    layout::pin B locali [expr {$ox + 0.085}] $pin_bottom [expr {$ox + 0.415}] $pin_top input signal
+    li [expr {$ox + 0.085}] $pin_bottom [expr {$ox + 0.415}] $pin_top
+    poly_contact [expr {$ox + 1.15}] $pad
+    layout::rect poly $an [expr {$pad - 0.05}] [expr {$ox + 1.235}] [expr {$pad + 0.22}]
+    layout::pin A locali [expr {$ox + 1.065}] $pin_bottom [expr {$ox + 1.395}] $pin_top input signal
+    li [expr {$ox + 1.065}] $pin_bottom [expr {$ox + 1.395}] $pin_top
 
-    # supply columns of the pull-ups, X in the middle from strip to strip;
-    # their cuts keep the li1 0.17 um above the pins
-    set p_low [expr {max($p_bottom + 0.06, $pin_top + 0.25)}]
+    # supply columns of the pull-ups, X in the middle from strip to strip
+    set p_low [expr {max($py + 0.06, $pin_top + 0.25)}]
     set p_high [expr {$p_top - 0.06}]
     foreach x [list $v0 $v2] {
         lassign [column p $x $p_low $p_high] bottom
         li [expr {$x - $half}] $bottom [expr {$x + $half}] $layout::height
     }
     lassign [column n $x1 $n_low [expr {$n_top - 0.06}]] x_bottom
-    column p $x1 $p_low $p_high
+    lassign [column p $x1 $p_low $p_high] - x_top
 
-    # ------------------------------------------------------------------
-    # NM2: Z | G | VGND | G | Z ..., continuing the input strip; the lvt
-    # gate keeps 0.415 um from the nearest standard gate (lvtn.3b)
-    # ------------------------------------------------------------------
-    set l2 [dict get $NM2 l]
-    set w2 [dict get $NM2 w]
-    set type2 [flavour [dict get $NM2 flavour]]
-    set top2 [expr {$ny + $w2}]
-    set lvtn_left [site [expr {$an + $ln + 0.18}]]
-    set g2 [grid [expr {max($z2 + $half + 0.055, $an + $ln + 0.415, $lvtn_left + 0.18)}]]
-    set nm2 {}
-    set contacts [list $z2]
-    for {set k 0} {$k < [dict get $NM2 nf]} {incr k} {
-        set x [expr {$k == 0 ? $g2 : [lindex $contacts end] + $half + 0.055}]
-        lappend nm2 $x
-        lappend contacts [expr {$x + $l2 + 0.055 + $half}]
+    # Z columns of NM2 and the inputs
+    foreach x [concat $z_columns [list $z0 $z2]] {
+        set y [expr {$x < $z0 ? $lvt_cut : $z_cut}]
+        layout::rect ndiffc [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + $cut}]
+        li [expr {$x - $half - 0.08}] $y [expr {$x + $half + 0.08}] [expr {$y + $cut}]
+        mcon $x $y
     }
-    set c1 [lindex $contacts 1]
-    set last [lindex $contacts end]
-    set z_columns [list $z0]
-    set ground {}
-    set k 0
-    foreach x $contacts {
-        if {$k % 2 == 0} {
-            lappend z_columns $x
-        } else {
-            lappend ground $x
-        }
-        incr k
-    }
-
-    # one diffusion, stepped down to NM2 0.075 um before its first gate
-    layout::rect ndiff [expr {$z0 - 0.125}] $ny [expr {$g2 - 0.075}] $n_top
-    layout::rect ndiff [expr {$z2 - $half}] $ny [expr {$last + 0.125}] $top2
-    foreach x $nm2 {
-        gate $type2 $x $l2 $ny $top2 [expr {$ny - 0.13}] [expr {$top2 + 0.19 + $cut + 0.05}]
-    }
-
-    # Z columns carry the met1 strip on li1 that encloses their cuts
-    # sideways, clear of the G pad; VGND columns go down to the rail
-    foreach x $z_columns {
-        layout::rect ndiffc [expr {$x - $half}] $z_cut [expr {$x + $half}] [expr {$z_cut + $cut}]
-        li [expr {$x - $half - 0.08}] $z_cut [expr {$x + $half + 0.08}] [expr {$z_cut + $cut}]
-        mcon $x $z_cut
-    }
-    layout::rect metal1 [expr {$z0 - $half - 0.06}] [expr {$z_cut - 0.03}] [expr {[lindex $z_columns end] + $half + 0.06}] [expr {$z_cut + $cut + 0.03}]
-    foreach x $ground {
-        layout::rect ndiffc [expr {$x - $half}] $z_cut [expr {$x + $half}] [expr {$z_cut + $cut}]
-        li [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$z_cut + $cut + 0.08}]
-    }
-
+    layout::rect metal1 [expr {[lindex $z_columns end] - $half - 0.06}] [expr {$z_cut - 0.03}] \
+        [expr {$z2 + $half + 0.06}] [expr {$lvt_cut + $cut + 0.03}]
     # ------------------------------------------------------------------
-    # PM4: VGND | G | VGND | G in three fingers at the foot of the n-well,
-    # so that its LVTN keeps 0.38 um from the HVTP of the row above
-    # (lvtn.9); its gates meet on a pad above the strip
+    # Buffer: X to XB to Y, beside the inputs so that X stays short
     # ------------------------------------------------------------------
-    set l4 [dict get $PM4 l]
-    set w4 [dict get $PM4 w]
-    set p4_bottom $py
-    set p4_top [expr {$py + $w4}]
-    if {$p4_top + 0.18 > $layout::height - 0.38 + 1e-6} {
-        error "$name: PM4 fingers of [format %.2f $w4] um bring its LVTN within 0.38 um of the next row's HVTP"
-    }
-
-    # left column on NM2's first VGND column, 0.27 um of diffusion spacing
-    # from the pull-ups and its gate 0.74 um from their gates (lvtn.9)
-    set rise [expr {max($p_bottom - $p4_top, $p4_bottom - $p_top, 0)}]
-    set apart [expr {$rise >= 0.27 ? 0 : sqrt(0.27 * 0.27 - $rise * $rise)}]
-    set hvtp_left [site [expr {$an + $lp + 0.18}]]
-    set q0 [grid [expr {max($c1, $v2 + 0.125 + $apart + 0.125, $an + $lp + 0.74 - $half - 0.055,
-        $hvtp_left + 0.38 + 0.18 - $half - 0.055)}]]
-    if {$q0 - $c1 > 0.17 - 1e-6} {
-        error "$name: PM4's VGND column misses NM2's at x = $c1"
-    }
-    set pitch4 [expr {$cut + 0.11 + $l4}]
-    set q {}
-    set gates4 {}
-    for {set k 0} {$k <= 3} {incr k} {
-        lappend q [expr {$q0 + $k * $pitch4}]
-        if {$k < 3} {
-            lappend gates4 [expr {$q0 + $k * $pitch4 + $half + 0.055}]
-        }
-    }
-    lassign $q q0 q1 q2 q3
-    layout::rect pdiff [expr {$q0 - 0.125}] $p4_bottom [expr {$q3 + 0.125}] $p4_top
-    set t_cut [expr {$p4_top + 0.235}]
-    foreach x $gates4 {
-        gate pfetlvt $x $l4 $p4_bottom $p4_top [expr {$p4_bottom - 0.13}] [expr {$t_cut + $cut + 0.05}]
-    }
-    layout::rect poly [expr {$q0 - $half - 0.08}] [expr {$t_cut - 0.05}] [expr {[lindex $gates4 end] + $l4}] [expr {$t_cut + $cut + 0.05}]
-    layout::rect polycont [expr {$q0 - $half}] $t_cut [expr {$q0 + $half}] [expr {$t_cut + $cut}]
-    li [expr {$q0 - $half - 0.08}] $t_cut [expr {$q0 + $half + 0.08}] [expr {$t_cut + $cut}]
-
-    # q0: VGND from the gate pad down to NM2's VGND column and the rail
-    set q_low [expr {$p4_bottom + 0.06}]
-    set q_high [expr {$p4_top - 0.06}]
-    column p $q0 $q_low $q_high
-    set joint [expr {$z_cut + $cut + 0.08}]
-    li [expr {$q0 - $half}] $joint [expr {$q0 + $half}] [expr {$t_cut + $cut}]
-    li [expr {$c1 - $half}] $joint [expr {$q0 + $half}] [expr {$joint + 0.24}]
-
-    # q2: VGND on a met1 drop to the rail, under the X strip
-    lassign [column p $q2 $q_low $q_high] q2_bottom
-    mcon $q2 $q2_bottom
-    layout::rect metal1 [expr {$q2 - $half - 0.03}] 0 [expr {$q2 + $half + 0.03}] [expr {$q2_bottom + $cut + 0.06}]
-    set x_strip [expr {$q2_bottom + $cut + 0.06 + 0.14}]
-
-    # ------------------------------------------------------------------
-    # NM3: G | VPWR gate | VPWR, its own lvt strip, the drain column far
-    # enough right for its gate pad to clear PM4
-    # ------------------------------------------------------------------
-    set l3 [dict get $NM3 l]
-    set w3 [dict get $NM3 w]
-    set type3 [flavour [dict get $NM3 flavour]]
-    set top3 [expr {$ny + $w3}]
-    set d1 [grid [expr {max($last + 0.52 + 0.28 + $l3, $q3 + 0.36)}]]
-    set d0 [expr {$d1 - 0.28 - $l3}]
-    set g3 [expr {$d0 + $half + 0.055}]
-    layout::rect ndiff [expr {$d0 - 0.125}] $ny [expr {$d1 + 0.125}] $top3
-    gate $type3 $g3 $l3 $ny $top3 [expr {$ny - 0.13}] [expr {$top3 + 0.13}]
-    lassign [column n $d0 $n_low [expr {$top3 - 0.06}]] - d0_top
-    lassign [column n $d1 $n_low [expr {$top3 - 0.06}]] d1_bottom
-    li [expr {$d1 - $half}] $d1_bottom [expr {$d1 + $half}] $layout::height
-
-    # VPWR pad on the drain column, 0.19 um above the strip, fed by a neck
-    # from the gate's end
-    set v_cut [expr {$top3 + 0.19}]
-    layout::rect poly [expr {$g3 + $l3 - 0.15}] $top3 [expr {$g3 + $l3}] [expr {$v_cut + $cut + 0.08}]
-    layout::rect poly [expr {$g3 + $l3 - 0.15}] [expr {$v_cut - 0.08}] [expr {$d1 + $half + 0.05}] [expr {$v_cut + $cut + 0.08}]
-    layout::rect polycont [expr {$d1 - $half}] $v_cut [expr {$d1 + $half}] [expr {$v_cut + $cut}]
-
-    # ------------------------------------------------------------------
-    # G: the NM2 pad, NM3's source and PM4's columns q1 and q3, on one li1
-    # run 0.19 um above the NM2 strip
-    # ------------------------------------------------------------------
-    set g_cut [expr {$top2 + 0.19}]
-    set g_x [grid [expr {$q0 + 2 * $half + 0.17}]]
-    layout::rect poly $g2 [expr {$g_cut - 0.05}] [expr {max([lindex $nm2 end] + $l2, $g_x + $half + 0.08)}] [expr {$g_cut + $cut + 0.05}]
-    layout::rect polycont [expr {$g_x - $half}] $g_cut [expr {$g_x + $half}] [expr {$g_cut + $cut}]
-    li [expr {$g_x - $half}] [expr {$g_cut - 0.08}] [expr {$g_x + $half}] [expr {$g_cut + $cut + 0.08}]
-    li [expr {$g_x - $half}] $g_cut [expr {$q3 + $half}] [expr {$g_cut + $cut}]
-    li [expr {$d0 - $half}] $d0_top [expr {$d0 + $half}] [expr {$g_cut + $cut}]
-    foreach x [list $q1 $q3] {
-        lassign [column p $x $q_low $q_high] - top
-        li [expr {$x - $half}] $g_cut [expr {$x + $half}] $top
-    }
-
-    # ------------------------------------------------------------------
-    # Buffer: X to XB to Y, the inverters side by side
-    # ------------------------------------------------------------------
-    set l5 [dict get $MN5 l]
-    set lvtn_right [site [expr {$g3 + $l3 + 0.18}]]
-    set hvtp_right [expr {max($g3 + $l3, [lindex $gates4 end] + $l4) + 0.18 + 0.38}]
-    set e0 [grid [expr {max($d1 + 0.125 + 0.27 + 0.125, $lvtn_right + 0.18 - $half - 0.05,
-        $hvtp_right + 0.18 - $half - 0.05)}]]
-    set inv5 [inverter $MN5 $MP5 $e0 1.075]
+    set e0 [grid [expr {max(max($v2, $z2) + 0.52, $ox + 1.395 + 0.17 + $half + 0.08)}]]
+    set inv5 [inverter $MN5 $MP5 $e0 $pad]
     set h0 [expr {[dict get $inv5 right] + 0.27 + 0.125}]
-    set inv6 [inverter $MN6 $MP6 $h0 1.075]
-
-    # X arrives on met1 at the first inverter's pad; XB crosses to the
-    # second's pad on li1 at its height
-    mcon $e0 1.075
+    set inv6 [inverter $MN6 $MP6 $h0 $pad]
     set xb [lindex [dict get $inv5 drains] 0]
-    li [expr {$xb - $half}] 1.075 [expr {$h0 + $half + 0.08}] [expr {1.075 + $cut}]
+    li [expr {$xb - $half}] $pad [expr {$h0 + $half + 0.08}] [expr {$pad + $cut}]
+
+    # X on met1 over pin A, from the X column's top to the first pad
+    set x_mcon [expr {$x_top - $cut - 0.03}]
+    li [expr {$x1 - $half}] $x_bottom [expr {$x1 + $half}] $x_top
+    mcon $x1 $x_mcon
+    mcon $e0 $pad
+    layout::rect metal1 [expr {$x1 - $half - 0.03}] [expr {$x_mcon - 0.06}] [expr {$e0 + $half + 0.03}] [expr {$x_mcon + $cut + 0.06}]
+    layout::rect metal1 [expr {$e0 - $half - 0.03}] [expr {$pad - 0.06}] [expr {$e0 + $half + 0.03}] [expr {$x_mcon + $cut + 0.06}]
 
     # Y pin over the met1 tracks at y = 0.85 and 1.19 um, from the first
     # drain column to the next li1 track, joining every drain column
@@ -436,39 +492,46 @@ proc nornand2::draw {row} {
     }
 
     # ------------------------------------------------------------------
-    # X strip: from the input column over the lvt column to the X pad
-    # ------------------------------------------------------------------
-    li [expr {$x1 - $half}] $x_bottom [expr {$x1 + $half}] [expr {$x_strip + 0.2}]
-    mcon $x1 [expr {$x_strip + 0.03}]
-    layout::rect metal1 [expr {$x1 - $half - 0.06}] $x_strip [expr {$e0 + $half + 0.03}] [expr {$x_strip + 0.23}]
-    layout::rect metal1 [expr {$e0 - $half - 0.03}] [expr {1.075 - 0.06}] [expr {$e0 + $half + 0.03}] [expr {$x_strip + 0.23}]
-
-    # ------------------------------------------------------------------
-    # Implants
+    # Wells and implants
     # ------------------------------------------------------------------
     set right [expr {[dict get $inv6 right] + 0.135}]
     if {$right > $width + 1e-6} {
         error "$name: the drawing needs [expr {int(ceil($right / $layout::site - 1e-9))}] sites, not $sites"
     }
 
-    # HVTP over the hvt columns only, 0.38 um from every LVTN. LVTN of NM2
-    # and NM3 reaches the bottom edge, with its sides on the site grid, and
-    # over NM3 it joins PM4's. The HVTP gap over the lvt column reaches the
-    # top edge: kit cells in the next row close it with their full-width
-    # HVTP, but a second nornand2 there leaves HVTP sides closer than
-    # 0.38 um at some offsets (signoff/pending, abutment).
-    set low [expr {max(1.25, $top2 + 0.18 + 0.38)}]
-    set rects [list 0 $low $hvtp_left $hvtp_top $hvtp_right 1.25 $width $hvtp_top]
+    # n-well lowered under PM4
+    layout::rect nwell [expr {$q0 - 0.125 - 0.18}] [expr {$pm4_y - 0.18}] [expr {$q_last + 0.125 + 0.18}] $layout::nwell_y
+
+    # HVTP over the hvt columns and in a band against the top edge, every
+    # edge 0.38 um from the LVTN; the hole under the band reaches the left
+    # edge. LVTN over the lvt devices, 0.19 um from the top and bottom
+    # edges and 0.38 um from the left one: one region when NM2 and NM3 are
+    # both lvt, else PM4's band with NM3's column or NM2's strip, so that
+    # no standard-threshold NMOS lies under it
+    set rects [list $hvtp_left 1.25 $width $layout::height 0 $band $width $layout::height]
     property MASKHINTS_HVTP [join [lmap v $rects {layout::units $v}]]
-    set rects [list [expr {$g3 - 0.18}] 0 [expr {$g3 + $l3 + 0.18}] $layout::nwell_y]
-    if {$type2 eq "nfetlvt"} {
-        lappend rects $lvtn_left 0 $lvtn_right [expr {$top2 + 0.18}]
+    set lvt2 [string match *_lvt [dict get $NM2 flavour]]
+    set lvt3 [string match *_lvt [dict get $NM3 flavour]]
+    if {$lvt2 && $lvt3} {
+        set lvtn [list $lvtn_left 0.19 $lvtn_right $lvtn_top]
+    } else {
+        set lvtn [list $lvtn_left [expr {$pm4_y - 0.18}] $lvtn_right $lvtn_top]
+        if {$lvt3} {
+            lappend lvtn $lvtn_left 0.19 [grid [expr {$g3 + $l3 + 0.18}]] $lvtn_top
+        }
+        if {$lvt2} {
+            lappend lvtn [grid [expr {[lindex $nm2 0] - 0.18}]] 0.19 $lvtn_right [grid [expr {$top2 + 0.18}]]
+        }
     }
-    property MASKHINTS_LVTN [join [lmap v $rects {layout::units $v}]]
+    property MASKHINTS_LVTN [join [lmap v $lvtn {layout::units $v}]]
+
+    # PSDM down to 0.125 um below PM4's diffusion
+    set psdm [list 0 1.355 $width 2.91 [expr {$q0 - 0.25}] [expr {$pm4_y - 0.125}] [expr {$q_last + 0.25}] 1.355]
+    property MASKHINTS_PSDM [join [lmap v $psdm {layout::units $v}]]
 
     # NPC: the template's band and a patch round each poly contact off it
     set npc [list 0 0.975 $width 1.345]
-    foreach {x y} [list $g_x $g_cut $d1 $v_cut $q0 $t_cut] {
+    foreach {x y} [list $g_x $g_cut $d1 $v_cut $v_first $t_cut] {
         lappend npc [expr {$x - $half - 0.1}] [expr {$y - 0.1}] [expr {$x + $half + 0.1}] [expr {$y + $cut + 0.1}]
     }
     property MASKHINTS_NPC [join [lmap v $npc {layout::units $v}]]

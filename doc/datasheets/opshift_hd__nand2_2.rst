@@ -136,7 +136,7 @@ The checks of ``signoff run signoff/opshift_hd.toml`` on this cell are listed be
    * - drc
      - pass
    * - abutment
-     - open
+     - pass
    * - lvs
      - pass
    * - pex

@@ -23,10 +23,10 @@ The pins are listed below. Input capacitances are the mean of rise and fall at t
      - Capacitance (fF)
    * - A
      - input
-     - 1.96
+     - 1.87
    * - B
      - input
-     - 1.92
+     - 1.79
    * - Y
      - output
      - --
@@ -46,9 +46,11 @@ The pins are listed below. Input capacitances are the mean of rise and fall at t
 3 Size
 ======
 
-The cell is 19 sites wide (8.74 um by 2.72 um), against 3 sites for its kit counterpart sky130_fd_sc_hd__nor2_1, from ``make layout``. Its drawn area is 23.7728 um2, from the lvs check of ``signoff run signoff/opshift_hd.toml``.
+The cell is 23 sites wide (10.58 um by 2.72 um), against 3 sites for its kit counterpart sky130_fd_sc_hd__nor2_1, from ``make layout``. Its drawn area is 28.7776 um2, from the lvs check of ``signoff run signoff/opshift_hd.toml``.
 
-Its area is 6.3 times that of sky130_fd_sc_hd__nor2_1 (3 sites). The layout is shown below, drawn from build/gds/opshift_hd__nornand2_1.gds by doc/layout_png.py in ``make datasheets``. Z and X cross the cell on met1.
+Beside the NOR2 inputs the cell holds NM3, the ten lvt fingers of NM2 with PM4 over them, and a buffer of two inverters. The lvt devices keep their LVTN 0.38 um from the left edge and from the HVTP over the hvt inputs, and the full-width HVTP band at the top edge leaves PM4 room only over NM2, in an n-well lowered locally (the row-edge rule of the opshift_hd architecture, section 2).
+
+Its area is 7.7 times that of sky130_fd_sc_hd__nor2_1 (3 sites). The layout is shown below, drawn from build/gds/opshift_hd__nornand2_1.gds by doc/layout_png.py in ``make datasheets``. G, Z and X run on met1.
 
 .. image:: opshift_hd__nornand2_1.png
    :width: 100%
@@ -68,63 +70,63 @@ The figures below come from ``make lib`` (char/characterise.tcl on build/extract
      - Slew (ps)
    * - tt_025C_1v80
      - A to Y rise
-     - 201.7
+     - 167.1
      - 84.3
    * - tt_025C_1v80
      - A to Y fall
-     - 200.2
-     - 41.3
+     - 182.5
+     - 41.2
    * - tt_025C_1v80
      - B to Y rise
-     - 201.5
-     - 84.3
+     - 166.4
+     - 84.2
    * - tt_025C_1v80
      - B to Y fall
-     - 200.4
-     - 41.3
+     - 182.2
+     - 41.2
    * - tt_025C_1v80
      - leakage
-     - 4.39e+07 pW
+     - 6.1e+07 pW
      - --
    * - ss_100C_1v60
      - A to Y rise
-     - 307.9
-     - 117.5
+     - 265.2
+     - 117.4
    * - ss_100C_1v60
      - A to Y fall
-     - 415.0
-     - 68.8
+     - 298.5
+     - 64.8
    * - ss_100C_1v60
      - B to Y rise
-     - 307.4
-     - 117.5
+     - 263.7
+     - 117.4
    * - ss_100C_1v60
      - B to Y fall
-     - 420.4
-     - 69.1
+     - 297.4
+     - 64.7
    * - ss_100C_1v60
      - leakage
-     - 2.03e+07 pW
+     - 2.65e+07 pW
      - --
    * - ff_n40C_1v95
      - A to Y rise
-     - 157.0
-     - 74.1
+     - 127.6
+     - 74.2
    * - ff_n40C_1v95
      - A to Y fall
-     - 137.9
-     - 29.9
+     - 130.2
+     - 30.1
    * - ff_n40C_1v95
      - B to Y rise
-     - 156.9
-     - 74.1
+     - 127.2
+     - 74.2
    * - ff_n40C_1v95
      - B to Y fall
-     - 137.9
-     - 29.9
+     - 130.0
+     - 30.1
    * - ff_n40C_1v95
      - leakage
-     - 7.41e+07 pW
+     - 1.1e+08 pW
      - --
 
 5 Sign-off
@@ -141,7 +143,7 @@ The checks of ``signoff run signoff/opshift_hd.toml`` on this cell are listed be
    * - drc
      - pass
    * - abutment
-     - open
+     - pass
    * - lvs
      - pass
    * - pex
@@ -167,7 +169,7 @@ The characteriser was run on the kit's own nand2_1 and nor2_1 at tt_025C_1v80, a
 7 NAND mode
 ===========
 
-The figures below come from ``signoff run signoff/nornand.toml`` on the netlist extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The switch voltage is the supply at which Y crosses half the supply as the supply falls. The spread rows are the mean +- 3 sigma of 100 mismatch samples at tt. The fight current flows for as long as the inputs differ, and the bias current in every state, both at 1.80 V. The cell's Liberty leakage states carry them.
+The figures below come from ``signoff run signoff/nornand.toml`` on the netlist extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The switch voltage is the supply at which Y crosses half the supply as the supply falls. The NAND floor is the lowest supply down to which every NAND vector holds within 10% of its rail at each 2 mV step below the one where the switch is seen, and 0.70 V, the end of the sweep, where none fails. The spread and sample rows come from 100 mismatch samples at each of their points, the cold samples at ss and ff -40 C, and a sample keeps both modes when both truth tables hold and its NAND floor is 0.80 V or lower. The fight current flows for as long as the inputs differ, and the bias current in every state, both at 1.80 V. The cell's Liberty leakage states carry them.
 
 .. list-table::
    :header-rows: 1
@@ -181,51 +183,93 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - Where
    * - Switch voltage, A = 1, B = 0
      - V
-     - 1.291
-     - ff temp=-40
-     - 1.451
-     - ss temp=100
+     - 1.309
+     - ff temp=100
+     - 1.471
+     - ss temp=-40
    * - Switch voltage, A = 0, B = 1
      - V
-     - 1.291
-     - ff temp=-40
-     - 1.451
-     - ss temp=100
-   * - Mean +- 3 sigma, A = 1, B = 0
+     - 1.309
+     - ff temp=100
+     - 1.471
+     - ss temp=-40
+   * - Mean +- 3 sigma at tt, A = 1, B = 0
      - V
-     - 1.263
+     - 1.303
      - tt, 3sigma of 100 samples
-     - 1.462
+     - 1.443
      - tt, 3sigma of 100 samples
-   * - Mean +- 3 sigma, A = 0, B = 1
+   * - Mean +- 3 sigma at tt, A = 0, B = 1
      - V
-     - 1.268
+     - 1.304
      - tt, 3sigma of 100 samples
-     - 1.459
+     - 1.441
      - tt, 3sigma of 100 samples
+   * - Mean +- 3 sigma at ss 100 C, A = 1, B = 0
+     - V
+     - 1.339
+     - ss temp=100, 3sigma of 100 samples
+     - 1.487
+     - ss temp=100, 3sigma of 100 samples
+   * - Mean +- 3 sigma at ss 100 C, A = 0, B = 1
+     - V
+     - 1.341
+     - ss temp=100, 3sigma of 100 samples
+     - 1.484
+     - ss temp=100, 3sigma of 100 samples
+   * - Mean +- 3 sigma at ff -40 C, A = 1, B = 0
+     - V
+     - 1.264
+     - ff temp=-40, 3sigma of 100 samples
+     - 1.398
+     - ff temp=-40, 3sigma of 100 samples
+   * - Mean +- 3 sigma at ff -40 C, A = 0, B = 1
+     - V
+     - 1.265
+     - ff temp=-40, 3sigma of 100 samples
+     - 1.396
+     - ff temp=-40, 3sigma of 100 samples
+   * - NAND floor
+     - V
+     - 0.7
+     - tt temp=-40
+     - 0.7
+     - tt temp=-40
+   * - Share of samples keeping both modes at tt
+     - --
+     - 1
+     - tt, mean of 100 samples
+     - 1
+     - tt, mean of 100 samples
+   * - Share keeping both modes at ss, ff -40 C
+     - --
+     - 1
+     - ss temp=-40, mean of 100 samples
+     - 1
+     - ss temp=-40, mean of 100 samples
    * - Response, 1.80 V to 0.90 V
      - ns
-     - 5.653
+     - 5.971
      - ss temp=100
-     - 110.9
+     - 63.68
      - ss temp=-40
    * - Recovery, 0.90 V to 1.80 V
      - ns
-     - 5.435
-     - ff temp=25
-     - 7.696
+     - 5.253
+     - ff temp=100
+     - 7.804
      - ss temp=-40
    * - Fight current, A = 1, B = 0
      - uA
-     - 34.82
+     - 43.66
      - ss temp=-40
-     - 59.29
+     - 81.21
      - ff temp=100
    * - Bias current, A = B = 0
      - uA
-     - 1.546
+     - 2.86
      - ss temp=-40
-     - 7.323
+     - 14.79
      - ff temp=100
 
 At the skewed corners the switch point rests on fights between n and p devices that the kit's models move by a few hundred millivolts. In the sign-off run no switch voltage was found at sf or fs: up to 4 of the four NOR vectors failed at 1.80 V and 1.62 V (fs temp=-40), and up to 4 of the four NAND vectors at 1.10 V and 0.90 V (sf temp=-40). The skewed corners are a known weakness of this structure.

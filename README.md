@@ -34,8 +34,8 @@ give their figures at each corner.
 | opshift_hd__o21ai_1 | Y = !((A1 \| A2) & B1) | 5 | 4 |
 | opshift_hd__o21ai_2 | Y = !((A1 \| A2) & B1) | 8 | 7 |
 | opshift_hd__o21ai_4 | Y = !((A1 \| A2) & B1) | 14 | 13 |
-| opshift_hd__nornand2_1 | Y = !(A \| B), and !(A & B) below V_B | 19 | 3 (nor2_1) |
-| opshift_hd__nornand2_2 | Y = !(A \| B), and !(A & B) below V_B | 20 | 5 (nor2_2) |
+| opshift_hd__nornand2_1 | Y = !(A \| B), and !(A & B) below V_B | 23 | 3 (nor2_1) |
+| opshift_hd__nornand2_2 | Y = !(A \| B), and !(A & B) below V_B | 24 | 5 (nor2_2) |
 
 A drive is a size row: the recipes draw as many fingers as the row gives,
 each input's fingers side by side and joined by one poly bar under its
@@ -50,9 +50,10 @@ The polymorphic gates opshift_hd__nornand2_1 and _2 are signed off with
 the others by `signoff run signoff/opshift_hd.toml`, as NOR2 cells that no
 tool may map or swap (dont_use, dont_touch, a footprint of their own), and
 against their specification on the extracted netlists by
-`signoff run signoff/nornand.toml`. Two of them in adjacent rows fail the
-abutment check at some site offsets (signoff/pending, finding R17 of
-doc/design_review.rst).
+`signoff run signoff/nornand.toml`. They follow the kit at the row edges
+(a full-width HVTP band at the top, LVTN kept off every edge), so that they
+abut the kit's cells and themselves in every direction (findings R17 and
+R19 of doc/design_review.rst).
 
 ## 2 Polymorphic NOR/NAND
 
@@ -62,22 +63,29 @@ below the supply and PM4 (pfet_01v8_lvt) discharges it when the supply
 falls. Above the switch voltage V_B the pull-down wins and the gate is a
 NOR. Below it G turns NM2 off and the gate is a NAND. Two inverters
 restore the ratioed node X and drive Y, and the drive 2 cell doubles the
-output inverter. NM2 and NM3 are nfet_01v8_lvt. The layout
-(cells/nornand2/nornand2.tcl) places the inputs, the lvt devices and the
-buffer in three columns, with Z and X crossing on met1, and is 19 sites
-wide for X1 and 20 for X2. NM2 is drawn in five 0.50 um fingers, wider than
-the study's single 1.80 um finger, because narrow lvt fingers raised V_B by
-up to 88 mV (finding R18). `benches/ramp.tcl` repeats the switch voltage of
-the sign-off run with a slow supply ramp on the extracted netlist and
-writes doc/nornand_ramp.txt.
+output inverter. NM2, NM3 and PM4 are lvt devices. The layout
+(cells/nornand2/nornand2.tcl) places, left to right, NM3, NM2 with PM4
+standing over it in a locally lowered n-well, the hvt inputs and the
+buffer, with G on met1 under the VPWR rail, and is 23 sites wide for X1
+and 24 for X2. The size rows give the drawn fingers: NM2 in ten fingers
+of 0.42 um and PM4 in three of 0.42/0.58 um, so that the schematic and the
+layout simulate the same devices (finding R18). The modes bench sweeps the
+supply from 1.80 V down to 0.70 V and prints the NAND floor, the lowest
+supply down to which every NAND vector holds below V_B (finding R21).
+`benches/ramp.tcl` repeats the switch voltage of the sign-off run with a
+slow supply ramp on the extracted netlist and writes doc/nornand_ramp.txt.
 
-The sizing comes from `make study` (benches/study.tcl). It draws core
-sizings at random with a fixed seed, with NM2 and NM3 in nfet_01v8 or
-nfet_01v8_lvt, runs both specification benches over tt, ss, ff, sf and fs
-at -40 C, 25 C and 100 C, gives each short-listed candidate a mismatch run
-of its own, and picks the narrowest candidate by a finger model of the row
-template (tcl/fingers.tcl). It writes doc/nornand_study.rst with its
-front and transfer-curve plots. `make spread` runs the committed size rows
+The first release's sizing came from `make study` (benches/study.tcl). It
+draws core sizings at random with a fixed seed, with NM2 and NM3 in
+nfet_01v8 or nfet_01v8_lvt, runs both specification benches over tt, ss,
+ff, sf and fs at -40 C, 25 C and 100 C, gives each short-listed candidate
+a mismatch run of its own, and picks the narrowest candidate by a finger
+model of the row template (tcl/fingers.tcl). It writes
+doc/nornand_study.rst with its front and transfer-curve plots. The
+committed size rows come from a later search for the row edges and the
+cold NAND floor, made with scratch drivers over the study's procedures
+that are not in the repository; section 5 of doc/design_review.rst
+describes it. `make spread` runs the committed size rows
 for 300 mismatch samples through `signoff sim` and writes
 doc/nornand_spread.rst. The benches in benches/ print the figures that
 signoff/nornand.limits.toml names, with post-processing in Tcl.
@@ -97,10 +105,8 @@ mapping did not use (so far the two nornand2 cells, which are never
 inferred), fed from the input registers and observed at an extra output,
 `spare`, and marks them dont_touch, with one instance of each row cell
 that the mapping did use, so that resizing cannot swap the last of a
-drive away. block/fix_spares.tcl places the two
-nornand2 cells at opposite corners of the core (26 rows apart in the
-committed report), because two of them in adjacent rows can meet HVTP to
-HVTP or LVTN to LVTN too closely (finding R17). The results are in build/block/,
+drive away. The placer places the nornand2 cells like any other, since
+they abut every cell of the row (finding R17). The results are in build/block/,
 and `signoff run signoff/opshift_hd.toml` checks the routed GDS and
 database with its routed check.
 
