@@ -40,7 +40,7 @@ proc modes::figures {folder {notesName ""}} {
                 waveform::column $wave $name
             }
         }
-        dict set waves $vector $wave
+        dict set waves $vector [Keyed $wave]
     }
 
     set figures [dict create]
@@ -110,6 +110,22 @@ proc modes::Misses {waves output points function} {
         }
     }
     return $count
+}
+
+# The wave with the supply as its scale, whatever the file's first column
+# (the time of the deck's ramp, or a DC sweep's source); the supply must
+# fall from row to row.
+proc modes::Keyed {wave} {
+    variable supply
+    set levels [waveform::column $wave $supply]
+    set previous ""
+    foreach level $levels {
+        if {$previous ne "" && $level >= $previous} {
+            error "[dict get $wave file]: the supply does not fall from row to row ($previous V, then $level V)"
+        }
+        set previous $level
+    }
+    return [dict set wave scale $supply]
 }
 
 # Lowest supply down to which every vector holds its NAND level at every

@@ -8,9 +8,10 @@
 * Supply and inputs
 * ---------------------------------------------------------------------------
 
-* Each level is held for 2 us, ten times the 200 ns limit, and the run ends
-* 2 us after the last ramp. benches/response.tcl holds the same times.
-vsup   sup  0      pwl(0 1.8  100n 1.8  110n 0.9  2.11u 0.9  2.12u 1.8  4.12u 1.8)
+* Each level is held for 500 ns, two and a half times the 200 ns limit, so
+* that a slow change is still timed, and the run ends 500 ns after the last
+* ramp. benches/response.tcl holds the same times.
+vsup   sup  0      pwl(0 1.8  100n 1.8  110n 0.9  610n 0.9  620n 1.8  1.12u 1.8)
 vpwr1  sup  vpwr1  dc 0
 vpwr2  sup  vpwr2  dc 0
 
@@ -35,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 10p 4.12u 0 0.25n
+tran 10p 1.12u 0 0.25n
 wrdata response.txt v(sup) v(y1) v(y2)
 .endc
 

@@ -9,8 +9,8 @@ namespace eval response {
 
     # Ramp starts and run end of benches/response.sp (s)
     variable fallStart 100e-9
-    variable riseStart 2.11e-6
-    variable end       4.12e-6
+    variable riseStart 0.61e-6
+    variable end       1.12e-6
 }
 
 # Figures of one run folder as a dict, in print order. A figure that cannot

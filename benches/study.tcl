@@ -237,14 +237,15 @@ proc study::decks {rows indices points bench work} {
     return $runs
 }
 
-# The modes deck at 10 mV steps; a deck whose sweeps differ fails.
+# The modes deck at 10 mV steps (5 times the 2 ms step of its 1 mV/ms
+# ramp); a deck whose runs differ fails.
 proc study::coarse {deck} {
-    set fine "dc vsup 1.8 0.7 -0.002"
+    set fine "tran 2m 1.101 1m 2m"
     set count [regexp -all -line "^[string map {. \\.} $fine]\$" $deck]
     if {$count != 4} {
-        error "the modes deck has $count sweeps '$fine', not 4"
+        error "the modes deck has $count runs '$fine', not 4"
     }
-    return [string map [list $fine "dc vsup 1.8 0.7 -0.01"] $deck]
+    return [string map [list $fine "tran 10m 1.101 1m 10m"] $deck]
 }
 
 proc study::points {corners} {

@@ -41,6 +41,70 @@ proc deck::corner {name} {
     return [dict create name $name process $process temp $temp vdd $vdd]
 }
 
+# Model lines of PROCESS (tt, ss, ...): the .param and .include lines of
+# its section of the kit's sky130.lib.spice, read where it lies, with each
+# include made absolute. ngspice takes about 10 s of one core over
+# '.lib sky130.lib.spice tt', which parses the whole library, and under
+# half a second over the same includes given one by one.
+proc deck::models {process {library ""}} {
+    global env
+    if {$library eq ""} {
+        if {![info exists env(PDK_ROOT)]} {
+            error "PDK_ROOT is not set"
+        }
+        set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    }
+    if {![file readable $library]} {
+        error "the kit's model library $library is missing"
+    }
+    set handle [open $library]
+    set text [read $handle]
+    close $handle
+    set folder [file dirname $library]
+    set found {}
+    set inside 0
+    set closed 0
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        set line [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase "^\\.lib\\s+$process\\s*\$" $line]} {
+                set inside 1
+            }
+            continue
+        }
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.endl(\s+(\S+))?\s*$} $line -> - name]} {
+            if {$name ne "" && ![string equal -nocase $name $process]} {
+                error "$library: section $process ends with .endl $name"
+            }
+            set closed 1
+            break
+        }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join $folder $path]
+            }
+            lappend found ".include \"$path\""
+        } elseif {[regexp -nocase {^\.param\s} $line]} {
+            lappend found $line
+        } else {
+            error "$library: section $process holds a line that is no .param or .include: $line"
+        }
+    }
+    if {!$inside} {
+        error "$library has no section $process"
+    }
+    if {!$closed} {
+        error "$library: section $process has no .endl"
+    }
+    if {![llength [lsearch -all -regexp $found {^\.include}]]} {
+        error "$library: section $process includes no model file"
+    }
+    return $found
+}
+
 # Path of the extracted netlist of CELL, relative to the project root.
 proc deck::netlist {cell} {
     return [file join build extracted $cell.spice]
@@ -335,9 +399,8 @@ proc deck::text {cell corner runs {leakage 1}} {
     set out [string tolower $output]
 
     # Circuit
-    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set lines [list "* $name at [dict get $corner name] : written by char/deck.tcl" \
-        ".lib \"$models\" [dict get $corner process]" \
+        {*}[models [dict get $corner process]] \
         ".include \"[dict get $cell netlist]\"" \
         ".temp [dict get $corner temp]" \
         ".option $options" \

@@ -312,6 +312,72 @@ proc liberty::numbers {group name} {
     return $found
 }
 
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+# Groups whose values are times in ns, held to 1 ps beside the share.
+namespace eval liberty {
+    variable timeTables {cell_rise cell_fall rise_transition fall_transition}
+}
+
+# Entries where two groups of the same shape (two cells, say) differ by
+# more than SHARE of the larger value, and, in the time tables, also by more
+# than FLOOR ns; each as "path: a against b". Words, names and the shape
+# must match exactly, or the comparison fails.
+proc liberty::differences {old new {share 0.01} {floor 0.001} {path ""}} {
+    variable timeTables
+    lassign $old kind name arguments items
+    lassign $new kind2 name2 arguments2 items2
+    set label [join [lmap argument $arguments {bare $argument}] ", "]
+    set here [string trimleft "$path/$name[expr {$kind eq "g" ? "($label)" : ""}]" /]
+    if {$kind ne $kind2 || $name ne $name2} {
+        error "$here: [string map {g group a attribute c attribute} $kind] $name against $name2"
+    }
+    set found {}
+    switch -- $kind {
+        g {
+            if {$arguments ne $arguments2} {
+                error "$here: group $name ($arguments) against ($arguments2)"
+            }
+            if {[llength $items] != [llength $items2]} {
+                error "$here: [llength $items] items against [llength $items2]"
+            }
+            foreach a $items b $items2 {
+                lappend found {*}[differences $a $b $share $floor $here]
+            }
+        }
+        a - c {
+            set words [regexp -all -inline {[^\s,"()]+} [join $arguments " "]]
+            set words2 [regexp -all -inline {[^\s,"()]+} [join $arguments2 " "]]
+            if {[llength $words] != [llength $words2]} {
+                error "$here: [llength $words] values against [llength $words2]"
+            }
+            set time [expr {[regexp {^([A-Za-z_0-9]+)\(} [lindex [split $path /] end] -> parent]
+                && $parent in $timeTables}]
+            foreach a $words b $words2 {
+                if {![string is double -strict $a] || ![string is double -strict $b]} {
+                    if {$a ne $b} {
+                        error "$here: '$a' against '$b'"
+                    }
+                    continue
+                }
+                set allowed [expr {$share * max(abs($a), abs($b))}]
+                if {$time} {
+                    set allowed [expr {max($allowed, $floor)}]
+                }
+                if {abs($a - $b) > $allowed} {
+                    lappend found "$here: $a against $b"
+                }
+            }
+        }
+        default {
+            error "$here: no Liberty item kind '$kind'"
+        }
+    }
+    return $found
+}
+
 # Cell NAME of a library group.
 proc liberty::cell {library name} {
     return [group $library cell $name]

@@ -310,6 +310,18 @@ test modes-post-normal "the post prints every figure of both cells" -body {
     list $code [llength $lines] [lindex $lines 0] [lindex $lines end] $messages
 } -result {0 16 {vb_ab_1 = 1.35000} {idd_bias_2 = 2.5} {}}
 
+test modes-post-ramp "files whose first column is the time of the ramp give the same figures as a sweep" -body {
+    lassign [post modes.tcl [modesFolder normal_sweep]] code sweep
+    lassign [post modes.tcl [modesFolder ramp 00 bench_modes_ramp/modes_00.txt 01 bench_modes_ramp/modes_01.txt \
+        10 bench_modes_ramp/modes_10.txt 11 bench_modes_ramp/modes_11.txt]] code2 ramp messages
+    list $code $code2 [expr {$sweep eq $ramp}] [llength $ramp] $messages
+} -result {0 0 1 16 {}}
+
+test modes-post-supply-turns "a supply that rises again from one row to the next stops the post" -body {
+    lassign [post modes.tcl [modesFolder turns 10 bench_modes_10_turns.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{modes.tcl: modes_10.txt: the supply does not fall from row to row (1.4 V, then 1.41 V)}}}
+
 test modes-post-failed "a switch outside the sweep prints failed and the rest" -body {
     lassign [post modes.tcl [modesFolder bottom 10 bench_modes_10_bottom.txt]] code lines messages
     list $code [llength $lines] [lsearch -inline $lines vb_ab_2*] [voiding [concat $lines $messages]] $messages
@@ -336,7 +348,7 @@ test modes-post-garbled "a garbled number stops the post" -body {
 test modes-post-short "a sweep that stops above 0.90 V stops the post" -body {
     lassign [post modes.tcl [modesFolder short 00 bench_modes_00_short.txt]] code lines messages
     list $code $lines $messages
-} -result {1 {} {{modes.tcl: modes_00.txt runs from 1.8 to 1.0 in v-sweep, not through 0.90}}}
+} -result {1 {} {{modes.tcl: modes_00.txt runs from 1.8 to 1.0 in v(sup), not through 0.90}}}
 
 test modes-post-no-folder "without SIGNOFF_DIR the post stops" -body {
     catch {exec [info nameofexecutable] [file join $root benches modes.tcl] 2>@1} output
@@ -354,7 +366,7 @@ test response-early "a Y that crosses before the ramp ends gives that early time
 test response-never "a Y that never crosses prints failed, and the run stands" -body {
     lassign [post response.tcl [responseFolder never bench_response_never.txt]] code lines messages
     list $code $lines [voiding [concat $lines $messages]] [lindex $messages 0]
-} -result {0 {{t_nand_1 = failed} {t_nor_1 = failed} {t_nand_2 = 5.0000} {t_nor_2 = 5.5000}} 0 {response.tcl: t_nand_1: Y does not rise through 0.45 V between 0.100 us and 2.110 us}}
+} -result {0 {{t_nand_1 = failed} {t_nor_1 = failed} {t_nand_2 = 5.0000} {t_nor_2 = 5.5000}} 0 {response.tcl: t_nand_1: Y does not rise through 0.45 V between 0.100 us and 0.610 us}}
 
 test response-late "a Y that rises only after the hold has ended fails" -body {
     set figures [response::figures [responseFolder late bench_response_late.txt]]
@@ -371,7 +383,7 @@ test response-missing-file "a missing response file stops the post" -body {
 test response-short "a run that stops before the second hold ends stops the post" -body {
     lassign [post response.tcl [responseFolder short bench_response_short.txt]] code lines messages
     list $code $lines $messages
-} -result {1 {} {{response.tcl: response.txt covers 0.000 us to 3.000 us, not the whole run to 4.120 us}}}
+} -result {1 {} {{response.tcl: response.txt covers 0.000 us to 0.900 us, not the whole run to 1.120 us}}}
 
 test response-missing-column "a missing output column stops the post" -body {
     lassign [post response.tcl [responseFolder nocolumn bench_response_nocolumn.txt]] code lines messages
@@ -410,15 +422,21 @@ test deck-response-times "the ramps of response.sp are where response.tcl looks"
         [expr {abs([spiceNumber $stop] - $response::end) < 1e-15}]
 } -result {{1.8 1.8 0.9 0.9 1.8 1.8} 1 1 1 1 1 1}
 
-test deck-modes-sweeps "each vector of modes.sp is swept from 1.80 V down to 0.70 V" -body {
+test deck-modes-sweeps "each vector of modes.sp rides the supply ramp from 1.80 V down to 0.70 V in 2 mV steps" -body {
     set text [readText [file join $root benches modes.sp]]
-    set sweeps [regexp -all -inline -line {^dc\s+vsup\s+(\S+)\s+(\S+)\s+(\S+)} $text]
+    regexp -line {^vsup\s+sup\s+0\s+pwl\(([^)]*)\)} $text -> points
+    lassign [lmap value $points {spiceNumber $value}] t0 v0 t1 v1 t2 v2
+    set runs [regexp -all -inline -line {^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $text]
     set files [regexp -all -inline -line {^wrdata\s+(\S+)} $text]
-    list [lsort -unique [lmap {line start stop step} $sweeps {
-            expr {$start == 1.8 && $stop <= 0.7 && $step < 0}
-         }]] \
-         [lmap {line file} $files {set file}]
-} -result {1 {modes_00.txt modes_01.txt modes_10.txt modes_11.txt}}
+    set slope [expr {($v2 - $v1) / ($t2 - $t1)}]
+    list [expr {$v0 == 1.8 && $v1 == 1.8 && $v2 <= 0.7}] \
+        [lsort -unique [lmap {line step stop start most} $runs {
+            expr {abs([spiceNumber $start] - $t1) < 1e-12 && abs([spiceNumber $stop] - $t2) < 1e-12
+                && abs([spiceNumber $step] * $slope + 0.002) < 1e-9 && [spiceNumber $most] == [spiceNumber $step]}
+        }]] \
+        [llength [regexp -all -inline -line {^linearize\s*$} $text]] \
+        [lmap {line file} $files {set file}]
+} -result {1 1 4 {modes_00.txt modes_01.txt modes_10.txt modes_11.txt}}
 
 # ---------------------------------------------------------------------------
 # Second routes on the asymmetric cells

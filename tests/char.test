@@ -52,6 +52,35 @@ test corner-bad "names that do not parse fail" -body {
     }
 } -result {1 1 1 1 1}
 
+test models-section "the model lines of one section, includes made absolute, comments dropped" -body {
+    deck::models tt [file join $cases models_good.lib.spice]
+} -result [list {.param MC_MM_SWITCH=0} ".include \"[file join $cases continuous models_fet.spice]\"" {.include "/abs/corners/tt.spice"}]
+
+test models-kit "the kit's tt section gives its parameters and thirteen existing model files" -body {
+    set lines [deck::models tt]
+    set includes [lmap line $lines {
+        if {![regexp {^\.include "([^"]+)"$} $line -> path]} continue
+        set path
+    }]
+    list [lindex $lines 0] [llength $includes] [lsort -unique [lmap path $includes {file readable $path}]]
+} -result {{.param MC_MM_SWITCH=0} 13 1}
+
+test models-no-section "a process the library has no section for fails" -body {
+    deck::models nokit
+} -returnCodes error -match glob -result "*has no section nokit*"
+
+test models-garbled "a section line that is no .param or .include fails" -body {
+    deck::models tt [file join $cases models_garbled.lib.spice]
+} -returnCodes error -match glob -result "*no .param or .include: .option scale=1e-6*"
+
+test models-open "a section without .endl fails" -body {
+    deck::models tt [file join $cases models_open.lib.spice]
+} -returnCodes error -match glob -result "*section tt has no .endl*"
+
+test models-missing "a missing library fails" -body {
+    deck::models tt [file join $cases models_absent.lib.spice]
+} -returnCodes error -match glob -result "*models_absent.lib.spice is missing*"
+
 test netlist-missing "a missing extracted netlist fails with its path" -setup {
     set saved $deck::root
     set deck::root [file join $work empty]

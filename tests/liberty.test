@@ -200,6 +200,63 @@ test number-format "numbers take the kit's fixed form, tiny ones an exponent" -b
     list [liberty::number 0.0023] [liberty::number 3e-8] [liberty::number 0]
 } -result {0.0023000000 3.000000e-08 0.0000000000}
 
+# ---------------------------------------------------------------------------
+# Comparison with the first release's characteriser
+# ---------------------------------------------------------------------------
+
+# Cell with one cell_rise and one rise_power table of two entries each.
+proc twoTables {delays energies} {
+    set rise [list g cell_rise [list [liberty::quote del_1_1_2]] \
+        [list [list c values [list [liberty::quote [join $delays ", "]]]]]]
+    set power [list g rise_power [list [liberty::quote pow_1_1_2]] \
+        [list [list c values [list [liberty::quote [join $energies ", "]]]]]]
+    set pin [list g pin [list [liberty::quote Y]] [list [list g timing {} [list $rise $power]]]]
+    return [list g cell [list [liberty::quote t_1]] [list [list a area 3.75] $pin]]
+}
+
+test differences-same "a cell against itself has no difference" -body {
+    liberty::differences [twoTables {0.2000 0.0500} {0.0100 0.0200}] [twoTables {0.2000 0.0500} {0.0100 0.0200}]
+} -result {}
+
+test differences-time-past "a delay 1.05% and 2.1 ps away fails, in either order" -body {
+    list [liberty::differences [twoTables {0.2000 0.05} {0.01 0.02}] [twoTables {0.2021 0.05} {0.01 0.02}]] \
+        [liberty::differences [twoTables {0.2021 0.05} {0.01 0.02}] [twoTables {0.2000 0.05} {0.01 0.02}]]
+} -result {{{cell(t_1)/pin(Y)/timing()/cell_rise(del_1_1_2)/values: 0.2000 against 0.2021}} {{cell(t_1)/pin(Y)/timing()/cell_rise(del_1_1_2)/values: 0.2021 against 0.2000}}}
+
+test differences-time-within "a delay 0.95% away, or 1.8% but 0.9 ps away, passes" -body {
+    list [liberty::differences [twoTables {0.2000 0.05} {0.01 0.02}] [twoTables {0.2019 0.05} {0.01 0.02}]] \
+        [liberty::differences [twoTables {0.2000 0.0500} {0.01 0.02}] [twoTables {0.2000 0.0509} {0.01 0.02}]]
+} -result {{} {}}
+
+test differences-energy "an energy 1.05% away fails and 0.95% passes, with no floor" -body {
+    list [liberty::differences [twoTables {0.2 0.05} {0.01 0.02000}] [twoTables {0.2 0.05} {0.01 0.02021}]] \
+        [liberty::differences [twoTables {0.2 0.05} {0.01 0.02021}] [twoTables {0.2 0.05} {0.01 0.02000}]] \
+        [liberty::differences [twoTables {0.2 0.05} {0.01 0.02000}] [twoTables {0.2 0.05} {0.01 0.02019}]]
+} -result {{{cell(t_1)/pin(Y)/timing()/rise_power(pow_1_1_2)/values: 0.02000 against 0.02021}} {{cell(t_1)/pin(Y)/timing()/rise_power(pow_1_1_2)/values: 0.02021 against 0.02000}} {}}
+
+test differences-shape "a table with an entry fewer fails" -body {
+    liberty::differences [twoTables {0.2 0.05} {0.01 0.02}] [twoTables {0.2} {0.01 0.02}]
+} -returnCodes error -match glob -result "*cell_rise*2 values against 1*"
+
+test differences-garbled "a value that is no number fails" -body {
+    liberty::differences [twoTables {0.2 0.05} {0.01 0.02}] [twoTables {0.2 fast} {0.01 0.02}]
+} -returnCodes error -match glob -result "*'0.05' against 'fast'*"
+
+# The cut characteriser's tables of nand2_1 and a21oi_1 at every corner,
+# from the characterisation stage, against those of the first release.
+test first-release-tables "nand2_1 and a21oi_1 move by no more than 1%, or 1 ps in the time tables" -body {
+    set found {}
+    foreach corner {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95} {
+        set names {opshift_hd__nand2_1 opshift_hd__a21oi_1}
+        set before [liberty::read [file join $root tests fixtures liberty_first opshift_hd__$corner.lib] {*}$names]
+        set after [liberty::read [file join $root build views lib opshift_hd__$corner.lib] {*}$names]
+        foreach name $names {
+            lappend found {*}[liberty::differences [liberty::cell $before $name] [liberty::cell $after $name]]
+        }
+    }
+    set found
+} -result {}
+
 cleanupTests
 
 # ---------------------------------------------------------------------------

@@ -228,12 +228,12 @@ test expand-inner {the A = B = 1 sweep also writes each candidate's X} -body {
 
 test coarse-sweep {the coarse screen runs every modes sweep at 10 mV steps} -body {
     set deck [study::coarse [study::expand modes {study_1 study_2}]]
-    list [regexp -all -line {^dc vsup 1.8 0.7 -0.01$} $deck] [regexp -all {\-0\.002} $deck]
+    list [regexp -all -line {^tran 10m 1.101 1m 10m$} $deck] [regexp -all {tran 2m} $deck]
 } -result {4 0}
 
-test coarse-changed {a modes deck whose sweeps differ fails} -body {
-    study::coarse [string map {"dc vsup 1.8 0.7 -0.002" "dc vsup 1.8 0.7 -0.001"} [study::expand modes {study_1}]]
-} -returnCodes error -match glob -result "*has 0 sweeps*not 4*"
+test coarse-changed {a modes deck whose runs differ fails} -body {
+    study::coarse [string map {"tran 2m 1.101 1m 2m" "tran 1m 1.101 1m 1m"} [study::expand modes {study_1}]]
+} -returnCodes error -match glob -result "*has 0 runs*not 4*"
 
 test stage-tag {a saved stage made with other seeds fails} -body {
     set path [makeFile {results {} swept {} screened {} held {} tag {count 600 seed 8}} draw.txt]
