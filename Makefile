@@ -123,6 +123,7 @@ views:
 	if [ -d build/views/datasheets ]; then mkdir -p doc/datasheets && cp build/views/datasheets/*.rst build/views/datasheets/*.png doc/datasheets/; fi
 	if [ -f build/block/report.txt ]; then cp build/block/report.txt doc/block_report.txt; fi
 	if [ -f build/views/comparison.rst ]; then cp build/views/comparison.rst doc/comparison.rst; fi
+	if [ -f build/ramp/nornand_ramp.txt ]; then cp build/ramp/nornand_ramp.txt doc/nornand_ramp.txt; fi
 
 # ---------------------------------------------------------------------------
 # Sign-off, datasheets and tests

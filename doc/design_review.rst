@@ -452,3 +452,48 @@ for the short list. Candidates from the short list were then drawn at
 their least width and extracted. With PM4 in two fingers every binding
 row held but the response at ss -40 C (above), and the committed sizing,
 with three, holds every binding row after extraction.
+
+6 Findings on the CI budget
+===========================
+
+The findings below concern the time of CI, findings R22 and R23 of the
+plan's design review. Each row gives the failing case, the fix and the run
+that covers it. The runs are ``.ci/run`` and ``signoff run
+signoff/nornand.toml`` on fresh clones, pinned to two cores with an empty
+HOME, on the project's machine; README.md section 7 gives the breakdown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Cover
+   * - R22 mismatch points miscounted in the budget
+     - the polymorphic gate's rows need 100-sample runs at ss -40 C, ss
+       100 C and ff -40 C besides tt, 415 runs of the modes bench in all.
+       On the tree of aa013e0, ``signoff run signoff/nornand.toml`` took
+       1,758 s on two cores: a modes run took 8.0 s, as each of its 4 x
+       551 DC points needed about 16 Newton iterations under the
+       sign-off's HSPICE-compatible mode
+     - the modes bench rides a 1 mV/ms supply ramp read at every 2 mV, at
+       1.57 s a run; on the 15 nominal points and the 100 tt samples the
+       switch voltages moved by 0.26 mV at most against the DC sweep and
+       every other figure agreed to its printed digits. The response bench
+       holds each level for 500 ns in place of 2 us. The stage took 360 s
+       in the two-core run of c2e6d38. The latch's three points are not
+       built (``plan:bench:sdlxtn``)
+     - the stage times of README.md section 7; tests/benches.test
+       (deck-modes-sweeps, modes-post-ramp, modes-post-supply-turns)
+   * - R23 a machine factor taken too low
+     - the README's stage table scaled the two-core run by 1.7
+     - the table doubles each stage. The two-core run of c2e6d38 took
+       1,322 s (22 minutes, 44 minutes at twice as slow), inside the 60
+       minute limit and over the second release's 15 minutes: the
+       characterisation alone took 538 s after its model loads were cut
+       (about 350 s of one core), since its 14,952 transients of about
+       449 points are set by the 7 x 7 tables and the 400-step floor that
+       the internal-power entries need to stay within 1%
+     - pending ``plan:ci:two_core_budget``; tests/liberty.test
+       (first-release-tables) for the unchanged Liberty tables

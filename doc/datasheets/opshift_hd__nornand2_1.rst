@@ -207,13 +207,13 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - tt, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss 100 C, A = 1, B = 0
      - V
-     - 1.339
+     - 1.338
      - ss temp=100, 3sigma of 100 samples
      - 1.487
      - ss temp=100, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss 100 C, A = 0, B = 1
      - V
-     - 1.341
+     - 1.34
      - ss temp=100, 3sigma of 100 samples
      - 1.484
      - ss temp=100, 3sigma of 100 samples
@@ -257,7 +257,7 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - ns
      - 5.253
      - ff temp=100
-     - 7.804
+     - 7.803
      - ss temp=-40
    * - Fight current, A = 1, B = 0
      - uA

@@ -257,7 +257,7 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - ns
      - 5.333
      - ff temp=100
-     - 7.89
+     - 7.888
      - ss temp=-40
    * - Fight current, A = 1, B = 0
      - uA

@@ -69,9 +69,10 @@ standing over it in a locally lowered n-well, the hvt inputs and the
 buffer, with G on met1 under the VPWR rail, and is 23 sites wide for X1
 and 24 for X2. The size rows give the drawn fingers: NM2 in ten fingers
 of 0.42 um and PM4 in three of 0.42/0.58 um, so that the schematic and the
-layout simulate the same devices (finding R18). The modes bench sweeps the
-supply from 1.80 V down to 0.70 V and prints the NAND floor, the lowest
-supply down to which every NAND vector holds below V_B (finding R21).
+layout simulate the same devices (finding R18). The modes bench rides a
+1 mV/ms supply ramp from 1.80 V down to 0.70 V, read at every 2 mV, and
+prints the NAND floor, the lowest supply down to which every NAND vector
+holds below V_B (finding R21).
 `benches/ramp.tcl` repeats the switch voltage of the sign-off run with a
 slow supply ramp on the extracted netlist and writes doc/nornand_ramp.txt.
 
@@ -195,35 +196,80 @@ characterises, builds the routed block, runs `signoff run signoff/opshift_hd.tom
 and prints the time of each stage.
 
 The stage times below were measured by `.ci/run` on a fresh clone of
-commit d45aca0, with the whole run pinned to two cores (`taskset -c 0,1`)
-and an empty HOME. That commit holds every cell, bench and check of the
-first release: the fourteen cells, the routed block and the kit
-comparison, with the nornand sign-off on the extracted netlists. The
-characteriser runs one ngspice process for each cell and corner, and a
-three-input cell has an arc for each side state of its inputs, so the six
-a21oi and o21ai cells take more than half of that stage. The kit
-comparison runs one process for each kit counterpart and corner, each at
-the comparison point only, with the 3 x 3 calibration subset in the tt
-one. Earlier measuring runs found the machines that run CI to differ by up
-to 1.7 times (147 s and 251 s for the same characterisation, in the runs
-of commits c2bc3a1 and d23c1c5), so the last column scales each stage by
-that factor.
+commit c2e6d38, with the whole run pinned to two cores (`taskset -c 0,1`)
+and an empty HOME, on this project's machine (eight cores of an Intel Xeon
+at 2.0 GHz; the other six ran nothing but about 3 minutes of one-core
+ngspice runs). Architecture section 10 takes the machines
+that run CI to be up to 2.0 times apart, so the last column doubles each
+stage.
 
-| Stage | Measured (s) | At 1.7 times (min) |
+| Stage | Measured (s) | At 2.0 times (min) |
 |---|---|---|
 | install | 0 | 0.0 |
-| layouts, CDL, LEF | 5 | 0.1 |
-| extraction | 24 | 0.7 |
-| characterisation | 680 | 19.3 |
+| layouts, CDL, LEF | 6 | 0.2 |
+| extraction | 33 | 1.1 |
+| characterisation | 538 | 17.9 |
 | verilog | 0 | 0.0 |
-| routed block | 131 | 3.7 |
-| signoff run opshift_hd | 156 | 4.4 |
-| signoff run nornand | 372 | 10.5 |
-| calibration, datasheets, ramp | 40 | 1.1 |
-| kit comparison | 249 | 7.1 |
-| tests | 79 | 2.2 |
-| total | 1736 | 49.2 |
+| routed block | 108 | 3.6 |
+| signoff run opshift_hd | 146 | 4.9 |
+| signoff run nornand | 360 | 12.0 |
+| calibration, datasheets, ramp | 21 | 0.7 |
+| kit comparison | 70 | 2.3 |
+| tests | 40 | 1.3 |
+| total | 1322 | 44.1 |
 
-The run takes 29 minutes here and would take 49 minutes on a machine 1.7
-times slower, inside the 60 minute limit. The characterisation is the
-stage to shorten first.
+The run takes 22 minutes here and would take 44 minutes on a machine twice
+as slow, inside the 60 minute limit but over the second release's budget of
+15 minutes measured (signoff/pending, `plan:ci:two_core_budget`).
+
+### Where the time goes
+
+Characterisation. 42 ngspice processes (14 cells at 3 corners), two at a
+time, run 14,952 transients: 224 for each two-input cell and corner (2
+inputs and 2 edges over the 49 grid points, and 7 input slews with the
+output held) and 532 for each three-input one, whose B1 arcs run once for
+each of their three side states.
+A scratch wrapper round ngspice (not in the repository) logged every
+process of one `make lib` on two pinned cores while other jobs ran on the
+other cores: 1,064 s of transients and 21 s of model loads over the 42
+processes. A transient runs for 1.9 ns (light loads) to 4.0 ns (heavy
+loads) on average and takes 449 time points, against a floor of 400 set
+by its maximum step of a 400th of the run, at 68 ms to 75 ms a transient. Its
+cost grows with the cell's devices: per corner, nand2_1 took 6 s, a21oi_1
+20 s, nornand2_1 26 s and a21oi_4 64 s. Before this cut each process
+loaded the models through `.lib sky130.lib.spice CORNER`, which ngspice
+took 7.4 s to 9.1 s of one core to parse (three timed runs), against 0.3 s
+to 0.5 s for the same files included one by one, so about 350 s of one
+core went to model loads.
+
+nornand sign-off. 415 runs of the modes bench (15 nominal points and 100
+mismatch samples at tt 25 C, ss -40 C, ss 100 C and ff -40 C) and 9 of the
+response bench make up its spec check (346 s of 360 s; DRC, LVS,
+extraction and LEF 17 s, the planted fault 13 s). In the run of aa013e0,
+with the same rows and samples on two pinned cores, the stage took
+1,758 s: a modes run took 8.0 s, two at a time, as each of the 4 x 551
+DC points of its sweeps needed about 16 Newton iterations under the
+sign-off's HSPICE-compatible mode, and a response run 7.9 s over its 4.1
+us. Riding a 1 mV/ms supply ramp instead takes 1.57 s a run (about 2
+iterations a step), and holding each response level for 500 ns in place
+of 2 us takes 2.1 s a run.
+
+signoff run opshift_hd. Its report.json gives, in seconds of its own
+checks, many running at once: arcs 98, logic 74, abutment 55, faults 45,
+routed 34, drc 27, lvs 18, pex 18, liberty 8, lef 7, rebuilt 6, original
+4.
+
+Kit comparison. One process for each of the 12 kit counterparts and 3
+corners at the comparison point, with the 3 x 3 calibration subset in the
+tt one, now with the same model includes as the characteriser: 70 s,
+against 249 s in the run of d45aca0.
+
+The cuts left every figure of the Liberty files as it was: the files of
+`make lib` are byte for byte the committed ones, and tests/liberty.test
+(first-release-tables) holds nand2_1 and a21oi_1 at every corner to
+within 1%, or 1 ps in the time tables, of the first release's tables in
+tests/fixtures/liberty_first. The characterisation stays the largest
+stage: its transients are set by the 7 x 7 tables, the side states and the
+400-step floor. Floors of 200 and of 100 steps moved 198 and 345
+internal-power entries of nand2_1 and a21oi_1 by more than 1% (delays and
+slews stayed within 1% or 1 ps), so the floor was kept.
