@@ -391,7 +391,7 @@ that committed it, 100 mismatch samples a point with signoff's own seeds.
        modes at all seven of its points
    * - Spread at ss in the cold, against the cold response
      - ``make spread`` at ss 25 C and ss -40 C, where the specification
-       has no spread row: mean + 3 sigma of V_B reaches 1.521 V and 1.553
+       has no spread row: mean + 3 sigma of V_B reaches 1.522 V and 1.553
        V over 300 schematic samples, above the window's 1.50 V. Every
        sample keeps its NOR vectors at 1.62 V
      - none yet. The nominal V_B at ss -40 C (1.471 V) is held up for the

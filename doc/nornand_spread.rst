@@ -28,21 +28,21 @@ The size rows of opshift_hd__nornand2_1 and _2 were run for 300 mismatch samples
      - 24.9
      - 1.3014 to 1.4509
      - 24.6
-     - 1.302 to 1.4494
+     - 1.3019 to 1.4494
      - 0.7
    * - ss, 25 C
      - opshift_hd__nornand2_1
      - 300 of 300
      - 26.3
      - 1.3605 to 1.5183
-     - 27.5
-     - 1.3562 to 1.5214
+     - 27.6
+     - 1.3561 to 1.5215
      - 0.7
    * - ss, 25 C
      - opshift_hd__nornand2_2
      - 300 of 300
      - 26.2
-     - 1.3587 to 1.5159
+     - 1.3586 to 1.5159
      - 25.7
      - 1.3594 to 1.5139
      - 0.7
@@ -52,13 +52,13 @@ The size rows of opshift_hd__nornand2_1 and _2 were run for 300 mismatch samples
      - 23.9
      - 1.2452 to 1.3884
      - 24.9
-     - 1.2417 to 1.3909
+     - 1.2417 to 1.3908
      - 0.7
    * - ff, 25 C
      - opshift_hd__nornand2_2
      - 300 of 300
      - 23.8
-     - 1.2435 to 1.3861
+     - 1.2434 to 1.3861
      - 23.6
      - 1.2436 to 1.3849
      - 0.7
@@ -81,7 +81,7 @@ The size rows of opshift_hd__nornand2_1 and _2 were run for 300 mismatch samples
    * - ff, -40 C
      - opshift_hd__nornand2_1
      - 300 of 300
-     - 23.7
+     - 23.6
      - 1.2667 to 1.4086
      - 24.6
      - 1.2636 to 1.4109
@@ -106,10 +106,10 @@ The size rows of opshift_hd__nornand2_1 and _2 were run for 300 mismatch samples
      - opshift_hd__nornand2_2
      - 300 of 300
      - 26.3
-     - 1.3901 to 1.5478
+     - 1.39 to 1.5478
      - 25.8
      - 1.3908 to 1.5455
-     - 0.718
+     - 0.716
    * - ff, 100 C
      - opshift_hd__nornand2_1
      - 300 of 300
@@ -124,7 +124,7 @@ The size rows of opshift_hd__nornand2_1 and _2 were run for 300 mismatch samples
      - 24.2
      - 1.2345 to 1.3796
      - 24.0
-     - 1.2346 to 1.3786
+     - 1.2346 to 1.3785
      - 0.7
 
-Mean -+ 3 sigma leaves 1.20 V to 1.50 V at ss, 25 C by 21 mV, and at ss, -40 C by 53 mV.
+Mean -+ 3 sigma leaves 1.20 V to 1.50 V at ss, 25 C by 22 mV, and at ss, -40 C by 53 mV.
