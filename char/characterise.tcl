@@ -635,10 +635,29 @@ proc char::gather {plans outputs} {
     return $found
 }
 
+# Folders of PLANS, the costliest first, so that the pool does not end on
+# one long process while the other workers stand idle. A plan costs its
+# transient runs times the devices (X lines) of its cell's netlist, which
+# is how the run time grows; plans of equal cost keep their order.
+proc char::order {plans} {
+    variable root
+    set costs {}
+    foreach plan $plans {
+        set path [file join $root [dict get $plan cell netlist]]
+        if {[catch {open $path} handle]} {
+            error "extracted netlist [dict get $plan cell netlist] is missing"
+        }
+        set devices [regexp -all -line -nocase {^x} [read $handle]]
+        close $handle
+        lappend costs [list [expr {[llength [dict get $plan runs]] * max($devices, 1)}] [dict get $plan folder]]
+    }
+    return [lmap pair [lsort -integer -decreasing -index 0 $costs] {lindex $pair 1}]
+}
+
 # Characterises CELLS (cell dicts) at CORNERS (names); returns as gather.
 proc char::characterise {cells corners args} {
     set plans [plans $cells $corners {*}$args]
-    set outputs [pool [lmap plan $plans {dict get $plan folder}] [dict get [Options $args] -jobs]]
+    set outputs [pool [order $plans] [dict get [Options $args] -jobs]]
     return [gather $plans $outputs]
 }
 

@@ -81,6 +81,33 @@ test models-missing "a missing library fails" -body {
     deck::models tt [file join $cases models_absent.lib.spice]
 } -returnCodes error -match glob -result "*models_absent.lib.spice is missing*"
 
+# Plans of cells whose netlists hold DEVICES X lines and RUNS runs each.
+proc costPlans {specs} {
+    global work
+    set plans {}
+    foreach {name devices runs} $specs {
+        set path [file join $work order_$name.spice]
+        set handle [open $path w]
+        puts $handle ".subckt $name A Y\n[string repeat "X1 Y A 0 0 nfet\n" $devices].ends"
+        close $handle
+        lappend plans [dict create folder $name cell [dict create netlist $path] runs [lrepeat $runs {}]]
+    }
+    return $plans
+}
+
+test order-costliest "the costliest plan goes first, whichever order the plans come in" -body {
+    list [char::order [costPlans {small 4 224 big 24 532 middle 6 532}]] \
+        [char::order [costPlans {big 24 532 middle 6 532 small 4 224}]]
+} -result {{big middle small} {big middle small}}
+
+test order-ties "plans of equal cost keep their order" -body {
+    char::order [costPlans {first 4 224 second 8 112 third 4 224}]
+} -result {first second third}
+
+test order-missing "a plan whose netlist is missing fails" -body {
+    char::order [list [dict create folder lost cell [dict create netlist [file join $work absent.spice]] runs {{}}]]
+} -returnCodes error -match glob -result "*absent.spice is missing*"
+
 test netlist-missing "a missing extracted netlist fails with its path" -setup {
     set saved $deck::root
     set deck::root [file join $work empty]
