@@ -488,9 +488,11 @@ HOME, on the project's machine; README.md section 7 gives the breakdown.
        (deck-modes-sweeps, modes-post-ramp, modes-post-supply-turns)
    * - R23 a machine factor taken too low
      - the README's stage table scaled the two-core run by 1.7
-     - the table doubles each stage. The two-core run of c2e6d38 took
-       1,322 s (22 minutes, 44 minutes at twice as slow), inside the 60
-       minute limit and over the second release's 15 minutes: the
+     - the table doubles each stage. The two-core runs of c2e6d38 and
+       63e83ad took 1,322 s and 1,460 s (49 minutes at twice as slow for
+       the second, whose untouched stages ran 1.25 to 1.29 times slower),
+       inside the 60 minute limit and over the second release's 15
+       minutes: the
        characterisation alone took 538 s after its model loads were cut
        (about 350 s of one core), since its 14,952 transients of about
        449 points are set by the 7 x 7 tables and the 400-step floor that

@@ -195,32 +195,36 @@ characterises, builds the routed block, runs `signoff run signoff/opshift_hd.tom
 `signoff run signoff/nornand.toml` whole, writes the datasheets and the kit comparison, runs the tests through `make test`, prints `signoff/pending`,
 and prints the time of each stage.
 
-The stage times below were measured by `.ci/run` on a fresh clone of
-commit c2e6d38, with the whole run pinned to two cores (`taskset -c 0,1`)
-and an empty HOME, on this project's machine (eight cores of an Intel Xeon
-at 2.0 GHz; the other six ran nothing but about 3 minutes of one-core
-ngspice runs). Architecture section 10 takes the machines
-that run CI to be up to 2.0 times apart, so the last column doubles each
-stage.
+The stage times below were measured by `.ci/run` on fresh clones of
+commits c2e6d38 and 63e83ad, each with the whole run pinned to two cores
+(`taskset -c 0,1`) and an empty HOME, on this project's machine (eight
+cores of an Intel Xeon at 2.0 GHz; the other six ran nothing but a few
+minutes of one-core ngspice runs). 63e83ad adds only the cost order of the
+characterisation pool and a parallel extraction, yet the stages that it
+left alone (routed block, signoff run opshift_hd) ran 1.25 to 1.29 times
+slower than in the run of c2e6d38, so the machine's own speed moved
+between the runs. Architecture section 10 takes the machines that run CI
+to be up to 2.0 times apart, so the last column doubles the run of
+63e83ad.
 
-| Stage | Measured (s) | At 2.0 times (min) |
-|---|---|---|
-| install | 0 | 0.0 |
-| layouts, CDL, LEF | 6 | 0.2 |
-| extraction | 33 | 1.1 |
-| characterisation | 538 | 17.9 |
-| verilog | 0 | 0.0 |
-| routed block | 108 | 3.6 |
-| signoff run opshift_hd | 146 | 4.9 |
-| signoff run nornand | 360 | 12.0 |
-| calibration, datasheets, ramp | 21 | 0.7 |
-| kit comparison | 70 | 2.3 |
-| tests | 40 | 1.3 |
-| total | 1322 | 44.1 |
+| Stage | c2e6d38 (s) | 63e83ad (s) | 63e83ad at 2.0 times (min) |
+|---|---|---|---|
+| install | 0 | 0 | 0.0 |
+| layouts, CDL, LEF | 6 | 5 | 0.2 |
+| extraction | 33 | 16 | 0.5 |
+| characterisation | 538 | 601 | 20.0 |
+| verilog | 0 | 1 | 0.0 |
+| routed block | 108 | 139 | 4.6 |
+| signoff run opshift_hd | 146 | 182 | 6.1 |
+| signoff run nornand | 360 | 377 | 12.6 |
+| calibration, datasheets, ramp | 21 | 21 | 0.7 |
+| kit comparison | 70 | 66 | 2.2 |
+| tests | 40 | 52 | 1.7 |
+| total | 1322 | 1460 | 48.7 |
 
-The run takes 22 minutes here and would take 44 minutes on a machine twice
-as slow, inside the 60 minute limit but over the second release's budget of
-15 minutes measured (signoff/pending, `plan:ci:two_core_budget`).
+The run takes 22 to 24 minutes here and would take 49 minutes on a machine
+twice as slow, inside the 60 minute limit but over the second release's
+budget of 15 minutes measured (signoff/pending, `plan:ci:two_core_budget`).
 
 ### Where the time goes
 
