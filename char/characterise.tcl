@@ -640,11 +640,9 @@ proc char::gather {plans outputs} {
 # transient runs times the devices (X lines) of its cell's netlist, which
 # is how the run time grows; plans of equal cost keep their order.
 proc char::order {plans} {
-    variable root
     set costs {}
     foreach plan $plans {
-        set path [file join $root [dict get $plan cell netlist]]
-        if {[catch {open $path} handle]} {
+        if {[catch {open [dict get $plan cell netlist]} handle]} {
             error "extracted netlist [dict get $plan cell netlist] is missing"
         }
         set devices [regexp -all -line -nocase {^x} [read $handle]]

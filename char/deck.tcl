@@ -43,9 +43,9 @@ proc deck::corner {name} {
 
 # Model lines of PROCESS (tt, ss, ...): the .param and .include lines of
 # its section of the kit's sky130.lib.spice, read where it lies, with each
-# include made absolute. ngspice takes about 10 s of one core over
-# '.lib sky130.lib.spice tt', which parses the whole library, and under
-# half a second over the same includes given one by one.
+# include made absolute. ngspice took 7.4 s to 9.1 s of one core over
+# '.lib sky130.lib.spice tt', which parses the whole library, and 0.3 s to
+# 0.5 s over the same includes given one by one.
 proc deck::models {process {library ""}} {
     global env
     if {$library eq ""} {

@@ -370,8 +370,9 @@ that committed it, 100 mismatch samples a point with signoff's own seeds.
        signoff/nornand.toml``; tests/benches.test (floor-back,
        floor-switch-step, floor-soft, floor-072, floor-080, floor-0798,
        floor-never, floor-highest, floor-equal-inputs, floor-short,
-       floor-no-output, and floor-by-hand, where one floor of a raw sweep
-       of the first release's cell was read by hand)
+       floor-no-output, and floor-by-hand, which holds the post-processing
+       to one floor read from the raw rows of a sweep of the first
+       release's cell)
    * - Spread at the hot and cold ends
      - the first release's gate: mean +- 3 sigma of V_B 1.352 V to 1.538 V
        at ss 100 C and 1.181 V to 1.380 V at ff -40 C over 300 samples,

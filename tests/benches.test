@@ -279,12 +279,13 @@ test floor-equal-inputs "A = B counts below the lower switch voltage (1.25 V), n
          [floorOf floor_below 11 bench_modes_11_floor_below.txt]
 } -result {{0.70000 1 0.70000 1} {1.26000 0 0.70000 1}}
 
-# The fixture is modes_10.txt of mismatch seed 11 at ff -40 C from
-# "signoff sim signoff/nornand.toml modes --corner ff --at temp=-40" on the
-# nornand2_1 extracted at commit af6a54d. Read off its rows by hand: Y1 is
-# 0.8228 V (93% of the rail) at 0.882 V and 0.0028 V at 0.880 V, the first
-# miss below its switch voltage, so the floor is 0.882 V.
-test floor-by-hand "a floor read by hand from a mismatch sweep at ff -40 C" -setup {
+# The fixture is modes_10.txt of mismatch sample 11 at ff -40 C from
+# "signoff sim signoff/nornand.toml modes --corner ff --at temp=-40
+# --samples N" on the nornand2_1 extracted at commit af6a54d, a DC sweep.
+# Its raw rows, read apart from the post-processing: Y1 is 0.8228 V (93% of
+# the rail) at 0.882 V and 0.0028 V at 0.880 V, the first miss below its
+# switch voltage, so the floor is 0.882 V.
+test floor-by-hand "a floor read from the raw rows of a mismatch sweep at ff -40 C" -setup {
     set folder [modesFolder floor_hand]
     file copy -force [file join $root tests fixtures nornand2_ff_cold_modes_10.txt] \
         [file join $folder modes_10.txt]
