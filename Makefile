@@ -153,8 +153,8 @@ study:
 	python3 benches/plot_study.py --data build/study/transfer --out doc/nornand_transfer.png \
 		--front build/study/front.txt --front-out doc/nornand_front.png
 
-# 300 mismatch samples of the committed size rows through signoff sim
-spread: cdl
+# 300 mismatch samples of the extracted nornand2 cells through signoff sim
+spread: cdl $(POLYMORPHIC:%=build/gds/%.gds)
 	tclsh benches/spread.tcl doc/nornand_spread.rst
 
 test: build/extracted/opshift_hd__a21oi_1.spice

@@ -28,6 +28,7 @@ proc response::figures {folder {notesName ""}} {
     set wave [waveform::load [file join $folder response.txt]]
     foreach drive $drives {
         waveform::column $wave v(y$drive)
+        waveform::column $wave v(yba$drive)
     }
     set time [waveform::column $wave [dict get $wave scale]]
     if {[lindex $time 0] > $fallStart || [lindex $time end] < $end * (1 - 1e-9)} {
@@ -37,15 +38,16 @@ proc response::figures {folder {notesName ""}} {
 
     # Each window closes where the next supply step begins. Y rests at the
     # 0.90 V supply before the rising ramp and follows it up, so only a fall
-    # through 0.90 V counts.
+    # through 0.90 V counts. The swapped copy (yba) is timed on the fall only.
     set figures [dict create]
     foreach drive $drives {
-        foreach {figure level edge start stop} [list \
-                t_nand 0.45 rise $fallStart $riseStart \
-                t_nor  0.90 fall $riseStart $end] {
-            set crossing [waveform::cross $wave v(y$drive) $level -edge $edge -from $start -to $stop]
+        foreach {figure output level edge start stop} [list \
+                t_nand    y   0.45 rise $fallStart $riseStart \
+                t_nand_ba yba 0.45 rise $fallStart $riseStart \
+                t_nor     y   0.90 fall $riseStart $end] {
+            set crossing [waveform::cross $wave v($output$drive) $level -edge $edge -from $start -to $stop]
             if {$crossing eq ""} {
-                lappend notes "${figure}_$drive: Y does not $edge through $level V between\
+                lappend notes "${figure}_$drive: v($output$drive) does not $edge through $level V between\
                     [Microseconds $start] us and [Microseconds $stop] us"
                 dict set figures ${figure}_$drive failed
             } else {

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# spread.tcl : 300-sample mismatch runs of the nornand2 sizing
+# spread.tcl : 300-sample mismatch runs of the drawn nornand2 cells
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl rst.tcl]
@@ -11,8 +11,11 @@ namespace eval spread {
     variable binding  {tt ss ff}
     variable drives   {1 2}
     # the binding corners at 25 C and the points of the specification's
-    # hot and cold spread rows
-    variable fixed    {{tt 25} {ss 25} {ff 25} {ss 100} {ff -40}}
+    # spread rows
+    variable fixed    {{tt 25} {ss 25} {ff 25} {ss 100} {ff -40} {ss -40}}
+    # the response bench runs where the cold response rows stand
+    variable cold     {ss -40}
+    variable limit_ns 200.0
 }
 
 # ---------------------------------------------------------------------------
@@ -109,18 +112,68 @@ proc spread::mismatch {output} {
     return $found
 }
 
+# Response figures of every sample folder (NAME_sample_K) under FOLDER,
+# read from the post script's log of each run: drive -> state (ab, ba) ->
+# {slow greatest samples}. A time over the limit and a sample that never
+# switched are slow; the greatest is of the measured times.
+proc spread::responses {folder} {
+    variable drives
+    variable limit_ns
+    set runs [glob -nocomplain -type d [file join $folder *_sample_*]]
+    if {![llength $runs]} {
+        error "no sample runs under $folder"
+    }
+    set found {}
+    foreach drive $drives {
+        foreach state {ab ba} {
+            dict set found $drive $state {0 "" 0}
+        }
+    }
+    foreach run $runs {
+        set log [file join $run post.log]
+        if {![file readable $log]} {
+            error "[file tail $run] has no post.log"
+        }
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        foreach drive $drives {
+            foreach {state name} [list ab t_nand_$drive ba t_nand_ba_$drive] {
+                if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]} {
+                    error "[file tail $run]: no $name in post.log"
+                }
+                lassign [dict get $found $drive $state] slow greatest count
+                if {$value eq "failed"} {
+                    incr slow
+                } elseif {[string is double -strict $value]} {
+                    if {$value > $limit_ns} {
+                        incr slow
+                    }
+                    if {$greatest eq "" || $value > $greatest} {
+                        set greatest $value
+                    }
+                } else {
+                    error "[file tail $run]: $name is '$value', neither a time nor failed"
+                }
+                dict set found $drive $state [list $slow $greatest [incr count]]
+            }
+        }
+    }
+    return $found
+}
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
 # Output of one signoff sim run. The command exits 1 when a row misses,
 # which still counts as a finished run once it has printed its last line.
-proc spread::sim {arguments} {
+proc spread::sim {arguments {bench modes}} {
     variable root
     variable config
     set here [pwd]
     cd $root
-    set failed [catch {exec signoff sim $config modes --schematic {*}$arguments 2>@1} output options]
+    set failed [catch {exec signoff sim $config $bench {*}$arguments 2>@1} output options]
     cd $here
     set code [expr {$failed ? [lindex [dict get $options -errorcode] end] : 0}]
     if {$code ni {0 1} || ![regexp -line {^Not a sign-off\.} $output]} {
@@ -129,12 +182,14 @@ proc spread::sim {arguments} {
     return $output
 }
 
-proc spread::report {high low runs} {
+proc spread::report {high low runs response} {
     variable samples
+    variable cold
+    variable limit_ns
     set text ".. nornand_spread.rst : written by benches/spread.tcl (make spread)\n\n"
-    append text "The size rows of opshift_hd__nornand2_1 and _2 were run for $samples mismatch\
-        samples on their schematic with ``signoff sim signoff/nornand.toml modes --schematic\
-        --samples $samples``, at tt, ss and ff at 25 C, at ss 100 C and ff -40 C, the points of\
+    append text "The drawn opshift_hd__nornand2_1 and _2 were run for $samples mismatch samples\
+        on the netlists extracted from their layouts, where each drawn finger is a device of its\
+        own, with ``signoff sim signoff/nornand.toml modes --samples $samples``, at tt, ss and ff at 25 C, at ss 100 C and ff -40 C, the points of\
         the specification's hot and cold spread rows, and at the points of the highest and the\
         lowest nominal switch voltage over the binding points ([join $high {, }] C and\
         [join $low {, }] C, from the same command without samples). The results are listed\
@@ -160,6 +215,23 @@ proc spread::report {high low runs} {
     append text [rst::table "11 20 11 9 15 9 15 10" {Point Cell "Both modes kept" "vb_ab sigma (mV)" \
         "vb_ab mean -+ 3 sigma (V)" "vb_ba sigma (mV)" "vb_ba mean -+ 3 sigma (V)" "Highest NAND floor (V)"} $rows]
     append text "\n[outside $runs]\n"
+
+    lassign $cold corner temp
+    append text "\nThe response bench was run for the same number of samples at $corner, $temp C with\
+        ``signoff sim signoff/nornand.toml response --samples $samples --corner $corner\
+        --at temp=$temp``. Each sample holds a copy of each cell with A = 1, B = 0 and one with the\
+        inputs swapped, and is timed from the start of the 10 ns supply drop to 0.90 V to Y rising\
+        through 0.45 V. A sample is slow when it takes more than [format %.0f $limit_ns] ns or does not\
+        switch within the 500 ns hold.\n\n"
+    set rows {}
+    dict for {drive states} $response {
+        foreach {state label} {ab "A = 1, B = 0" ba "A = 0, B = 1"} {
+            lassign [dict get $states $state] slow greatest count
+            lappend rows [list opshift_hd__nornand2_$drive $label "$slow of $count" \
+                [expr {$greatest eq "" ? "none" : [format %.1f $greatest]}]]
+        }
+    }
+    append text [rst::table "22 13 12 22" {Cell Inputs "Slow samples" "Greatest measured time (ns)"} $rows]
     return $text
 }
 
@@ -185,8 +257,10 @@ proc spread::outside {runs} {
 }
 
 proc spread::main {out} {
+    variable root
     variable samples
     variable fixed
+    variable cold
     set nominal [nominal [sim {--samples 0}]]
     lassign [extremes $nominal] high low
     set runs {}
@@ -198,8 +272,22 @@ proc spread::main {out} {
         puts "spread: $samples samples at $corner, $temp C"
         dict set runs $point [mismatch [sim [list --samples $samples --corner $corner --at temp=$temp]]]
     }
+    lassign $cold corner temp
+    puts "spread: $samples samples of the response at $corner, $temp C"
+    set output [sim [list --samples $samples --corner $corner --at temp=$temp] response]
+    if {![regexp -line {runs in (\S+)$} $output -> folder]} {
+        error "the response run names no folder"
+    }
+    set response [responses [file join $root $folder response]]
+    dict for {drive states} $response {
+        dict for {state figures} $states {
+            if {[lindex $figures 2] != $samples} {
+                error "the response run holds [lindex $figures 2] samples, not $samples"
+            }
+        }
+    }
     set handle [open $out w]
-    puts -nonewline $handle [report $high $low $runs]
+    puts -nonewline $handle [report $high $low $runs $response]
     close $handle
     puts "wrote $out"
 }

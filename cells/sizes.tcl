@@ -28,8 +28,9 @@ foreach family {a21oi o21ai} {
         met1 tracks in the one row between the strips, clear of the drain wiring. The second run\
         costs one site."
 }
-dict set families nornand2 width_reason "Beside the NOR2 inputs the cell holds NM3, the ten lvt\
-    fingers of NM2 with PM4 over them, and a buffer of two inverters. The lvt devices keep their\
+dict set families nornand2 width_reason "Beside the NOR2 inputs the cell holds NM3 and the G\
+    capacitor CG, two lvt fingers of 1.36/2.50 um, in a notch of the n-well, the sixteen lvt fingers\
+    of NM2 with the four of PM4 over them, and a buffer of two inverters. The lvt devices keep their\
     LVTN 0.38 um from the left edge and from the HVTP over the hvt inputs, and the full-width HVTP\
     band at the top edge leaves PM4 room only over NM2, in an n-well lowered locally (the row-edge\
     rule of the opshift_hd architecture, section 2)."
@@ -41,8 +42,9 @@ dict set families nornand2 width_reason "Beside the NOR2 inputs the cell holds N
 # Each device is {W L fingers ?flavour?}, with W per finger in um. Names
 # follow the family's schematic template, and a device whose model the
 # template leaves open carries the kit's flavour, such as nfet_01v8_lvt.
-# The nornand2 rows give the drawn fingers: NM2 in ten and PM4 in three,
-# PM4 standing over NM2 (cells/nornand2/nornand2.tcl).
+# The nornand2 rows give the drawn fingers: NM2 in sixteen and PM4 in
+# four, PM4 standing over NM2 at twice its pitch, and CG in two beside NM3
+# (cells/nornand2/nornand2.tcl).
 set sizes {
     opshift_hd__nand2_1 {
         family nand2  drive 1  sites 3
@@ -99,33 +101,35 @@ set sizes {
         }
     }
     opshift_hd__nornand2_1 {
-        family nornand2  drive 1  sites 23
+        family nornand2  drive 1  sites 43
         devices {
-            PM0 {0.42 0.18 1}
-            PM1 {0.42 0.18 1}
-            NM0 {0.58 0.15 1}
-            NM1 {0.58 0.15 1}
-            NM2 {0.42 0.15 10 nfet_01v8_lvt}
-            NM3 {0.59 0.70 1 nfet_01v8_lvt}
-            PM4 {0.42 0.58 3}
-            MP5 {0.84 0.15 1}
-            MN5 {0.42 0.15 1}
+            PM0 {0.58 0.15 1}
+            PM1 {0.58 0.15 1}
+            NM0 {0.65 0.15 1}
+            NM1 {0.65 0.15 1}
+            NM2 {0.42 0.18 16 nfet_01v8_lvt}
+            NM3 {0.78 0.91 1 nfet_01v8_lvt}
+            CG  {1.36 2.50 2 nfet_01v8_lvt}
+            PM4 {0.42 0.64 4}
+            MP5 {0.57 0.15 1}
+            MN5 {0.64 0.15 1}
             MP6 {1.00 0.15 1}
             MN6 {0.65 0.15 1}
         }
     }
     opshift_hd__nornand2_2 {
-        family nornand2  drive 2  sites 24
+        family nornand2  drive 2  sites 44
         devices {
-            PM0 {0.42 0.18 1}
-            PM1 {0.42 0.18 1}
-            NM0 {0.58 0.15 1}
-            NM1 {0.58 0.15 1}
-            NM2 {0.42 0.15 10 nfet_01v8_lvt}
-            NM3 {0.59 0.70 1 nfet_01v8_lvt}
-            PM4 {0.42 0.58 3}
-            MP5 {0.84 0.15 1}
-            MN5 {0.42 0.15 1}
+            PM0 {0.58 0.15 1}
+            PM1 {0.58 0.15 1}
+            NM0 {0.65 0.15 1}
+            NM1 {0.65 0.15 1}
+            NM2 {0.42 0.18 16 nfet_01v8_lvt}
+            NM3 {0.78 0.91 1 nfet_01v8_lvt}
+            CG  {1.36 2.50 2 nfet_01v8_lvt}
+            PM4 {0.42 0.64 4}
+            MP5 {0.57 0.15 1}
+            MN5 {0.64 0.15 1}
             MP6 {1.00 0.15 2}
             MN6 {0.65 0.15 2}
         }

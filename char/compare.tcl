@@ -57,14 +57,14 @@ namespace eval compare {
             "Attributed to the junction leakage of the larger drain and source areas of B1's own\
             diffusion run, which shows at 100 C only. At tt and ff the ratio is within the 2% mark."
         opshift_hd__nornand2_* {^width$}
-            "The supply-sensing devices (NM2 in five fingers, NM3 of 2 um length, PM4 in three\
-            fingers of 1 um length) and the two-inverter buffer are added to a NOR2, and the lvt\
-            devices are kept apart from the hvt pull-ups."
+            "The supply-sensing devices (NM2 in sixteen fingers, NM3, PM4 in four fingers over NM2,\
+            and the two-finger G capacitor CG) and the two-inverter buffer are added to a NOR2, and the\
+            lvt devices are kept apart from the hvt pull-ups."
         opshift_hd__nornand2_* {^delay .* fall$}
             "Y falls only after NM0 or NM1, in series with NM2, has pulled X down against the other\
             input's conducting pull-up, and then through two inverters."
         opshift_hd__nornand2_* {^delay .* rise$}
-            "Y rises after a single 0.42/0.24 um hvt pull-up (PM0 or PM1) has lifted X, and then\
+            "Y rises after a single 0.58/0.15 um hvt pull-up (PM0 or PM1) has lifted X, and then\
             through two inverters."
         opshift_hd__nornand2_* {^energy }
             "Each cycle also swings X and XB inside the cell, and X falls in a fight with the other\

@@ -194,19 +194,19 @@ The figures in which our cell is worse than the kit's by more than 2% are listed
      - Mean leakage 1.041 (ss_100C_1v60 only)
      - Attributed to the junction leakage of the larger drain and source areas of B1's own diffusion run, which shows at 100 C only. At tt and ff the ratio is within the 2% mark.
    * - opshift_hd__nornand2_1
-     - Width 7.667
-     - The supply-sensing devices (NM2 in five fingers, NM3 of 2 um length, PM4 in three fingers of 1 um length) and the two-inverter buffer are added to a NOR2, and the lvt devices are kept apart from the hvt pull-ups.
+     - Width 14.333
+     - The supply-sensing devices (NM2 in sixteen fingers, NM3, PM4 in four fingers over NM2, and the two-finger G capacitor CG) and the two-inverter buffer are added to a NOR2, and the lvt devices are kept apart from the hvt pull-ups.
    * - opshift_hd__nornand2_1
-     - A to Y fall delay 2.973, B to Y fall delay 3.163
+     - A to Y fall delay 3.620, B to Y fall delay 3.863
      - Y falls only after NM0 or NM1, in series with NM2, has pulled X down against the other input's conducting pull-up, and then through two inverters.
    * - opshift_hd__nornand2_1
-     - A cycle energy 1.204, B cycle energy 1.293
+     - A cycle energy 1.230, B cycle energy 1.321
      - Each cycle also swings X and XB inside the cell, and X falls in a fight with the other input's pull-up.
    * - opshift_hd__nornand2_2
-     - Width 4.800
-     - The supply-sensing devices (NM2 in five fingers, NM3 of 2 um length, PM4 in three fingers of 1 um length) and the two-inverter buffer are added to a NOR2, and the lvt devices are kept apart from the hvt pull-ups.
+     - Width 8.800
+     - The supply-sensing devices (NM2 in sixteen fingers, NM3, PM4 in four fingers over NM2, and the two-finger G capacitor CG) and the two-inverter buffer are added to a NOR2, and the lvt devices are kept apart from the hvt pull-ups.
    * - opshift_hd__nornand2_2
-     - A to Y fall delay 3.372, B to Y fall delay 3.643
+     - A to Y fall delay 4.333, B to Y fall delay 4.696
      - Y falls only after NM0 or NM1, in series with NM2, has pulled X down against the other input's conducting pull-up, and then through two inverters.
 
 3 Plain cells
@@ -3942,7 +3942,7 @@ The polymorphic cells are compared in their NOR mode, which is the mode of their
 4.1 opshift_hd__nornand2_1
 --------------------------
 
-The cell is compared with sky130_fd_sc_hd__nor2_1 in the table below. It is 23 sites wide against 3, so its area is 7.67 times the kit cell's.
+The cell is compared with sky130_fd_sc_hd__nor2_1 in the table below. It is 43 sites wide against 3, so its area is 14.33 times the kit cell's.
 
 .. list-table::
    :header-rows: 1
@@ -3957,122 +3957,122 @@ The cell is compared with sky130_fd_sc_hd__nor2_1 in the table below. It is 23 s
    * - all
      - Width
      - sites
-     - 23
+     - 43
      - 3
-     - 7.667
+     - 14.333
    * - tt_025C_1v80
      - A to Y rise delay
      - ps
-     - 167.7
+     - 144.3
      - 225.2
-     - 0.745
+     - 0.641
    * - tt_025C_1v80
      - A to Y fall delay
      - ps
-     - 155.1
+     - 186.9
      - 65.0
-     - 2.386
+     - 2.874
    * - tt_025C_1v80
      - B to Y rise delay
      - ps
-     - 167.0
+     - 143.8
      - 210.8
-     - 0.792
+     - 0.682
    * - tt_025C_1v80
      - B to Y fall delay
      - ps
-     - 154.8
+     - 186.7
      - 61.3
-     - 2.527
+     - 3.048
    * - tt_025C_1v80
      - A cycle energy
      - fJ
-     - 50.84
+     - 52.20
      - 43.00
-     - 1.182
+     - 1.214
    * - tt_025C_1v80
      - B cycle energy
      - fJ
-     - 50.77
+     - 52.16
      - 39.96
-     - 1.270
+     - 1.305
    * - ss_100C_1v60
      - A to Y rise delay
      - ps
-     - 261.1
+     - 205.1
      - 318.2
-     - 0.821
+     - 0.645
    * - ss_100C_1v60
      - A to Y fall delay
      - ps
-     - 269.6
+     - 328.3
      - 90.7
-     - 2.973
+     - 3.620
    * - ss_100C_1v60
      - B to Y rise delay
      - ps
-     - 259.6
+     - 204.3
      - 297.2
-     - 0.874
+     - 0.688
    * - ss_100C_1v60
      - B to Y fall delay
      - ps
-     - 268.3
+     - 327.7
      - 84.8
-     - 3.163
+     - 3.863
    * - ss_100C_1v60
      - A cycle energy
      - fJ
-     - 39.96
+     - 40.54
      - 33.20
-     - 1.204
+     - 1.221
    * - ss_100C_1v60
      - B cycle energy
      - fJ
-     - 39.89
+     - 40.49
      - 30.85
-     - 1.293
+     - 1.313
    * - ff_n40C_1v95
      - A to Y rise delay
      - ps
-     - 130.5
+     - 117.3
      - 185.3
-     - 0.704
+     - 0.633
    * - ff_n40C_1v95
      - A to Y fall delay
      - ps
-     - 110.9
+     - 126.7
      - 49.1
-     - 2.257
+     - 2.579
    * - ff_n40C_1v95
      - B to Y rise delay
      - ps
-     - 130.0
+     - 116.9
      - 173.5
-     - 0.749
+     - 0.674
    * - ff_n40C_1v95
      - B to Y fall delay
      - ps
-     - 110.7
+     - 126.6
      - 46.6
-     - 2.377
+     - 2.718
    * - ff_n40C_1v95
      - A cycle energy
      - fJ
-     - 60.05
+     - 62.09
      - 50.49
-     - 1.189
+     - 1.230
    * - ff_n40C_1v95
      - B cycle energy
      - fJ
-     - 59.99
+     - 62.05
      - 46.99
-     - 1.277
+     - 1.321
 
 4.2 opshift_hd__nornand2_2
 --------------------------
 
-The cell is compared with sky130_fd_sc_hd__nor2_2 in the table below. It is 24 sites wide against 5, so its area is 4.80 times the kit cell's.
+The cell is compared with sky130_fd_sc_hd__nor2_2 in the table below. It is 44 sites wide against 5, so its area is 8.80 times the kit cell's.
 
 .. list-table::
    :header-rows: 1
@@ -4087,117 +4087,117 @@ The cell is compared with sky130_fd_sc_hd__nor2_2 in the table below. It is 24 s
    * - all
      - Width
      - sites
-     - 24
+     - 44
      - 5
-     - 4.800
+     - 8.800
    * - tt_025C_1v80
      - A to Y rise delay
      - ps
-     - 155.6
+     - 123.1
      - 219.8
-     - 0.708
+     - 0.560
    * - tt_025C_1v80
      - A to Y fall delay
      - ps
-     - 170.4
+     - 215.4
      - 63.6
-     - 2.680
+     - 3.387
    * - tt_025C_1v80
      - B to Y rise delay
      - ps
-     - 154.8
+     - 122.6
      - 199.9
-     - 0.774
+     - 0.613
    * - tt_025C_1v80
      - B to Y fall delay
      - ps
-     - 170.1
+     - 215.2
      - 59.1
-     - 2.877
+     - 3.639
    * - tt_025C_1v80
      - A cycle energy
      - fJ
-     - 60.81
+     - 62.23
      - 83.39
-     - 0.729
+     - 0.746
    * - tt_025C_1v80
      - B cycle energy
      - fJ
-     - 60.75
+     - 62.19
      - 75.73
-     - 0.802
+     - 0.821
    * - ss_100C_1v60
      - A to Y rise delay
      - ps
-     - 250.8
+     - 179.1
      - 309.7
-     - 0.810
+     - 0.578
    * - ss_100C_1v60
      - A to Y fall delay
      - ps
-     - 298.4
+     - 383.4
      - 88.5
-     - 3.372
+     - 4.333
    * - ss_100C_1v60
      - B to Y rise delay
      - ps
-     - 249.3
+     - 178.3
      - 281.3
-     - 0.886
+     - 0.634
    * - ss_100C_1v60
      - B to Y fall delay
      - ps
-     - 297.0
+     - 382.9
      - 81.5
-     - 3.643
+     - 4.696
    * - ss_100C_1v60
      - A cycle energy
      - fJ
-     - 47.66
+     - 48.20
      - 64.51
-     - 0.739
+     - 0.747
    * - ss_100C_1v60
      - B cycle energy
      - fJ
-     - 47.60
+     - 48.16
      - 58.57
-     - 0.813
+     - 0.822
    * - ff_n40C_1v95
      - A to Y rise delay
      - ps
-     - 115.1
+     - 95.3
      - 181.2
-     - 0.635
+     - 0.526
    * - ff_n40C_1v95
      - A to Y fall delay
      - ps
-     - 122.7
+     - 144.3
      - 48.1
-     - 2.549
+     - 3.000
    * - ff_n40C_1v95
      - B to Y rise delay
      - ps
-     - 114.6
+     - 95.0
      - 164.9
-     - 0.695
+     - 0.576
    * - ff_n40C_1v95
      - B to Y fall delay
      - ps
-     - 122.5
+     - 144.2
      - 45.1
-     - 2.714
+     - 3.196
    * - ff_n40C_1v95
      - A cycle energy
      - fJ
-     - 71.87
+     - 73.99
      - 97.97
-     - 0.734
+     - 0.755
    * - ff_n40C_1v95
      - B cycle energy
      - fJ
-     - 71.82
+     - 73.95
      - 89.16
-     - 0.806
+     - 0.829
 
 The static currents of the polymorphic cells are listed below beside the mean leakage current of the kit's nor2. The fight current flows while A = 1 and B = 0 and the bias current in every state. Both come from ``signoff run signoff/nornand.toml`` at the corner's process and temperature and at 1.80 V. The kit's leakage current is its mean leakage power over the supply of the corner.
 
@@ -4213,38 +4213,38 @@ The static currents of the polymorphic cells are listed below beside the mean le
      - Kit leakage (pA)
    * - opshift_hd__nornand2_1
      - tt_025C_1v80
-     - 59.65
-     - 8.18
+     - 83.82
+     - 8.97
      - sky130_fd_sc_hd__nor2_1
      - 0.828
    * - opshift_hd__nornand2_1
      - ss_100C_1v60
-     - 44.80
-     - 6.23
+     - 69.06
+     - 7.03
      - sky130_fd_sc_hd__nor2_1
      - 3.4
    * - opshift_hd__nornand2_1
      - ff_n40C_1v95
-     - 74.75
-     - 11.16
+     - 102.16
+     - 11.97
      - sky130_fd_sc_hd__nor2_1
      - 2.46
    * - opshift_hd__nornand2_2
      - tt_025C_1v80
-     - 59.65
-     - 8.18
+     - 83.82
+     - 8.97
      - sky130_fd_sc_hd__nor2_2
      - 1.66
    * - opshift_hd__nornand2_2
      - ss_100C_1v60
-     - 44.80
-     - 6.23
+     - 69.06
+     - 7.03
      - sky130_fd_sc_hd__nor2_2
      - 5.54
    * - opshift_hd__nornand2_2
      - ff_n40C_1v95
-     - 74.75
-     - 11.16
+     - 102.16
+     - 11.97
      - sky130_fd_sc_hd__nor2_2
      - 4.91
 

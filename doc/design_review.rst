@@ -400,7 +400,7 @@ that committed it, 100 mismatch samples a point with signoff's own seeds.
        fits the window only with a nominal V_B of 1.42 V or less, while
        the sizing with a V_B of 1.451 V there already took 490.8 ns to
        turn NAND
-     - pending ``study:spread_ss_cold``
+     - pending ``study:spread_ss_cold``, closed by the repair of section 7
    * - Cold response against the hot spread
      - the same gate with PM4 in two fingers: V_B is 1.451 V at ss -40 C
        and the gate turns NAND 490.8 ns (X1) and 461.9 ns (X2) after the
@@ -500,3 +500,125 @@ HOME, on the project's machine; README.md section 7 gives the breakdown.
        the internal-power entries need to stay within 1%
      - pending ``plan:ci:two_core_budget``; tests/liberty.test
        (first-release-tables) for the unchanged Liberty tables
+
+7 Findings of the cold-response repair
+======================================
+
+The findings below concern the polymorphic gate after the rows of
+architecture section 4.6 (response_ba_N, response_cold_N,
+response_ba_cold_N, spread_ab_ss_cold_N and spread_ba_ss_cold_N) were
+locked, and findings R27 and R29 of the plan's review. Each row gives the
+failing case, the fix and the run or test that covers it. The failing
+cases of the previous gate come from ``signoff run signoff/nornand.toml``
+on its extracted netlists with the new rows; the figures of the repaired
+gate from the same command on the tree that commits it, 100 mismatch
+samples a point with signoff's own seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Cover
+   * - R27 one input state timed
+     - the previous gate at ss -40 C: 47 of 100 samples of X1 took over
+       200 ns to turn NAND with A = 1, B = 0 (24 had not switched 510 ns
+       after the ramp began) and 48 with A = 0, B = 1 (23 had not); 51 and
+       48 of X2. At the nine nominal points both states met 200 ns, the
+       slowest 60.9 ns (X1) and 37.0 ns (X2) at ss -40 C
+     - the response bench holds a second copy of each cell with its inputs
+       swapped and prints t_nand_ba_N from the same run; the gate is
+       repaired (below)
+     - rows response_ba_N and response_ba_cold_N; tests/benches.test
+       (response-ab-slower, response-never-ba, response-missing-swapped,
+       sim-t-nand-ba against an ngspice measure, sim-t-nand-ba-hand against
+       the crossing read by hand from the rows of the raw waveform, and
+       sim-t-nand-states)
+   * - Cold response of every sample
+     - the same run: G falls after a fast drop only as fast as PM4 and the
+       wire coupling to the rail allow, and at ss -40 C PM4 is slow
+     - CG, an nfet_01v8_lvt MOS capacitor of two fingers of 1.36/2.50 um
+       with its gate on VPWR and its source and drain on G, drawn in a
+       notch of the n-well beside NM3, takes G down with the supply. In the
+       nominal extracted X1 at ss -40 C G falls from 0.958 V to 0.369 V
+       over the 10 ns drop and creeps back to 0.448 V 2 us later, while
+       NM2 lets the pull-up win at 0.90 V for any G below 0.517 V (G held
+       by a source, A = 1, B = 0; scratch runs of the extracted netlist).
+       Over 100 samples at ss -40 C every sample turned NAND within 6.9 ns
+       in both states (the slowest 6.83 ns, X1 with A = 1, B = 0)
+     - rows response_cold_N and response_ba_cold_N
+   * - Fingers as one instance in the schematic
+     - the previous sizing with CG (NM2 in fourteen fingers, PM4 in three):
+       every row held on a schematic giving each device as one instance
+       with m = mult = N, but 2 of the 100 sign-off samples of X2 at ss
+       -40 C lost the NAND mode at 0.806 V and 0.854 V (mode_yield_cold_2
+       0.98), and 11 of 400 timed states of 200 scratch samples of the
+       extracted X1 took 20 ns to 172 ns, against none over 7 ns on the
+       schematic with the same seeds. In the extracted netlist each finger
+       is a device with a mismatch of its own; at low supply the fingers
+       run near threshold, where the sum of their currents is not the
+       current of one device with the averaged threshold, and the extracted
+       V_B at ss -40 C was 8 mV lower on average over 200 samples
+     - NM2 in sixteen fingers and PM4 in four, and CG 2.50 um long in place
+       of 1.50 um. Scratch mismatch runs on a schematic with every finger
+       as its own instance gave the NAND floor at ss -40 C a mean of 0.637
+       V and a sigma of 33 mV over 200 samples, the highest 0.734 V,
+       against 0.635 V, 38 mV and 0.838 V for the previous sizing. On the
+       extracted X1 a CG of 2.00 um alone left none of the 400 timed states
+       over 9.1 ns, with the same seeds as the 11 above. The drawn sizing
+       with NM2 in sixteen, PM4 in four and CG of 2.00 um kept both modes in
+       all of 200 scratch samples of each drive at ss -40 C (highest floor
+       0.722 V for X1 and 0.760 V for X2), but 3 of its 800 timed states
+       still took 64 ns to 159 ns; a CG of 2.50 um, set in the extracted
+       text with the same seeds, brought the two slow ones of X1 to 37 ns
+       and 7.3 ns, and one of 3.00 um to 7.0 ns and 6.4 ns
+     - rows mode_yield_cold_N and response_cold_N; ``make spread``, which
+       now runs the extracted cells (doc/nornand_spread.rst)
+   * - Spread at ss in the cold
+     - the previous gate: mean + 3 sigma of V_B at ss -40 C 1.543 V (X1,
+       A = 1, B = 0) to 1.545 V (X2, A = 0, B = 1) over 100 extracted
+       samples, above the window's 1.50 V, with a nominal V_B of 1.471 V
+       held up there for the cold response
+     - with CG the response no longer needs a high V_B, and V_B is 1.315 V
+       to 1.391 V at the nine binding points (1.377 V at ss -40 C). Over 100
+       samples at ss -40 C the mean +- 3 sigma is 1.300 V to 1.444 V
+       (X1) and 1.296 V to 1.446 V (X2)
+     - rows spread_ab_ss_cold_N and spread_ba_ss_cold_N; ``make spread``
+       (doc/nornand_spread.rst), whose 300 samples of the extracted cells
+       give 1.295 V to 1.448 V at ss -40 C and 1.303 V to 1.439 V at ss 25
+       C, every sample keeping both modes at all six of its points (the
+       highest NAND floor 0.786 V, X1 at ss -40 C) and none of the 1,200
+       timed states at ss -40 C slower than 14.7 ns. The pending row
+       ``study:spread_ss_cold`` is closed
+   * - Width and currents of the repair
+     - CG takes the height of the lvt column beside NM3, and the sixteen
+       fingers of NM2 set the length of the column under PM4
+     - the gate is 43 sites (X1) and 44 sites (X2), 20 more than the row-edge
+       repair. The fight current at the nine binding points is 52.7 uA to
+       113.3 uA and the bias current 3.1 uA to 16.0 uA, against 43.7 uA to
+       81.2 uA and 2.9 uA to 14.8 uA before
+     - stretch rows fight_current_N and bias_current_N; pending
+       ``plan:stretch:fight_current``, ``plan:stretch:bias_current`` and
+       ``plan:study:fight_below_first_sizing``
+   * - R29 a bench left out of the budget
+     - the 100 response runs at ss -40 C share nothing with the modes runs,
+       and the swapped copies lengthen each run
+     - both states share one deck and one model load a sample. The stage
+       times of the new runs are measured on two pinned cores
+     - the stage table of README.md section 7
+
+The sizing of this repair was searched with scratch drivers, not in the
+repository, over the sizings of the row-edge repair: first on the
+schematic at the nine binding points with linear mismatch estimates, then
+with 200-sample mismatch runs at ss -40 C on schematics that give every
+finger as its own instance, and last on the extracted netlists of drawn
+candidates, some with a device's length or a finger added in the
+extracted text to compare with the same seeds. Other leads were tried and
+left: pfet capacitors from G to VPWR coupled less than the nfet_01v8_lvt
+one for their area; PM4 in an n-well of its own with its body on G
+(nwell.2a keeps the wells 1.27 um apart) did no better at 3.5 sigma; a
+weak PM4 kept the bias current near 2 uA but let V_B fall by about 150 mV
+from -40 C to 100 C; and pull-ups in pfet_01v8_hvt longer than 0.15 um
+lost most of their current at 0.90 V at ss -40 C.

@@ -25,10 +25,15 @@ namespace eval datasheet {
         spread_ba_hot    "Mean +- 3 sigma at ss 100 C, A = 0, B = 1" V
         spread_ab_cold   "Mean +- 3 sigma at ff -40 C, A = 1, B = 0" V
         spread_ba_cold   "Mean +- 3 sigma at ff -40 C, A = 0, B = 1" V
+        spread_ab_ss_cold "Mean +- 3 sigma at ss -40 C, A = 1, B = 0" V
+        spread_ba_ss_cold "Mean +- 3 sigma at ss -40 C, A = 0, B = 1" V
         nand_floor       "NAND floor"                                V
         mode_yield       "Share of samples keeping both modes at tt" --
         mode_yield_cold  "Share keeping both modes at ss, ff -40 C"  --
-        response         "Response, 1.80 V to 0.90 V"                ns
+        response         "Response, 1.80 V to 0.90 V, A = 1, B = 0"  ns
+        response_ba      "Response, 1.80 V to 0.90 V, A = 0, B = 1"  ns
+        response_cold    "Response of samples at ss -40 C, A = 1, B = 0" ns
+        response_ba_cold "Response of samples at ss -40 C, A = 0, B = 1" ns
         recovery         "Recovery, 0.90 V to 1.80 V"                ns
         fight_current    "Fight current, A = 1, B = 0"               uA
         bias_current     "Bias current, A = B = 0"                   uA
@@ -301,7 +306,10 @@ proc datasheet::modes {row records} {
         its rail at each 2 mV step below the one where the switch is seen, and 0.70 V, the end\
         of the sweep, where none fails. The spread and sample rows come from 100 mismatch samples at each of\
         their points, the cold samples at ss and ff -40 C, and a sample keeps both modes when\
-        both truth tables hold and its NAND floor is 0.80 V or lower. The fight current flows\
+        both truth tables hold and its NAND floor is 0.80 V or lower. The response is the time\
+        from the start of a 10 ns drop of the supply from 1.80 V to 0.90 V to Y rising through\
+        0.45 V, in each input state that fights, and the cold response rows time 100 mismatch\
+        samples at ss -40 C. The fight current flows\
         for as long as the inputs differ, and the bias current in every state, both at 1.80\
         V. The cell's Liberty leakage states carry them.\n\n"
     set rows {}

@@ -362,12 +362,22 @@ test modes-post-no-folder "without SIGNOFF_DIR the post stops" -body {
 
 test response-early "a Y that crosses before the ramp ends gives that early time" -body {
     response::figures [responseFolder early bench_response_early.txt]
-} -result {t_nand_1 3.0000 t_nor_1 6.5000 t_nand_2 5.0000 t_nor_2 5.5000}
+} -result {t_nand_1 3.0000 t_nand_ba_1 5.0000 t_nor_1 6.5000 t_nand_2 5.0000 t_nand_ba_2 7.0000 t_nor_2 5.5000}
+
+test response-ab-slower "the A = 1, B = 0 copies slower than the swapped ones keep their own times" -body {
+    set figures [response::figures [responseFolder ab_slow bench_response_ab_slow.txt]]
+    lmap name {t_nand_1 t_nand_ba_1 t_nand_2 t_nand_ba_2} {dict get $figures $name}
+} -result {201.0000 3.0000 302.0000 5.0000}
 
 test response-never "a Y that never crosses prints failed, and the run stands" -body {
     lassign [post response.tcl [responseFolder never bench_response_never.txt]] code lines messages
     list $code $lines [voiding [concat $lines $messages]] [lindex $messages 0]
-} -result {0 {{t_nand_1 = failed} {t_nor_1 = failed} {t_nand_2 = 5.0000} {t_nor_2 = 5.5000}} 0 {response.tcl: t_nand_1: Y does not rise through 0.45 V between 0.100 us and 0.610 us}}
+} -result {0 {{t_nand_1 = failed} {t_nand_ba_1 = 5.0000} {t_nor_1 = failed} {t_nand_2 = 5.0000} {t_nand_ba_2 = 5.0000} {t_nor_2 = 5.5000}} 0 {response.tcl: t_nand_1: v(y1) does not rise through 0.45 V between 0.100 us and 0.610 us}}
+
+test response-never-ba "a swapped copy that never turns NAND prints failed for its state alone" -body {
+    lassign [post response.tcl [responseFolder never_ba bench_response_never_ba.txt]] code lines messages
+    list $code $lines $messages
+} -result {0 {{t_nand_1 = 5.0000} {t_nand_ba_1 = failed} {t_nor_1 = 5.5000} {t_nand_2 = 5.0000} {t_nand_ba_2 = 5.0000} {t_nor_2 = 5.5000}} {{response.tcl: t_nand_ba_1: v(yba1) does not rise through 0.45 V between 0.100 us and 0.610 us}}}
 
 test response-late "a Y that rises only after the hold has ended fails" -body {
     set figures [response::figures [responseFolder late bench_response_late.txt]]
@@ -389,7 +399,12 @@ test response-short "a run that stops before the second hold ends stops the post
 test response-missing-column "a missing output column stops the post" -body {
     lassign [post response.tcl [responseFolder nocolumn bench_response_nocolumn.txt]] code lines messages
     list $code $lines $messages
-} -result {1 {} {{response.tcl: response.txt has no column v(y2) (it has time, v(sup), v(y1))}}}
+} -result {1 {} {{response.tcl: response.txt has no column v(y2) (it has time, v(sup), v(y1), v(yba1), v(yba2))}}}
+
+test response-missing-swapped "a missing column of a swapped copy stops the post" -body {
+    lassign [post response.tcl [responseFolder noswap bench_response_noswap.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{response.tcl: response.txt has no column v(yba1) (it has time, v(sup), v(y1), v(y2), v(yba2))}}}
 
 test response-garbled "a garbled number stops the post" -body {
     lassign [post response.tcl [responseFolder garbled bench_response_garbled.txt]] code lines messages
@@ -518,7 +533,7 @@ set failed [catch {
     scratchDeck $modesRun "modes bench on the asymmetric cells" [benchBody modes.sp]
     scratchDeck $responseRun "response bench on the asymmetric cells" [string map [list \
         "\nwrdata response.txt" \
-        "\nmeas tran t_nand_check trig at=100n targ v(y1) val=0.45 rise=1\nwrdata response.txt"] \
+        "\nmeas tran t_nand_check trig at=100n targ v(y1) val=0.45 rise=1\nmeas tran t_nand_ba_check trig at=100n targ v(yba1) val=0.45 rise=1\nwrdata response.txt"] \
         [benchBody response.sp]]
     prepare $rampRun [string map [list \
         @MODELS@ [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
@@ -529,6 +544,7 @@ set failed [catch {
         dict set ramp $key [measured [dict get $outputs $rampRun] $key]
     }
     set meas [expr {[measured [dict get $outputs $responseRun] t_nand_check] * 1e9}]
+    set measBa [expr {[measured [dict get $outputs $responseRun] t_nand_ba_check] * 1e9}]
     set bench [modes::figures $modesRun]
     set response [response::figures $responseRun]
 } problem]
@@ -568,5 +584,32 @@ test sim-t-nand "t_nand_1 of the response post against an ngspice meas on the sa
     simulated
     expr {abs([dict get $response t_nand_1] - $meas) <= 0.001 ? 1 : "post [dict get $response t_nand_1], meas $meas"}
 } -result 1
+
+test sim-t-nand-ba "t_nand_ba_1 of the response post against an ngspice meas on the same run" -body {
+    simulated
+    expr {abs([dict get $response t_nand_ba_1] - $measBa) <= 0.001 ? 1 : "post [dict get $response t_nand_ba_1], meas $measBa"}
+} -result 1
+
+# Hand reading of t_nand_ba_1 from the raw waveform of this run
+# (build/benches/tests/sim_response/response.txt, read on 2026-12-21 with
+# the kit models as installed). The two rows of v(yba1) about 0.45 V after
+# the drop are
+#     time 108.375 ns  v(yba1) 0.379897 V
+#     time 108.625 ns  v(yba1) 0.649304 V
+# so the crossing lies (0.45 - 0.379897) / (0.649304 - 0.379897) = 0.2602 of
+# the 0.25 ns step on, at 108.440 ns, which is 8.440 ns after the ramp starts
+# at 100 ns. In the same run v(y1), the other state, crosses near 385.4 ns.
+test sim-t-nand-ba-hand "t_nand_ba_1 of the response post against the hand reading of the raw waveform" -body {
+    simulated
+    expr {abs([dict get $response t_nand_ba_1] - 8.440) <= 0.005 ? 1 : "post [dict get $response t_nand_ba_1], by hand 8.440"}
+} -result 1
+
+# PM1, the pull-up with A = 1, B = 0, is the longer one in the asymmetric
+# cells, so that state must be the slower of the two.
+test sim-t-nand-states "the slower pull-up gives the slower state, not the swapped copy" -body {
+    simulated
+    list [expr {[dict get $response t_nand_1] > [dict get $response t_nand_ba_1] + 0.2}] \
+        [expr {[dict get $response t_nand_2] > [dict get $response t_nand_ba_2] + 0.2}]
+} -result {1 1}
 
 cleanupTests

@@ -85,6 +85,46 @@ test outside-edges {mean -+ 3 sigma 1 mV past either end is named, and inside is
             {ff -40} {1 {vb_ab_1 {1.25 1.45 0.03} vb_ba_1 {1.199 1.45 0.03}}}]]
 } -result {{At every point mean -+ 3 sigma lies inside 1.20 V to 1.50 V.} {Mean -+ 3 sigma leaves 1.20 V to 1.50 V at ss, 100 C by 1 mV, and at ff, -40 C by 1 mV.}}
 
+# ---------------------------------------------------------------------------
+# Response run
+# ---------------------------------------------------------------------------
+
+proc responseCase {name} {
+    global root
+    return [spread::responses [file join $root tests cases $name]]
+}
+
+proc summary {found} {
+    set out {}
+    dict for {drive states} $found {
+        dict for {state figures} $states {
+            lassign $figures slow greatest count
+            lappend out "$drive$state $slow [format %.3f $greatest] $count"
+        }
+    }
+    return $out
+}
+
+test responses-counts {a time just past 200 ns and a sample that never switched are slow, one at 200 ns is not} -body {
+    summary [responseCase spread_response]
+} -result {{1ab 1 7.500 3} {1ba 1 200.001 3} {2ab 1 310.500 3} {2ba 0 150.250 3}}
+
+test responses-garbled {a time that is no number fails} -body {
+    responseCase spread_response_garbled
+} -returnCodes error -match glob -result "*t_nand_ba_1 is '6,2', neither a time nor failed*"
+
+test responses-missing {a post log without the swapped state's time fails} -body {
+    responseCase spread_response_missing
+} -returnCodes error -match glob -result "*no t_nand_ba_1 in post.log*"
+
+test responses-no-log {a sample run without its post log fails} -body {
+    responseCase spread_response_nolog
+} -returnCodes error -match glob -result "*ss_temp_-40.0_sample_1 has no post.log*"
+
+test responses-empty {a folder without sample runs fails} -body {
+    responseCase bench_modes
+} -returnCodes error -match glob -result "no sample runs under *"
+
 test figures-garbled {a figure without a value fails} -body {
     spread::figures "vb_ab_1=1.3, vb_ba_1"
 } -returnCodes error -match glob -result "*unreadable figure 'vb_ba_1'*"

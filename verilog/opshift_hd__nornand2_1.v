@@ -28,8 +28,8 @@ module opshift_hd__nornand2_1 (
     nor (Y, A, B);
 
     specify
-        (A => Y) = (0.167, 0.183);
-        (B => Y) = (0.166, 0.182);
+        (A => Y) = (0.131, 0.212);
+        (B => Y) = (0.131, 0.212);
     endspecify
 
 endmodule

@@ -28,8 +28,8 @@ module opshift_hd__nornand2_2 (
     nor (Y, A, B);
 
     specify
-        (A => Y) = (0.166, 0.204);
-        (B => Y) = (0.165, 0.203);
+        (A => Y) = (0.124, 0.247);
+        (B => Y) = (0.123, 0.247);
     endspecify
 
 endmodule

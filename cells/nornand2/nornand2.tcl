@@ -84,6 +84,17 @@ proc nornand2::mcon {x y} {
     layout::rect viali [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + 0.17}]
 }
 
+# 1 where X lies within 1 pm of a value of LIST, as the columns of two
+# strips come from sums of different pitches.
+proc nornand2::among {x list} {
+    foreach value $list {
+        if {abs($x - $value) < 1e-6} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Up to the site grid.
 proc nornand2::site {x} {
     return [expr {ceil($x / $layout::site - 1e-6) * $layout::site}]
@@ -207,7 +218,7 @@ proc nornand2::draw {row} {
             error "$name: $first and $second share one strip and must be sized alike"
         }
     }
-    foreach device {PM0 NM0 NM2 NM3 PM4 MP5 MN5 MP6 MN6} {
+    foreach device {PM0 NM0 NM2 NM3 CG PM4 MP5 MN5 MP6 MN6} {
         set $device [sizes::device $row $device]
     }
     set ny $layout::ndiff_y
@@ -224,14 +235,18 @@ proc nornand2::draw {row} {
     set w3 [dict get $NM3 w]
     set type3 [flavour [dict get $NM3 flavour]]
     set top3 [expr {$lvt_y + $w3}]
-    if {$top3 > $layout::nwell_y - 0.34 + 1e-6} {
-        error "$name: NM3 of [format %.2f $w3] um reaches within 0.34 um of the n-well"
-    }
     set g3 [expr {$lvtn_left + 0.18}]
     if {$top3 + 0.125 > 1.015 + 1e-6} {
         # its NSDM rises above the template's, so it keeps 0.38 um from the
         # NSDM of a tap's n-tap beside the left edge (nsdm.1)
         set g3 [expr {max($g3, 0.35 + 0.125 + 0.055 + $half)}]
+    }
+
+    # An NM3 that reaches within 0.34 um of the template's n-well stands in
+    # CG's notch, which leaves 0.84 um of n-well against the left edge.
+    set tall3 [expr {$top3 > $layout::nwell_y - 0.34 + 1e-6}]
+    if {$tall3} {
+        set g3 [expr {max($g3, 0.84 - $layout::nwell_x + 0.34 + 0.125 + 0.055 + $half)}]
     }
     set d1 [expr {$g3 - 0.055 - $half}]
     set d0 [expr {$g3 + $l3 + 0.055 + $half}]
@@ -250,6 +265,50 @@ proc nornand2::draw {row} {
     li [expr {$d1 - $half}] [expr {$lvt_cut - 0.08}] [expr {$d1 + $half}] $layout::height
 
     # ------------------------------------------------------------------
+    # CG: G | VPWR gate | G ..., on NM3's G column and taller than NM3, in
+    # a notch of the n-well raised 0.34 um above it. Its gates meet on a
+    # bar above the strip, with the contact over the first gate, whose li1
+    # rises to the rail between the G columns.
+    # ------------------------------------------------------------------
+    set wc [dict get $CG w]
+    set lc [dict get $CG l]
+    set typec [flavour [dict get $CG flavour]]
+    set c_top [expr {$lvt_y + $wc}]
+    if {$c_top + 0.34 > $layout::height + $layout::nwell_x - 0.84 + 1e-6} {
+        error "$name: CG of [format %.2f $wc] um leaves the n-well above it under 0.84 um"
+    }
+    if {$wc < $w3 || $lc < 0.40} {
+        error "$name: CG must be at least as wide as NM3 and 0.40 um long"
+    }
+    set g_columns [list $d0]
+    set gatesc {}
+    for {set k 0} {$k < [dict get $CG nf]} {incr k} {
+        set x [expr {[lindex $g_columns end] + $half + 0.055}]
+        lappend gatesc $x
+        lappend g_columns [expr {$x + $lc + 0.055 + $half}]
+    }
+    set g_last [lindex $g_columns end]
+    set c_left [expr {$g3 + $l3 + 0.075}]
+    set c_right [expr {$g_last + 0.125}]
+    layout::rect ndiff $c_left $lvt_y $c_right $c_top
+    set c_cut [expr {$c_top + 0.19}]
+    foreach x $gatesc {
+        gate $typec $x $lc $lvt_y $c_top [expr {$lvt_y - 0.13}] [expr {$c_cut + $cut + 0.08}]
+    }
+    layout::rect poly [lindex $gatesc 0] [expr {$c_cut - 0.08}] [expr {[lindex $gatesc end] + $lc}] [expr {$c_cut + $cut + 0.08}]
+    set c_x [grid [expr {[lindex $gatesc 0] + $lc / 2}]]
+    layout::rect polycont [expr {$c_x - $half}] $c_cut [expr {$c_x + $half}] [expr {$c_cut + $cut}]
+    li [expr {$c_x - $half}] [expr {$c_cut - 0.08}] [expr {$c_x + $half}] $layout::height
+    # cuts only below the template's NPC band, which takes no diffusion cut
+    foreach x [lrange $g_columns 1 end] {
+        column n $x [expr {$lvt_y + 0.06}] 0.885
+    }
+    set notch [expr {$tall3 ? $d1 - 0.125 - 0.34 : $c_left - 0.34}]
+    box [layout::units $notch] [layout::units [expr {$layout::nwell_y - 0.01}]] \
+        [layout::units [expr {$c_right + 0.34}]] [layout::units [expr {$c_top + 0.34}]]
+    erase nwell
+
+    # ------------------------------------------------------------------
     # NM2: its gates meet on a thin bar just above the strip, low enough
     # for PM4 to sit above it, with the contact on a pad between NM3 and
     # NM2, 0.19 um from NM3's diffusion; the last column is Z, shared with
@@ -265,8 +324,8 @@ proc nornand2::draw {row} {
         error "$name: NM2 fingers of [format %.2f $w2] um leave no room for their bar under PM4"
     }
     set g_cut [expr {$top2 + 0.19}]
-    set g_x [grid [expr {$d0 + 0.125 + 0.19 + $half}]]
-    set c0 [grid [expr {max($d0 + 0.52, $g_x + $half + 0.08 - 0.055)}]]
+    set g_x [grid [expr {$g_last + 0.125 + 0.19 + $half}]]
+    set c0 [grid [expr {max($g_last + 0.52, $g_x + $half + 0.08 - 0.055)}]]
     set pitch2 [expr {$l2 + 2 * 0.055 + $cut}]
     set contacts {}
     set nm2 {}
@@ -367,9 +426,9 @@ proc nornand2::draw {row} {
     foreach x $ground {
         layout::rect ndiffc [expr {$x - $half}] $lvt_cut [expr {$x + $half}] [expr {$lvt_cut + $cut}]
         set top [expr {$lvt_cut + $cut + 0.08}]
-        if {$x == $v_first} {
+        if {abs($x - $v_first) < 1e-6} {
             set top [expr {$t_cut + $cut}]
-        } elseif {[lsearch -real $v4 $x] >= 0} {
+        } elseif {[among $x $v4]} {
             set top [expr {$p4_cut + $cut + 0.08}]
         }
         li [expr {$x - $half}] 0 [expr {$x + $half}] $top
@@ -382,8 +441,8 @@ proc nornand2::draw {row} {
     # ------------------------------------------------------------------
     set g_run [expr {$layout::height - $layout::rail - 0.14 - 0.23}]
     set g_mcon [expr {$g_run + 0.03}]
-    foreach x [concat [list $d0 $g_x] $g4] {
-        set bottom [expr {$x == $d0 ? $lvt_cut - 0.08 : ($x == $g_x ? $g_cut - 0.08 : $p4_cut - 0.08)}]
+    foreach x [concat $g_columns [list $g_x] $g4] {
+        set bottom [expr {$x <= $g_last ? $lvt_cut - 0.08 : ($x == $g_x ? $g_cut - 0.08 : $p4_cut - 0.08)}]
         li [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$g_mcon + $cut + 0.08}]
         mcon $x $g_mcon
     }
@@ -398,7 +457,7 @@ proc nornand2::draw {row} {
     set lp [dict get $PM0 l]
     set wn [dict get $NM0 w]
     set wp [dict get $PM0 w]
-    set lvtn_right [grid [expr {max([lindex $nm2 end] + $l2, $g3 + $l3, [lindex $gates4 end] + $l4) + 0.18}]]
+    set lvtn_right [grid [expr {max([lindex $nm2 end] + $l2, $g_last - $half - 0.055, [lindex $gates4 end] + $l4) + 0.18}]]
     set hvtp_left [grid [expr {$lvtn_right + 0.38}]]
     set ox [site [expr {max($hvtp_left + 0.18 - 0.395, $last + 0.5 - 0.26 - $lp + $ln)}]]
     set v0 [expr {$ox + 0.26}]
@@ -517,7 +576,7 @@ proc nornand2::draw {row} {
     } else {
         set lvtn [list $lvtn_left [expr {$pm4_y - 0.18}] $lvtn_right $lvtn_top]
         if {$lvt3} {
-            lappend lvtn $lvtn_left 0.19 [grid [expr {$g3 + $l3 + 0.18}]] $lvtn_top
+            lappend lvtn $lvtn_left 0.19 [grid [expr {$g_last - $half - 0.055 + 0.18}]] $lvtn_top
         }
         if {$lvt2} {
             lappend lvtn [grid [expr {[lindex $nm2 0] - 0.18}]] 0.19 $lvtn_right [grid [expr {$top2 + 0.18}]]
@@ -526,13 +585,25 @@ proc nornand2::draw {row} {
     property MASKHINTS_LVTN [join [lmap v $lvtn {layout::units $v}]]
 
     # PSDM down to 0.125 um below PM4's diffusion
-    set psdm [list 0 1.355 $width 2.91 [expr {$q0 - 0.25}] [expr {$pm4_y - 0.125}] [expr {$q_last + 0.25}] 1.355]
+    set n_left [expr {$tall3 ? $d1 - 0.25 : $c_left - 0.125}]
+    set n_right [expr {$c_right + 0.125}]
+    set psdm [list 0 1.355 $n_left 2.91 $n_right 1.355 $width 2.91 $n_left [expr {$c_top + 0.125}] $n_right 2.91 \
+        [expr {$q0 - 0.25}] [expr {$pm4_y - 0.125}] [expr {$q_last + 0.25}] 1.355]
     property MASKHINTS_PSDM [join [lmap v $psdm {layout::units $v}]]
 
     # NPC: the template's band and a patch round each poly contact off it
     set npc [list 0 0.975 $width 1.345]
-    foreach {x y} [list $g_x $g_cut $d1 $v_cut $v_first $t_cut] {
-        lappend npc [expr {$x - $half - 0.1}] [expr {$y - 0.1}] [expr {$x + $half + 0.1}] [expr {$y + $cut + 0.1}]
+    foreach {x y} [list $g_x $g_cut $d1 $v_cut $v_first $t_cut $c_x $c_cut] {
+        set bottom [expr {$y - 0.1}]
+        set top [expr {$y + $cut + 0.1}]
+        # a patch less than 0.27 um from the band joins it (npc.2)
+        if {$bottom > 1.345 && $bottom < 1.345 + 0.27} {
+            set bottom 1.345
+        }
+        if {$top < 0.975 && $top > 0.975 - 0.27} {
+            set top 0.975
+        }
+        lappend npc [expr {$x - $half - 0.1}] $bottom [expr {$x + $half + 0.1}] $top
     }
     property MASKHINTS_NPC [join [lmap v $npc {layout::units $v}]]
     return $width

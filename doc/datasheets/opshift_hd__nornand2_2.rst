@@ -23,10 +23,10 @@ The pins are listed below. Input capacitances are the mean of rise and fall at t
      - Capacitance (fF)
    * - A
      - input
-     - 1.87
+     - 2.05
    * - B
      - input
-     - 1.79
+     - 1.98
    * - Y
      - output
      - --
@@ -46,11 +46,11 @@ The pins are listed below. Input capacitances are the mean of rise and fall at t
 3 Size
 ======
 
-The cell is 24 sites wide (11.04 um by 2.72 um), against 5 sites for its kit counterpart sky130_fd_sc_hd__nor2_2, from ``make layout``. Its drawn area is 30.0288 um2, from the lvs check of ``signoff run signoff/opshift_hd.toml``.
+The cell is 44 sites wide (20.24 um by 2.72 um), against 5 sites for its kit counterpart sky130_fd_sc_hd__nor2_2, from ``make layout``. Its drawn area is 55.0528 um2, from the lvs check of ``signoff run signoff/opshift_hd.toml``.
 
-Beside the NOR2 inputs the cell holds NM3, the ten lvt fingers of NM2 with PM4 over them, and a buffer of two inverters. The lvt devices keep their LVTN 0.38 um from the left edge and from the HVTP over the hvt inputs, and the full-width HVTP band at the top edge leaves PM4 room only over NM2, in an n-well lowered locally (the row-edge rule of the opshift_hd architecture, section 2).
+Beside the NOR2 inputs the cell holds NM3 and the G capacitor CG, two lvt fingers of 1.36/2.50 um, in a notch of the n-well, the sixteen lvt fingers of NM2 with the four of PM4 over them, and a buffer of two inverters. The lvt devices keep their LVTN 0.38 um from the left edge and from the HVTP over the hvt inputs, and the full-width HVTP band at the top edge leaves PM4 room only over NM2, in an n-well lowered locally (the row-edge rule of the opshift_hd architecture, section 2).
 
-Its area is 8.0 times that of sky130_fd_sc_hd__nor2_1 (3 sites). The layout is shown below, drawn from build/gds/opshift_hd__nornand2_2.gds by doc/layout_png.py in ``make datasheets``. G, Z and X run on met1.
+Its area is 14.7 times that of sky130_fd_sc_hd__nor2_1 (3 sites). The layout is shown below, drawn from build/gds/opshift_hd__nornand2_2.gds by doc/layout_png.py in ``make datasheets``. G, Z and X run on met1.
 
 .. image:: opshift_hd__nornand2_2.png
    :width: 100%
@@ -70,63 +70,63 @@ The figures below come from ``make lib`` (char/characterise.tcl on build/extract
      - Slew (ps)
    * - tt_025C_1v80
      - A to Y rise
-     - 165.8
-     - 58.0
+     - 123.6
+     - 56.1
    * - tt_025C_1v80
      - A to Y fall
-     - 203.5
-     - 37.4
+     - 247.2
+     - 46.8
    * - tt_025C_1v80
      - B to Y rise
-     - 165.0
-     - 58.0
+     - 123.1
+     - 56.1
    * - tt_025C_1v80
      - B to Y fall
-     - 203.2
-     - 37.4
+     - 247.0
+     - 46.8
    * - tt_025C_1v80
      - leakage
-     - 6.1e+07 pW
+     - 8.35e+07 pW
      - --
    * - ss_100C_1v60
      - A to Y rise
-     - 268.0
-     - 82.6
+     - 183.4
+     - 78.4
    * - ss_100C_1v60
      - A to Y fall
-     - 335.7
-     - 58.5
+     - 419.4
+     - 76.2
    * - ss_100C_1v60
      - B to Y rise
-     - 266.4
-     - 82.6
+     - 182.5
+     - 78.4
    * - ss_100C_1v60
      - B to Y fall
-     - 334.6
-     - 58.4
+     - 418.9
+     - 76.2
    * - ss_100C_1v60
      - leakage
-     - 2.65e+07 pW
+     - 4.16e+07 pW
      - --
    * - ff_n40C_1v95
      - A to Y rise
-     - 122.6
-     - 50.1
+     - 95.9
+     - 49.0
    * - ff_n40C_1v95
      - A to Y fall
-     - 146.3
-     - 28.6
+     - 167.8
+     - 33.4
    * - ff_n40C_1v95
      - B to Y rise
-     - 122.2
-     - 50.0
+     - 95.7
+     - 49.0
    * - ff_n40C_1v95
      - B to Y fall
-     - 146.1
-     - 28.6
+     - 167.7
+     - 33.4
    * - ff_n40C_1v95
      - leakage
-     - 1.1e+08 pW
+     - 1.43e+08 pW
      - --
 
 5 Sign-off
@@ -169,7 +169,7 @@ The characteriser was run on the kit's own nand2_1 and nor2_1 at tt_025C_1v80, a
 7 NAND mode
 ===========
 
-The figures below come from ``signoff run signoff/nornand.toml`` on the netlist extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The switch voltage is the supply at which Y crosses half the supply as the supply falls. The NAND floor is the lowest supply down to which every NAND vector holds within 10% of its rail at each 2 mV step below the one where the switch is seen, and 0.70 V, the end of the sweep, where none fails. The spread and sample rows come from 100 mismatch samples at each of their points, the cold samples at ss and ff -40 C, and a sample keeps both modes when both truth tables hold and its NAND floor is 0.80 V or lower. The fight current flows for as long as the inputs differ, and the bias current in every state, both at 1.80 V. The cell's Liberty leakage states carry them.
+The figures below come from ``signoff run signoff/nornand.toml`` on the netlist extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The switch voltage is the supply at which Y crosses half the supply as the supply falls. The NAND floor is the lowest supply down to which every NAND vector holds within 10% of its rail at each 2 mV step below the one where the switch is seen, and 0.70 V, the end of the sweep, where none fails. The spread and sample rows come from 100 mismatch samples at each of their points, the cold samples at ss and ff -40 C, and a sample keeps both modes when both truth tables hold and its NAND floor is 0.80 V or lower. The response is the time from the start of a 10 ns drop of the supply from 1.80 V to 0.90 V to Y rising through 0.45 V, in each input state that fights, and the cold response rows time 100 mismatch samples at ss -40 C. The fight current flows for as long as the inputs differ, and the bias current in every state, both at 1.80 V. The cell's Liberty leakage states carry them.
 
 .. list-table::
    :header-rows: 1
@@ -183,52 +183,64 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - Where
    * - Switch voltage, A = 1, B = 0
      - V
-     - 1.309
-     - ff temp=100
-     - 1.471
-     - ss temp=-40
+     - 1.315
+     - ff temp=25
+     - 1.391
+     - ss temp=100
    * - Switch voltage, A = 0, B = 1
      - V
-     - 1.309
-     - ff temp=100
-     - 1.471
-     - ss temp=-40
+     - 1.315
+     - ff temp=25
+     - 1.391
+     - ss temp=100
    * - Mean +- 3 sigma at tt, A = 1, B = 0
      - V
-     - 1.301
+     - 1.285
      - tt, 3sigma of 100 samples
-     - 1.444
+     - 1.406
      - tt, 3sigma of 100 samples
    * - Mean +- 3 sigma at tt, A = 0, B = 1
      - V
-     - 1.296
+     - 1.289
      - tt, 3sigma of 100 samples
-     - 1.447
+     - 1.403
      - tt, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss 100 C, A = 1, B = 0
      - V
-     - 1.336
+     - 1.326
      - ss temp=100, 3sigma of 100 samples
-     - 1.487
+     - 1.452
      - ss temp=100, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss 100 C, A = 0, B = 1
      - V
-     - 1.331
+     - 1.33
      - ss temp=100, 3sigma of 100 samples
-     - 1.49
+     - 1.448
      - ss temp=100, 3sigma of 100 samples
    * - Mean +- 3 sigma at ff -40 C, A = 1, B = 0
      - V
-     - 1.262
+     - 1.263
      - ff temp=-40, 3sigma of 100 samples
-     - 1.398
+     - 1.377
      - ff temp=-40, 3sigma of 100 samples
    * - Mean +- 3 sigma at ff -40 C, A = 0, B = 1
      - V
-     - 1.257
+     - 1.266
      - ff temp=-40, 3sigma of 100 samples
-     - 1.401
+     - 1.374
      - ff temp=-40, 3sigma of 100 samples
+   * - Mean +- 3 sigma at ss -40 C, A = 1, B = 0
+     - V
+     - 1.296
+     - ss temp=-40, 3sigma of 100 samples
+     - 1.446
+     - ss temp=-40, 3sigma of 100 samples
+   * - Mean +- 3 sigma at ss -40 C, A = 0, B = 1
+     - V
+     - 1.301
+     - ss temp=-40, 3sigma of 100 samples
+     - 1.442
+     - ss temp=-40, 3sigma of 100 samples
    * - NAND floor
      - V
      - 0.7
@@ -247,29 +259,47 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - ss temp=-40, mean of 100 samples
      - 1
      - ss temp=-40, mean of 100 samples
-   * - Response, 1.80 V to 0.90 V
+   * - Response, 1.80 V to 0.90 V, A = 1, B = 0
      - ns
-     - 6.048
+     - 5.089
      - ss temp=100
-     - 39.32
-     - ss temp=-40
+     - 5.866
+     - ff temp=25
+   * - Response, 1.80 V to 0.90 V, A = 0, B = 1
+     - ns
+     - 5.088
+     - ss temp=100
+     - 5.865
+     - ff temp=25
+   * - Response of samples at ss -40 C, A = 1, B = 0
+     - ns
+     - 4.572
+     - ss temp=-40 sample 86
+     - 6.25
+     - ss temp=-40 sample 77
+   * - Response of samples at ss -40 C, A = 0, B = 1
+     - ns
+     - 4.556
+     - ss temp=-40 sample 45
+     - 6.285
+     - ss temp=-40 sample 93
    * - Recovery, 0.90 V to 1.80 V
      - ns
-     - 5.333
-     - ff temp=100
-     - 7.888
+     - 4.861
+     - ff temp=-40
+     - 6.29
      - ss temp=-40
    * - Fight current, A = 1, B = 0
      - uA
-     - 43.66
+     - 52.71
      - ss temp=-40
-     - 81.21
+     - 113.3
      - ff temp=100
    * - Bias current, A = B = 0
      - uA
-     - 2.86
+     - 3.118
      - ss temp=-40
-     - 14.79
+     - 16
      - ff temp=100
 
 At the skewed corners the switch point rests on fights between n and p devices that the kit's models move by a few hundred millivolts. In the sign-off run no switch voltage was found at sf or fs: up to 4 of the four NOR vectors failed at 1.80 V and 1.62 V (fs temp=-40), and up to 4 of the four NAND vectors at 1.10 V and 0.90 V (sf temp=-40). The skewed corners are a known weakness of this structure.

@@ -34,8 +34,8 @@ give their figures at each corner.
 | opshift_hd__o21ai_1 | Y = !((A1 \| A2) & B1) | 5 | 4 |
 | opshift_hd__o21ai_2 | Y = !((A1 \| A2) & B1) | 8 | 7 |
 | opshift_hd__o21ai_4 | Y = !((A1 \| A2) & B1) | 14 | 13 |
-| opshift_hd__nornand2_1 | Y = !(A \| B), and !(A & B) below V_B | 23 | 3 (nor2_1) |
-| opshift_hd__nornand2_2 | Y = !(A \| B), and !(A & B) below V_B | 24 | 5 (nor2_2) |
+| opshift_hd__nornand2_1 | Y = !(A \| B), and !(A & B) below V_B | 43 | 3 (nor2_1) |
+| opshift_hd__nornand2_2 | Y = !(A \| B), and !(A & B) below V_B | 44 | 5 (nor2_2) |
 
 A drive is a size row: the recipes draw as many fingers as the row gives,
 each input's fingers side by side and joined by one poly bar under its
@@ -60,19 +60,25 @@ R19 of doc/design_review.rst).
 The gate has a NAND pull-up network (PM0, PM1) and a NOR pull-down network
 (NM0, NM1) whose foot NM2 is driven by a node G. NM3 holds G a threshold
 below the supply and PM4 (pfet_01v8_lvt) discharges it when the supply
-falls. Above the switch voltage V_B the pull-down wins and the gate is a
-NOR. Below it G turns NM2 off and the gate is a NAND. Two inverters
-restore the ratioed node X and drive Y, and the drive 2 cell doubles the
-output inverter. NM2, NM3 and PM4 are lvt devices. The layout
-(cells/nornand2/nornand2.tcl) places, left to right, NM3, NM2 with PM4
+falls. CG, an nfet_01v8_lvt MOS capacitor with its gate on VPWR and its
+source and drain on G, couples G to the supply, so that a fast drop of the
+supply takes G down with it; PM4 alone discharges G slowly in the cold. Above the switch voltage V_B the
+pull-down wins and the gate is a NOR. Below it G turns NM2 off and the
+gate is a NAND. Two inverters restore the ratioed node X and drive Y, and
+the drive 2 cell doubles the output inverter. NM2, NM3, CG and PM4 are lvt
+devices, and the pull-ups hvt. The layout (cells/nornand2/nornand2.tcl)
+places, left to right, NM3 and CG in a notch of the n-well, NM2 with PM4
 standing over it in a locally lowered n-well, the hvt inputs and the
-buffer, with G on met1 under the VPWR rail, and is 23 sites wide for X1
-and 24 for X2. The size rows give the drawn fingers: NM2 in ten fingers
-of 0.42 um and PM4 in three of 0.42/0.58 um, so that the schematic and the
-layout simulate the same devices (finding R18). The modes bench rides a
+buffer, with G on met1 under the VPWR rail, and is 43 sites wide for X1
+and 44 for X2. The size rows give the drawn fingers: NM2 in sixteen
+fingers of 0.42/0.18 um, PM4 in four of 0.42/0.64 um and CG in two of
+1.36/2.50 um, so that the schematic and the layout simulate the same
+devices (finding R18). The modes bench rides a
 1 mV/ms supply ramp from 1.80 V down to 0.70 V, read at every 2 mV, and
 prints the NAND floor, the lowest supply down to which every NAND vector
-holds below V_B (finding R21).
+holds below V_B (finding R21). The response bench drops the supply to
+0.90 V in 10 ns and times both input states in one run, with a second copy
+of each cell whose inputs are swapped (t_nand_N and t_nand_ba_N).
 `benches/ramp.tcl` repeats the switch voltage of the sign-off run with a
 slow supply ramp on the extracted netlist and writes doc/nornand_ramp.txt.
 
@@ -83,12 +89,12 @@ ff, sf and fs at -40 C, 25 C and 100 C, gives each short-listed candidate
 a mismatch run of its own, and picks the narrowest candidate by a finger
 model of the row template (tcl/fingers.tcl). It writes
 doc/nornand_study.rst with its front and transfer-curve plots. The
-committed size rows come from a later search for the row edges and the
-cold NAND floor, made with scratch drivers over the study's procedures
-that are not in the repository; section 5 of doc/design_review.rst
-describes it. `make spread` runs the committed size rows
-for 300 mismatch samples through `signoff sim` and writes
-doc/nornand_spread.rst. The benches in benches/ print the figures that
+committed size rows come from later searches for the row edges and the
+cold NAND floor, and then for the cold response of every mismatch sample,
+made with scratch drivers that are not in the repository; sections 5 and 7
+of doc/design_review.rst describe them. `make spread` runs the drawn
+cells, extracted, for 300 mismatch samples through `signoff sim` and
+writes doc/nornand_spread.rst. The benches in benches/ print the figures that
 signoff/nornand.limits.toml names, with post-processing in Tcl.
 
 The cells of the plan that are not built yet stand in `signoff/pending`
@@ -114,8 +120,8 @@ database with its routed check.
 block/report.tcl times the routed block with OpenSTA at tt_025C_1v80 and
 ss_100C_1v60 and writes build/block/report.txt, committed as
 doc/block_report.txt. In the run of `make block` that wrote that copy,
-the same as the one in the measuring CI run of commit d45aca0, the
-clock of 5.0 ns left 3.024 ns of setup slack at tt and 1.621 ns at ss,
+on the tree that drew nornand2 with its G capacitor, the clock of 5.0 ns
+left 3.017 ns of setup slack at tt and 1.616 ns at ss,
 and all 209 combinational instances with two or more inputs are
 opshift_hd cells. The kit cells that remain are flip-flops, inverters and
 buffers, which the library does not have.
@@ -136,7 +142,11 @@ figure has no cause. The largest are the width of o21ai_1 (5 sites
 against 4), the B input of nor2 (up to 8.4% in delay and 9.0%
 in output slew, because our pull-up stack is in the reverse order to the
 kit's) and B1 of o21ai_1, whose pull-up is 1.00 um wide against the kit's
-0.70 um.
+0.70 um. The nornand2 cells, in the comparison of the tree that drew them
+with their G capacitor, are 14.3 (X1) and 8.8 (X2) times as wide as the
+kit's nor2 of the same drive, for the supply-sensing devices and the
+buffer (section 2), and their Y falls 3.6 to 4.7 times later, after the
+ratioed node X and two inverters.
 
 ## 5 Set-up
 
