@@ -46,8 +46,14 @@ set wr_vecnames
 * The inputs are changed with alter rather than given to four copies of each
 * cell, so that every vector sees the same mismatch sample of a cell.
 
+* With A = B and no fight, Y rests at its rail in both modes, so those two
+* vectors take steps of up to 10 ms and are read on the same 2 ms grid. In
+* five sign-off runs (the nominal ss -40 C point and mismatch samples at ss
+* -40 C, ff -40 C and ss 100 C) every printed figure was unchanged against
+* steps of 2 ms, and a run took about a quarter less time.
+
 * A = 0, B = 0
-tran 2m 1.101 1m 2m
+tran 2m 1.101 1m 10m
 linearize
 wrdata modes_00.txt v(sup) v(y1) v(y2) i(vpwr1) i(vpwr2)
 
@@ -66,7 +72,7 @@ wrdata modes_10.txt v(sup) v(y1) v(y2) i(vpwr1) i(vpwr2)
 
 * A = 1, B = 1
 alter eb gain=1
-tran 2m 1.101 1m 2m
+tran 2m 1.101 1m 10m
 linearize
 wrdata modes_11.txt v(sup) v(y1) v(y2) i(vpwr1) i(vpwr2)
 .endc

@@ -240,12 +240,13 @@ proc study::decks {rows indices points bench work} {
 # The modes deck at 10 mV steps (5 times the 2 ms step of its 1 mV/ms
 # ramp); a deck whose runs differ fails.
 proc study::coarse {deck} {
-    set fine "tran 2m 1.101 1m 2m"
-    set count [regexp -all -line "^[string map {. \\.} $fine]\$" $deck]
+    # the runs on the 2 ms grid, with a largest step of 2 ms or 10 ms
+    set fine {^tran 2m 1\.101 1m (?:2m|10m)$}
+    set count [regexp -all -line $fine $deck]
     if {$count != 4} {
-        error "the modes deck has $count runs '$fine', not 4"
+        error "the modes deck has $count runs on the 2 ms grid, not 4"
     }
-    return [string map [list $fine "tran 10m 1.101 1m 10m"] $deck]
+    return [regsub -all -line $fine $deck "tran 10m 1.101 1m 10m"]
 }
 
 proc study::points {corners} {

@@ -546,8 +546,8 @@ samples a point with signoff's own seeds.
        over the 10 ns drop and creeps back to 0.448 V 2 us later, while
        NM2 lets the pull-up win at 0.90 V for any G below 0.517 V (G held
        by a source, A = 1, B = 0; scratch runs of the extracted netlist).
-       Over 100 samples at ss -40 C every sample turned NAND within 6.9 ns
-       in both states (the slowest 6.83 ns, X1 with A = 1, B = 0)
+       Over 100 samples at ss -40 C every sample turned NAND within 6.8 ns
+       in both states (the slowest 6.74 ns, X1 with A = 1, B = 0)
      - rows response_cold_N and response_ba_cold_N
    * - Fingers as one instance in the schematic
      - the previous sizing with CG (NM2 in fourteen fingers, PM4 in three):
@@ -590,7 +590,7 @@ samples a point with signoff's own seeds.
        give 1.295 V to 1.448 V at ss -40 C and 1.303 V to 1.439 V at ss 25
        C, every sample keeping both modes at all six of its points (the
        highest NAND floor 0.786 V, X1 at ss -40 C) and none of the 1,200
-       timed states at ss -40 C slower than 14.7 ns. The pending row
+       timed states at ss -40 C slower than 10.4 ns. The pending row
        ``study:spread_ss_cold`` is closed
    * - Width and currents of the repair
      - CG takes the height of the lvt column beside NM3, and the sixteen
@@ -605,9 +605,19 @@ samples a point with signoff's own seeds.
    * - R29 a bench left out of the budget
      - the 100 response runs at ss -40 C share nothing with the modes runs,
        and the swapped copies lengthen each run
-     - both states share one deck and one model load a sample. The stage
-       times of the new runs are measured on two pinned cores
-     - the stage table of README.md section 7
+     - both states share one deck and one model load a sample. The first
+       two-core run with the new rows (fbbf05a) took 2,127 s in all, over
+       the 30 minutes that architecture section 10 allows, with 851 s in
+       ``signoff run signoff/nornand.toml`` (a response run 7.4 s). The
+       response bench now takes steps of 0.25 ns only over the 20 ns after
+       each ramp start (2.9 s a run) and the modes vectors without a fight
+       steps of up to 10 ms; over a whole sign-off run every modes figure
+       was unchanged and no response figure moved by more than 0.09 ns.
+       In the slowest of the 300 samples of ``make spread`` the swapped
+       copy of X1 took 10.43 ns, against 14.72 ns on the old steps and
+       9.21 ns on steps of 0.05 ns throughout
+     - the stage table of README.md section 7; tests/benches.test
+       (deck-response-grid, deck-modes-sweeps)
 
 The sizing of this repair was searched with scratch drivers, not in the
 repository, over the sizings of the row-edge repair: first on the

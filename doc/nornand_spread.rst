@@ -126,11 +126,11 @@ The response bench was run for the same number of samples at ss, -40 C with ``si
    * - opshift_hd__nornand2_1
      - A = 1, B = 0
      - 0 of 300
-     - 7.0
+     - 6.8
    * - opshift_hd__nornand2_1
      - A = 0, B = 1
      - 0 of 300
-     - 14.7
+     - 10.4
    * - opshift_hd__nornand2_2
      - A = 1, B = 0
      - 0 of 300
@@ -138,4 +138,4 @@ The response bench was run for the same number of samples at ss, -40 C with ``si
    * - opshift_hd__nornand2_2
      - A = 0, B = 1
      - 0 of 300
-     - 7.4
+     - 7.3

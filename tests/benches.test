@@ -423,6 +423,29 @@ proc spiceNumber {text} {
     return [expr {$mantissa * ($suffix eq "" ? 1 : $scale($suffix))}]
 }
 
+# The grid source of response.sp: its time points every 0.25 ns or closer
+# over the 20 ns after each ramp start, and the run's largest step.
+test deck-response-grid "response.sp puts a time point every 0.25 ns over 20 ns after each ramp start" -body {
+    set text [readText [file join $root benches response.sp]]
+    if {![regexp {\nvgrid\s+grid\s+0\s+pwl\(([^)]*)\)} $text -> body]} {
+        error "response.sp has no vgrid source"
+    }
+    set points [lmap {time level} [string map {+ " " \n " "} $body] {spiceNumber $time}]
+    regexp -line {^tran\s+\S+\s+\S+\s+\S+\s+(\S+)\s*$} $text -> most
+    lmap start [list $response::fallStart $response::riseStart] {
+        set inside [lsort -real [lmap time $points {
+            expr {$time >= $start - 1e-15 && $time <= $start + 20e-9 + 1e-15 ? $time : [continue]}
+        }]]
+        set widest 0.0
+        foreach earlier [lrange $inside 0 end-1] later [lrange $inside 1 end] {
+            set widest [expr {max($widest, $later - $earlier)}]
+        }
+        list [expr {abs([lindex $inside 0] - $start) < 1e-15}] \
+            [expr {abs([lindex $inside end] - $start - 20e-9) < 1e-15}] \
+            [expr {$widest <= 0.25e-9 + 1e-15}] [expr {[spiceNumber $most] == 5e-9}]
+    }
+} -result {{1 1 1 1} {1 1 1 1}}
+
 test deck-response-times "the ramps of response.sp are where response.tcl looks" -body {
     set text [readText [file join $root benches response.sp]]
     regexp -line {^vsup\s+sup\s+0\s+pwl\(([^)]*)\)} $text -> points
@@ -438,7 +461,7 @@ test deck-response-times "the ramps of response.sp are where response.tcl looks"
         [expr {abs([spiceNumber $stop] - $response::end) < 1e-15}]
 } -result {{1.8 1.8 0.9 0.9 1.8 1.8} 1 1 1 1 1 1}
 
-test deck-modes-sweeps "each vector of modes.sp rides the supply ramp from 1.80 V down to 0.70 V in 2 mV steps" -body {
+test deck-modes-sweeps "each vector of modes.sp rides the supply ramp from 1.80 V down to 0.70 V in 2 mV steps, the fights on steps of 2 ms" -body {
     set text [readText [file join $root benches modes.sp]]
     regexp -line {^vsup\s+sup\s+0\s+pwl\(([^)]*)\)} $text -> points
     lassign [lmap value $points {spiceNumber $value}] t0 v0 t1 v1 t2 v2
@@ -448,11 +471,12 @@ test deck-modes-sweeps "each vector of modes.sp rides the supply ramp from 1.80 
     list [expr {$v0 == 1.8 && $v1 == 1.8 && $v2 <= 0.7}] \
         [lsort -unique [lmap {line step stop start most} $runs {
             expr {abs([spiceNumber $start] - $t1) < 1e-12 && abs([spiceNumber $stop] - $t2) < 1e-12
-                && abs([spiceNumber $step] * $slope + 0.002) < 1e-9 && [spiceNumber $most] == [spiceNumber $step]}
+                && abs([spiceNumber $step] * $slope + 0.002) < 1e-9}
         }]] \
+        [lmap {line step stop start most} $runs {expr {[spiceNumber $most] * 1000}}] \
         [llength [regexp -all -inline -line {^linearize\s*$} $text]] \
         [lmap {line file} $files {set file}]
-} -result {1 1 4 {modes_00.txt modes_01.txt modes_10.txt modes_11.txt}}
+} -result {1 1 {10.0 2.0 2.0 10.0} 4 {modes_00.txt modes_01.txt modes_10.txt modes_11.txt}}
 
 # ---------------------------------------------------------------------------
 # Second routes on the asymmetric cells
@@ -594,14 +618,15 @@ test sim-t-nand-ba "t_nand_ba_1 of the response post against an ngspice meas on 
 # (build/benches/tests/sim_response/response.txt, read on 2026-12-21 with
 # the kit models as installed). The two rows of v(yba1) about 0.45 V after
 # the drop are
-#     time 108.375 ns  v(yba1) 0.379897 V
-#     time 108.625 ns  v(yba1) 0.649304 V
-# so the crossing lies (0.45 - 0.379897) / (0.649304 - 0.379897) = 0.2602 of
-# the 0.25 ns step on, at 108.440 ns, which is 8.440 ns after the ramp starts
-# at 100 ns. In the same run v(y1), the other state, crosses near 385.4 ns.
+#     time 108.298 ns  v(yba1) 0.372825 V
+#     time 108.362 ns  v(yba1) 0.464743 V
+# so the crossing lies (0.45 - 0.372825) / (0.464743 - 0.372825) = 0.8396 of
+# the 0.064 ns step on, at 108.352 ns, which is 8.352 ns after the ramp starts
+# at 100 ns. In the same run v(y1), the other state, crosses between 380.0 ns
+# and 385.0 ns.
 test sim-t-nand-ba-hand "t_nand_ba_1 of the response post against the hand reading of the raw waveform" -body {
     simulated
-    expr {abs([dict get $response t_nand_ba_1] - 8.440) <= 0.005 ? 1 : "post [dict get $response t_nand_ba_1], by hand 8.440"}
+    expr {abs([dict get $response t_nand_ba_1] - 8.352) <= 0.005 ? 1 : "post [dict get $response t_nand_ba_1], by hand 8.352"}
 } -result 1
 
 # PM1, the pull-up with A = 1, B = 0, is the longer one in the asymmetric

@@ -232,7 +232,7 @@ test coarse-sweep {the coarse screen runs every modes sweep at 10 mV steps} -bod
 } -result {4 0}
 
 test coarse-changed {a modes deck whose runs differ fails} -body {
-    study::coarse [string map {"tran 2m 1.101 1m 2m" "tran 1m 1.101 1m 1m"} [study::expand modes {study_1}]]
+    study::coarse [string map {"tran 2m 1.101 1m" "tran 1m 1.101 1m"} [study::expand modes {study_1}]]
 } -returnCodes error -match glob -result "*has 0 runs*not 4*"
 
 test stage-tag {a saved stage made with other seeds fails} -body {

@@ -261,33 +261,33 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - ss temp=-40, mean of 100 samples
    * - Response, 1.80 V to 0.90 V, A = 1, B = 0
      - ns
-     - 5.053
+     - 5.071
      - ss temp=100
-     - 5.816
+     - 5.867
      - ff temp=25
    * - Response, 1.80 V to 0.90 V, A = 0, B = 1
      - ns
-     - 5.052
+     - 5.07
      - ss temp=100
-     - 5.816
+     - 5.866
      - ff temp=25
    * - Response of samples at ss -40 C, A = 1, B = 0
      - ns
-     - 4.604
-     - ss temp=-40 sample 7
-     - 6.831
+     - 4.6
+     - ss temp=-40 sample 74
+     - 6.743
      - ss temp=-40 sample 58
    * - Response of samples at ss -40 C, A = 0, B = 1
      - ns
-     - 4.632
+     - 4.675
      - ss temp=-40 sample 33
-     - 6.294
-     - ss temp=-40 sample 76
+     - 6.234
+     - ss temp=-40 sample 47
    * - Recovery, 0.90 V to 1.80 V
      - ns
-     - 4.739
+     - 4.78
      - ff temp=-40
-     - 6.152
+     - 6.191
      - ss temp=-40
    * - Fight current, A = 1, B = 0
      - uA

@@ -261,33 +261,33 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - ss temp=-40, mean of 100 samples
    * - Response, 1.80 V to 0.90 V, A = 1, B = 0
      - ns
-     - 5.089
+     - 5.123
      - ss temp=100
-     - 5.866
+     - 5.895
      - ff temp=25
    * - Response, 1.80 V to 0.90 V, A = 0, B = 1
      - ns
-     - 5.088
+     - 5.122
      - ss temp=100
-     - 5.865
+     - 5.894
      - ff temp=25
    * - Response of samples at ss -40 C, A = 1, B = 0
      - ns
-     - 4.572
+     - 4.596
      - ss temp=-40 sample 86
-     - 6.25
+     - 6.197
      - ss temp=-40 sample 77
    * - Response of samples at ss -40 C, A = 0, B = 1
      - ns
-     - 4.556
+     - 4.571
      - ss temp=-40 sample 45
-     - 6.285
+     - 6.238
      - ss temp=-40 sample 93
    * - Recovery, 0.90 V to 1.80 V
      - ns
-     - 4.861
+     - 4.886
      - ff temp=-40
-     - 6.29
+     - 6.308
      - ss temp=-40
    * - Fight current, A = 1, B = 0
      - uA

@@ -257,16 +257,26 @@ to 0.5 s for the same files included one by one, so about 350 s of one
 core went to model loads.
 
 nornand sign-off. 415 runs of the modes bench (15 nominal points and 100
-mismatch samples at tt 25 C, ss -40 C, ss 100 C and ff -40 C) and 9 of the
-response bench make up its spec check (346 s of 360 s; DRC, LVS,
-extraction and LEF 17 s, the planted fault 13 s). In the run of aa013e0,
-with the same rows and samples on two pinned cores, the stage took
-1,758 s: a modes run took 8.0 s, two at a time, as each of the 4 x 551
-DC points of its sweeps needed about 16 Newton iterations under the
-sign-off's HSPICE-compatible mode, and a response run 7.9 s over its 4.1
-us. Riding a 1 mV/ms supply ramp instead takes 1.57 s a run (about 2
+mismatch samples at tt 25 C, ss -40 C, ss 100 C and ff -40 C) and 109 of
+the response bench (9 nominal points and 100 samples at ss -40 C, each run
+timing both input states of both cells) make up its spec check. In the
+two-core run of fbbf05a, the first with the rows of architecture section
+4.6, the stage took 851 s, 830 s of it the spec check: from the times of
+each run's files, a modes run took 2.0 s and a response run 7.4 s, two at
+a time (finding R29). The response bench now puts a time point every 0.25
+ns over the 20 ns after each ramp start and lets the rest of each hold take
+steps of up to 5 ns, at 2.9 s a run, and the two modes vectors without a
+fight (A = B) take steps of up to 10 ms, at about a quarter less time a
+run. Over all 524 runs of a sign-off run on eight cores every modes figure
+was unchanged and no response figure moved by more than 0.09 ns (on one
+sample, closer to a run on steps of 0.05 ns than before). In the run of
+aa013e0, with 415 modes runs and 9 response runs on two pinned cores, the
+stage took 1,758 s: a modes run took 8.0 s, two at a time, as each of the
+4 x 551 DC points of its sweeps needed about 16 Newton iterations under
+the sign-off's HSPICE-compatible mode, and a response run 7.9 s over its
+4.1 us. Riding a 1 mV/ms supply ramp instead took 1.57 s a run (about 2
 iterations a step), and holding each response level for 500 ns in place
-of 2 us takes 2.1 s a run.
+of 2 us 2.1 s a run.
 
 signoff run opshift_hd. Its report.json gives, in seconds of its own
 checks, many running at once: arcs 98, logic 74, abutment 55, faults 45,
