@@ -615,7 +615,8 @@ samples a point with signoff's own seeds.
        was unchanged and no response figure moved by more than 0.09 ns.
        In the slowest of the 300 samples of ``make spread`` the swapped
        copy of X1 took 10.43 ns, against 14.72 ns on the old steps and
-       9.21 ns on steps of 0.05 ns throughout
+       9.21 ns on steps of 0.05 ns throughout. The two-core run of
+       26ed115 took 1,566 s, 500 s of it in the nornand stage
      - the stage table of README.md section 7; tests/benches.test
        (deck-response-grid, deck-modes-sweeps)
 

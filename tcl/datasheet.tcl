@@ -251,9 +251,8 @@ proc datasheet::page {row libraries report calibration {values {}}} {
         append text "[dict get $row width_reason]\n\n"
     }
     if {$polymorphic} {
-        set nor2 [kit_sites sky130_fd_sc_hd__nor2_1]
-        append text "Its area is [format %.1f [expr {double($sites) / $nor2}]] times that of\
-            sky130_fd_sc_hd__nor2_1 ($nor2 sites). The layout is shown below, drawn from\
+        append text "Its area is [format %.1f [expr {double($sites) / $kit_sites}]] times that of\
+            $kit ($kit_sites sites). The layout is shown below, drawn from\
             build/gds/$name.gds by doc/layout_png.py in ``make datasheets``. G, Z and X run\
             on met1.\n\n"
         append text ".. image:: $name.png\n   :width: 100%\n\n"

@@ -50,7 +50,7 @@ The cell is 44 sites wide (20.24 um by 2.72 um), against 5 sites for its kit cou
 
 Beside the NOR2 inputs the cell holds NM3 and the G capacitor CG, two lvt fingers of 1.36/2.50 um, in a notch of the n-well, the sixteen lvt fingers of NM2 with the four of PM4 over them, and a buffer of two inverters. The lvt devices keep their LVTN 0.38 um from the left edge and from the HVTP over the hvt inputs, and the full-width HVTP band at the top edge leaves PM4 room only over NM2, in an n-well lowered locally (the row-edge rule of the opshift_hd architecture, section 2).
 
-Its area is 14.7 times that of sky130_fd_sc_hd__nor2_1 (3 sites). The layout is shown below, drawn from build/gds/opshift_hd__nornand2_2.gds by doc/layout_png.py in ``make datasheets``. G, Z and X run on met1.
+Its area is 8.8 times that of sky130_fd_sc_hd__nor2_2 (5 sites). The layout is shown below, drawn from build/gds/opshift_hd__nornand2_2.gds by doc/layout_png.py in ``make datasheets``. G, Z and X run on met1.
 
 .. image:: opshift_hd__nornand2_2.png
    :width: 100%

@@ -206,35 +206,42 @@ characterises, builds the routed block, runs `signoff run signoff/opshift_hd.tom
 and prints the time of each stage.
 
 The stage times below were measured by `.ci/run` on fresh clones of
-commits c2e6d38 and 63e83ad, each with the whole run pinned to two cores
-(`taskset -c 0,1`) and an empty HOME, on this project's machine (eight
-cores of an Intel Xeon at 2.0 GHz; the other six ran nothing but a few
-minutes of one-core ngspice runs). 63e83ad adds only the cost order of the
-characterisation pool and a parallel extraction, yet the stages that it
-left alone (routed block, signoff run opshift_hd) ran 1.25 to 1.29 times
-slower than in the run of c2e6d38, so the machine's own speed moved
-between the runs. Architecture section 10 takes the machines that run CI
-to be up to 2.0 times apart, so the last column doubles the run of
-63e83ad.
+commits 63e83ad, fbbf05a and 26ed115, each with the whole run pinned to
+two cores (`taskset -c 0,1`) and an empty HOME, on this project's machine
+(eight cores of an Intel Xeon at 2.0 GHz; during the runs of fbbf05a and
+26ed115 the other six were idle, and during that of 63e83ad they ran a
+few minutes of one-core ngspice runs). fbbf05a
+adds the rows of architecture section 4.6 (100 response runs at ss -40 C,
+both input states in each) and the larger gate with its G capacitor;
+26ed115 puts the response bench on fine steps only where the gate
+switches and the modes vectors without a fight on longer steps. The
+stages that changed little (routed block, signoff run opshift_hd, tests)
+ran up to 1.23 times apart between the runs, so the machine's own speed
+moves between runs. Architecture section 10 takes the machines that run
+CI to be up to 2.0 times apart, so the last column doubles the run of
+26ed115.
 
-| Stage | c2e6d38 (s) | 63e83ad (s) | 63e83ad at 2.0 times (min) |
-|---|---|---|---|
-| install | 0 | 0 | 0.0 |
-| layouts, CDL, LEF | 6 | 5 | 0.2 |
-| extraction | 33 | 16 | 0.5 |
-| characterisation | 538 | 601 | 20.0 |
-| verilog | 0 | 1 | 0.0 |
-| routed block | 108 | 139 | 4.6 |
-| signoff run opshift_hd | 146 | 182 | 6.1 |
-| signoff run nornand | 360 | 377 | 12.6 |
-| calibration, datasheets, ramp | 21 | 21 | 0.7 |
-| kit comparison | 70 | 66 | 2.2 |
-| tests | 40 | 52 | 1.7 |
-| total | 1322 | 1460 | 48.7 |
+| Stage | 63e83ad (s) | fbbf05a (s) | 26ed115 (s) | 26ed115 at 2.0 times (min) |
+|---|---|---|---|---|
+| install | 0 | 0 | 0 | 0.0 |
+| layouts, CDL, LEF | 5 | 6 | 7 | 0.2 |
+| extraction | 16 | 18 | 17 | 0.6 |
+| characterisation | 601 | 743 | 590 | 19.7 |
+| verilog | 1 | 0 | 0 | 0.0 |
+| routed block | 139 | 150 | 122 | 4.1 |
+| signoff run opshift_hd | 182 | 168 | 173 | 5.8 |
+| signoff run nornand | 377 | 851 | 500 | 16.7 |
+| calibration, datasheets, ramp | 21 | 31 | 25 | 0.8 |
+| kit comparison | 66 | 96 | 80 | 2.7 |
+| tests | 52 | 64 | 52 | 1.7 |
+| total | 1460 | 2127 | 1566 | 52.2 |
 
-The run takes 22 to 24 minutes here and would take 49 minutes on a machine
-twice as slow, inside the 60 minute limit but over the second release's
-budget of 15 minutes measured (signoff/pending, `plan:ci:two_core_budget`).
+The run of 26ed115 took 26 minutes here, inside the 30 minutes measured
+that architecture section 10 allows, and would take 52 minutes on a
+machine twice as slow, inside the 60 minute limit, but it is over the
+second release's target of 15 minutes measured (signoff/pending,
+`plan:ci:two_core_budget`). The run of fbbf05a, at 35 minutes, was over
+the 30 minutes (finding R29, doc/design_review.rst section 7).
 
 ### Where the time goes
 
