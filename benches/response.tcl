@@ -38,7 +38,7 @@ proc response::figures {folder {notesName ""}} {
 
     # Each window closes where the next supply step begins. Y rests at the
     # 0.90 V supply before the rising ramp and follows it up, so only a fall
-    # through 0.90 V counts. The swapped copy (yba) is timed on the fall only.
+    # through 0.90 V counts. The swapped copy (yba) is timed after the drop only.
     set figures [dict create]
     foreach drive $drives {
         foreach {figure output level edge start stop} [list \

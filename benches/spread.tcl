@@ -189,8 +189,9 @@ proc spread::report {high low runs response} {
     set text ".. nornand_spread.rst : written by benches/spread.tcl (make spread)\n\n"
     append text "The drawn opshift_hd__nornand2_1 and _2 were run for $samples mismatch samples\
         on the netlists extracted from their layouts, where each drawn finger is a device of its\
-        own, with ``signoff sim signoff/nornand.toml modes --samples $samples``, at tt, ss and ff at 25 C, at ss 100 C and ff -40 C, the points of\
-        the specification's hot and cold spread rows, and at the points of the highest and the\
+        own, with ``signoff sim signoff/nornand.toml modes --samples $samples``, at tt, ss and ff\
+        at 25 C, at ss 100 C, ff -40 C and ss -40 C, the points of the specification's spread\
+        rows, and at the points of the highest and the\
         lowest nominal switch voltage over the binding points ([join $high {, }] C and\
         [join $low {, }] C, from the same command without samples). The results are listed\
         below. A sample keeps both modes when all four NOR vectors hold at 1.80 V and 1.62 V, all\

@@ -510,8 +510,9 @@ response_ba_cold_N, spread_ab_ss_cold_N and spread_ba_ss_cold_N) were
 locked, and findings R27 and R29 of the plan's review. Each row gives the
 failing case, the fix and the run or test that covers it. The failing
 cases of the previous gate come from ``signoff run signoff/nornand.toml``
-on its extracted netlists with the new rows; the figures of the repaired
-gate from the same command on the tree that commits it, 100 mismatch
+on the extracted netlists of 89e8326 with the new rows copied in; the
+figures of the repaired gate from the same command on the tree of 26ed115
+(the modes figures are the same as in the run on fbbf05a), 100 mismatch
 samples a point with signoff's own seeds.
 
 .. list-table::

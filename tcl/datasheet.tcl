@@ -323,9 +323,9 @@ proc datasheet::modes {row records} {
     append text [rst::table "28 8 12 20 12 20" {Figure Unit Least Where Greatest Where} $rows] "\n"
 
     # the static currents of the drawing before the G capacitor, from the run
-    # of signoff run signoff/nornand.toml on its extracted netlists
+    # of signoff run signoff/nornand.toml on the extracted netlists of 89e8326
     append text "The previous drawing (23 and 24 sites, without the G capacitor CG, with NM2 in ten\
-        fingers and PM4 in three) drew a fight current of 43.7 uA to 81.2 uA and a bias current\
+        fingers and PM4 in three) drew, in the sign-off run of commit 89e8326, a fight current of 43.7 uA to 81.2 uA and a bias current\
         of 2.9 uA to 14.8 uA at the same nine points; the wider pull-ups and the stronger NM2 and\
         PM4 that hold the NAND floor and the cold response of the weakest mismatch samples raise\
         both (doc/design_review.rst, section 7).\n\n"

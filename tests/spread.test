@@ -89,9 +89,22 @@ test outside-edges {mean -+ 3 sigma 1 mV past either end is named, and inside is
 # Response run
 # ---------------------------------------------------------------------------
 
-proc responseCase {name} {
+# A response run folder laid out from the case files NAME/RUN.txt, each the
+# post script's log of one sample run RUN. EMPTY names runs that have a
+# folder and no log.
+proc responseCase {name {empty {}}} {
     global root
-    return [spread::responses [file join $root tests cases $name]]
+    set folder [file join $root build spread tests $name]
+    file delete -force $folder
+    foreach path [glob -nocomplain [file join $root tests cases $name *.txt]] {
+        set run [file join $folder [file rootname [file tail $path]]]
+        file mkdir $run
+        file copy $path [file join $run post.log]
+    }
+    foreach run $empty {
+        file mkdir [file join $folder $run]
+    }
+    return [spread::responses $folder]
 }
 
 proc summary {found} {
@@ -118,11 +131,11 @@ test responses-missing {a post log without the swapped state's time fails} -body
 } -returnCodes error -match glob -result "*no t_nand_ba_1 in post.log*"
 
 test responses-no-log {a sample run without its post log fails} -body {
-    responseCase spread_response_nolog
-} -returnCodes error -match glob -result "*ss_temp_-40.0_sample_1 has no post.log*"
+    responseCase spread_response ss_temp_-40.0_sample_4
+} -returnCodes error -match glob -result "*ss_temp_-40.0_sample_4 has no post.log*"
 
 test responses-empty {a folder without sample runs fails} -body {
-    responseCase bench_modes
+    responseCase no_such_case
 } -returnCodes error -match glob -result "no sample runs under *"
 
 test figures-garbled {a figure without a value fails} -body {

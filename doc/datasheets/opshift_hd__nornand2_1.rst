@@ -302,6 +302,6 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - 16
      - ff temp=100
 
-The previous drawing (23 and 24 sites, without the G capacitor CG, with NM2 in ten fingers and PM4 in three) drew a fight current of 43.7 uA to 81.2 uA and a bias current of 2.9 uA to 14.8 uA at the same nine points; the wider pull-ups and the stronger NM2 and PM4 that hold the NAND floor and the cold response of the weakest mismatch samples raise both (doc/design_review.rst, section 7).
+The previous drawing (23 and 24 sites, without the G capacitor CG, with NM2 in ten fingers and PM4 in three) drew, in the sign-off run of commit 89e8326, a fight current of 43.7 uA to 81.2 uA and a bias current of 2.9 uA to 14.8 uA at the same nine points; the wider pull-ups and the stronger NM2 and PM4 that hold the NAND floor and the cold response of the weakest mismatch samples raise both (doc/design_review.rst, section 7).
 
 At the skewed corners the switch point rests on fights between n and p devices that the kit's models move by a few hundred millivolts. In the sign-off run no switch voltage was found at sf or fs: up to 4 of the four NOR vectors failed at 1.80 V and 1.62 V (fs temp=-40), and up to 4 of the four NAND vectors at 1.10 V and 0.90 V (sf temp=-40). The skewed corners are a known weakness of this structure.

@@ -120,7 +120,7 @@ database with its routed check.
 block/report.tcl times the routed block with OpenSTA at tt_025C_1v80 and
 ss_100C_1v60 and writes build/block/report.txt, committed as
 doc/block_report.txt. In the run of `make block` that wrote that copy,
-on the tree that drew nornand2 with its G capacitor, the clock of 5.0 ns
+on the tree of fbbf05a, the clock of 5.0 ns
 left 3.017 ns of setup slack at tt and 1.616 ns at ss,
 and all 209 combinational instances with two or more inputs are
 opshift_hd cells. The kit cells that remain are flip-flops, inverters and
@@ -142,8 +142,8 @@ figure has no cause. The largest are the width of o21ai_1 (5 sites
 against 4), the B input of nor2 (up to 8.4% in delay and 9.0%
 in output slew, because our pull-up stack is in the reverse order to the
 kit's) and B1 of o21ai_1, whose pull-up is 1.00 um wide against the kit's
-0.70 um. The nornand2 cells, in the comparison of the tree that drew them
-with their G capacitor, are 14.3 (X1) and 8.8 (X2) times as wide as the
+0.70 um. The nornand2 cells, in the comparison run on the tree of fbbf05a,
+are 14.3 (X1) and 8.8 (X2) times as wide as the
 kit's nor2 of the same drive, for the supply-sensing devices and the
 buffer (section 2), and their Y falls 3.6 to 4.7 times later, after the
 ratioed node X and two inverters.
