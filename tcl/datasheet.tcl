@@ -381,6 +381,14 @@ proc datasheet::differences {old new} {
         set exponent [expr {$exponent eq "" ? 0 : [scan $exponent %d]}]
         set x [scan $a %g]
         set y [scan $b %g]
+        # a token past the range of a double, such as the commit name 89e8326,
+        # is no figure and must stand as it was
+        if {abs($x) > 1.7976931348623157e308 || abs($y) > 1.7976931348623157e308} {
+            if {$a ne $b} {
+                lappend found "$a against $b"
+            }
+            continue
+        }
         set slack [expr {0.01 * max(abs($x), abs($y)) + 0.5 * 10.0 ** ($exponent - [string length $fraction])}]
         if {abs($x - $y) > $slack} {
             lappend found "$a against $b"

@@ -71,6 +71,13 @@ test datasheet-same-exponent-rounding {the last printed digit of a mantissa is a
     datasheet::differences "leakage 1.1e+08 pW" "leakage 1.14e+08 pW"
 } -result {}
 
+test datasheet-same-commit {a commit name read as a number past a double's range stands as written, in either order} -body {
+    list [datasheet::differences "run of 89e8326" "run of 89e8326"] \
+        [datasheet::differences "run of 89e8326" "run of 89e8327"] \
+        [datasheet::differences "run of 89e8327" "run of 89e8326"] \
+        [datasheet::differences "run of 89e8326" "run of 8.9"]
+} -result {{} {{89e8326 against 89e8327}} {{89e8327 against 89e8326}} {{89e8326 against 8.9}}}
+
 test datasheet-same-words {changed words fail with their line} -body {
     datasheet::differences "a\nA to Y rise 1.0" "a\nB to Y rise 1.0"
 } -result {{line 2 differs in its words}}
