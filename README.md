@@ -94,7 +94,8 @@ cold NAND floor, and then for the cold response of every mismatch sample,
 made with scratch drivers that are not in the repository; sections 5 and 7
 of doc/design_review.rst describe them. `make spread` runs the drawn
 cells, extracted, for 300 mismatch samples through `signoff sim` and
-writes doc/nornand_spread.rst. The benches in benches/ print the figures that
+writes doc/nornand_spread.rst; the committed copy comes from its run on
+the tree of 26ed115. The benches in benches/ print the figures that
 signoff/nornand.limits.toml names, with post-processing in Tcl.
 
 The cells of the plan that are not built yet stand in `signoff/pending`
