@@ -17,7 +17,7 @@ RECIPES   := $(wildcard cells/*/*.tcl) cells/sizes.tcl tcl/sizes.tcl tcl/layout.
 LIBS      := $(CORNERS:%=build/views/lib/opshift_hd__%.lib)
 VIEWS     := cdl lef lib verilog
 
-.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets ramp compare study spread test check clean
+.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets ramp compare study spread glitch test check clean
 .DELETE_ON_ERROR:
 
 all: layout cdl extract lib verilog
@@ -156,6 +156,11 @@ study:
 # 300 mismatch samples of the extracted nornand2 cells through signoff sim
 spread: cdl $(POLYMORPHIC:%=build/gds/%.gds)
 	tclsh benches/spread.tcl doc/nornand_spread.rst
+
+# Supply drops to 0.90 V and 0.80 V beside the kit's inv_1 and dlxtn_1,
+# at the binding points and over 300 mismatch samples (not run in CI)
+glitch: cdl $(POLYMORPHIC:%=build/gds/%.gds)
+	tclsh benches/glitch_study.tcl doc/nornand_glitch_tables.rst
 
 test: build/extracted/opshift_hd__a21oi_1.spice
 	tclsh tests/all.tcl
