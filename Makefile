@@ -158,9 +158,10 @@ spread: cdl $(POLYMORPHIC:%=build/gds/%.gds)
 	tclsh benches/spread.tcl doc/nornand_spread.rst
 
 # Supply drops to 0.90 V and 0.80 V beside the kit's inv_1 and dlxtn_1,
-# at the binding points and over 300 mismatch samples (not run in CI)
+# at the binding points and over 300 mismatch samples (not run in CI).
+# GLITCH_FLAGS=--saved reads the runs of the last make glitch again.
 glitch: cdl $(POLYMORPHIC:%=build/gds/%.gds)
-	tclsh benches/glitch_study.tcl doc/nornand_glitch_tables.rst
+	tclsh benches/glitch_study.tcl $(GLITCH_FLAGS) doc/nornand_glitch_tables.rst
 
 test: build/extracted/opshift_hd__a21oi_1.spice
 	tclsh tests/all.tcl

@@ -89,7 +89,7 @@ proc glitchstudy::figures {path} {
             continue
         }
         if {![regexp {^(\w+) = (\S+)$} $line -> name value]
-                || !([string is double -strict $value] || $value eq "failed")} {
+                || !([waveform::Number $value] || $value eq "failed")} {
             error "[file tail [file dirname $path]]: unreadable line '$line' in post.log"
         }
         dict set found $name $value
@@ -260,6 +260,63 @@ proc glitchstudy::probe {root} {
     return $found
 }
 
+# Threshold and drain current of one pull-up (pfet_01v8_hvt of 0.58/0.15
+# um) at V_SG = V and V_SD = V/2, for each supply V, at a corner and
+# -40 C, with the models of that corner's nominal glitch run: supply ->
+# {vth id}.
+proc glitchstudy::pullup {root corner} {
+    variable out
+    set folder [file join $root $out pullup_$corner]
+    file delete -force $folder
+    file mkdir $folder
+    set source [file join $root $out nominal_$corner spec glitch ${corner}_drop_1n_level_0.9_temp_-40.0 run.sp]
+    set handle [open $source]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        if {[string match ".include cells.spice*" $line]} {
+            break
+        }
+        lappend lines $line
+    }
+    close $handle
+    set device @m.xp.msky130_fd_pr__pfet_01v8_hvt
+    lappend lines \
+        "xp drain 0 source source sky130_fd_pr__pfet_01v8_hvt w=0.58 l=0.15" \
+        "vsource source 0 1.8" "vdrain drain 0 0.9" ".control" "foreach supply 1.8 0.9 0.8" \
+        "alter vsource dc \$supply" "let half = \$supply / 2" "alter vdrain dc half" "op" \
+        "echo supply \$supply" "print $device\[vth\] $device\[id\]" "end" ".endc" ".end"
+    set handle [open [file join $folder pullup.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+
+    set saved [pwd]
+    cd $folder
+    set ::env(SPICE_USERINIT_DIR) [file join $root $out nominal_$corner spice]
+    set failed [catch {exec ngspice -b pullup.sp 2>@1} output]
+    unset ::env(SPICE_USERINIT_DIR)
+    cd $saved
+    if {$failed} {
+        error "ngspice failed on the pull-up at $corner: [string range $output end-300 end]"
+    }
+    return [pullupFigures $output $corner]
+}
+
+# Threshold and current of each supply in the output of the pull-up run
+proc glitchstudy::pullupFigures {output corner} {
+    set found [dict create]
+    foreach {all supply vth id} [regexp -all -inline -line \
+            {^supply (\S+)\n.*\[vth\] = (\S+)\n.*\[id\] = (\S+)$} $output] {
+        if {![waveform::Number $vth] || ![waveform::Number $id]} {
+            error "the pull-up run at $corner printed '$vth' and '$id' at $supply V"
+        }
+        dict set found $supply [list $vth $id]
+    }
+    if {[lsort [dict keys $found]] ne {0.8 0.9 1.8}} {
+        error "the pull-up run at $corner printed [dict size $found] of 3 supplies"
+    }
+    return $found
+}
+
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
@@ -355,6 +412,7 @@ proc glitchstudy::mismatchTable {runs corner temp} {
             set worst {}
             set count 0
             set unsettled 0
+            set kitFailures {0 0 0}
             dict for {key figures} $runs {
                 lassign $key c d l t sample
                 if {$c ne $corner || $t != $temp || $d ne $drop || $l ne [format %.2f $level] || $sample == 0} {
@@ -367,6 +425,11 @@ proc glitchstudy::mismatchTable {runs corner temp} {
                         dict incr failures $gate
                     } elseif {![dict exists $greatest $gate] || $value > [dict get $greatest $gate]} {
                         dict set greatest $gate $value
+                    }
+                }
+                foreach name {t_kit_inv t_kit_d_q t_kit_gate_q} index {0 1 2} {
+                    if {[dict get $figures $name] eq "failed"} {
+                        lset kitFailures $index [expr {[lindex $kitFailures $index] + 1}]
                     }
                 }
                 set inverter [dict get $figures t_kit_inv]
@@ -394,13 +457,35 @@ proc glitchstudy::mismatchTable {runs corner temp} {
                 set top [expr {[dict exists $greatest $gate] ? [format %.1f [dict get $greatest $gate]] : "none"}]
                 lappend cells "$failed, $top"
             }
-            lappend cells "[shown $least] to [shown $most]" \
-                [expr {$worst eq "" ? "none" : [format %.2f [lindex $worst 0]]}] $unsettled
+            if {$worst eq ""} {
+                set shownWorst none
+            } else {
+                set shownWorst [format %.2f [lindex $worst 0]]
+            }
+            lappend cells "[shown $least] to [shown $most]" [join $kitFailures {, }] $shownWorst $unsettled
             lappend rows $cells
         }
     }
-    return [rst::table "7 7 12 12 12 12 13 9 9" {"Level (V)" "Drop (ns)" "X1, A = 1" "X1, B = 1" \
-        "X2, A = 1" "X2, B = 1" "inv_1 (ns)" "Worst multiple" "Samples unsettled"} $rows]
+    return [rst::table "7 7 11 11 11 11 12 10 8 8" {"Level (V)" "Drop (ns)" "X1, A = 1" "X1, B = 1" \
+        "X2, A = 1" "X2, B = 1" "inv_1 (ns)" "Kit unsettled" "Worst multiple" "Samples unsettled"} $rows]
+}
+
+proc glitchstudy::pullupTable {found} {
+    set rows {}
+    dict for {corner supplies} $found {
+        set cells [list "$corner, -40 C" [format %.3f [lindex [dict get $supplies 1.8] 0]]]
+        foreach supply {1.8 0.9 0.8} {
+            set current [expr {[lindex [dict get $supplies $supply] 1] * 1e9}]
+            if {$current >= 100} {
+                lappend cells [format %.0f $current]
+            } else {
+                lappend cells [format %.3g $current]
+            }
+        }
+        lappend rows $cells
+    }
+    return [rst::table "14 14 14 14 14" {Point "Threshold (V)" "Current at 1.80 V (nA)" \
+        "Current at 0.90 V (nA)" "Current at 0.80 V (nA)"} $rows]
 }
 
 proc glitchstudy::probeTable {found} {
@@ -414,7 +499,7 @@ proc glitchstudy::probeTable {found} {
                 lappend cells [shown [dict get $figures $gate]]
             }
         }
-        foreach figure {vb_ab_1 vb_ab_2 nand_floor_1 idd_fight_1} {
+        foreach figure {vb_ab_1 vb_ab_2 nand_floor_1 idd_fight_1 idd_bias_1} {
             set value [dict get $modes $figure]
             if {[string is double -strict $value]} {
                 set value [format %.3f $value]
@@ -423,16 +508,21 @@ proc glitchstudy::probeTable {found} {
         }
         lappend rows $cells
     }
-    return [rst::table "18 9 9 9 9 9 9 9 9" {Netlist "X1, 0.90 V (ns)" "X2, 0.90 V (ns)" \
+    return [rst::table "16 8 8 8 8 8 8 8 8 8" {Netlist "X1, 0.90 V (ns)" "X2, 0.90 V (ns)" \
         "X1, 0.80 V (ns)" "X2, 0.80 V (ns)" "vb_ab_1 (V)" "vb_ab_2 (V)" "NAND floor X1 (V)" \
-        "Fight X1 (uA)"} $rows]
+        "Fight X1 (uA)" "Bias X1 (uA)"} $rows]
 }
 
-proc glitchstudy::report {commit nominal mismatchRuns probes} {
+proc glitchstudy::report {commit written nominal mismatchRuns probes pullups} {
     variable samples
     variable mismatch
     set text ".. nornand_glitch_tables.rst : written by benches/glitch_study.tcl (make glitch)\n\n"
-    append text "Tables of make glitch on commit $commit.\n\n"
+    append text "Runs of make glitch on commit $commit"
+    if {$written ne $commit} {
+        append text ", read again with GLITCH_FLAGS=--saved on commit $written, which reran the\
+            probes and the pull-up operating points"
+    }
+    append text ".\n\n"
     append text "[rst::title {Binding points} -]\n"
     append text "Times from the start of the drop to Y within 10% of its rail, and for the kit\
         cells from their input's switch at the end of the drop. The worst multiple is the\
@@ -449,15 +539,21 @@ proc glitchstudy::report {commit nominal mismatchRuns probes} {
         lassign $point corner temp
         append text "[rst::title "$samples samples at $corner, $temp C" -]\n"
         append text "Each gate column gives the samples that did not settle within the hold and the\
-            greatest time of the others (ns). The worst multiple is taken sample by sample over the\
-            samples in which the inverter and all four gate cases settled, and the last column counts\
-            the other samples.\n\n"
+            greatest time of the others (ns). The kit column counts the samples in which inv_1, the\
+            D path and the GATE_N path of dlxtn_1 did not settle. The worst multiple is taken sample\
+            by sample over the samples in which the inverter and all four gate cases settled, and\
+            the last column counts the other samples.\n\n"
         append text [mismatchTable $mismatchRuns $corner $temp]\n
     }
+    append text "[rst::title {Pull-up at the held supply} -]\n"
+    append text "The threshold and drain current of one pull-up (pfet_01v8_hvt, 0.58/0.15 um)\
+        with its gate at ground, its source at the supply and its drain at half the supply, from\
+        an operating point of the model at -40 C, are listed below.\n\n"
+    append text [pullupTable $pullups]\n
     append text "[rst::title {Probes at ss, -40 C} -]\n"
     append text "Nominal extracted cells with devices changed, after drops of 1 ns, with the modes\
-        bench at the same point. The fight current is the supply current of X1 at 1.80 V with\
-        A = 1, B = 0.\n\n"
+        bench at the same point. The fight and bias currents are the supply currents of X1 at\
+        1.80 V with A = 1, B = 0 and with A = B = 0.\n\n"
     append text [probeTable $probes]
     return $text
 }
@@ -466,27 +562,43 @@ proc glitchstudy::report {commit nominal mismatchRuns probes} {
 # Main
 # ---------------------------------------------------------------------------
 
-proc glitchstudy::main {target} {
+proc glitchstudy::main {target {saved 0}} {
     variable root
     variable out
     variable corners
     variable temps
     variable samples
     variable mismatch
-    set commit [string trim [exec git -C $root describe --always --dirty]]
+    set stamp [file join $root $out commit.txt]
 
-    foreach corner $corners {
-        puts "glitch: nominal at $corner"
-        sim glitch $out/nominal_$corner [concat --samples 0 --corner $corner \
-            --at temp=[join $temps ,] [cases]]
-    }
-    puts "glitch: modes at ss, -40 C"
-    sim modes $out/modes_ss {--samples 0 --corner ss --at temp=-40}
-    foreach point $mismatch {
-        lassign $point corner temp
-        puts "glitch: $samples samples at $corner, $temp C"
-        sim glitch $out/mismatch_${corner}_$temp [concat --samples $samples --corner $corner \
-            --at temp=$temp [cases]]
+    # With --saved the runs of an earlier make glitch are read again, and
+    # the probes rerun on them.
+    if {$saved} {
+        if {![file readable $stamp]} {
+            error "no saved runs: $stamp is missing"
+        }
+        set handle [open $stamp]
+        set commit [string trim [read $handle]]
+        close $handle
+    } else {
+        set commit [string trim [exec git -C $root describe --always --dirty]]
+        file delete $stamp
+        foreach corner $corners {
+            puts "glitch: nominal at $corner"
+            sim glitch $out/nominal_$corner [concat --samples 0 --corner $corner \
+                --at temp=[join $temps ,] [cases]]
+        }
+        puts "glitch: modes at ss, -40 C"
+        sim modes $out/modes_ss {--samples 0 --corner ss --at temp=-40}
+        foreach point $mismatch {
+            lassign $point corner temp
+            puts "glitch: $samples samples at $corner, $temp C"
+            sim glitch $out/mismatch_${corner}_$temp [concat --samples $samples --corner $corner \
+                --at temp=$temp [cases]]
+        }
+        set handle [open $stamp w]
+        puts $handle $commit
+        close $handle
     }
 
     set nominal [dict create]
@@ -500,15 +612,21 @@ proc glitchstudy::main {target} {
     }
     puts "glitch: probes"
     set probes [probe $root]
+    set pullups [dict create]
+    foreach corner $corners {
+        dict set pullups $corner [pullup $root $corner]
+    }
 
     set handle [open $target w]
-    puts -nonewline $handle [report $commit $nominal $runs $probes]
+    set written [string trim [exec git -C $root describe --always --dirty]]
+    puts -nonewline $handle [report $commit $written $nominal $runs $probes $pullups]
     close $handle
     puts "wrote $target"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "glitch_study.tcl"} {
-    if {[catch {glitchstudy::main [lindex $argv 0]} message]} {
+    set saved [expr {[lindex $argv 0] eq "--saved"}]
+    if {[catch {glitchstudy::main [lindex $argv end] $saved} message]} {
         puts stderr "glitch_study.tcl: $message"
         exit 1
     }

@@ -8,6 +8,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches modes.tcl]
 source [file join $root benches response.tcl]
+source [file join $root benches glitch.tcl]
 set cases [file join $root tests cases]
 set work [file join $root build benches tests]
 file delete -force $work
@@ -58,6 +59,14 @@ proc responseFolder {name source} {
     set folder [file join $work $name]
     file mkdir $folder
     file copy -force [file join $cases $source] [file join $folder response.txt]
+    return $folder
+}
+
+proc glitchFolder {name source} {
+    global cases work
+    set folder [file join $work glitch_$name]
+    file mkdir $folder
+    file copy -force [file join $cases $source] [file join $folder glitch.txt]
     return $folder
 }
 
@@ -412,6 +421,77 @@ test response-garbled "a garbled number stops the post" -body {
 } -result {1 {} {{response.tcl: response.txt line 10: v(y2) value '1,05' is not a number}}}
 
 # ---------------------------------------------------------------------------
+# Glitch figures and post script
+# ---------------------------------------------------------------------------
+
+proc glitchTimes {figures} {
+    lmap name {t_rail_1 t_rail_ba_1 t_rail_2 t_rail_ba_2 t_x_1 t_x_2 t_kit_inv t_kit_d_q t_kit_gate_q} {
+        dict get $figures $name
+    }
+}
+
+test glitch-order "each case keeps its own time, gates from the drop and kit cells from the level" -body {
+    glitchTimes [glitch::figures [glitchFolder order bench_glitch_order.txt]]
+} -result {105.000 305.000 205.000 405.000 55.000 65.000 505.000 605.000 705.000}
+
+test glitch-reversed "the same cases slower in the other order" -body {
+    glitchTimes [glitch::figures [glitchFolder reversed bench_glitch_reversed.txt]]
+} -result {405.000 205.000 305.000 105.000 65.000 55.000 705.000 605.000 505.000}
+
+test glitch-level "G is read where the supply reaches its level" -body {
+    set figures [glitch::figures [glitchFolder level bench_glitch_order.txt]]
+    list [dict get $figures g_level_1] [dict get $figures g_level_2]
+} -result {0.3300 0.3300}
+
+test glitch-never "a gate and a kit latch that never settle print failed, and the run stands" -body {
+    lassign [post glitch.tcl [glitchFolder never bench_glitch_never.txt]] code lines messages
+    list $code [lrange $lines 0 3] [lindex $lines 7] [voiding [concat $lines $messages]] $messages
+} -result {0 {{t_rail_1 = failed} {t_rail_ba_1 = 305.000} {t_rail_2 = 205.000} {t_rail_ba_2 = 405.000}} {t_kit_d_q = failed} 0 {{glitch.tcl: t_rail_1: v(y1) is not within 10% of its rail at the end of the hold, 2101.0 ns} {glitch.tcl: t_kit_d_q: v(kdq) is not within 10% of its rail at the end of the hold, 2101.0 ns}}}
+
+# y1 settles 0.5 ns before the hold ends and y2 0.5 ns after it; yba1 ends
+# at 90.1% of its rail and yba2 at 89.9%.
+test glitch-edges "just inside the hold and the rail is a time, just outside is failed" -body {
+    lrange [glitchTimes [glitch::figures [glitchFolder edge bench_glitch_edge.txt]]] 0 3
+} -result {2000.500 199.877 failed failed}
+
+test glitch-already "a kit output already at its rail when its input switches fails" -body {
+    set figures [glitch::figures [glitchFolder already bench_glitch_edge.txt] notes]
+    list [dict get $figures t_kit_inv] [lsearch -inline $notes t_kit_inv*]
+} -result {failed {t_kit_inv: v(kinv) is already within 10% of its rail at 101.0 ns}}
+
+test glitch-back "a Y that dips out of the rail band is timed from its last entry, one still out at the end fails" -body {
+    set figures [glitch::figures [glitchFolder back bench_glitch_back.txt]]
+    list [dict get $figures t_rail_1] [dict get $figures t_rail_2]
+} -result {907.750 failed}
+
+test glitch-supply "a supply that leaves its level inside the hold stops the post" -body {
+    lassign [post glitch.tcl [glitchFolder supply bench_glitch_supply.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{glitch.tcl: glitch.txt: v(sup) leaves its level of 0.900 V at 1000.0 ns, inside the hold}}}
+
+test glitch-short "a run that ends before the hold does stops the post" -body {
+    lassign [post glitch.tcl [glitchFolder short bench_glitch_short.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{glitch.tcl: glitch.txt ends at 1500.0 ns, before the hold ends at 2101.0 ns}}}
+
+test glitch-missing-column "a missing kit column stops the post" -body {
+    lassign [post glitch.tcl [glitchFolder nocolumn bench_glitch_nocolumn.txt]] code lines messages
+    list $code $lines [string match "glitch.tcl: glitch.txt has no column v(kdq) *" [lindex $messages 0]]
+} -result {1 {} 1}
+
+test glitch-garbled "a garbled number stops the post" -body {
+    lassign [post glitch.tcl [glitchFolder garbled bench_glitch_garbled.txt]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{glitch.tcl: glitch.txt line 11: v(y2) value '0,90' is not a number}}}
+
+test glitch-missing-file "a missing glitch file stops the post" -body {
+    set folder [file join $work glitch_missing]
+    file mkdir $folder
+    lassign [post glitch.tcl $folder] code lines messages
+    list $code $lines [string match "glitch.tcl: data file glitch.txt is missing from *" [lindex $messages 0]]
+} -result {1 {} 1}
+
+# ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
 
@@ -461,6 +541,20 @@ test deck-response-times "the ramps of response.sp are where response.tcl looks"
         [expr {abs([spiceNumber $stop] - $response::end) < 1e-15}]
 } -result {{1.8 1.8 0.9 0.9 1.8 1.8} 1 1 1 1 1 1}
 
+test deck-glitch-times "the drop, the hold and the kit inputs' switch of glitch.sp are where glitch.tcl looks" -body {
+    set text [readText [file join $root benches glitch.sp]]
+    regexp -line {^vsup\s+sup\s+0\s+pwl\((.*)\)\s*$} $text -> points
+    regexp -line {^vstep\s+step\s+0\s+pwl\((.*)\)\s*$} $text -> step
+    regexp -line {^let stop = (\S+) \+ drop\s*$} $text -> stop
+    lassign $points t0 v0 t1 v1 t2 v2 t3 v3
+    list [list $t0 $v0 $v1 $t2 $v2 $v3] \
+        [expr {abs([spiceNumber $t1] - $glitch::start) < 1e-15}] \
+        [regexp {^([0-9.]+[nu])\+drop$} $t3 -> held] \
+        [expr {abs([spiceNumber $held] - [spiceNumber $t1] - $glitch::hold) < 1e-15}] \
+        [expr {abs([spiceNumber $stop] - [spiceNumber $held]) < 1e-15}] \
+        [lrange $step 2 3]
+} -result {{0 1.8 1.8 100n+drop level level} 1 1 1 1 {100n+drop 0}}
+
 test deck-modes-sweeps "each vector of modes.sp rides the supply ramp from 1.80 V down to 0.70 V in 2 mV steps, the fights on steps of 2 ms" -body {
     set text [readText [file join $root benches modes.sp]]
     regexp -line {^vsup\s+sup\s+0\s+pwl\(([^)]*)\)} $text -> points
@@ -490,11 +584,12 @@ proc prepare {folder text} {
 }
 
 # The kit models at tt and 25 C go ahead of the bench deck's own body.
-proc scratchDeck {folder title body} {
+proc scratchDeck {folder title body {includes {}}} {
     global env cases
     set header [join [list "* $title" \
         ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
         ".include \"[file join $cases bench_asym.spice]\"" \
+        {*}[lmap path $includes {set path ".include \"$path\""}] \
         ".temp 25" \
         ".param vdd=1.8"] \n]
     prepare $folder "$header\n$body"
@@ -550,6 +645,7 @@ proc measured {output key} {
 set modesRun [file join $work sim_modes]
 set responseRun [file join $work sim_response]
 set rampRun [file join $work sim_ramp]
+set glitchRun [file join $work sim_glitch]
 set failed [catch {
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
@@ -562,7 +658,18 @@ set failed [catch {
     prepare $rampRun [string map [list \
         @MODELS@ [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
         @CELLS@ [file join $cases bench_asym.spice]] [readText [file join $cases bench_asym_ramp.sp]]]
-    set outputs [simulate [list $modesRun $rampRun $responseRun]]
+    scratchDeck $glitchRun "glitch bench on the asymmetric cells and the kit's own" [string map [list \
+        "\nwrdata glitch.txt" \
+        [join [list "" \
+            "meas tran t_rail_check when v(y1)=0.81 rise=last" \
+            "meas tran t_x_check when v(x1.x)=0.81 rise=last" \
+            "meas tran t_inv_check when v(kinv)=0.81 rise=last" \
+            "meas tran t_gate_q_check when v(kgq)=0.81 rise=last" \
+            "meas tran g_level_check find v(x1.g) at=101n" \
+            "wrdata glitch.txt"] \n]] \
+        [benchBody glitch.sp]] \
+        [list [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+    set outputs [simulate [list $modesRun $rampRun $responseRun $glitchRun]]
     set ramp [dict create]
     foreach key {vb_ab_1 vb_ba_1 vb_ab_2 vb_ba_2} {
         dict set ramp $key [measured [dict get $outputs $rampRun] $key]
@@ -571,6 +678,13 @@ set failed [catch {
     set measBa [expr {[measured [dict get $outputs $responseRun] t_nand_ba_check] * 1e9}]
     set bench [modes::figures $modesRun]
     set response [response::figures $responseRun]
+    set glitchOutput [dict get $outputs $glitchRun]
+    set glitchMeas [dict create]
+    foreach {key origin} {t_rail_check 100e-9 t_x_check 100e-9 t_inv_check 101e-9 t_gate_q_check 101e-9} {
+        dict set glitchMeas $key [expr {([measured $glitchOutput $key] - $origin) * 1e9}]
+    }
+    dict set glitchMeas g_level_check [measured $glitchOutput g_level_check]
+    set glitches [glitch::figures $glitchRun]
 } problem]
 
 proc simulated {} {
@@ -582,10 +696,10 @@ proc simulated {} {
 
 test sim-clean "the bench decks run without ngspice warnings or errors" -body {
     simulated
-    lmap folder [list $modesRun $responseRun] {
+    lmap folder [list $modesRun $responseRun $glitchRun] {
         regexp -all -inline -nocase -line {^.*\m(warning|error)\M.*$} [dict get $outputs $folder]
     }
-} -result {{} {}}
+} -result {{} {} {}}
 
 foreach drive {1 2} {
     foreach state {ab ba} {
@@ -636,5 +750,35 @@ test sim-t-nand-states "the slower pull-up gives the slower state, not the swapp
     list [expr {[dict get $response t_nand_1] > [dict get $response t_nand_ba_1] + 0.2}] \
         [expr {[dict get $response t_nand_2] > [dict get $response t_nand_ba_2] + 0.2}]
 } -result {1 1}
+
+foreach {figure check} {t_rail_1 t_rail_check t_x_1 t_x_check t_kit_inv t_inv_check t_kit_gate_q t_gate_q_check} {
+    test sim-glitch-$figure "$figure of the glitch post against an ngspice meas on the same run" -body {
+        simulated
+        set post [dict get $glitches $figure]
+        set meas [dict get $glitchMeas $check]
+        expr {abs($post - $meas) <= 0.005 ? 1 : "post $post, meas $meas"}
+    } -result 1
+}
+
+test sim-glitch-g-level "g_level_1 of the glitch post against an ngspice meas on the same run" -body {
+    simulated
+    set post [dict get $glitches g_level_1]
+    set meas [dict get $glitchMeas g_level_check]
+    expr {abs($post - $meas) <= 0.0001 ? 1 : "post $post, meas $meas"}
+} -result 1
+
+# Hand reading of t_rail_1 from the raw waveform of this run
+# (build/benches/tests/sim_glitch/glitch.txt, read on 2026-12-21 with the kit
+# models as installed). The supply is held at 0.90 V, so the rail band
+# starts at 0.81 V. The two rows of v(y1) about it are
+#     time 483.438580 ns  v(y1) 0.794253 V
+#     time 483.796158 ns  v(y1) 0.828823 V
+# and v(y1) stays above it to the end of the run. The crossing lies
+# (0.81 - 0.794253) / (0.828823 - 0.794253) = 0.4555 of the 0.357578 ns step
+# on, at 483.6015 ns, which is 383.601 ns after the drop starts at 100 ns.
+test sim-glitch-hand "t_rail_1 of the glitch post against the hand reading of the raw waveform" -body {
+    simulated
+    expr {abs([dict get $glitches t_rail_1] - 383.601) <= 0.005 ? 1 : "post [dict get $glitches t_rail_1], by hand 383.601"}
+} -result 1
 
 cleanupTests

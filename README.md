@@ -78,7 +78,13 @@ devices (finding R18). The modes bench rides a
 prints the NAND floor, the lowest supply down to which every NAND vector
 holds below V_B (finding R21). The response bench drops the supply to
 0.90 V in 10 ns and times both input states in one run, with a second copy
-of each cell whose inputs are swapped (t_nand_N and t_nand_ba_N).
+of each cell whose inputs are swapped (t_nand_N and t_nand_ba_N). The
+glitch bench (benches/glitch.sp) drops the supply from 1.80 V to a level
+in 1 ns to 1 us, holds it for 2 us and times both states of both drives
+to Y within 10% of the rail, beside the kit's inv_1 and dlxtn_1 whose
+inputs switch once the supply has settled. `make glitch` runs it at the
+binding points and over 300 mismatch samples and writes the tables of
+doc/nornand_glitch.rst; no row reads it yet.
 `benches/ramp.tcl` repeats the switch voltage of the sign-off run with a
 slow supply ramp on the extracted netlist and writes doc/nornand_ramp.txt.
 
@@ -171,8 +177,10 @@ The test command is:
 
     make test
 
-`make study` reruns the sizing study of the polymorphic gate and `make
-spread` its 300-sample mismatch runs. Neither is part of CI, and the study
+`make study` reruns the sizing study of the polymorphic gate, `make
+spread` its 300-sample mismatch runs and `make glitch` the supply drops
+of doc/nornand_glitch.rst, which take about 45 minutes on eight cores.
+None of them is part of CI, and the study
 needs matplotlib for its plots. The study writes each stage under
 build/study/, and `tclsh benches/study.tcl --saved "draw FILE refine FILE
 spreads FILE"` reads those stages back instead of running them again.
