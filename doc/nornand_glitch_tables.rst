@@ -1,6 +1,6 @@
 .. nornand_glitch_tables.rst : written by benches/glitch_study.tcl (make glitch)
 
-Tables of make glitch on commit eb16528.
+Runs of make glitch on commit eb16528, read again with GLITCH_FLAGS=--saved on commit 959fcd3-dirty, which reran the probes and the pull-up operating points.
 
 Binding points
 --------------
@@ -980,7 +980,7 @@ Each gate column gives the samples that did not settle within the hold and the g
      - 0, 62.2
      - 87.9 to 371.6
      - 0, 0, 0
-     - 0.0
+     - 0.00
      - 0
    * - 0.90
      - 1000
@@ -990,7 +990,7 @@ Each gate column gives the samples that did not settle within the hold and the g
      - 0, 614.4
      - 87.9 to 371.6
      - 0, 0, 0
-     - 0.0
+     - 0.00
      - 0
    * - 0.80
      - 1
@@ -1020,7 +1020,7 @@ Each gate column gives the samples that did not settle within the hold and the g
      - 0, 56.1
      - 592.8 to 1968.0
      - 23, 300, 300
-     - 0.0
+     - 0.00
      - 23
    * - 0.80
      - 1000
@@ -1030,7 +1030,7 @@ Each gate column gives the samples that did not settle within the hold and the g
      - 0, 553.4
      - 592.7 to 1968.2
      - 23, 300, 300
-     - 0.0
+     - 0.00
      - 23
 
 300 samples at tt, -40 C
@@ -1070,7 +1070,7 @@ Each gate column gives the samples that did not settle within the hold and the g
      - 0, 6.8
      - 20.8 to 84.8
      - 0, 0, 0
-     - 0.0
+     - 0.00
      - 0
    * - 0.90
      - 100
@@ -1080,7 +1080,7 @@ Each gate column gives the samples that did not settle within the hold and the g
      - 0, 61.2
      - 20.7 to 84.8
      - 0, 0, 0
-     - 0.0
+     - 0.00
      - 0
    * - 0.90
      - 1000
@@ -1090,7 +1090,7 @@ Each gate column gives the samples that did not settle within the hold and the g
      - 0, 597.9
      - 21.0 to 84.8
      - 0, 0, 0
-     - 0.0
+     - 0.00
      - 0
    * - 0.80
      - 1
@@ -1110,7 +1110,7 @@ Each gate column gives the samples that did not settle within the hold and the g
      - 0, 6.2
      - 138.9 to 577.3
      - 0, 0, 1
-     - 0.0
+     - 0.00
      - 0
    * - 0.80
      - 100
@@ -1120,7 +1120,7 @@ Each gate column gives the samples that did not settle within the hold and the g
      - 0, 55.1
      - 138.7 to 577.0
      - 0, 0, 1
-     - 0.0
+     - 0.00
      - 0
    * - 0.80
      - 1000
@@ -1130,7 +1130,7 @@ Each gate column gives the samples that did not settle within the hold and the g
      - 0, 538.5
      - 139.3 to 577.4
      - 0, 0, 1
-     - 0.0
+     - 0.00
      - 0
 
 Pull-up at the held supply
