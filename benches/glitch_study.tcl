@@ -617,9 +617,10 @@ proc glitchstudy::main {target {saved 0}} {
         dict set pullups $corner [pullup $root $corner]
     }
 
-    set handle [open $target w]
     set written [string trim [exec git -C $root describe --always --dirty]]
-    puts -nonewline $handle [report $commit $written $nominal $runs $probes $pullups]
+    set text [report $commit $written $nominal $runs $probes $pullups]
+    set handle [open $target w]
+    puts -nonewline $handle $text
     close $handle
     puts "wrote $target"
 }
