@@ -1,6 +1,6 @@
 .. nornand_glitch_tables.rst : written by benches/glitch_study.tcl (make glitch)
 
-Runs of make glitch on commit eb16528, read again with GLITCH_FLAGS=--saved on commit 959fcd3-dirty, which reran the probes and the pull-up operating points.
+Runs of make glitch on commit eb16528, read again with GLITCH_FLAGS=--saved on commit 9de2c7a, which reran the probes and the pull-up operating points.
 
 Binding points
 --------------
