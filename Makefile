@@ -17,7 +17,7 @@ RECIPES   := $(wildcard cells/*/*.tcl) cells/sizes.tcl tcl/sizes.tcl tcl/layout.
 LIBS      := $(CORNERS:%=build/views/lib/opshift_hd__%.lib)
 VIEWS     := cdl lef lib verilog
 
-.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets ramp compare study spread glitch test check clean
+.PHONY: all layout cdl extract lib verilog views signoff calibrate datasheets ramp compare study spread glitch sdlatch_study test check clean
 .DELETE_ON_ERROR:
 
 all: layout cdl extract lib verilog
@@ -162,6 +162,10 @@ spread: cdl $(POLYMORPHIC:%=build/gds/%.gds)
 # GLITCH_FLAGS=--saved reads the runs of the last make glitch again.
 glitch: cdl $(POLYMORPHIC:%=build/gds/%.gds)
 	tclsh benches/glitch_study.tcl $(GLITCH_FLAGS) doc/nornand_glitch_tables.rst
+
+# Sizing study of the self-destroying latch on the schematic (not run in CI)
+sdlatch_study: cdl
+	tclsh benches/sdlatch_study.tcl doc/sdlatch_study_tables.rst
 
 test: build/extracted/opshift_hd__a21oi_1.spice
 	tclsh tests/all.tcl

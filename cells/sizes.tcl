@@ -19,6 +19,7 @@ set families {
            primitive {{and and0 A1 A2} {nor Y and0 B1}} kit sky130_fd_sc_hd__a21oi}
     o21ai {inputs {A1 A2 B1} output Y function "(!A1&!A2) | (!B1)"
            primitive {{or or0 A1 A2} {nand Y or0 B1}} kit sky130_fd_sc_hd__o21ai}
+    sdlxtn {inputs {D GATE_N} output Q latch {enable !GATE_N data D} kit sky130_fd_sc_hd__dlxtn dont_use 1}
 }
 
 # Why a family is wider than its kit counterpart, for the datasheet
@@ -198,6 +199,61 @@ set sizes {
             MP0 {1.00 0.15 4}
             MP1 {1.00 0.15 4}
             MP2 {1.00 0.15 4}
+        }
+    }
+    opshift_hd__sdlxtn_1 {
+        family sdlxtn  drive 1
+        devices {
+            AO_PM0 {0.58 0.15 1}
+            AO_PM1 {0.58 0.15 1}
+            AO_NM0 {0.65 0.15 1}
+            AO_NM1 {0.65 0.15 1}
+            AO_NM2 {0.42 0.18 16 nfet_01v8_lvt}
+            AO_NM3 {0.78 0.91 1 nfet_01v8_lvt}
+            AO_CG  {1.36 2.50 2 nfet_01v8_lvt}
+            AO_PM4 {0.42 0.64 4}
+            AO_MP5 {0.57 0.15 1}
+            AO_MN5 {0.64 0.15 1}
+            AO_MP6 {1.00 0.15 1}
+            AO_MN6 {0.65 0.15 1}
+            IG_MP  {0.42 0.15 1}
+            IG_MN  {0.42 0.15 1}
+            ID_MP  {0.42 0.15 1}
+            ID_MN  {0.42 0.15 1}
+            GS_PM0 {0.58 0.15 1}
+            GS_PM1 {0.58 0.15 1}
+            GS_NM0 {0.65 0.15 1}
+            GS_NM1 {0.65 0.15 1}
+            GS_NM2 {0.42 0.18 16 nfet_01v8_lvt}
+            GS_NM3 {0.78 0.91 1 nfet_01v8_lvt}
+            GS_CG  {1.36 2.50 2 nfet_01v8_lvt}
+            GS_PM4 {0.42 0.64 4}
+            GS_MP5 {0.57 0.15 1}
+            GS_MN5 {0.64 0.15 1}
+            GS_MP6 {1.00 0.15 1}
+            GS_MN6 {0.65 0.15 1}
+            GR_PM0 {0.58 0.15 1}
+            GR_PM1 {0.58 0.15 1}
+            GR_NM0 {0.65 0.15 1}
+            GR_NM1 {0.65 0.15 1}
+            GR_NM2 {0.42 0.18 16 nfet_01v8_lvt}
+            GR_NM3 {0.78 0.91 1 nfet_01v8_lvt}
+            GR_CG  {1.36 2.50 2 nfet_01v8_lvt}
+            GR_PM4 {0.42 0.64 4}
+            GR_MP5 {0.57 0.15 1}
+            GR_MN5 {0.64 0.15 1}
+            GR_MP6 {1.00 0.15 1}
+            GR_MN6 {0.65 0.15 1}
+            SQ_MN0 {0.42 0.15 1}
+            SQ_MN1 {0.42 0.15 1}
+            SQ_MP0 {0.42 0.15 1}
+            SQ_MP1 {0.42 0.15 1}
+            SB_MN0 {0.42 0.15 1}
+            SB_MN1 {0.42 0.15 1}
+            SB_MP0 {0.42 0.15 1}
+            SB_MP1 {0.42 0.15 1}
+            IQ_MP  {1.00 0.15 1}
+            IQ_MN  {0.65 0.15 1}
         }
     }
 }

@@ -1,0 +1,281 @@
+# ----------------------------------------------------------------------------
+# sdlatch.tcl : store and destroy figures of the self-destroying latch
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] glitch.tcl]
+
+namespace eval sdlatch {
+    # Band of a storage node or output around its rail, as a fraction of
+    # the supply
+    variable band 0.1
+
+    # benches/sdlatch_store.sp (s)
+    variable loaded    45e-9
+    variable holdStart 60e-9
+    variable holdEnd   1.1e-6
+
+    # benches/sdlatch_destroy.sp (s)
+    variable stored    95e-9
+    variable rampStart 100e-9
+    variable limit     200e-9
+    variable runEnd    320e-9
+
+    # Latch, stored value and its columns
+    variable storeLatches {
+        x0  0  v(q0)  v(x0.qn)  v(x0.qbn)
+        x1  1  v(q1)  v(x1.qn)  v(x1.qbn)
+    }
+    variable destroyLatches {
+        x0h  0  v(x0h.qn)  v(x0h.qbn)  i(vp0h)
+        x1h  1  v(x1h.qn)  v(x1h.qbn)  i(vp1h)
+        x0l  0  v(x0l.qn)  v(x0l.qbn)  ""
+        x1l  1  v(x1l.qn)  v(x1l.qbn)  ""
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Store
+# ---------------------------------------------------------------------------
+
+# Figures of a store run folder: store_errors and kept. A latch that did
+# not load its value while transparent, or whose output or either storage
+# node leaves the band of its value at any row of the hold, is an error.
+proc sdlatch::store {folder {notesName ""}} {
+    variable storeLatches
+    variable loaded
+    variable holdStart
+    variable holdEnd
+    if {$notesName ne ""} {
+        upvar 1 $notesName notes
+    }
+    set notes {}
+    set wave [waveform::load [file join $folder store.txt]]
+    foreach {latch value q node bar} $storeLatches {
+        foreach column [list v(sup) $q $node $bar] {
+            waveform::column $wave $column
+        }
+    }
+    Covers $wave $holdEnd
+
+    set errors 0
+    foreach {latch value q node bar} $storeLatches {
+        set expected [list $q $value $node $value $bar [expr {1 - $value}]]
+        set problem [Misses $wave $expected $loaded $loaded]
+        if {$problem eq ""} {
+            set problem [Misses $wave $expected $holdStart $holdEnd]
+        }
+        if {$problem ne ""} {
+            incr errors
+            lappend notes "$latch (holding $value): $problem"
+        }
+    }
+    return [dict create store_errors $errors kept [expr {$errors == 0}]]
+}
+
+# ---------------------------------------------------------------------------
+# Destroy
+# ---------------------------------------------------------------------------
+
+# Figures of a destroy run folder. A latch is destroyed when both storage
+# nodes enter the band around ground and stay there to the end of the run.
+# A latch that does not hold its value before the ramp is a miss, and its
+# time is failed.
+proc sdlatch::destroy {folder {notesName ""}} {
+    variable destroyLatches
+    variable stored
+    variable rampStart
+    variable limit
+    variable runEnd
+    variable band
+    if {$notesName ne ""} {
+        upvar 1 $notesName notes
+    }
+    set notes {}
+    set wave [waveform::load [file join $folder destroy.txt]]
+    foreach {latch value node bar current} $destroyLatches {
+        foreach column [concat v(sup) $node $bar [expr {$current eq "" ? {} : $current}]] {
+            waveform::column $wave $column
+        }
+    }
+    Covers $wave $runEnd
+
+    set misses 0
+    set greatest 0.0
+    set timed 1
+    foreach {latch value node bar current} $destroyLatches {
+        set problem [Misses $wave [list $node $value $bar [expr {1 - $value}]] $stored $stored]
+        if {$problem ne ""} {
+            incr misses
+            set timed 0
+            lappend notes "$latch (holding $value) before the ramp: $problem"
+            continue
+        }
+        set entered [Entered $wave $node $bar $rampStart $runEnd]
+        if {$entered eq ""} {
+            incr misses
+            set timed 0
+            lappend notes "$latch (holding $value): the storage nodes are not both within\
+                [expr {round($band * 100)}]% of ground at the end of the run"
+            continue
+        }
+        set time [expr {$entered - $rampStart}]
+        if {$time > $limit} {
+            incr misses
+            lappend notes "$latch (holding $value): destroyed [format %.1f [expr {$time * 1e9}]] ns\
+                after the ramp's start"
+        }
+        set greatest [expr {max($greatest, $time)}]
+    }
+
+    set figures [dict create destroy_misses $misses destroyed [expr {$misses == 0}]]
+    if {$timed} {
+        dict set figures t_destroy [format %.3f [expr {$greatest * 1e9}]]
+    } else {
+        dict set figures t_destroy failed
+    }
+    foreach {latch value node bar current} $destroyLatches {
+        if {$current ne ""} {
+            # the source runs from the supply into the latch
+            set amperes [waveform::at $wave $current $stored]
+            dict set figures idd_static_$value [format %.4g [expr {$amperes * 1e6}]]
+        }
+    }
+    return $figures
+}
+
+# ---------------------------------------------------------------------------
+# Glitch
+# ---------------------------------------------------------------------------
+
+# Figures of a latch glitch run folder: t_destroy from the start of the
+# drop to the last latch destroyed, failed where a latch did not hold its
+# value before the drop or is not destroyed at the end of the hold, and
+# t_kit_d_q, the kit dlxtn_1's D to Q time at the held supply as in
+# benches/glitch.tcl.
+proc sdlatch::glitch {folder {notesName ""}} {
+    variable destroyLatches
+    variable stored
+    if {$notesName ne ""} {
+        upvar 1 $notesName notes
+    }
+    set notes {}
+    set wave [waveform::load [file join $folder latch_glitch.txt]]
+    foreach {latch value node bar current} $destroyLatches {
+        waveform::column $wave $node
+        waveform::column $wave $bar
+    }
+    waveform::column $wave v(kdq)
+    lassign [glitch::Drop $wave] start level reached end
+
+    set greatest 0.0
+    set timed 1
+    foreach {latch value node bar current} $destroyLatches {
+        set problem [Misses $wave [list $node $value $bar [expr {1 - $value}]] $stored $stored]
+        if {$problem ne ""} {
+            set timed 0
+            lappend notes "$latch (holding $value) before the drop: $problem"
+            continue
+        }
+        set entered [Entered $wave $node $bar $start $end]
+        if {$entered eq ""} {
+            set timed 0
+            lappend notes "$latch (holding $value): not destroyed at the end of the hold"
+            continue
+        }
+        set greatest [expr {max($greatest, $entered - $start)}]
+    }
+    set figures [dict create]
+    if {$timed} {
+        dict set figures t_destroy [format %.3f [expr {$greatest * 1e9}]]
+    } else {
+        dict set figures t_destroy failed
+    }
+    set kit [glitch::Settled $wave v(kdq) $reached $end]
+    if {[string is double -strict $kit]} {
+        dict set figures t_kit_d_q [format %.3f [expr {($kit - $reached) * 1e9}]]
+    } else {
+        lappend notes "t_kit_d_q: v(kdq) $kit"
+        dict set figures t_kit_d_q failed
+    }
+    return $figures
+}
+
+# ---------------------------------------------------------------------------
+# Waveform checks
+# ---------------------------------------------------------------------------
+
+proc sdlatch::Covers {wave end} {
+    set time [waveform::column $wave [dict get $wave scale]]
+    if {[lindex $time 0] > 0 || [lindex $time end] < $end * (1 - 1e-9)} {
+        error "[dict get $wave file] ends at [format %.1f [expr {[lindex $time end] * 1e9}]] ns,\
+            before [format %.1f [expr {$end * 1e9}]] ns"
+    }
+}
+
+# First row from FROM to TO where a column leaves the band of its value
+# (0 or 1), given as column value pairs, or an empty string.
+proc sdlatch::Misses {wave expected from to} {
+    variable band
+    set time [waveform::column $wave [dict get $wave scale]]
+    set supply [waveform::column $wave v(sup)]
+    if {$from == $to} {
+        set points [list $from]
+    } else {
+        set points [lmap t $time {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
+    }
+    foreach t $points {
+        set rail [waveform::at $wave v(sup) $t]
+        foreach {column value} $expected {
+            set level [waveform::at $wave $column $t]
+            set distance [expr {$value ? $rail - $level : $level}]
+            if {$distance > $band * $rail} {
+                return "$column is [format %.3f $level] V at [format %.1f [expr {$t * 1e9}]] ns\
+                    where it should hold $value"
+            }
+        }
+    }
+    return ""
+}
+
+# Time from which both columns stay within the band around ground until
+# END, searched after FROM, interpolated between rows, or an empty string.
+proc sdlatch::Entered {wave first second from end} {
+    variable band
+    set time [waveform::column $wave [dict get $wave scale]]
+    set supply [waveform::column $wave v(sup)]
+    set one [waveform::column $wave $first]
+    set two [waveform::column $wave $second]
+    set entered ""
+    set last ""
+    foreach t $time v $supply a $one b $two {
+        if {$t > $end} {
+            break
+        }
+        set excess [expr {max($a, $b) - $band * $v}]
+        if {$t >= $from} {
+            if {$excess <= 0 && $entered eq ""} {
+                set entered $t
+                if {$last ne "" && [lindex $last 1] > 0} {
+                    lassign $last t0 e0
+                    set entered [expr {$t0 + ($t - $t0) * $e0 / ($e0 - $excess)}]
+                }
+            } elseif {$excess > 0} {
+                set entered ""
+            }
+        }
+        set last [list $t $excess]
+    }
+    if {[lindex $time end] < $end * (1 - 1e-9)} {
+        return ""
+    }
+    return $entered
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "sdlatch.tcl"} {
+    set bench [lindex $argv 0]
+    if {$bench ni {store destroy glitch}} {
+        puts stderr "sdlatch.tcl: give store, destroy or glitch, not '$bench'"
+        exit 1
+    }
+    waveform::post sdlatch.tcl sdlatch::$bench
+}

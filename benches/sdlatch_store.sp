@@ -1,0 +1,44 @@
+* sdlatch_store.sp : self-destroying latch holding 0 and 1 while D toggles
+
+.option method=gear
+
+* ---------------------------------------------------------------------------
+* Supply and inputs
+* ---------------------------------------------------------------------------
+
+* The supply is {vdd} throughout. Both latches load while GATE_N is low,
+* close at 50 ns and hold from 100 ns to 1.1 us while D toggles every
+* 50 ns. benches/sdlatch.tcl reads the same times.
+vsup   sup   0  {vdd}
+
+vclose close 0  pwl(0 0  50n 0  50.1n 1)
+vtoggle toggle 0 pulse(0 1 100n 0.1n 0.1n 49.9n 100n)
+
+b0_d   d0   0  v = v(sup) * v(toggle)
+b1_d   d1   0  v = v(sup) * (1 - v(toggle))
+bgate  gate 0  v = v(sup) * v(close)
+
+* ---------------------------------------------------------------------------
+* Latches
+* ---------------------------------------------------------------------------
+
+x0     d0 gate 0 0 sup sup q0  opshift_hd__sdlxtn_1
+x1     d1 gate 0 0 sup sup q1  opshift_hd__sdlxtn_1
+
+cq0    q0  0  5f
+cq1    q1  0  5f
+
+* ---------------------------------------------------------------------------
+* Hold
+* ---------------------------------------------------------------------------
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+tran 10p 1.1u 0 2n
+wrdata store.txt v(sup) v(q0) v(q1) v(x0.qn) v(x0.qbn) v(x1.qn) v(x1.qbn)
+.endc
+
+.end

@@ -1,0 +1,272 @@
+# ----------------------------------------------------------------------------
+# sdlatch.test : store and destroy figures of the self-destroying latch
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches sdlatch.tcl]
+source [file join $root tcl cdl.tcl]
+set cases [file join $root tests cases]
+set work [file join $root build sdlatch_tests]
+file delete -force $work
+file mkdir $work
+
+proc readText {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc writeText {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Run folder holding a case file as the bench's data file
+proc caseFolder {bench name} {
+    global cases work
+    set folder [file join $work ${bench}_$name]
+    file mkdir $folder
+    file copy -force [file join $cases sdlatch_${bench}_$name.txt] [file join $folder $bench.txt]
+    return $folder
+}
+
+# Runs the post script on a folder as signoff does; gives the exit code,
+# the printed lines and the lines on stderr.
+proc post {bench folder} {
+    global root work env
+    set messages [file join $work stderr.txt]
+    set saved [pwd]
+    cd $root
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec [info nameofexecutable] benches/sdlatch.tcl $bench 2> $messages} output options]
+    unset env(SIGNOFF_DIR)
+    cd $saved
+    set code 0
+    if {$status} {
+        set code [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output "" output
+    }
+    return [list $code [split [string trim $output] \n] [split [string trim [readText $messages]] \n]]
+}
+
+# ---------------------------------------------------------------------------
+# Destroy
+# ---------------------------------------------------------------------------
+
+# Each latch's storage node falls 9 ns after the row where it starts, so
+# the four enter the band 19, 29, 39 and 49 ns after the ramp's start.
+test destroy-order "the slowest latch sets the time, the last in the file" -body {
+    sdlatch::destroy [caseFolder destroy order]
+} -result {destroy_misses 0 destroyed 1 t_destroy 49.000 idd_static_0 108.5 idd_static_1 120}
+
+test destroy-reversed "the slowest latch sets the time, the first in the file" -body {
+    dict get [sdlatch::destroy [caseFolder destroy reversed]] t_destroy
+} -result 49.000
+
+test destroy-edge "199 ns after the ramp's start is in time, 209 ns is a miss" -body {
+    set figures [sdlatch::destroy [caseFolder destroy edge] notes]
+    list [dict get $figures destroy_misses] [dict get $figures destroyed] [dict get $figures t_destroy] $notes
+} -result {1 0 209.000 {{x1l (holding 1): destroyed 209.0 ns after the ramp's start}}}
+
+test destroy-never "a latch whose node stays high is a miss and the time fails" -body {
+    lassign [post destroy [caseFolder destroy never]] code lines messages
+    list $code [lrange $lines 0 2] $messages
+} -result {0 {{destroy_misses = 1} {destroyed = 0} {t_destroy = failed}} {{sdlatch.tcl: x1h (holding 1): the storage nodes are not both within 10% of ground at the end of the run}}}
+
+test destroy-back "a node that leaves the band again is timed from its last entry" -body {
+    dict get [sdlatch::destroy [caseFolder destroy back]] t_destroy
+} -result 141.000
+
+test destroy-unloaded "a latch that does not hold its value before the ramp is a miss" -body {
+    set figures [sdlatch::destroy [caseFolder destroy unloaded] notes]
+    list [dict get $figures destroy_misses] [dict get $figures t_destroy] $notes
+} -result {1 failed {{x1h (holding 1) before the ramp: v(x1h.qn) is 0.500 V at 95.0 ns where it should hold 1}}}
+
+test destroy-missing-column "a missing storage node stops the post" -body {
+    lassign [post destroy [caseFolder destroy nocolumn]] code lines messages
+    list $code $lines [string match "sdlatch.tcl: destroy.txt has no column v(x0l.qbn) *" [lindex $messages 0]]
+} -result {1 {} 1}
+
+test destroy-garbled "a garbled number stops the post" -body {
+    lassign [post destroy [caseFolder destroy garbled]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{sdlatch.tcl: destroy.txt line 8: v(x1h.qbn) value '0..2' is not a number}}}
+
+test destroy-short "a run that ends early stops the post" -body {
+    lassign [post destroy [caseFolder destroy short]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{sdlatch.tcl: destroy.txt ends at 250.0 ns, before 320.0 ns}}}
+
+# ---------------------------------------------------------------------------
+# Store
+# ---------------------------------------------------------------------------
+
+test store-normal "both latches keep their values" -body {
+    sdlatch::store [caseFolder store normal]
+} -result {store_errors 0 kept 1}
+
+test store-edge "a node 0.17 V below its 1.80 V rail is kept, one 0.19 V below is an error" -body {
+    set figures [sdlatch::store [caseFolder store edge] notes]
+    list $figures $notes
+} -result {{store_errors 1 kept 0} {{x1 (holding 1): v(x1.qn) is 1.610 V at 500.0 ns where it should hold 1}}}
+
+test store-unloaded "a latch that does not load while transparent is an error" -body {
+    dict get [sdlatch::store [caseFolder store unloaded]] store_errors
+} -result 1
+
+test store-destroyed "storage nodes at 0 with the output still right are errors" -body {
+    dict get [sdlatch::store [caseFolder store destroyed]] store_errors
+} -result 2
+
+test store-missing-column "a missing storage node stops the post" -body {
+    lassign [post store [caseFolder store nocolumn]] code lines messages
+    list $code $lines [string match "sdlatch.tcl: store.txt has no column v(x1.qbn) *" [lindex $messages 0]]
+} -result {1 {} 1}
+
+test store-garbled "a garbled number stops the post" -body {
+    lassign [post store [caseFolder store garbled]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{sdlatch.tcl: store.txt line 5: v(q1) value '1.8.0' is not a number}}}
+
+test store-short "a run that ends before the hold does stops the post" -body {
+    lassign [post store [caseFolder store short]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{sdlatch.tcl: store.txt ends at 900.0 ns, before 1100.0 ns}}}
+
+test post-no-bench "the post script needs the bench's name" -body {
+    lassign [post nokit [file join $work store_normal]] code lines messages
+    list $code $messages
+} -result {1 {{sdlatch.tcl: give store, destroy or glitch, not 'nokit'}}}
+
+# ---------------------------------------------------------------------------
+# Second routes on the schematic latch
+# ---------------------------------------------------------------------------
+
+# Both decks run on the latch's fresh CDL at tt and 25 C, with ngspice
+# measures added. A latch's time is where the higher of its two storage
+# nodes last falls into the band, because during the ramp the always-off
+# stage can turn before the gating gates and let an opaque latch take D
+# for a few nanoseconds.
+proc latchDeck {folder title body} {
+    global env work
+    file delete -force $folder
+    file mkdir $folder
+    writeText [file join $work latch.cdl] [cdl::netlist opshift_hd__sdlxtn_1]
+    set header [join [list "* $title" \
+        ".lib \"[file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]\" tt" \
+        ".include \"[file join $work latch.cdl]\"" ".temp 25" ".param vdd=1.8"] \n]
+    writeText [file join $folder deck.sp] "$header\n$body"
+    writeText [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+}
+
+proc benchBody {name} {
+    global root
+    return [join [lrange [split [readText [file join $root benches $name]] \n] 1 end] \n]
+}
+
+proc measured {output key} {
+    if {![regexp -line "^$key\\s+=\\s+(\\S+)" $output -> value] || ![string is double -strict $value]} {
+        error "ngspice printed no value for $key"
+    }
+    return $value
+}
+
+set destroyRun [file join $work sim_destroy]
+set storeRun [file join $work sim_store]
+set failed [catch {
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set checks {}
+    set highest {}
+    foreach latch {x0h x1h x0l x1l} {
+        lappend highest "b$latch top_$latch 0 v = max(v($latch.qn), v($latch.qbn))"
+        lappend checks "meas tran t_$latch when v(top_$latch)=v(band) fall=last"
+    }
+    lappend checks "meas tran i_static_0 find i(vp0h) at=95n" "meas tran i_static_1 find i(vp1h) at=95n"
+    latchDeck $destroyRun "destroy bench on the schematic latch" [string map [list \
+        "\n.control" "\nbband band 0 v = 0.1 * v(sup)\n[join $highest \n]\n.control" \
+        "\nwrdata destroy.txt" "\n[join $checks \n]\nwrdata destroy.txt"] [benchBody sdlatch_destroy.sp]]
+    latchDeck $storeRun "store bench on the schematic latch" [string map [list \
+        "\nwrdata store.txt" "\nmeas tran q0_end find v(q0) at=1.1u\nmeas tran q1_end find v(q1) at=1.1u\nwrdata store.txt"] \
+        [benchBody sdlatch_store.sp]]
+    set outputs {}
+    foreach folder [list $destroyRun $storeRun] {
+        set saved [pwd]
+        cd $folder
+        catch {exec ngspice -b deck.sp 2>@1} output
+        cd $saved
+        writeText [file join $folder ngspice.log] $output
+        lappend outputs $output
+    }
+    lassign $outputs destroyOutput storeOutput
+    set destroyed [sdlatch::destroy $destroyRun]
+    set stored [sdlatch::store $storeRun]
+} problem]
+
+proc simulated {} {
+    global failed problem
+    if {$failed} {
+        error "the simulations did not run: $problem"
+    }
+}
+
+test sim-destroy "every latch is destroyed within the limit on the schematic at tt, 25 C" -body {
+    simulated
+    list [dict get $destroyed destroy_misses] [dict get $destroyed destroyed] [expr {[dict get $destroyed t_destroy] < 200}]
+} -result {0 1 1}
+
+test sim-destroy-time "t_destroy against the slowest of four ngspice measures on the same run" -body {
+    simulated
+    set slowest [tcl::mathfunc::max {*}[lmap latch {x0h x1h x0l x1l} {
+        expr {([measured $destroyOutput t_$latch] - 100e-9) * 1e9}
+    }]]
+    set post [dict get $destroyed t_destroy]
+    expr {abs($post - $slowest) <= 0.01 ? 1 : "post $post, meas $slowest"}
+} -result 1
+
+test sim-destroy-current "idd_static_0 and _1 against ngspice measures on the same run" -body {
+    simulated
+    lmap value {0 1} {
+        set meas [expr {[measured $destroyOutput i_static_$value] * 1e6}]
+        set post [dict get $destroyed idd_static_$value]
+        expr {abs($post - $meas) <= 0.001 * abs($meas) ? 1 : "post $post, meas $meas"}
+    }
+} -result {1 1}
+
+# With the stored values swapped, every latch of the same run must fail the
+# check before the ramp.
+test sim-destroy-swapped "the same run read with the stored values swapped gives four misses" -body {
+    simulated
+    set saved $sdlatch::destroyLatches
+    set sdlatch::destroyLatches [lmap {latch value node bar current} $saved {
+        list $latch [expr {1 - $value}] $node $bar $current
+    }]
+    set sdlatch::destroyLatches [concat {*}$sdlatch::destroyLatches]
+    set figures [sdlatch::destroy $destroyRun]
+    set sdlatch::destroyLatches $saved
+    list [dict get $figures destroy_misses] [dict get $figures t_destroy]
+} -result {4 failed}
+
+test sim-store "both latches keep their values at 1.80 V, and Q at the hold's end agrees" -body {
+    simulated
+    list [dict get $stored store_errors] [expr {[measured $storeOutput q0_end] < 0.18}] \
+        [expr {[measured $storeOutput q1_end] > 1.62}]
+} -result {0 1 1}
+
+test sim-store-swapped "the same run read with the stored values swapped gives two errors" -body {
+    simulated
+    set saved $sdlatch::storeLatches
+    set sdlatch::storeLatches [concat {*}[lmap {latch value q node bar} $saved {
+        list $latch [expr {1 - $value}] $q $node $bar
+    }]]
+    set figures [sdlatch::store $storeRun]
+    set sdlatch::storeLatches $saved
+    dict get $figures store_errors
+} -result 2
+
+cleanupTests
