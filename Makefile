@@ -132,6 +132,7 @@ views:
 signoff:
 	signoff run $(CONFIG)
 	signoff run signoff/nornand.toml
+	signoff run signoff/sdlatch.toml
 
 datasheets: calibrate
 	tclsh tcl/datasheet.tcl --out build/views/datasheets $(DRAWN)

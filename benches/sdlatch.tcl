@@ -10,15 +10,18 @@ namespace eval sdlatch {
     variable band 0.1
 
     # benches/sdlatch_store.sp (s)
-    variable loaded    45e-9
-    variable holdStart 60e-9
-    variable holdEnd   1.1e-6
+    variable loaded    8e-9
+    variable holdStart 30e-9
+    variable holdEnd   1.03e-6
 
     # benches/sdlatch_destroy.sp (s)
-    variable stored    95e-9
-    variable rampStart 100e-9
+    variable stored    28e-9
+    variable rampStart 30e-9
     variable limit     200e-9
-    variable runEnd    320e-9
+    variable runEnd    250e-9
+
+    # benches/sdlatch_glitch.sp: values checked just before the drop (s)
+    variable beforeDrop 95e-9
 
     # Latch, stored value and its columns
     variable storeLatches {
@@ -37,9 +40,12 @@ namespace eval sdlatch {
 # Store
 # ---------------------------------------------------------------------------
 
-# Figures of a store run folder: store_errors and kept. A latch that did
-# not load its value while transparent, or whose output or either storage
-# node leaves the band of its value at any row of the hold, is an error.
+# Figures of a store run folder: store_errors, kept and store_margin. A
+# latch that did not load its value while transparent, or whose output or
+# either storage node leaves the band of its value at any row of the hold,
+# is an error. store_margin is the least distance (V) of any of them from
+# the edge of its band over the load and the hold, negative where one is
+# outside.
 proc sdlatch::store {folder {notesName ""}} {
     variable storeLatches
     variable loaded
@@ -58,6 +64,7 @@ proc sdlatch::store {folder {notesName ""}} {
     Covers $wave $holdEnd
 
     set errors 0
+    set margin ""
     foreach {latch value q node bar} $storeLatches {
         set expected [list $q $value $node $value $bar [expr {1 - $value}]]
         set problem [Misses $wave $expected $loaded $loaded]
@@ -68,8 +75,14 @@ proc sdlatch::store {folder {notesName ""}} {
             incr errors
             lappend notes "$latch (holding $value): $problem"
         }
+        foreach {from to} [list $loaded $loaded $holdStart $holdEnd] {
+            set least [Margin $wave $expected $from $to]
+            if {$margin eq "" || $least < $margin} {
+                set margin $least
+            }
+        }
     }
-    return [dict create store_errors $errors kept [expr {$errors == 0}]]
+    return [dict create store_errors $errors kept [expr {$errors == 0}] store_margin [format %.4f $margin]]
 }
 
 # ---------------------------------------------------------------------------
@@ -154,7 +167,7 @@ proc sdlatch::destroy {folder {notesName ""}} {
 # benches/glitch.tcl.
 proc sdlatch::glitch {folder {notesName ""}} {
     variable destroyLatches
-    variable stored
+    variable beforeDrop
     if {$notesName ne ""} {
         upvar 1 $notesName notes
     }
@@ -170,7 +183,7 @@ proc sdlatch::glitch {folder {notesName ""}} {
     set greatest 0.0
     set timed 1
     foreach {latch value node bar current} $destroyLatches {
-        set problem [Misses $wave [list $node $value $bar [expr {1 - $value}]] $stored $stored]
+        set problem [Misses $wave [list $node $value $bar [expr {1 - $value}]] $beforeDrop $beforeDrop]
         if {$problem ne ""} {
             set timed 0
             lappend notes "$latch (holding $value) before the drop: $problem"
@@ -212,29 +225,67 @@ proc sdlatch::Covers {wave end} {
     }
 }
 
-# First row from FROM to TO where a column leaves the band of its value
-# (0 or 1), given as column value pairs, or an empty string.
-proc sdlatch::Misses {wave expected from to} {
-    variable band
+# Points of the check from FROM to TO, each {time rail levels} with the
+# levels of the columns in order: the rows between them, or the one point
+# FROM, interpolated, where the two are equal.
+proc sdlatch::Points {wave columns from to} {
+    if {$from == $to} {
+        return [list [list $from [waveform::at $wave v(sup) $from] \
+            [lmap column $columns {waveform::at $wave $column $from}]]]
+    }
     set time [waveform::column $wave [dict get $wave scale]]
     set supply [waveform::column $wave v(sup)]
-    if {$from == $to} {
-        set points [list $from]
-    } else {
-        set points [lmap t $time {expr {$t >= $from && $t <= $to ? $t : [continue]}}]
+    set values [lmap column $columns {waveform::column $wave $column}]
+    set points {}
+    set index 0
+    foreach t $time rail $supply {
+        if {$t >= $from && $t <= $to} {
+            lappend points [list $t $rail [lmap column $values {lindex $column $index}]]
+        }
+        incr index
     }
-    foreach t $points {
-        set rail [waveform::at $wave v(sup) $t]
-        foreach {column value} $expected {
-            set level [waveform::at $wave $column $t]
-            set distance [expr {$value ? $rail - $level : $level}]
-            if {$distance > $band * $rail} {
+    return $points
+}
+
+# Distance (V) of a level from the edge of the band of VALUE (0 or 1) on
+# a rail, negative outside the band
+proc sdlatch::Inside {level value rail} {
+    variable band
+    set distance [expr {$value ? $rail - $level : $level}]
+    return [expr {$band * $rail - $distance}]
+}
+
+# First point from FROM to TO where a column leaves the band of its value,
+# given as column value pairs, or an empty string.
+proc sdlatch::Misses {wave expected from to} {
+    set columns [dict keys $expected]
+    foreach point [Points $wave $columns $from $to] {
+        lassign $point t rail levels
+        foreach {column value} $expected level $levels {
+            if {[Inside $level $value $rail] < 0} {
                 return "$column is [format %.3f $level] V at [format %.1f [expr {$t * 1e9}]] ns\
                     where it should hold $value"
             }
         }
     }
     return ""
+}
+
+# Least distance (V) from FROM to TO of the columns, given as column value
+# pairs, from the edge of the band of their values; negative outside.
+proc sdlatch::Margin {wave expected from to} {
+    set columns [dict keys $expected]
+    set least ""
+    foreach point [Points $wave $columns $from $to] {
+        lassign $point t rail levels
+        foreach {column value} $expected level $levels {
+            set margin [Inside $level $value $rail]
+            if {$least eq "" || $margin < $least} {
+                set least $margin
+            }
+        }
+    }
+    return $least
 }
 
 # Time from which both columns stay within the band around ground until

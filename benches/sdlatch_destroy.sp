@@ -6,14 +6,14 @@
 * Supply and inputs
 * ---------------------------------------------------------------------------
 
-* Each latch is loaded while GATE_N is low, the opaque ones close at 40 ns
-* and see D toggle at 60 ns, and the supply falls from 1.80 V to 0.90 V
-* from 100 ns to 110 ns. benches/sdlatch.tcl reads the same times.
-vsup   sup   0  pwl(0 1.8  100n 1.8  110n 0.9  320n 0.9)
+* Each latch is loaded while GATE_N is low, the opaque ones close at 10 ns
+* and see D toggle at 20 ns, and the supply falls from 1.80 V to 0.90 V
+* from 30 ns to 40 ns. benches/sdlatch.tcl reads the same times.
+vsup   sup   0  pwl(0 1.8  30n 1.8  40n 0.9  250n 0.9)
 
 * unit steps that scale with the supply
-vclose close 0  pwl(0 0  40n 0  40.1n 1)
-vflip  flip  0  pwl(0 0  60n 0  60.1n 1)
+vclose close 0  pwl(0 0  10n 0  10.1n 1)
+vflip  flip  0  pwl(0 0  20n 0  20.1n 1)
 
 b0h_d  d0h  0  v = v(sup) * v(flip)
 b1h_d  d1h  0  v = v(sup) * (1 - v(flip))
@@ -51,7 +51,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 10p 320n 0 2n
+tran 10p 250n 0 5n
 wrdata destroy.txt v(sup) v(x0h.qn) v(x0h.qbn) v(x1h.qn) v(x1h.qbn) v(x0l.qn) v(x0l.qbn) v(x1l.qn) v(x1l.qbn) i(vp0h) i(vp1h)
 .endc
 

@@ -18,8 +18,8 @@ vsup   sup   0  pwl(0 1.8  100n 1.8  {100n+drop} {level}  {2.1u+drop} {level})
 
 * The latches load as in benches/sdlatch_destroy.sp. The kit latch's D rises
 * once the supply has settled, as in benches/glitch.sp.
-vclose close 0  pwl(0 0  40n 0  40.1n 1)
-vflip  flip  0  pwl(0 0  60n 0  60.1n 1)
+vclose close 0  pwl(0 0  10n 0  10.1n 1)
+vflip  flip  0  pwl(0 0  20n 0  20.1n 1)
 vstep  step  0  pwl(0 0  {100n+drop} 0  {100.1n+drop} 1)
 
 b0h_d  d0h  0  v = v(sup) * v(flip)

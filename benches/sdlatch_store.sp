@@ -7,12 +7,12 @@
 * ---------------------------------------------------------------------------
 
 * The supply is {vdd} throughout. Both latches load while GATE_N is low,
-* close at 50 ns and hold from 100 ns to 1.1 us while D toggles every
+* close at 10 ns and hold from 30 ns to 1.03 us while D toggles every
 * 50 ns. benches/sdlatch.tcl reads the same times.
 vsup   sup   0  {vdd}
 
-vclose close 0  pwl(0 0  50n 0  50.1n 1)
-vtoggle toggle 0 pulse(0 1 100n 0.1n 0.1n 49.9n 100n)
+vclose close 0  pwl(0 0  10n 0  10.1n 1)
+vtoggle toggle 0 pulse(0 1 20n 0.1n 0.1n 49.9n 100n)
 
 b0_d   d0   0  v = v(sup) * v(toggle)
 b1_d   d1   0  v = v(sup) * (1 - v(toggle))
@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 10p 1.1u 0 2n
+tran 10p 1.03u 0 2n
 wrdata store.txt v(sup) v(q0) v(q1) v(x0.qn) v(x0.qbn) v(x1.qn) v(x1.qbn)
 .endc
 

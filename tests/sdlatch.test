@@ -84,7 +84,7 @@ test destroy-back "a node that leaves the band again is timed from its last entr
 test destroy-unloaded "a latch that does not hold its value before the ramp is a miss" -body {
     set figures [sdlatch::destroy [caseFolder destroy unloaded] notes]
     list [dict get $figures destroy_misses] [dict get $figures t_destroy] $notes
-} -result {1 failed {{x1h (holding 1) before the ramp: v(x1h.qn) is 0.500 V at 95.0 ns where it should hold 1}}}
+} -result {1 failed {{x1h (holding 1) before the ramp: v(x1h.qn) is 0.500 V at 28.0 ns where it should hold 1}}}
 
 test destroy-missing-column "a missing storage node stops the post" -body {
     lassign [post destroy [caseFolder destroy nocolumn]] code lines messages
@@ -94,12 +94,12 @@ test destroy-missing-column "a missing storage node stops the post" -body {
 test destroy-garbled "a garbled number stops the post" -body {
     lassign [post destroy [caseFolder destroy garbled]] code lines messages
     list $code $lines $messages
-} -result {1 {} {{sdlatch.tcl: destroy.txt line 8: v(x1h.qbn) value '0..2' is not a number}}}
+} -result {1 {} {{sdlatch.tcl: destroy.txt line 9: v(x1h.qbn) value '0..2' is not a number}}}
 
 test destroy-short "a run that ends early stops the post" -body {
     lassign [post destroy [caseFolder destroy short]] code lines messages
     list $code $lines $messages
-} -result {1 {} {{sdlatch.tcl: destroy.txt ends at 250.0 ns, before 320.0 ns}}}
+} -result {1 {} {{sdlatch.tcl: destroy.txt ends at 200.0 ns, before 250.0 ns}}}
 
 # ---------------------------------------------------------------------------
 # Store
@@ -107,16 +107,17 @@ test destroy-short "a run that ends early stops the post" -body {
 
 test store-normal "both latches keep their values" -body {
     sdlatch::store [caseFolder store normal]
-} -result {store_errors 0 kept 1}
+} -result {store_errors 0 kept 1 store_margin 0.1800}
 
 test store-edge "a node 0.17 V below its 1.80 V rail is kept, one 0.19 V below is an error" -body {
     set figures [sdlatch::store [caseFolder store edge] notes]
     list $figures $notes
-} -result {{store_errors 1 kept 0} {{x1 (holding 1): v(x1.qn) is 1.610 V at 500.0 ns where it should hold 1}}}
+} -result {{store_errors 1 kept 0 store_margin -0.0100} {{x1 (holding 1): v(x1.qn) is 1.610 V at 500.0 ns where it should hold 1}}}
 
-test store-unloaded "a latch that does not load while transparent is an error" -body {
-    dict get [sdlatch::store [caseFolder store unloaded]] store_errors
-} -result 1
+test store-unloaded "a latch that does not load while transparent is an error, and sets the margin from the first latch" -body {
+    set figures [sdlatch::store [caseFolder store unloaded]]
+    list [dict get $figures store_errors] [dict get $figures store_margin]
+} -result {1 -1.6200}
 
 test store-destroyed "storage nodes at 0 with the output still right are errors" -body {
     dict get [sdlatch::store [caseFolder store destroyed]] store_errors
@@ -135,7 +136,7 @@ test store-garbled "a garbled number stops the post" -body {
 test store-short "a run that ends before the hold does stops the post" -body {
     lassign [post store [caseFolder store short]] code lines messages
     list $code $lines $messages
-} -result {1 {} {{sdlatch.tcl: store.txt ends at 900.0 ns, before 1100.0 ns}}}
+} -result {1 {} {{sdlatch.tcl: store.txt ends at 900.0 ns, before 1030.0 ns}}}
 
 test post-no-bench "the post script needs the bench's name" -body {
     lassign [post nokit [file join $work store_normal]] code lines messages
@@ -187,12 +188,12 @@ set failed [catch {
         lappend highest "b$latch top_$latch 0 v = max(v($latch.qn), v($latch.qbn))"
         lappend checks "meas tran t_$latch when v(top_$latch)=v(band) fall=last"
     }
-    lappend checks "meas tran i_static_0 find i(vp0h) at=95n" "meas tran i_static_1 find i(vp1h) at=95n"
+    lappend checks "meas tran i_static_0 find i(vp0h) at=28n" "meas tran i_static_1 find i(vp1h) at=28n"
     latchDeck $destroyRun "destroy bench on the schematic latch" [string map [list \
         "\n.control" "\nbband band 0 v = 0.1 * v(sup)\n[join $highest \n]\n.control" \
         "\nwrdata destroy.txt" "\n[join $checks \n]\nwrdata destroy.txt"] [benchBody sdlatch_destroy.sp]]
     latchDeck $storeRun "store bench on the schematic latch" [string map [list \
-        "\nwrdata store.txt" "\nmeas tran q0_end find v(q0) at=1.1u\nmeas tran q1_end find v(q1) at=1.1u\nwrdata store.txt"] \
+        "\nwrdata store.txt" "\nmeas tran q0_end find v(q0) at=1.03u\nmeas tran q1_end find v(q1) at=1.03u\nwrdata store.txt"] \
         [benchBody sdlatch_store.sp]]
     set outputs {}
     foreach folder [list $destroyRun $storeRun] {
@@ -223,7 +224,7 @@ test sim-destroy "every latch is destroyed within the limit on the schematic at 
 test sim-destroy-time "t_destroy against the slowest of four ngspice measures on the same run" -body {
     simulated
     set slowest [tcl::mathfunc::max {*}[lmap latch {x0h x1h x0l x1l} {
-        expr {([measured $destroyOutput t_$latch] - 100e-9) * 1e9}
+        expr {([measured $destroyOutput t_$latch] - 30e-9) * 1e9}
     }]]
     set post [dict get $destroyed t_destroy]
     expr {abs($post - $slowest) <= 0.01 ? 1 : "post $post, meas $slowest"}
