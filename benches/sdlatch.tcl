@@ -28,6 +28,9 @@ namespace eval sdlatch {
         x0  0  v(q0)  v(x0.qn)  v(x0.qbn)
         x1  1  v(q1)  v(x1.qn)  v(x1.qbn)
     }
+
+    # X of each latch's always-off gate, which fights while GATE_N is high
+    variable fights {v(x0.ao_x) v(x1.ao_x)}
     variable destroyLatches {
         x0h  0  v(x0h.qn)  v(x0h.qbn)  i(vp0h)
         x1h  1  v(x1h.qn)  v(x1h.qbn)  i(vp1h)
@@ -40,14 +43,17 @@ namespace eval sdlatch {
 # Store
 # ---------------------------------------------------------------------------
 
-# Figures of a store run folder: store_errors, kept and store_margin. A
-# latch that did not load its value while transparent, or whose output or
-# either storage node leaves the band of its value at any row of the hold,
-# is an error. store_margin is the least distance (V) of any of them from
-# the edge of its band over the load and the hold, negative where one is
-# outside.
+# Figures of a store run folder: store_errors, kept, store_margin and
+# ao_x_high. A latch that did not load its value while transparent, or
+# whose output or either storage node leaves the band of its value at any
+# row of the hold, is an error. store_margin is the least distance (V) of
+# any of them from the edge of its band over the load and the hold,
+# negative where one is outside. ao_x_high is the highest level (V) of X of
+# either always-off gate over the hold, the ratioed low level that keeps
+# the latch opaque.
 proc sdlatch::store {folder {notesName ""}} {
     variable storeLatches
+    variable fights
     variable loaded
     variable holdStart
     variable holdEnd
@@ -60,6 +66,9 @@ proc sdlatch::store {folder {notesName ""}} {
         foreach column [list v(sup) $q $node $bar] {
             waveform::column $wave $column
         }
+    }
+    foreach column $fights {
+        waveform::column $wave $column
     }
     Covers $wave $holdEnd
 
@@ -82,7 +91,16 @@ proc sdlatch::store {folder {notesName ""}} {
             }
         }
     }
-    return [dict create store_errors $errors kept [expr {$errors == 0}] store_margin [format %.4f $margin]]
+    set highest ""
+    foreach point [Points $wave $fights $holdStart $holdEnd] {
+        foreach level [lindex $point 2] {
+            if {$highest eq "" || $level > $highest} {
+                set highest $level
+            }
+        }
+    }
+    return [dict create store_errors $errors kept [expr {$errors == 0}] store_margin [format %.4f $margin] \
+        ao_x_high [format %.4f $highest]]
 }
 
 # ---------------------------------------------------------------------------

@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 
 tran 10p 1.03u 0 2n
-wrdata store.txt v(sup) v(q0) v(q1) v(x0.qn) v(x0.qbn) v(x1.qn) v(x1.qbn)
+wrdata store.txt v(sup) v(q0) v(q1) v(x0.qn) v(x0.qbn) v(x1.qn) v(x1.qbn) v(x0.ao_x) v(x1.ao_x)
 .endc
 
 .end

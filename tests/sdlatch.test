@@ -107,12 +107,12 @@ test destroy-short "a run that ends early stops the post" -body {
 
 test store-normal "both latches keep their values" -body {
     sdlatch::store [caseFolder store normal]
-} -result {store_errors 0 kept 1 store_margin 0.1800}
+} -result {store_errors 0 kept 1 store_margin 0.1800 ao_x_high 0.1400}
 
-test store-edge "a node 0.17 V below its 1.80 V rail is kept, one 0.19 V below is an error" -body {
+test store-edge "a node 0.17 V below its 1.80 V rail is kept, one 0.19 V below is an error; the first latch's X is the higher" -body {
     set figures [sdlatch::store [caseFolder store edge] notes]
     list $figures $notes
-} -result {{store_errors 1 kept 0 store_margin -0.0100} {{x1 (holding 1): v(x1.qn) is 1.610 V at 500.0 ns where it should hold 1}}}
+} -result {{store_errors 1 kept 0 store_margin -0.0100 ao_x_high 0.1500} {{x1 (holding 1): v(x1.qn) is 1.610 V at 500.0 ns where it should hold 1}}}
 
 test store-unloaded "a latch that does not load while transparent is an error, and sets the margin from the first latch" -body {
     set figures [sdlatch::store [caseFolder store unloaded]]
