@@ -32,6 +32,10 @@ namespace eval latchstudy {
         shared_svt  {shared svt}
     }
     variable gates {AO GS GR}
+
+    # With --resume a run whose folder already holds results is not run
+    # again.
+    variable resume 0
 }
 
 # ---------------------------------------------------------------------------
@@ -102,6 +106,10 @@ proc latchstudy::sites {changes} {
 proc latchstudy::sim {bench folder cdl arguments} {
     variable root
     variable config
+    variable resume
+    if {$resume && [llength [glob -nocomplain [file join $root $folder spec $bench * post.log]]]} {
+        return ""
+    }
     set saved [pwd]
     cd $root
     set failed [catch {exec signoff sim $config $bench --schematic -D cdl=$cdl --out $folder \
@@ -234,6 +242,68 @@ proc latchstudy::candidate {name changes} {
     return $found
 }
 
+# The accepted candidate: of those that met every binding row at the
+# nominal points and were destroyed and stored in at least 99% of the
+# samples at every point, the fewest sites, then the least static current.
+proc latchstudy::accepted {results} {
+    variable destroyPoints
+    set best ""
+    dict for {name found} $results {
+        if {[dict get $found nominal destroy greatest] != 0 || [dict get $found nominal store greatest] != 0
+                || [dict get $found nominal response greatest] eq ""
+                || [dict get $found nominal response greatest] > 200} {
+            continue
+        }
+        set good 1
+        foreach point $destroyPoints {
+            set yield [dict get $found yield $point]
+            if {[dict get $yield ones] < 0.99 * [dict get $yield count]} {
+                set good 0
+            }
+        }
+        set store [dict get $found store]
+        if {!$good || [dict get $store ones] < 0.99 * [dict get $store count]} {
+            continue
+        }
+        set key [list [dict get $found sites] [dict get $found nominal current greatest]]
+        if {$best eq "" || [lindex $key 0] < [lindex $best 1 0]
+                || ([lindex $key 0] == [lindex $best 1 0] && [lindex $key 1] < [lindex $best 1 1])} {
+            set best [list $name $key]
+        }
+    }
+    if {$best eq ""} {
+        error "no candidate met every row"
+    }
+    return [lindex $best 0]
+}
+
+# Glitch cases of the accepted candidate: the nine binding points, and
+# the 1 ns drops over the samples at the glitch point.
+proc latchstudy::glitches {name} {
+    variable root
+    variable out
+    variable corners
+    variable temps
+    variable samples
+    variable glitchPoint
+    set folder [file join $out $name]
+    set found [dict create]
+    foreach corner $corners {
+        puts "latch study: $name, glitch cases at $corner"
+        set target $folder/glitch_$corner
+        sim glitch $target $folder/cdl [list --samples 0 --corner $corner --at temp=[join $temps ,] \
+            --at level=0.9,0.8 --at drop=1n,10n,100n,1u]
+        dict set found nominal $corner [collect [file join $root $target] glitch]
+    }
+    lassign $glitchPoint corner temp
+    puts "latch study: $name, $samples samples of the 1 ns drops at $corner, $temp C"
+    set target $folder/glitch_samples
+    sim glitch $target $folder/cdl [list --samples $samples --corner $corner --at temp=$temp \
+        --at level=0.9,0.8 --at drop=1n]
+    dict set found samples [collect [file join $root $target] glitch 1]
+    return $found
+}
+
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
@@ -249,7 +319,66 @@ proc latchstudy::shown {value} {
     return [format %.1f $value]
 }
 
-proc latchstudy::report {commit results} {
+proc latchstudy::glitchTables {name found} {
+    variable corners
+    variable temps
+    variable samples
+    variable glitchPoint
+    set text "[rst::title "Glitch cases of $name" -]\n"
+    append text "Time from the start of the drop to the last of the four latches destroyed (ns) at\
+        the binding points, nominal schematic, and the kit dlxtn_1's D to Q time at the held\
+        supply. None marks a case not settled within the 2 us hold.\n\n"
+    set rows {}
+    foreach corner $corners {
+        set runs [dict get $found nominal $corner]
+        foreach temp $temps {
+            foreach level {0.9 0.8} {
+                set cells [list "$corner, $temp C" [format %.2f $level]]
+                foreach drop {1n 10n 100n 1u} {
+                    set figures [dict get $runs ${corner}_drop_${drop}_level_${level}_temp_$temp.0]
+                    lappend cells [shownFigure [dict get $figures t_destroy]]
+                }
+                lappend cells [shownFigure [dict get [dict get $runs ${corner}_drop_1n_level_${level}_temp_$temp.0] t_kit_d_q]]
+                lappend rows $cells
+            }
+        }
+    }
+    append text [rst::table "12 8 11 11 11 11 14" {Point "Level (V)" "1 ns" "10 ns" "100 ns" "1 us" \
+        "dlxtn_1 D to Q"} $rows]\n
+    lassign $glitchPoint corner temp
+    append text "Over $samples samples at $corner, $temp C after a 1 ns drop: the samples whose four\
+        latches were destroyed within the hold, the greatest time, and the kit latch's range and\
+        the samples in which it did not settle.\n\n"
+    set rows {}
+    foreach level {0.9 0.8} {
+        set mine [dict filter [dict get $found samples] key *_level_${level}_*]
+        set destroyed [summary $mine t_destroy]
+        set kit [summary $mine t_kit_d_q]
+        set least ""
+        dict for {key figures} $mine {
+            set value [dict get $figures t_kit_d_q]
+            if {$value ne "failed" && ($least eq "" || $value < $least)} {
+                set least $value
+            }
+        }
+        lappend rows [list [format %.2f $level] \
+            "[expr {[dict get $destroyed count] - [dict get $destroyed failed]}] of [dict get $destroyed count]" \
+            [shown [dict get $destroyed greatest]] "[shown $least] to [shown [dict get $kit greatest]]" \
+            [dict get $kit failed]]
+    }
+    append text [rst::table "12 18 18 22 16" {"Level (V)" "Destroyed" "Greatest (ns)" "dlxtn_1 (ns)" \
+        "dlxtn_1 unsettled"} $rows]
+    return $text
+}
+
+proc latchstudy::shownFigure {value} {
+    if {$value eq "failed"} {
+        return none
+    }
+    return [format %.1f $value]
+}
+
+proc latchstudy::report {commit results accepted glitches} {
     variable samples
     variable destroyPoints
     variable candidates
@@ -305,7 +434,9 @@ proc latchstudy::report {commit results} {
         }
     }
     append text [rst::table "18 8 11 11 11 11 14" {Candidate "Level (V)" "1 ns" "10 ns" "100 ns" "1 us" \
-        "dlxtn_1 D to Q"} $rows]
+        "dlxtn_1 D to Q"} $rows]\n
+    append text "The accepted candidate is $accepted.\n\n"
+    append text [glitchTables $accepted $glitches]
     return $text
 }
 
@@ -321,7 +452,9 @@ proc latchstudy::main {target} {
     foreach {name changes} $candidates {
         dict set results $name [candidate $name $changes]
     }
-    set text [report $commit $results]
+    set accepted [accepted $results]
+    set glitches [glitches $accepted]
+    set text [report $commit $results $accepted $glitches]
     set handle [open $target w]
     puts -nonewline $handle $text
     close $handle
@@ -329,7 +462,8 @@ proc latchstudy::main {target} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "sdlatch_study.tcl"} {
-    if {[catch {latchstudy::main [lindex $argv 0]} message]} {
+    set latchstudy::resume [expr {[lindex $argv 0] eq "--resume"}]
+    if {[catch {latchstudy::main [lindex $argv end]} message]} {
         puts stderr "sdlatch_study.tcl: $message"
         exit 1
     }

@@ -690,3 +690,54 @@ eb16528 (doc/nornand_glitch.rst), on the extracted cells.
        row keeps its full-level condition
      - the glitch bench; the latch's destroy and destroy_yield rows, pending
        as ``plan:bench:sdlxtn``
+
+9 Findings of the latch study
+=============================
+
+The findings below concern the self-destroying latch of architecture
+section 12, finding R24 of the plan's review and the study's own. The
+figures come from ``signoff run signoff/sdlatch.toml`` and ``make
+sdlatch_study`` on the schematic (doc/sdlatch_study.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Cover
+   * - R24 a latch that keeps its value, and a yield that its gates cannot
+       give
+     - a storage pair of polymorphic gates would hold its value below V_B,
+       and three gates each at the gate's own 0.99 leave the latch near
+       0.97
+     - the storage pair is two plain NOR gates, and the latch's rows judge
+       the latch itself: destroy_yield at tt 25 C, ss -40 C and ff -40 C
+       over 100 samples in CI, and 300 samples a point in the study. The
+       gates are copies of opshift_hd__nornand2_1, which kept both modes
+       in every one of 300 extracted samples at tt 25 C, ss -40 C and
+       ff -40 C (doc/nornand_spread.rst)
+     - rows destroy_yield_*; pending ``sdlatch:spec:destroy_yield_*``
+       until the layout exists, and ``plan:study:sdlxtn_review`` for the
+       3,000-sample run
+   * - Transparent while the supply falls
+     - during the 10 ns ramp the always-off stage turns NAND before the
+       gating gates, and an opaque latch follows D until they turn too. In
+       the simulation of tests/sdlatch.test (schematic, tt 25 C) the
+       latch holding 0 has its node QN above half the supply from 4.2 ns
+       to 5.9 ns after the ramp's start, from 1.42 V down, before both
+       nodes fall to 0. A supply held between the always-off stage's V_B
+       and the gating gates' would leave an opaque latch transparent
+       rather than destroyed
+     - none needed for the destroy rows; the study reports it
+     - tests/sdlatch.test (sim-destroy-time), doc/sdlatch_study.rst
+   * - Static current of three ratioed gates
+     - with GATE_N high the always-off gate and one of the gating gates
+       each hold a NOR fight, so the latch draws 108.5 uA to 242.5 uA at
+       1.80 V over the binding points, against the 2 uA stretch row and
+       the kit dlxtn_1's leakage
+     - none yet; a gate whose NOR mode holds no fight is outside this
+       architecture
+     - stretch rows leakage_static_0 and _1; pending
+       ``plan:stretch:sdlxtn_leakage``

@@ -104,6 +104,21 @@ writes doc/nornand_spread.rst; the committed copy comes from its run on
 the tree of 26ed115. The benches in benches/ print the figures that
 signoff/nornand.limits.toml names, with post-processing in Tcl.
 
+The self-destroying latch opshift_hd__sdlxtn_1 exists so far as a
+schematic (cells/sdlxtn/sdlxtn.spice and its size row). An always-off
+stage, a polymorphic gate with one input tied low followed by an
+inverter, gives the internal gate signal: GATE_N above V_B and 0 below
+it. Two polymorphic gating gates, fed by D, its complement and that
+signal, set and reset a cross-coupled pair of plain NOR gates, whose
+complement node drives Q through an inverter. Below V_B the gating gates
+turn NAND and assert set and reset together, which drives both storage
+nodes to 0 whatever GATE_N does. `signoff run signoff/sdlatch.toml` holds
+the schematic to the latch's rows with the benches sdlatch_store.sp and
+sdlatch_destroy.sp (post-processing in benches/sdlatch.tcl), and `make
+sdlatch_study` compares sizings of it and writes the tables of
+doc/sdlatch_study.rst. The layout, the Liberty latch arcs and the block
+spare are not built yet.
+
 The cells of the plan that are not built yet stand in `signoff/pending`
 under `plan:` keys.
 
@@ -180,7 +195,8 @@ The test command is:
 `make study` reruns the sizing study of the polymorphic gate, `make
 spread` its 300-sample mismatch runs and `make glitch` the supply drops
 of doc/nornand_glitch.rst, which take about 45 minutes on eight cores.
-None of them is part of CI, and the study
+`make sdlatch_study` runs the latch's sizing study. None of them is part
+of CI, and the study
 needs matplotlib for its plots. The study writes each stage under
 build/study/, and `tclsh benches/study.tcl --saved "draw FILE refine FILE
 spreads FILE"` reads those stages back instead of running them again.
@@ -200,7 +216,7 @@ The folders of the repository are listed below.
 | cells/ | size table, and one folder for each family with its schematic template and layout recipe |
 | tcl/ | row template and device procs, CDL, Verilog, Liberty and datasheet writers |
 | char/ | characteriser and kit calibration |
-| benches/ | specification benches of the polymorphic gate, their post-processing and the sizing study |
+| benches/ | specification benches of the polymorphic gate and the latch, their post-processing and the sizing studies |
 | block/ | the routed adder block: RTL, constraints, flow set-up, spare-cell and report scripts |
 | signoff/ | sign-off configuration, locked limits copies, pending list |
 | cdl/, lef/, lib/, verilog/ | committed views, each generated |
