@@ -446,8 +446,27 @@ proc latchstudy::report {commit results accepted glitches} {
 
 proc latchstudy::main {target} {
     variable root
+    variable out
+    variable resume
     variable candidates
     set commit [string trim [exec git -C $root describe --always --dirty]]
+
+    # The first commit whose runs are read stands in commit.txt; a resumed
+    # run keeps it and names its own beside it.
+    set stamp [file join $root $out commit.txt]
+    if {$resume && [file readable $stamp]} {
+        set handle [open $stamp]
+        set first [string trim [read $handle]]
+        close $handle
+        if {$first ne $commit} {
+            set commit "$first, resumed on $commit"
+        }
+    } else {
+        file mkdir [file dirname $stamp]
+        set handle [open $stamp w]
+        puts $handle $commit
+        close $handle
+    }
     set results [dict create]
     foreach {name changes} $candidates {
         dict set results $name [candidate $name $changes]

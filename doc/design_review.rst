@@ -735,9 +735,17 @@ sdlatch_study`` on the schematic (doc/sdlatch_study.rst).
    * - Static current of three ratioed gates
      - with GATE_N high the always-off gate and one of the gating gates
        each hold a NOR fight, so the latch draws 108.5 uA to 242.5 uA at
-       1.80 V over the binding points, against the 2 uA stretch row and
-       the kit dlxtn_1's leakage
+       1.80 V over the binding points, against the 2 uA stretch row; the
+       kit's Liberty gives dlxtn_1 0.0081 nW of leakage at tt, 25 C and
+       1.80 V, about 4.5 pA
      - none yet; a gate whose NOR mode holds no fight is outside this
        architecture
      - stretch rows leakage_static_0 and _1; pending
        ``plan:stretch:sdlxtn_leakage``
+   * - One generator for three gates
+     - with the gating gates taking G from the always-off gate's NM3, CG and
+       PM4, 86 of 300 samples at ss -40 C were destroyed within 200 ns,
+       and two of the nine nominal points missed
+     - each polymorphic gate keeps its own generator (the accepted
+       separate candidate), at 13 sites of the finger model and 32 uA more
+     - ``make sdlatch_study`` (doc/sdlatch_study.rst, section 4)

@@ -95,3 +95,185 @@ both benches on the schematic at tt 25 C: t_destroy against ngspice
 measures of the same run, the static currents against measures, and the
 same runs read with the stored values swapped, which must give a miss or
 an error for every latch.
+
+3 Candidates
+============
+
+The study starts from the repaired nornand2_1 sizing, copied into each
+of the three polymorphic gates, and weighs the two choices that
+architecture section 12 leaves open and the buffer change that
+doc/nornand_glitch.rst names for fast drops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Candidate
+     - Netlist
+   * - separate
+     - the size row as written: each polymorphic gate has its own NM3, CG
+       and PM4
+   * - shared
+     - the gating gates drop their NM3, CG and PM4, and their NM2 take G
+       from the always-off gate's generator
+   * - separate_svt
+     - separate, with the buffer pull-ups MP5 and MP6 of the three gates
+       in pfet_01v8
+   * - shared_svt
+     - shared, with the same buffer pull-ups
+
+The paper's own clock buffer as the always-off stage was not built as a
+candidate: the stage here reuses the gate whose modes the sign-off runs
+already hold.
+
+Each candidate was run on its schematic, every finger a device of its
+own, with ``signoff sim`` at the nine binding points (store at 1.80 V and
+1.62 V), over 300 mismatch samples of the destroy bench at tt 25 C,
+ss -40 C and ff -40 C and of the store bench at ss -40 C and 1.62 V, and
+through the glitch cases at ss -40 C. The width comes from the finger
+model of tcl/fingers.tcl: each polymorphic gate in its apart floorplan,
+without NM3 and PM4 where it shares G, and the storage pair and the three
+inverters as two-input columns. The model leaves out CG and gives 30
+sites for the drawn 43-site nornand2_1, so it ranks the candidates but
+underestimates the drawn cell.
+
+4 Results
+=========
+
+All figures below come from ``make sdlatch_study`` (the run named at the
+head of section 7); the tables are in section 7. The destruction fraction
+over 300 samples, against the specification's floor of 0.99 and the aim
+of 0.999, and the store yield at ss -40 C and 1.62 V are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 16 16 16 14 10
+
+   * - Candidate
+     - Sites (model)
+     - Destroyed, tt 25 C
+     - Destroyed, ss -40 C
+     - Destroyed, ff -40 C
+     - Stored, ss -40 C, 1.62 V
+     - Static current (uA)
+   * - separate
+     - 101
+     - 1.000 (300 of 300)
+     - 1.000 (300 of 300)
+     - 1.000 (300 of 300)
+     - 1.000 (300 of 300)
+     - 242.5
+   * - shared
+     - 88
+     - 1.000
+     - 0.287 (86 of 300)
+     - 1.000
+     - 1.000
+     - 210.5
+   * - separate_svt
+     - 101
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+     - 242.7
+   * - shared_svt
+     - 88
+     - 1.000
+     - 0.507 (152 of 300)
+     - 1.000
+     - 1.000
+     - 210.7
+
+A shared generator fails in the cold. One CG must then pull down the gates
+of three NM2 of sixteen fingers each, so G falls less during the ramp,
+and at ss -40 C most samples are not destroyed within the 200 ns; two of
+the nine binding points miss even on the nominal schematic. It saves 13
+sites of the model and 32 uA. The standard-threshold buffers shorten the
+1 ns drop to 0.90 V at ss -40 C from 263.8 ns to 198.9 ns and to 0.80 V
+from 1,852 ns to 1,401 ns, but one sample at ss -40 C then took 188.2 ns
+to be destroyed after the 10 ns ramp, against 7.3 ns for the separate
+candidate, close to the 200 ns limit; their static current is the same.
+
+Zero failures in 300 samples bound the destruction yield at 0.990 with
+95% confidence, the specification's floor, but not at the aim of 0.999;
+the 3,000-sample review run that would show it is not run
+(``plan:study:sdlxtn_review``).
+
+The front of area against response and static current is short. The
+shared candidates are smaller and draw less, but fail the destruction
+yield; of the two that meet every row, separate and separate_svt have the
+same width and current, and separate has the shorter worst response over
+the samples.
+
+5 Accepted sizing
+=================
+
+The accepted sizing is the separate candidate, the size row as written
+in cells/sizes.tcl: three copies of the nornand2_1 devices (PM0 and PM1
+0.58/0.15 um hvt, NM0 and NM1 0.65/0.15 um, NM2 sixteen fingers of
+0.42/0.18 um lvt, NM3 0.78/0.91 um lvt, CG two fingers of 1.36/2.50 um
+lvt, PM4 four fingers of 0.42/0.64 um lvt and the buffer of nornand2_1),
+minimum storage NOR gates (0.42/0.15 um), minimum inverters IG and ID and
+an output inverter IQ of 1.00/0.15 um over 0.65/0.15 um. Its rows on the
+schematic, from ``signoff run signoff/sdlatch.toml``, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Row
+     - Limit
+     - On the schematic
+   * - store
+     - 0 errors
+     - 0 at the nine binding points, 1.80 V and 1.62 V
+   * - destroy
+     - 0 misses
+     - 0 at the nine binding points
+   * - response
+     - at most 200 ns
+     - 5.2 ns to 6.2 ns
+   * - destroy_yield_tt, _ss_cold, _ff_cold
+     - at least 0.99
+     - 1.00 over 100 samples at each point
+   * - store_yield
+     - at least 0.99
+     - 1.00 over 100 samples at ss -40 C and 1.62 V
+   * - leakage_static_0, _1 (stretch)
+     - 2 uA
+     - 108.5 uA to 242.5 uA
+
+Each of its polymorphic gates is a copy of nornand2_1, which kept both
+modes in every one of 300 extracted samples at tt 25 C, ss -40 C and
+ff -40 C (doc/nornand_spread.rst), against the 99.7% that finding R24
+asks of each gate. The rows stay pending until the layout exists and is
+extracted.
+
+6 Glitch cases
+==============
+
+The accepted latch was taken through the drops of doc/nornand_glitch.rst
+on its destroy row, beside the kit's dlxtn_1, whose D to Q time at the
+held supply says how fast the kit's own latch could take a value there.
+After drops of 10 ns and longer the latch is destroyed during the drop or
+within 6.2 ns of the start, or, for drops of 100 ns and 1 us, as the
+supply passes V_B. After a 1 ns drop it is destroyed before the kit's
+latch would settle at every binding point: 263.8 ns against 383.0 ns at
+ss -40 C and 0.90 V, 256.7 ns against 488.4 ns at tt -40 C and 0.80 V, and
+at ss -40 C and 0.80 V after 1,852 ns, where the kit's latch does not
+settle within the 2 us hold.
+
+Over 300 samples at ss -40 C every latch was destroyed within the hold
+after a 1 ns drop to 0.90 V, the slowest after 518.1 ns, while the kit's
+latch took 227.0 ns to 872.9 ns. After a 1 ns drop to 0.80 V only 84 of
+300 samples were destroyed within the 2 us hold, but the kit's latch did
+not settle in 285 of them. The slow cases have the mechanism of the gate
+(doc/nornand_glitch.rst, section 5): after a fast drop X of each gating
+gate climbs on the subthreshold current of an hvt pull-up. The other
+drops and the other points were run on the nominal schematic only.
+
+7 Tables
+========
+
+.. include:: sdlatch_study_tables.rst

@@ -1,6 +1,6 @@
 .. sdlatch_study_tables.rst : written by benches/sdlatch_study.tcl (make sdlatch_study)
 
-Runs of make sdlatch_study on commit 89c668d, on the schematic netlists of the candidates.
+Runs of make sdlatch_study on commit 89c668d, resumed on 7d50ba5-dirty, on the schematic netlists of the candidates.
 
 Rows at the binding points
 --------------------------
@@ -149,3 +149,170 @@ Time from the start of the drop to the last of the four latches destroyed (ns), 
      - 48.8
      - 441.5
      - none
+
+The accepted candidate is separate.
+
+Glitch cases of separate
+------------------------
+
+Time from the start of the drop to the last of the four latches destroyed (ns) at the binding points, nominal schematic, and the kit dlxtn_1's D to Q time at the held supply. None marks a case not settled within the 2 us hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 11 11 11 11 14
+
+   * - Point
+     - Level (V)
+     - 1 ns
+     - 10 ns
+     - 100 ns
+     - 1 us
+     - dlxtn_1 D to Q
+   * - tt, -40 C
+     - 0.90
+     - 37.0
+     - 5.7
+     - 52.9
+     - 508.9
+     - 73.9
+   * - tt, -40 C
+     - 0.80
+     - 256.7
+     - 5.2
+     - 47.7
+     - 458.7
+     - 488.4
+   * - tt, 25 C
+     - 0.90
+     - 4.7
+     - 5.9
+     - 53.4
+     - 511.1
+     - 8.2
+   * - tt, 25 C
+     - 0.80
+     - 15.5
+     - 5.3
+     - 48.2
+     - 460.6
+     - 30.3
+   * - tt, 100 C
+     - 0.90
+     - 1.8
+     - 5.7
+     - 51.5
+     - 494.1
+     - 2.7
+   * - tt, 100 C
+     - 0.80
+     - 3.0
+     - 5.2
+     - 46.5
+     - 445.1
+     - 5.6
+   * - ss, -40 C
+     - 0.90
+     - 263.8
+     - 5.5
+     - 50.3
+     - 494.2
+     - 383.0
+   * - ss, -40 C
+     - 0.80
+     - 1852.1
+     - 5.0
+     - 45.2
+     - 445.5
+     - none
+   * - ss, 25 C
+     - 0.90
+     - 17.3
+     - 5.6
+     - 51.1
+     - 487.6
+     - 29.0
+   * - ss, 25 C
+     - 0.80
+     - 76.5
+     - 5.1
+     - 46.1
+     - 439.6
+     - 126.9
+   * - ss, 100 C
+     - 0.90
+     - 3.6
+     - 5.5
+     - 48.7
+     - 462.7
+     - 5.9
+   * - ss, 100 C
+     - 0.80
+     - 8.4
+     - 5.0
+     - 44.0
+     - 417.0
+     - 15.6
+   * - ff, -40 C
+     - 0.90
+     - 6.3
+     - 6.1
+     - 56.0
+     - 539.5
+     - 14.2
+   * - ff, -40 C
+     - 0.80
+     - 34.0
+     - 5.5
+     - 50.5
+     - 486.2
+     - 87.0
+   * - ff, 25 C
+     - 0.90
+     - 1.9
+     - 6.2
+     - 56.7
+     - 546.2
+     - 3.1
+   * - ff, 25 C
+     - 0.80
+     - 3.9
+     - 5.6
+     - 51.1
+     - 492.1
+     - 8.1
+   * - ff, 100 C
+     - 0.90
+     - 1.2
+     - 6.0
+     - 55.2
+     - 534.8
+     - 1.5
+   * - ff, 100 C
+     - 0.80
+     - 1.5
+     - 5.5
+     - 49.8
+     - 481.7
+     - 2.6
+
+Over 300 samples at ss, -40 C after a 1 ns drop: the samples whose four latches were destroyed within the hold, the greatest time, and the kit latch's range and the samples in which it did not settle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 22 16
+
+   * - Level (V)
+     - Destroyed
+     - Greatest (ns)
+     - dlxtn_1 (ns)
+     - dlxtn_1 unsettled
+   * - 0.90
+     - 300 of 300
+     - 518.1
+     - 227.0 to 872.9
+     - 0
+   * - 0.80
+     - 84 of 300
+     - 1995.3
+     - 1502.9 to 1988.1
+     - 285
