@@ -1,6 +1,6 @@
 .. sdlatch_study_tables.rst : written by benches/sdlatch_study.tcl (make sdlatch_study)
 
-Runs of make sdlatch_study on commit 89c668d, resumed on 7d50ba5-dirty, on the schematic netlists of the candidates.
+Runs of make sdlatch_study on commit 89c668d, resumed on 76486eb, on the schematic netlists of the candidates.
 
 Rows at the binding points
 --------------------------
