@@ -192,9 +192,16 @@ set failed [catch {
     latchDeck $destroyRun "destroy bench on the schematic latch" [string map [list \
         "\n.control" "\nbband band 0 v = 0.1 * v(sup)\n[join $highest \n]\n.control" \
         "\nwrdata destroy.txt" "\n[join $checks \n]\nwrdata destroy.txt"] [benchBody sdlatch_destroy.sp]]
+    set storeChecks {"meas tran q0_end find v(q0) at=1.03u" "meas tran q1_end find v(q1) at=1.03u"}
+    foreach {column kind} {q0 max x0.qn max x1.qbn max q1 min x0.qbn min x1.qn min} {
+        set name [string map {. _} $column]
+        lappend storeChecks "meas tran hold_$name $kind v($column) from=30n to=1.03u" \
+            "meas tran load_$name find v($column) at=8n"
+    }
+    lappend storeChecks "meas tran ao_x0 max v(x0.ao_x) from=30n to=1.03u" \
+        "meas tran ao_x1 max v(x1.ao_x) from=30n to=1.03u"
     latchDeck $storeRun "store bench on the schematic latch" [string map [list \
-        "\nwrdata store.txt" "\nmeas tran q0_end find v(q0) at=1.03u\nmeas tran q1_end find v(q1) at=1.03u\nwrdata store.txt"] \
-        [benchBody sdlatch_store.sp]]
+        "\nwrdata store.txt" "\n[join $storeChecks \n]\nwrdata store.txt"] [benchBody sdlatch_store.sp]]
     set outputs {}
     foreach folder [list $destroyRun $storeRun] {
         set saved [pwd]
@@ -269,5 +276,38 @@ test sim-store-swapped "the same run read with the stored values swapped gives t
     set sdlatch::storeLatches $saved
     dict get $figures store_errors
 } -result 2
+
+# The margin by hand from the measures: 10% of 1.80 V less the farthest any
+# node strays from its rail, at the load point or over the hold.
+test sim-store-margin "store_margin and ao_x_high against ngspice measures on the same run" -body {
+    simulated
+    set stray 0.0
+    foreach column {q0 x0_qn x1_qbn} {
+        foreach part {hold load} {
+            set stray [expr {max($stray, [measured $storeOutput ${part}_$column])}]
+        }
+    }
+    foreach column {q1 x0_qbn x1_qn} {
+        foreach part {hold load} {
+            set stray [expr {max($stray, 1.8 - [measured $storeOutput ${part}_$column])}]
+        }
+    }
+    set margin [expr {0.18 - $stray}]
+    set high [expr {max([measured $storeOutput ao_x0], [measured $storeOutput ao_x1])}]
+    list [expr {abs([dict get $stored store_margin] - $margin) <= 0.0002 ? 1 : "post [dict get $stored store_margin], by hand $margin"}] \
+        [expr {abs([dict get $stored ao_x_high] - $high) <= 0.0002 ? 1 : "post [dict get $stored ao_x_high], meas $high"}]
+} -result {1 1}
+
+test deck-gate-levels "the destroy deck freezes GATE_N high on x0h and x1h and low on x0l and x1l" -body {
+    set text [readText [file join $root benches sdlatch_destroy.sp]]
+    set found {}
+    foreach latch {x0h x1h x0l x1l} {
+        regexp -line "^$latch\\s+(\\S+)\\s+(\\S+)\\s" $text -> d gate
+        lappend found $latch $gate
+    }
+    regexp -line {^vclose\s+close\s+0\s+pwl\((.*)\)\s*$} $text -> close
+    regexp -line {^bgate\s+gate\s+0\s+v = v\(sup\) \* v\(close\)\s*$} $text whole
+    list $found [lrange $close end-1 end] [info exists whole]
+} -result {{x0h gate x1h gate x0l 0 x1l 0} {10.1n 1} 1}
 
 cleanupTests
