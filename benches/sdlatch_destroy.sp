@@ -46,12 +46,15 @@ cq1l   q1l  0  5f
 * Ramp
 * ---------------------------------------------------------------------------
 
+* Steps of up to 10 ns: on one mismatch sample at ss -40 C every figure
+* was the same as on steps of up to 5 ns (t_destroy 5.569 ns), in 1.4 s of
+* run time against 1.8 s, most of it the set-up of the mismatch models.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 10p 250n 0 5n
+tran 10p 250n 0 10n
 wrdata destroy.txt v(sup) v(x0h.qn) v(x0h.qbn) v(x1h.qn) v(x1h.qbn) v(x0l.qn) v(x0l.qbn) v(x1l.qn) v(x1l.qbn) i(vp0h) i(vp1h)
 .endc
 

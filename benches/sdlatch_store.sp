@@ -32,12 +32,15 @@ cq1    q1  0  5f
 * Hold
 * ---------------------------------------------------------------------------
 
+* Steps of up to 5 ns: on one mismatch sample at ss -40 C and 1.62 V every
+* figure was the same as on steps of up to 2 ns, in 1.5 s of run time
+* against 1.9 s.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 10p 1.03u 0 2n
+tran 10p 1.03u 0 5n
 wrdata store.txt v(sup) v(q0) v(q1) v(x0.qn) v(x0.qbn) v(x1.qn) v(x1.qbn) v(x0.ao_x) v(x1.ao_x)
 .endc
 
