@@ -72,7 +72,7 @@ slower in turn, a case that never settles, one that leaves the band
 again, the edges of the band and of the hold, a garbled number, a missing
 column, a short run and a supply that leaves its level), to ngspice
 measures of the same run of the asymmetric test cells beside the kit's
-own, and to a crossing read by hand from the rows of that run's raw
+own, and to a crossing read from the rows of that run's raw
 waveform. tests/glitch.test covers the study's parsing and multiples.
 
 2 Runs

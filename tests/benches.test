@@ -767,7 +767,7 @@ test sim-glitch-g-level "g_level_1 of the glitch post against an ngspice meas on
     expr {abs($post - $meas) <= 0.0001 ? 1 : "post $post, meas $meas"}
 } -result 1
 
-# Hand reading of t_rail_1 from the raw waveform of this run
+# Reading of t_rail_1 from the raw waveform of this run
 # (build/benches/tests/sim_glitch/glitch.txt, read on 2026-12-21 with the kit
 # models as installed). The supply is held at 0.90 V, so the rail band
 # starts at 0.81 V. The two rows of v(y1) about it are
@@ -776,9 +776,9 @@ test sim-glitch-g-level "g_level_1 of the glitch post against an ngspice meas on
 # and v(y1) stays above it to the end of the run. The crossing lies
 # (0.81 - 0.794253) / (0.828823 - 0.794253) = 0.4555 of the 0.357578 ns step
 # on, at 483.6015 ns, which is 383.601 ns after the drop starts at 100 ns.
-test sim-glitch-hand "t_rail_1 of the glitch post against the hand reading of the raw waveform" -body {
+test sim-glitch-read "t_rail_1 of the glitch post against the crossing read from the raw waveform" -body {
     simulated
-    expr {abs([dict get $glitches t_rail_1] - 383.601) <= 0.005 ? 1 : "post [dict get $glitches t_rail_1], by hand 383.601"}
+    expr {abs([dict get $glitches t_rail_1] - 383.601) <= 0.005 ? 1 : "post [dict get $glitches t_rail_1], read 383.601"}
 } -result 1
 
 cleanupTests

@@ -85,8 +85,8 @@ test after-level "the time after the level, never below zero, and failed kept" -
     list [glitchstudy::after 338.323 1n] [glitchstudy::after 483.0 1u] [glitchstudy::after failed 10n]
 } -result {337.323 0.0 failed}
 
-# By hand: (338.323 - 1) / 186.212 = 1.8115
-test multiple-hand "the worst gate time after the level over the inverter's, by hand" -body {
+# Worked out from the case: (338.323 - 1) / 186.212 = 1.8115
+test multiple-worked "the worst gate time after the level over the inverter's, against the worked figure" -body {
     runFolder $work hand glitch_post_normal.txt
     lassign [glitchstudy::multiple [glitchstudy::figures [file join $work hand post.log]] 1n] ratio gate
     list [format %.4f $ratio] $gate

@@ -277,7 +277,7 @@ test sim-store-swapped "the same run read with the stored values swapped gives t
     dict get $figures store_errors
 } -result 2
 
-# The margin by hand from the measures: 10% of 1.80 V less the farthest any
+# The margin worked out from the measures: 10% of 1.80 V less the farthest any
 # node strays from its rail, at the load point or over the hold.
 test sim-store-margin "store_margin and ao_x_high against ngspice measures on the same run" -body {
     simulated
@@ -294,7 +294,7 @@ test sim-store-margin "store_margin and ao_x_high against ngspice measures on th
     }
     set margin [expr {0.18 - $stray}]
     set high [expr {max([measured $storeOutput ao_x0], [measured $storeOutput ao_x1])}]
-    list [expr {abs([dict get $stored store_margin] - $margin) <= 0.0002 ? 1 : "post [dict get $stored store_margin], by hand $margin"}] \
+    list [expr {abs([dict get $stored store_margin] - $margin) <= 0.0002 ? 1 : "post [dict get $stored store_margin], from the measures $margin"}] \
         [expr {abs([dict get $stored ao_x_high] - $high) <= 0.0002 ? 1 : "post [dict get $stored ao_x_high], meas $high"}]
 } -result {1 1}
 
