@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sdlatch.tcl : store and destroy figures of the self-destroying latch
+# sdlatch.tcl : store, destroy and glitch figures of the latch
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] glitch.tcl]
@@ -31,6 +31,8 @@ namespace eval sdlatch {
 
     # X of each latch's always-off gate, which fights while GATE_N is high
     variable fights {v(x0.ao_x) v(x1.ao_x)}
+
+    # Latch, stored value, its columns and its supply source
     variable destroyLatches {
         x0h  0  v(x0h.qn)  v(x0h.qbn)  i(vp0h)
         x1h  1  v(x1h.qn)  v(x1h.qbn)  i(vp1h)

@@ -126,8 +126,8 @@ The paper's own clock buffer as the always-off stage was not built as a
 candidate: the stage here reuses the gate whose modes the sign-off runs
 already hold.
 
-Each candidate was run on its schematic, every finger a device of its
-own, with ``signoff sim`` at the nine binding points (store at 1.80 V and
+Each candidate was run on its schematic with ``signoff sim --schematic``
+at the nine binding points (store at 1.80 V and
 1.62 V), over 300 mismatch samples of the destroy bench at tt 25 C,
 ss -40 C and ff -40 C and of the store bench at ss -40 C and 1.62 V, and
 through the glitch cases at ss -40 C. The width comes from the finger
@@ -136,6 +136,15 @@ without NM3 and PM4 where it shares G, and the storage pair and the three
 inverters as two-input columns. The model leaves out CG and gives 30
 sites for the drawn 43-site nornand2_1, so it ranks the candidates but
 underestimates the drawn cell.
+
+On the schematic a device of several fingers is one instance whose
+mismatch the kit's model scales down by its finger count (mult), while
+the extracted netlist gives every finger a mismatch of its own. For
+nornand2 that difference made the extracted cell slower near threshold
+in the cold (doc/design_review.rst, section 7), so the yields below may
+be optimistic until the latch's layout is extracted. Under
+``--schematic`` the kit's dlxtn_1 also comes from the kit's own netlist,
+without wiring capacitance.
 
 4 Results
 =========

@@ -144,6 +144,38 @@ test post-no-bench "the post script needs the bench's name" -body {
 } -result {1 {{sdlatch.tcl: give store, destroy or glitch, not 'nokit'}}}
 
 # ---------------------------------------------------------------------------
+# Glitch
+# ---------------------------------------------------------------------------
+
+proc glitchFolder {name} {
+    global cases work
+    set folder [file join $work glitch_$name]
+    file mkdir $folder
+    file copy -force [file join $cases sdlatch_glitch_$name.txt] [file join $folder latch_glitch.txt]
+    return $folder
+}
+
+# The latches are destroyed 59 ns to 89 ns after the drop's start at
+# 100 ns, and the kit's Q enters its band 109 ns after the drop's end.
+test glitch-normal "the last latch destroyed from the drop, the kit latch from the level" -body {
+    sdlatch::glitch [glitchFolder normal]
+} -result {t_destroy 89.000 t_kit_d_q 109.000}
+
+test glitch-never "a latch never destroyed and a kit latch that never settles print failed" -body {
+    set figures [sdlatch::glitch [glitchFolder never] notes]
+    list $figures $notes
+} -result {{t_destroy failed t_kit_d_q failed} {{x1h (holding 1): not destroyed at the end of the hold} {t_kit_d_q: v(kdq) is not within 10% of its rail at the end of the hold, 2101.0 ns}}}
+
+test glitch-unloaded "a latch not holding its value before the drop fails the time" -body {
+    dict get [sdlatch::glitch [glitchFolder unloaded]] t_destroy
+} -result failed
+
+test glitch-missing-column "a missing kit column stops the post" -body {
+    lassign [post glitch [glitchFolder nocolumn]] code lines messages
+    list $code $lines [string match "sdlatch.tcl: latch_glitch.txt has no column v(kdq) *" [lindex $messages 0]]
+} -result {1 {} 1}
+
+# ---------------------------------------------------------------------------
 # Second routes on the schematic latch
 # ---------------------------------------------------------------------------
 
