@@ -228,45 +228,46 @@ The folders of the repository are listed below.
 `.ci/run` installs what it needs, rebuilds every cell from source,
 characterises, builds the routed block, runs `signoff run signoff/opshift_hd.toml` and
 `signoff run signoff/nornand.toml` whole, writes the datasheets and the kit comparison, runs the tests through `make test`, prints `signoff/pending`,
-and prints the time of each stage.
+and prints the time of each stage. `signoff run signoff/sdlatch.toml`
+runs whole on one worker from the start of the routed block stage, beside
+the stages that follow, and is waited for at the end.
 
 The stage times below were measured by `.ci/run` on fresh clones of
-commits 63e83ad, fbbf05a and 26ed115, each with the whole run pinned to
+commits 26ed115, 9beea69 and 8422f84, each with the whole run pinned to
 two cores (`taskset -c 0,1`) and an empty HOME, on this project's machine
-(eight cores of an Intel Xeon at 2.0 GHz; during the runs of fbbf05a and
-26ed115 the other six were idle, and during that of 63e83ad they ran a
-few minutes of one-core ngspice runs). fbbf05a
-adds the rows of architecture section 4.6 (100 response runs at ss -40 C,
-both input states in each) and the larger gate with its G capacitor;
-26ed115 puts the response bench on fine steps only where the gate
-switches and the modes vectors without a fight on longer steps. The
-stages that changed little (routed block, signoff run opshift_hd, tests)
-ran up to 1.23 times apart between the runs, so the machine's own speed
-moves between runs. Architecture section 10 takes the machines that run
-CI to be up to 2.0 times apart, so the last column doubles the run of
-26ed115.
+(eight cores of an Intel Xeon at 2.0 GHz, the other six idle). 9beea69
+adds the latch's sign-off as a stage of its own after the nornand
+sign-off; 8422f84 runs it on one worker in the background from the routed
+block on. The characterisation, which did not change, took 498 s to
+680 s in the runs of the day, so the machine's own speed moves between
+runs by more than the margin left. Architecture section 10 takes the
+machines that run CI to be up to 2.0 times apart, so the last column
+doubles the run of 8422f84.
 
-| Stage | 63e83ad (s) | fbbf05a (s) | 26ed115 (s) | 26ed115 at 2.0 times (min) |
+| Stage | 26ed115 (s) | 9beea69 (s) | 8422f84 (s) | 8422f84 at 2.0 times (min) |
 |---|---|---|---|---|
-| install | 0 | 0 | 0 | 0.0 |
-| layouts, CDL, LEF | 5 | 6 | 7 | 0.2 |
-| extraction | 16 | 18 | 17 | 0.6 |
-| characterisation | 601 | 743 | 590 | 19.7 |
-| verilog | 1 | 0 | 0 | 0.0 |
-| routed block | 139 | 150 | 122 | 4.1 |
-| signoff run opshift_hd | 182 | 168 | 173 | 5.8 |
-| signoff run nornand | 377 | 851 | 500 | 16.7 |
-| calibration, datasheets, ramp | 21 | 31 | 25 | 0.8 |
-| kit comparison | 66 | 96 | 80 | 2.7 |
-| tests | 52 | 64 | 52 | 1.7 |
-| total | 1460 | 2127 | 1566 | 52.2 |
+| install | 0 | 1 | 0 | 0.0 |
+| layouts, CDL, LEF | 7 | 5 | 6 | 0.2 |
+| extraction | 17 | 17 | 16 | 0.5 |
+| characterisation | 590 | 562 | 552 | 18.4 |
+| verilog | 0 | 1 | 1 | 0.0 |
+| routed block | 122 | 123 | 107 | 3.6 |
+| signoff run opshift_hd | 173 | 157 | 252 | 8.4 |
+| signoff run nornand | 500 | 438 | 672 | 22.4 |
+| signoff run sdlatch | - | 365 | 0 (1,202 in the background) | 0.0 |
+| calibration, datasheets, ramp | 25 | 26 | 25 | 0.8 |
+| kit comparison | 80 | 77 | 71 | 2.4 |
+| tests | 52 | 57 | 75 | 2.5 |
+| total | 1566 | 1829 | 1777 | 59.2 |
 
-The run of 26ed115 took 26 minutes here, inside the 30 minutes measured
-that architecture section 10 allows, and would take 52 minutes on a
-machine twice as slow, inside the 60 minute limit, but it is over the
-second release's target of 15 minutes measured (signoff/pending,
-`plan:ci:two_core_budget`). The run of fbbf05a, at 35 minutes, was over
-the 30 minutes (finding R29, doc/design_review.rst section 7).
+The run of 8422f84 took 29.6 minutes here, 23 s inside the 30 minutes
+measured that architecture section 10 allows, and would take 59 minutes
+on a machine twice as slow, just inside the 60 minute limit. In series
+(9beea69) the latch's stage took 365 s and the whole run 1,829 s, over the
+30 minutes. A run of b751d74 with the latch's sign-off on two workers
+beside the other sign-offs took 1,865 s, slower than in series, so it runs
+on one worker. The margin is thin, and the second release's target of 15
+minutes measured is far off (signoff/pending, `plan:ci:two_core_budget`).
 
 ### Where the time goes
 
@@ -314,6 +315,16 @@ signoff run opshift_hd. Its report.json gives, in seconds of its own
 checks, many running at once: arcs 98, logic 74, abutment 55, faults 45,
 routed 34, drc 27, lvs 18, pex 18, liberty 8, lef 7, rebuilt 6, original
 4.
+
+Latch sign-off. 454 runs: the destroy bench at the 9 nominal points, the
+6 skewed ones and 100 samples at each of tt 25 C, ss -40 C and ff -40 C,
+the store bench at 18 nominal and 12 skewed points and 100 samples at ss
+-40 C and 1.62 V, and the fault's 9 runs. A run takes about 1.4 s of one
+core, of which about 1.0 s is ngspice's set-up of the kit's models (0.4 s)
+and of the mismatch of the four latches' 200 devices (0.5 s for one
+latch); the transient itself takes 0.15 s to 0.5 s, and longer steps left
+every figure of a sample unchanged. The routed block's flow steps report
+99% to 177% of one core, so one core is mostly free while it runs.
 
 Kit comparison. One process for each of the 12 kit counterparts and 3
 corners at the comparison point, with the 3 x 3 calibration subset in the
