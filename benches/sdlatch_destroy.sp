@@ -32,10 +32,10 @@ vp1l   sup  p1l  dc 0
 
 * x0h and x1h hold 0 and 1 with GATE_N frozen high; x0l and x1l are
 * transparent with GATE_N frozen low and D at 0 and 1.
-x0h    d0h  gate 0 0 p0h p0h q0h  opshift_hd__sdlxtn_1
-x1h    d1h  gate 0 0 p1h p1h q1h  opshift_hd__sdlxtn_1
-x0l    0    0    0 0 p0l p0l q0l  opshift_hd__sdlxtn_1
-x1l    d1   0    0 0 p1l p1l q1l  opshift_hd__sdlxtn_1
+x0h    d0h  gate 0 p0h q0h  opshift_hd__sdlxtn_1
+x1h    d1h  gate 0 p1h q1h  opshift_hd__sdlxtn_1
+x0l    0    0    0 p0l q0l  opshift_hd__sdlxtn_1
+x1l    d1   0    0 p1l q1l  opshift_hd__sdlxtn_1
 
 cq0h   q0h  0  5f
 cq1h   q1h  0  5f

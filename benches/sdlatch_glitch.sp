@@ -32,10 +32,10 @@ ed1    d1   0  sup 0  1
 * Latches
 * ---------------------------------------------------------------------------
 
-x0h    d0h  gate 0 0 sup sup q0h  opshift_hd__sdlxtn_1
-x1h    d1h  gate 0 0 sup sup q1h  opshift_hd__sdlxtn_1
-x0l    0    0    0 0 sup sup q0l  opshift_hd__sdlxtn_1
-x1l    d1   0    0 0 sup sup q1l  opshift_hd__sdlxtn_1
+x0h    d0h  gate 0 sup q0h  opshift_hd__sdlxtn_1
+x1h    d1h  gate 0 sup q1h  opshift_hd__sdlxtn_1
+x0l    0    0    0 sup q0l  opshift_hd__sdlxtn_1
+x1l    d1   0    0 sup q1l  opshift_hd__sdlxtn_1
 xdq    kd   0    0 0 sup sup kdq  sky130_fd_sc_hd__dlxtn_1
 
 cq0h   q0h  0  5f

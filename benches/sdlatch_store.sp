@@ -22,8 +22,8 @@ bgate  gate 0  v = v(sup) * v(close)
 * Latches
 * ---------------------------------------------------------------------------
 
-x0     d0 gate 0 0 sup sup q0  opshift_hd__sdlxtn_1
-x1     d1 gate 0 0 sup sup q1  opshift_hd__sdlxtn_1
+x0     d0 gate 0 sup q0  opshift_hd__sdlxtn_1
+x1     d1 gate 0 sup q1  opshift_hd__sdlxtn_1
 
 cq0    q0  0  5f
 cq1    q1  0  5f

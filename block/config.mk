@@ -29,10 +29,11 @@ export ADDITIONAL_LIBS = $(BLOCK_ROOT)/build/views/lib/opshift_hd__tt_025C_1v80.
 # ---------------------------------------------------------------------------
 
 # Kit logic other than flip-flops, inverters, buffers, taps, fill and ties is
-# dont_use, and so is nornand2 on top of its own Liberty flag.
+# dont_use, and so are nornand2 and the latch on top of their own Liberty
+# flag.
 KIT_LOGIC := $(shell tclsh $(BLOCK_DIR)/dont_use.tcl $(KIT_LIB))
 $(if $(KIT_LOGIC),,$(error no kit logic cells read from $(KIT_LIB)))
-export DONT_USE_CELLS += $(KIT_LOGIC) opshift_hd__nornand2_1 opshift_hd__nornand2_2
+export DONT_USE_CELLS += $(KIT_LOGIC) opshift_hd__nornand2_1 opshift_hd__nornand2_2 opshift_hd__sdlxtn_1
 
 # An empty adder map keeps full adders off the kit fa and ha cells.
 export ADDER_MAP_FILE :=
@@ -53,6 +54,7 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
 export PLACE_DENSITY     = 0.55
 
+export PRE_TAPCELL_TCL = $(BLOCK_DIR)/place_latch.tcl
 export PRE_PDN_TCL  = $(BLOCK_DIR)/lift_spares.tcl
 export POST_PDN_TCL = $(BLOCK_DIR)/fix_spares.tcl
 

@@ -29,8 +29,13 @@ set used {}
 foreach inst [$block getInsts] {
     dict incr used [[$inst getMaster] getName]
 }
+# Cells that no tool may map or swap: the polymorphic gates and the latch
+proc polymorphic {name} {
+    return [expr {[string match opshift_hd__nornand2_* $name] || [string match opshift_hd__sdlxtn_* $name]}]
+}
+
 foreach name [dict keys $used] {
-    if {[string match opshift_hd__nornand2_* $name]} {
+    if {[polymorphic $name]} {
         error "synthesis mapped $name, which is dont_use"
     }
 }
@@ -53,21 +58,22 @@ foreach name [lsort [dict keys $used]] {
     $first setDoNotTouch 1
     puts "kept [$first getName]: $name"
 }
-foreach name {opshift_hd__nornand2_1 opshift_hd__nornand2_2} {
+foreach name {opshift_hd__nornand2_1 opshift_hd__nornand2_2 opshift_hd__sdlxtn_1} {
     if {$name ni $row_cells} {
         error "$name is not among the row cells"
     }
 }
 
 # The nornand2 cells open and close the chain, so the placement step can set
-# them far apart without stretching the other spares.
+# them far apart without stretching the other spares. The latch follows the
+# first of them; place_latch.tcl fixes it in a row before the taps go in.
 set spares {}
 foreach name $row_cells {
-    if {![dict exists $used $name] && ![string match opshift_hd__nornand2_* $name]} {
+    if {![dict exists $used $name] && ![polymorphic $name]} {
         lappend spares $name
     }
 }
-set spares [list opshift_hd__nornand2_1 {*}$spares opshift_hd__nornand2_2]
+set spares [list opshift_hd__nornand2_1 opshift_hd__sdlxtn_1 {*}$spares opshift_hd__nornand2_2]
 
 # ---------------------------------------------------------------------------
 # Input register outputs
@@ -104,10 +110,19 @@ foreach name $spares {
     set stem spare_[string range $name [string length opshift_hd__] end]
     set inst [odb::dbInst_create $block $master $stem]
     set inputs {}
+    set output ""
     foreach mterm [$master getMTerms] {
-        if {[$mterm getIoType] eq "INPUT" && [$mterm getSigType] eq "SIGNAL"} {
-            lappend inputs [$mterm getName]
+        if {[$mterm getSigType] ne "SIGNAL"} {
+            continue
         }
+        if {[$mterm getIoType] eq "INPUT"} {
+            lappend inputs [$mterm getName]
+        } elseif {[$mterm getIoType] eq "OUTPUT"} {
+            set output [$mterm getName]
+        }
+    }
+    if {$output eq ""} {
+        error "$name has no output pin"
     }
     foreach pin [lsort $inputs] {
         if {$previous ne ""} {
@@ -119,7 +134,7 @@ foreach name $spares {
         }
     }
     set previous [odb::dbNet_create $block ${stem}_y]
-    attach $inst Y $previous
+    attach $inst $output $previous
     $inst setDoNotTouch 1
     puts "spare $stem: $name"
 }

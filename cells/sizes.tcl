@@ -10,7 +10,9 @@
 # through internal wires) and the kit counterpart's prefix. A
 # family given "dont_use 1" is written dont_use and dont_touch in every
 # Liberty file, so that no tool maps or swaps it by its function; the
-# polymorphic nornand2 must carry it.
+# polymorphic nornand2 must carry it. A family given supplies has only
+# those supply pins, because its own taps tie the wells to the rails, as
+# in the kit's tapvpwrvgnd_1.
 set families {
     nand2 {inputs {A B} output Y function "(!A) | (!B)" primitive nand kit sky130_fd_sc_hd__nand2}
     nor2  {inputs {A B} output Y function "(!A&!B)"     primitive nor  kit sky130_fd_sc_hd__nor2}
@@ -19,7 +21,8 @@ set families {
            primitive {{and and0 A1 A2} {nor Y and0 B1}} kit sky130_fd_sc_hd__a21oi}
     o21ai {inputs {A1 A2 B1} output Y function "(!A1&!A2) | (!B1)"
            primitive {{or or0 A1 A2} {nand Y or0 B1}} kit sky130_fd_sc_hd__o21ai}
-    sdlxtn {inputs {D GATE_N} output Q latch {enable !GATE_N data D} kit sky130_fd_sc_hd__dlxtn dont_use 1}
+    sdlxtn {inputs {D GATE_N} output Q latch {enable !GATE_N data D} kit sky130_fd_sc_hd__dlxtn dont_use 1
+            supplies {VGND VPWR}}
 }
 
 # Why a family is wider than its kit counterpart, for the datasheet
@@ -202,7 +205,7 @@ set sizes {
         }
     }
     opshift_hd__sdlxtn_1 {
-        family sdlxtn  drive 1
+        family sdlxtn  drive 1  sites 148
         devices {
             AO_PM0 {0.58 0.15 1}
             AO_PM1 {0.58 0.15 1}

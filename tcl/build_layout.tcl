@@ -12,7 +12,11 @@ if {[catch {
     set row [sizes::cell $name]
     set family [dict get $row family]
     source [file join $sizes::root cells $family $family.tcl]
-    layout::start $name [concat [dict get $row inputs] [dict get $row output]]
+    set supplies {VGND VNB VPB VPWR}
+    if {[dict exists $row supplies]} {
+        set supplies [dict get $row supplies]
+    }
+    layout::start $name [dict get $row inputs] [dict get $row output] $supplies
     ${family}::draw $row
     layout::finish $name [file join $sizes::root build]
 } message]} {

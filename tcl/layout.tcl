@@ -19,6 +19,11 @@ namespace eval layout {
     variable cut      0.17
     variable pitch    0.42
     variable endcap   0.13
+
+    # Piece of a larger cell: its left edge and the ports its pins become
+    variable origin   0.0
+    variable piece    0
+    variable renames  {}
 }
 
 # ---------------------------------------------------------------------------
@@ -31,16 +36,34 @@ proc layout::units {microns} {
 }
 
 proc layout::rect {type x1 y1 x2 y2} {
-    box [units $x1] [units $y1] [units $x2] [units $y2]
+    variable origin
+    box [units [expr {$x1 + $origin}]] [units $y1] [units [expr {$x2 + $origin}]] [units $y2]
     paint $type
 }
 
-# Ports are numbered in the kit's order, which is alphabetical.
+proc layout::erase {type x1 y1 x2 y2} {
+    variable origin
+    box [units [expr {$x1 + $origin}]] [units $y1] [units [expr {$x2 + $origin}]] [units $y2]
+    magic::erase $type
+}
+
+# Ports are numbered in the kit's order: inputs, supplies, output.
 # The port is named in each setting, because the box may hold another label
 # (VPB's, say) that would take the setting instead.
 proc layout::pin {name type x1 y1 x2 y2 class use {shape ""}} {
     variable ports
-    box [units $x1] [units $y1] [units $x2] [units $y2]
+    variable origin
+    variable piece
+    variable renames
+
+    # a piece's pin is a port only where the cell renames it
+    if {$piece} {
+        if {![dict exists $renames $name] || [dict get $renames $name] eq ""} {
+            return
+        }
+        set name [dict get $renames $name]
+    }
+    box [units [expr {$x1 + $origin}]] [units $y1] [units [expr {$x2 + $origin}]] [units $y2]
     label $name c $type
     port make [expr {[lsearch -exact $ports $name] + 1}]
     port $name class $class
@@ -51,11 +74,29 @@ proc layout::pin {name type x1 y1 x2 y2 class use {shape ""}} {
 }
 
 # ---------------------------------------------------------------------------
+# Pieces
+# ---------------------------------------------------------------------------
+
+# A family's recipe drawn as a piece of a larger cell from X on: no
+# template of its own, and only the pins that PORTS maps become ports.
+proc layout::piece {x ports} {
+    variable origin $x
+    variable piece 1
+    variable renames $ports
+}
+
+proc layout::whole {} {
+    variable origin 0.0
+    variable piece 0
+    variable renames {}
+}
+
+# ---------------------------------------------------------------------------
 # Row template
 # ---------------------------------------------------------------------------
 
-proc layout::start {name signals} {
-    variable ports [lsort [concat $signals {VGND VNB VPB VPWR}]]
+proc layout::start {name inputs output {supplies {VGND VNB VPB VPWR}}} {
+    variable ports [concat [lsort $inputs] $supplies $output]
     tech unlock *
     snap internal
     cellname rename (UNNAMED) $name
@@ -68,7 +109,11 @@ proc layout::template {sites} {
     variable nwell_x
     variable rail
     variable strap
+    variable piece
     set width [expr {$sites * $site}]
+    if {$piece} {
+        return $width
+    }
 
     # wells
     rect nwell [expr {-$nwell_x}] $nwell_y [expr {$width + $nwell_x}] [expr {$height + $nwell_x}]
@@ -86,8 +131,13 @@ proc layout::template {sites} {
 
     pin VGND metal1 0 [expr {-$rail}] $width $rail inout ground abutment
     pin VPWR metal1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] inout power abutment
-    pin VNB pwell [expr {$site / 2 - $strap}] 0.2 [expr {$site / 2 + $strap}] 0.37 inout ground
-    pin VPB nwell [expr {$site / 2 - $strap}] 2.0 [expr {$site / 2 + $strap}] 2.17 inout power
+
+    # bias pins, unless the cell ties its wells to the rails itself
+    variable ports
+    if {"VNB" in $ports} {
+        pin VNB pwell [expr {$site / 2 - $strap}] 0.2 [expr {$site / 2 + $strap}] 0.37 inout ground
+        pin VPB nwell [expr {$site / 2 - $strap}] 2.0 [expr {$site / 2 + $strap}] 2.17 inout power
+    }
 
     # implants across the whole width, as in the kit's cells, so that
     # neighbours never leave a notch under the implant spacing

@@ -197,6 +197,20 @@ proc nornand2::inverter {nmos pmos left pad} {
 # ---------------------------------------------------------------------------
 
 proc nornand2::draw {row} {
+    set width [layout::template [dict get $row sites]]
+    set implants [body $row "" $width]
+    foreach layer {HVTP LVTN PSDM NPC} {
+        property MASKHINTS_$layer [join [lmap v [dict get $implants $layer] {layout::units $v}]]
+    }
+    return $width
+}
+
+# The gate from its left edge to WIDTH, its devices named PREFIX and the
+# family's own names in the size row. Returns the implant rectangles
+# (HVTP, LVTN, PSDM and NPC, as x1 y1 x2 y2 lists), the li1 pads of the
+# pins (A, B and Y, x1 y1 x2 y2) and the x of the last PM4 VGND column,
+# whose li1 rises to 1.73 um, for a cell that draws it as a piece.
+proc nornand2::body {row prefix width} {
     variable cut
     variable half
     variable n_low
@@ -208,23 +222,21 @@ proc nornand2::draw {row} {
     variable band
     set name [dict get $row name]
     foreach device {PM0 PM1 NM0 NM1 NM3} {
-        if {[dict get [sizes::device $row $device] nf] != 1} {
-            error "$name: the recipe draws $device as one finger"
+        if {[dict get [sizes::device $row $prefix$device] nf] != 1} {
+            error "$name: the recipe draws $prefix$device as one finger"
         }
     }
     foreach pair {{PM0 PM1} {NM0 NM1}} {
         lassign $pair first second
-        if {[sizes::device $row $first] ne [sizes::device $row $second]} {
-            error "$name: $first and $second share one strip and must be sized alike"
+        if {[sizes::device $row $prefix$first] ne [sizes::device $row $prefix$second]} {
+            error "$name: $prefix$first and $prefix$second share one strip and must be sized alike"
         }
     }
     foreach device {PM0 NM0 NM2 NM3 CG PM4 MP5 MN5 MP6 MN6} {
-        set $device [sizes::device $row $device]
+        set $device [sizes::device $row $prefix$device]
     }
     set ny $layout::ndiff_y
     set py $layout::pdiff_y
-    set sites [dict get $row sites]
-    set width [layout::template $sites]
     set lvtn_left 0.38
 
     # ------------------------------------------------------------------
@@ -304,9 +316,7 @@ proc nornand2::draw {row} {
         column n $x [expr {$lvt_y + 0.06}] 0.885
     }
     set notch [expr {$tall3 ? $d1 - 0.125 - 0.34 : $c_left - 0.34}]
-    box [layout::units $notch] [layout::units [expr {$layout::nwell_y - 0.01}]] \
-        [layout::units [expr {$c_right + 0.34}]] [layout::units [expr {$c_top + 0.34}]]
-    erase nwell
+    layout::erase nwell $notch [expr {$layout::nwell_y - 0.01}] [expr {$c_right + 0.34}] [expr {$c_top + 0.34}]
 
     # ------------------------------------------------------------------
     # NM2: its gates meet on a thin bar just above the strip, low enough
@@ -544,7 +554,8 @@ proc nornand2::draw {row} {
     set first [lindex $drains 0]
     set track [expr {ceil(($first - $layout::site / 2) / $layout::site - 1e-6) * $layout::site + $layout::site / 2}]
     set right [expr {max($track, [lindex $drains end]) + $half}]
-    layout::pin Y locali [expr {$first - $half}] 0.765 $right 1.275 output signal
+    set y_pin [list [expr {$first - $half}] 0.765 $right 1.275]
+    layout::pin Y locali {*}$y_pin output signal
     li [expr {$first - $half}] 0.765 $right 1.275
     foreach x [lrange $drains 1 end] {
         li [expr {$x - $half}] 0.765 [expr {$x + $half}] 1.6
@@ -555,7 +566,7 @@ proc nornand2::draw {row} {
     # ------------------------------------------------------------------
     set right [expr {[dict get $inv6 right] + 0.135}]
     if {$right > $width + 1e-6} {
-        error "$name: the drawing needs [expr {int(ceil($right / $layout::site - 1e-9))}] sites, not $sites"
+        error "$name: the drawing needs [expr {int(ceil($right / $layout::site - 1e-9))}] sites, not [expr {round($width / $layout::site)}]"
     }
 
     # n-well lowered under PM4
@@ -567,8 +578,7 @@ proc nornand2::draw {row} {
     # edges and 0.38 um from the left one: one region when NM2 and NM3 are
     # both lvt, else PM4's band with NM3's column or NM2's strip, so that
     # no standard-threshold NMOS lies under it
-    set rects [list $hvtp_left 1.25 $width $layout::height 0 $band $width $layout::height]
-    property MASKHINTS_HVTP [join [lmap v $rects {layout::units $v}]]
+    set hvtp [list $hvtp_left 1.25 $width $layout::height 0 $band $width $layout::height]
     set lvt2 [string match *_lvt [dict get $NM2 flavour]]
     set lvt3 [string match *_lvt [dict get $NM3 flavour]]
     if {$lvt2 && $lvt3} {
@@ -582,14 +592,12 @@ proc nornand2::draw {row} {
             lappend lvtn [grid [expr {[lindex $nm2 0] - 0.18}]] 0.19 $lvtn_right [grid [expr {$top2 + 0.18}]]
         }
     }
-    property MASKHINTS_LVTN [join [lmap v $lvtn {layout::units $v}]]
 
     # PSDM down to 0.125 um below PM4's diffusion
     set n_left [expr {$tall3 ? $d1 - 0.25 : $c_left - 0.125}]
     set n_right [expr {$c_right + 0.125}]
     set psdm [list 0 1.355 $n_left 2.91 $n_right 1.355 $width 2.91 $n_left [expr {$c_top + 0.125}] $n_right 2.91 \
         [expr {$q0 - 0.25}] [expr {$pm4_y - 0.125}] [expr {$q_last + 0.25}] 1.355]
-    property MASKHINTS_PSDM [join [lmap v $psdm {layout::units $v}]]
 
     # NPC: the template's band and a patch round each poly contact off it
     set npc [list 0 0.975 $width 1.345]
@@ -605,6 +613,7 @@ proc nornand2::draw {row} {
         }
         lappend npc [expr {$x - $half - 0.1}] $bottom [expr {$x + $half + 0.1}] $top
     }
-    property MASKHINTS_NPC [join [lmap v $npc {layout::units $v}]]
-    return $width
+    set pads [dict create B [list [expr {$ox + 0.085}] $pin_bottom [expr {$ox + 0.415}] $pin_top] \
+        A [list [expr {$ox + 1.065}] $pin_bottom [expr {$ox + 1.395}] $pin_top] Y $y_pin]
+    return [dict create HVTP $hvtp LVTN $lvtn PSDM $psdm NPC $npc pads $pads vgnd [lindex $v4 end]]
 }
