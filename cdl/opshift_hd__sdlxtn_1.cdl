@@ -22,8 +22,8 @@ XAO_MP6 AO_Y AO_XB VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=1 mult=
 XAO_MN6 AO_Y AO_XB VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1 mult=1
 
 * internal gate signal
-XIG_MP GI AO_Y VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1 mult=1
-XIG_MN GI AO_Y VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1
+XIG_MP GI AO_Y VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15 m=1 mult=1
+XIG_MN GI AO_Y VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1 mult=1
 
 * data complement
 XID_MP DB D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 m=1 mult=1

@@ -20,10 +20,12 @@ namespace eval layout {
     variable pitch    0.42
     variable endcap   0.13
 
-    # Piece of a larger cell: its left edge and the ports its pins become
+    # Piece of a larger cell: its left edge, the ports its pins become,
+    # and its width where it is drawn mirrored
     variable origin   0.0
     variable piece    0
     variable renames  {}
+    variable mirror   0.0
 }
 
 # ---------------------------------------------------------------------------
@@ -35,15 +37,25 @@ proc layout::units {microns} {
     return [expr {round($microns * 200.0)}]
 }
 
-proc layout::rect {type x1 y1 x2 y2} {
+# The x span of a shape as drawn, for a piece placed or mirrored.
+proc layout::span {x1 x2} {
     variable origin
-    box [units [expr {$x1 + $origin}]] [units $y1] [units [expr {$x2 + $origin}]] [units $y2]
+    variable mirror
+    if {$mirror > 0} {
+        return [list [expr {$origin + $mirror - $x2}] [expr {$origin + $mirror - $x1}]]
+    }
+    return [list [expr {$x1 + $origin}] [expr {$x2 + $origin}]]
+}
+
+proc layout::rect {type x1 y1 x2 y2} {
+    lassign [span $x1 $x2] left right
+    box [units $left] [units $y1] [units $right] [units $y2]
     paint $type
 }
 
 proc layout::erase {type x1 y1 x2 y2} {
-    variable origin
-    box [units [expr {$x1 + $origin}]] [units $y1] [units [expr {$x2 + $origin}]] [units $y2]
+    lassign [span $x1 $x2] left right
+    box [units $left] [units $y1] [units $right] [units $y2]
     magic::erase $type
 }
 
@@ -52,7 +64,6 @@ proc layout::erase {type x1 y1 x2 y2} {
 # (VPB's, say) that would take the setting instead.
 proc layout::pin {name type x1 y1 x2 y2 class use {shape ""}} {
     variable ports
-    variable origin
     variable piece
     variable renames
 
@@ -63,7 +74,8 @@ proc layout::pin {name type x1 y1 x2 y2 class use {shape ""}} {
         }
         set name [dict get $renames $name]
     }
-    box [units [expr {$x1 + $origin}]] [units $y1] [units [expr {$x2 + $origin}]] [units $y2]
+    lassign [span $x1 $x2] left right
+    box [units $left] [units $y1] [units $right] [units $y2]
     label $name c $type
     port make [expr {[lsearch -exact $ports $name] + 1}]
     port $name class $class
@@ -78,17 +90,20 @@ proc layout::pin {name type x1 y1 x2 y2 class use {shape ""}} {
 # ---------------------------------------------------------------------------
 
 # A family's recipe drawn as a piece of a larger cell from X on: no
-# template of its own, and only the pins that PORTS maps become ports.
-proc layout::piece {x ports} {
+# template of its own, and only the pins that PORTS maps become ports. A
+# piece given its WIDTH is drawn mirrored about its middle.
+proc layout::piece {x ports {width 0.0}} {
     variable origin $x
     variable piece 1
     variable renames $ports
+    variable mirror $width
 }
 
 proc layout::whole {} {
     variable origin 0.0
     variable piece 0
     variable renames {}
+    variable mirror 0.0
 }
 
 # ---------------------------------------------------------------------------

@@ -3,22 +3,27 @@
 # ----------------------------------------------------------------------------
 
 # Left to right, each piece on whole sites:
-#   T    tap, before AO, GS, GR and the storage
+#   T    tap
 #   AO   always-off gate, a nornand2 body with A as GATE_N and B on VGND
+#   T    tap
 #   IG   inverter AO_Y to GI, fed over li1 from AO's Y
 #   GS   set gate, a nornand2 body, A on DB and B on GI, Y is S
-#   ID   inverter D to DB, its input the D pin
-#   GR   reset gate, a nornand2 body, A on D and B on GI, Y is R
 #   SQ   storage NOR, R and QBN to QN
 #   SB   storage NOR, S and QN to QBN
 #   IQ   inverter QBN to Q
+#   T    tap
+#   GR   reset gate, a nornand2 body drawn mirrored, A on D and B on GI,
+#        Y is R
+#   T    tap
+#   ID   inverter D to DB, its input the D pin
 # The nornand2 bodies keep their own row edges, so every junction is one
 # that the gate already meets beside itself, the plain cells and the kit's
 # tap. The cell is too wide to take the row's taps at both ends only (every
-# device within 15 um of one), so it carries its own, no more than 20 um
-# apart, and has no VPB or VNB pin.
+# device within 15 um of one), so it carries its own, which keep every
+# device within 13 um of one, and has no VPB or VNB pin. The set and reset
+# gates face the storage pair, so that S and R stay short.
 # Nets between pieces run on met2 tracks at y = 0.55 (S), 1.00 (R),
-# 1.25 (DB) and 1.80 (GI) um, and QBN on 2.15 um inside the storage. D
+# 1.35 (DB) and 1.80 (GI) um, and QBN on 2.15 um inside the storage. D
 # runs on met1 at 0.77 to 0.91 um, between NM2's Z strip and the pads.
 
 source [file join $sizes::root cells nornand2 nornand2.tcl]
@@ -29,7 +34,7 @@ namespace eval sdlxtn {
 
     # met2 tracks, and the centre of D's met1 run
     variable track_s   0.55
-    variable track_db  1.25
+    variable track_db  1.35
     variable track_r   1.00
     variable track_d   0.885
     variable track_gi  1.80
@@ -72,6 +77,19 @@ proc sdlxtn::drop {x y track} {
 # met2 track from X1 to X2.
 proc sdlxtn::run {x1 x2 track} {
     layout::rect metal2 [expr {min($x1, $x2)}] [expr {$track - 0.07}] [expr {max($x1, $x2)}] [expr {$track + 0.07}]
+}
+
+# x of a piece's local X, for a piece {origin width} drawn mirrored about
+# its middle where width is not 0.
+proc sdlxtn::place {piece x} {
+    lassign $piece origin width
+    return [expr {$width > 0 ? $origin + $width - $x : $origin + $x}]
+}
+
+# Middle of a piece's pad {x1 y1 x2 y2}.
+proc sdlxtn::middle {piece pad} {
+    lassign $pad x1 - x2
+    return [place $piece [expr {($x1 + $x2) / 2}]]
 }
 
 # ---------------------------------------------------------------------------
@@ -199,7 +217,7 @@ proc sdlxtn::draw {row} {
     # piece origins
     set x 0.0
     set taps {}
-    foreach {piece count} [list T 1 AO $body T 1 IG 3 GS $body T 1 ID 3 GR $body T 1 SQ 3 SB 3 IQ 3] {
+    foreach {piece count} [list T 1 AO $body T 1 IG 3 GS $body SQ 3 SB 3 IQ 3 T 1 GR $body T 1 ID 3] {
         if {$piece eq "T"} {
             lappend taps $x
             set x [expr {$x + $site}]
@@ -219,16 +237,20 @@ proc sdlxtn::draw {row} {
     # ------------------------------------------------------------------
     # Pieces
     # ------------------------------------------------------------------
+    # GR is mirrored, so that its inputs and output face the storage pair
+    set flip [dict create AO 0 GS 0 GR $body_width]
     foreach {piece renames} {AO {A GATE_N} GS {} GR {}} {
-        layout::piece $at($piece) $renames
+        layout::piece $at($piece) $renames [dict get $flip $piece]
         set drawn [nornand2::body $row ${piece}_ $body_width]
         set pads($piece) [dict get $drawn pads]
         set vgnd($piece) [dict get $drawn vgnd]
         foreach layer {HVTP LVTN PSDM NPC} {
             foreach {x1 y1 x2 y2} [dict get $drawn $layer] {
-                dict lappend implants $layer [expr {$x1 + $at($piece)}] $y1 [expr {$x2 + $at($piece)}] $y2
+                lassign [layout::span $x1 $x2] left right
+                dict lappend implants $layer $left $y1 $right $y2
             }
         }
+        set pieces($piece) [list $at($piece) [dict get $flip $piece]]
     }
     foreach piece {IG ID IQ} {
         layout::piece $at($piece) {}
@@ -267,14 +289,13 @@ proc sdlxtn::draw {row} {
     # ------------------------------------------------------------------
     # Always-off gate: B to the last PM4 VGND column, Y to IG on li1
     # ------------------------------------------------------------------
-    lassign [dict get $pads(AO) B] x1 - x2
-    set b [expr {$at(AO) + ($x1 + $x2) / 2}]
-    set ground [expr {$at(AO) + $vgnd(AO)}]
+    set b [middle $pieces(AO) [dict get $pads(AO) B]]
+    set ground [place $pieces(AO) $vgnd(AO)]
     mcon $b 1.0
     mcon $ground 1.0
     layout::rect metal1 [expr {$ground - $half - 0.03}] 0.855 [expr {$b + $half + 0.03}] 1.145
     lassign [dict get $pads(AO) Y] - - y_right
-    set y_right [expr {$y_right + $at(AO)}]
+    set y_right [place $pieces(AO) $y_right]
     nornand2::li [expr {$y_right - 0.17}] $pad [expr {$at(IG) + 0.69 + $half + 0.08}] [expr {$pad + 0.17}]
 
     # ------------------------------------------------------------------
@@ -283,8 +304,7 @@ proc sdlxtn::draw {row} {
     drop $drain(IG) 1.695 $track_gi
     set ends [list $drain(IG)]
     foreach piece {GS GR} {
-        lassign [dict get $pads($piece) B] x1 - x2
-        set x [expr {$at($piece) + ($x1 + $x2) / 2}]
+        set x [middle $pieces($piece) [dict get $pads($piece) B]]
         drop $x [expr {$pad + 0.165}] $track_gi
         lappend ends $x
     }
@@ -300,16 +320,14 @@ proc sdlxtn::draw {row} {
     nornand2::li {*}$d_pin
     layout::pin D locali {*}$d_pin input signal
     set d [expr {$at(ID) + 0.69}]
-    lassign [dict get $pads(GR) A] x1 - x2
-    set x [expr {$at(GR) + ($x1 + $x2) / 2}]
+    set x [middle $pieces(GR) [dict get $pads(GR) A]]
     foreach end [list $d $x] {
         mcon $end $track_d x
     }
-    layout::rect metal1 $d [expr {$track_d - 0.115}] $x [expr {$track_d + 0.025}]
+    layout::rect metal1 [expr {min($d, $x)}] [expr {$track_d - 0.115}] [expr {max($d, $x)}] [expr {$track_d + 0.025}]
 
     drop $drain(ID) $track_db $track_db
-    lassign [dict get $pads(GS) A] x1 - x2
-    set x [expr {$at(GS) + ($x1 + $x2) / 2}]
+    set x [middle $pieces(GS) [dict get $pads(GS) A]]
     drop $x [expr {$pad + 0.105}] $track_db
     run $drain(ID) $x $track_db
 
@@ -317,14 +335,14 @@ proc sdlxtn::draw {row} {
     # S and R to the storage pair
     # ------------------------------------------------------------------
     lassign [dict get $pads(GS) Y] x1
-    set s [expr {$at(GS) + $x1 + $half}]
+    set s [place $pieces(GS) [expr {$x1 + $half}]]
     drop $s 0.885 $track_s
     set x [expr {$at(SB) + [dict get $nor(SB) A]}]
     drop $x 0.90 $track_s
     run $s $x $track_s
 
     lassign [dict get $pads(GR) Y] x1
-    set r [expr {$at(GR) + $x1 + $half}]
+    set r [place $pieces(GR) [expr {$x1 + $half}]]
     drop $r 1.0 $track_r
     set x [expr {$at(SQ) + [dict get $nor(SQ) A]}]
     drop $x 1.0 $track_r
