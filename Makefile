@@ -11,6 +11,8 @@ ALL_CELLS := $(shell tclsh tcl/sizes.tcl)
 DRAWN     := $(shell tclsh tcl/sizes.tcl drawn)
 CELL      ?=
 POLYMORPHIC := $(filter opshift_hd__nornand2_%,$(DRAWN))
+LATCHES   := $(filter opshift_hd__sdlxtn_%,$(DRAWN))
+PICTURED  := $(filter opshift_hd__nornand2_% opshift_hd__sdlxtn_%,$(DRAWN))
 KIT_CELLS := sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 CONFIG    := signoff/opshift_hd.toml
 RECIPES   := $(wildcard cells/*/*.tcl) cells/sizes.tcl tcl/sizes.tcl tcl/layout.tcl tcl/build_layout.tcl
@@ -65,9 +67,11 @@ calibrate: $(KIT_CELLS:%=build/extracted/%.spice)
 	tclsh char/calibrate.tcl --out build/char/calibration.txt $(KIT_CELLS)
 
 # Kit counterparts: the same name for a plain cell, the nor2 of the same
-# drive for a polymorphic one. Our figures come from the Liberty already built.
-COMPARE_KIT := $(sort $(patsubst opshift_hd__%,sky130_fd_sc_hd__%,$(filter-out $(POLYMORPHIC),$(DRAWN))) \
-                      $(patsubst opshift_hd__nornand2_%,sky130_fd_sc_hd__nor2_%,$(POLYMORPHIC)))
+# drive for a polymorphic one and the dlxtn for the latch. Our figures come
+# from the Liberty already built.
+COMPARE_KIT := $(sort $(patsubst opshift_hd__%,sky130_fd_sc_hd__%,$(filter-out $(POLYMORPHIC) $(LATCHES),$(DRAWN))) \
+                      $(patsubst opshift_hd__nornand2_%,sky130_fd_sc_hd__nor2_%,$(POLYMORPHIC)) \
+                      $(patsubst opshift_hd__sdlxtn_%,sky130_fd_sc_hd__dlxtn_%,$(LATCHES)))
 
 .PHONY: compare
 
@@ -136,7 +140,7 @@ signoff:
 
 datasheets: calibrate
 	tclsh tcl/datasheet.tcl --out build/views/datasheets $(DRAWN)
-	for cell in $(POLYMORPHIC); do \
+	for cell in $(PICTURED); do \
 	    klayout -zz -r doc/layout_png.py -rd gds=build/gds/$$cell.gds -rd out=build/views/datasheets/$$cell.png || exit 1; \
 	done
 

@@ -8,6 +8,7 @@ source [file join $here sizes.tcl]
 source [file join $here liberty.tcl]
 source [file join $here rst.tcl]
 source [file join $here values.tcl]
+source [file join $here verilog.tcl]
 namespace eval datasheet {
     variable corners  {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95}
     variable checks   {drc abutment lvs pex lef original logic liberty arcs rebuilt}
@@ -38,6 +39,16 @@ namespace eval datasheet {
         fight_current    "Fight current, A = 1, B = 0"               uA
         bias_current     "Bias current, A = B = 0"                   uA
     }
+
+    # Rows of the latch's specification sign-off shown on its page
+    variable destruction {
+        destroy               "Misses, every stored value and GATE_N level"  --
+        response              "Response, 1.80 V to 0.90 V"                   ns
+        destroy_yield_tt      "Share of samples destroyed at tt 25 C"        --
+        destroy_yield_ss_cold "Share of samples destroyed at ss -40 C"       --
+        destroy_yield_ff_cold "Share of samples destroyed at ff -40 C"       --
+        store_yield           "Share of samples storing at ss -40 C, 1.62 V" --
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -46,7 +57,14 @@ namespace eval datasheet {
 
 proc datasheet::slurp {path what} {
     if {![file readable $path]} {
-        error "$what $path is missing; run [dict get {report {signoff run signoff/opshift_hd.toml} calibration {make calibrate} values {signoff run signoff/nornand.toml} picture {make datasheets}} $what] first"
+        set runs {
+            report         {signoff run signoff/opshift_hd.toml}
+            calibration    {make calibrate}
+            values         {signoff run signoff/nornand.toml}
+            "latch values" {signoff run signoff/sdlatch.toml}
+            picture        {make datasheets}
+        }
+        error "$what $path is missing; run [dict get $runs $what] first"
     }
     set handle [open $path]
     set text [read $handle]
@@ -116,10 +134,10 @@ proc datasheet::status {report check name} {
     return pass
 }
 
-# Records of the polymorphic sign-off's values.csv: dicts of row, where,
-# value and unit, from the extracted netlists only.
-proc datasheet::values {path} {
-    set text [slurp $path values]
+# Records of a spec sign-off's values.csv: dicts of row, where, value,
+# unit and netlist.
+proc datasheet::records {path what} {
+    set text [slurp $path $what]
     if {[lindex [split $text \n] 0] ne "row,where,value,unit,netlist"} {
         error "$path does not start with the header row,where,value,unit,netlist"
     }
@@ -128,20 +146,49 @@ proc datasheet::values {path} {
         if {![string is double -strict [dict get $record value]]} {
             error "$path line [dict get $record line] has no number: [dict get $record value]"
         }
+        lappend records [dict remove $record line]
+    }
+    return $records
+}
+
+# Records of the polymorphic sign-off, from the extracted netlists only.
+proc datasheet::values {path} {
+    set records {}
+    foreach record [records $path values] {
         if {[dict get $record netlist] eq "layout"} {
-            lappend records [dict remove $record line netlist]
+            lappend records [dict remove $record netlist]
         }
     }
     return $records
 }
 
-# Least and greatest value of one row, each with the point that gave it,
-# as {least where greatest where}; empty when the row has no value.
-proc datasheet::span {records row} {
+# Records of the latch's sign-off as {netlist records}: those of the
+# extracted netlist, or of the schematic while the run has none. The
+# sampled rows name no netlist and go with either.
+proc datasheet::latch_values {path} {
+    set found {layout {} schematic {} {} {}}
+    foreach record [records $path "latch values"] {
+        set netlist [dict get $record netlist]
+        if {![dict exists $found $netlist]} {
+            error "$path names netlist $netlist, neither layout nor schematic"
+        }
+        dict lappend found $netlist [dict remove $record netlist]
+    }
+    foreach netlist {layout schematic} {
+        if {[llength [dict get $found $netlist]]} {
+            return [list $netlist [concat [dict get $found $netlist] [dict get $found {}]]]
+        }
+    }
+    error "$path holds no value of a layout or schematic netlist"
+}
+
+# Least and greatest value of the rows ROWS, each with the point that gave
+# it, as {least where greatest where}; empty when the rows have no value.
+proc datasheet::span {records rows} {
     set least {}
     set greatest {}
     foreach record $records {
-        if {[dict get $record row] ne $row} {
+        if {[dict get $record row] ni $rows} {
             continue
         }
         set value [dict get $record value]
@@ -186,6 +233,32 @@ proc datasheet::figures {library row} {
     return $found
 }
 
+# Setup and hold of the data pin for each of its edges and the least open
+# pulse of the enable, the greatest over the side states, in ns.
+proc datasheet::latch_figures {library row} {
+    set cell [liberty::cell $library [dict get $row name]]
+    set data [dict get $row latch data]
+    set enable [verilog::enable $row]
+    set found {}
+    foreach edge {rise fall} {
+        foreach check {setup hold} {
+            dict set found ${check}_$edge [verilog::constraint $cell $data $enable ${check}_rising ${edge}_constraint]
+        }
+    }
+    dict set found width [verilog::constraint $cell $enable $enable min_pulse_width fall_constraint]
+
+    # the page states the Liberty's latch group
+    set latch [liberty::group $cell latch]
+    set function [liberty::attribute [liberty::pin $cell [dict get $row output]] function]
+    if {[liberty::attribute $latch data_in] ne $data || [liberty::attribute $latch enable] ne [dict get $row latch enable]
+            || [liberty::name $latch] ne "IQ" || $function ne "IQ"} {
+        error "[dict get $row name]: the Liberty latch ([liberty::name $latch], data_in\
+            [liberty::attribute $latch data_in], enable [liberty::attribute $latch enable],\
+            function $function) is not the size row's"
+    }
+    return $found
+}
+
 # ---------------------------------------------------------------------------
 # Page
 # ---------------------------------------------------------------------------
@@ -196,13 +269,20 @@ proc datasheet::page {row libraries report calibration {values {}}} {
     variable site
     variable height
     set polymorphic [expr {[dict get $row family] eq "nornand2"}]
+    set latch [dict exists $row latch]
     set name [dict get $row name]
     set kit [dict get $row kit]_[dict get $row drive]
+    if {![dict exists $row sites]} {
+        error "$name has no sites in its size row, so it is not drawn yet"
+    }
     set sites [dict get $row sites]
     set kit_sites [kit_sites $kit]
     set figures {}
     foreach corner $corners {
         dict set figures $corner [figures [dict get $libraries $corner] $row]
+        if {$latch} {
+            dict set figures $corner checks [latch_figures [dict get $libraries $corner] $row]
+        }
     }
     set typical [dict get $figures tt_025C_1v80]
     set area_key $name.area_um2
@@ -214,7 +294,9 @@ proc datasheet::page {row libraries report calibration {values {}}} {
     append text "[string repeat = [string length $name]]\n[rst::title $name =]\n"
 
     append text [rst::title "1 Function" =] "\n"
-    if {$polymorphic} {
+    if {$latch} {
+        append text [latch_function $row]
+    } elseif {$polymorphic} {
         append text "The cell is a NOR2 of drive [dict get $row drive] at the nominal supply and\
             turns into a NAND2 once the supply falls below its switch voltage, so that a supply\
             pulled down corrupts the state it holds. Its Liberty function and Verilog model are\
@@ -236,10 +318,18 @@ proc datasheet::page {row libraries report calibration {values {}}} {
         lappend rows [list $input input [format %.2f [expr {[dict get $typical capacitance $input] * 1000.0}]]]
     }
     lappend rows [list [dict get $row output] output "--"]
+    set absent {}
     foreach {pin use} {VPWR power VGND ground VPB "n-well" VNB "p-well"} {
-        lappend rows [list $pin $use "--"]
+        if {![dict exists $row supplies] || $pin in [dict get $row supplies]} {
+            lappend rows [list $pin $use "--"]
+        } else {
+            lappend absent $pin
+        }
     }
     append text [rst::table "20 20 20" {Pin Direction "Capacitance (fF)"} $rows] "\n"
+    if {[llength $absent]} {
+        append text "The cell has no [join $absent " or "] pin, because its own taps tie the wells to the rails.\n\n"
+    }
 
     append text [rst::title "3 Size" =] "\n"
     set width [format %.2f [expr {$sites * $site}]]
@@ -250,29 +340,22 @@ proc datasheet::page {row libraries report calibration {values {}}} {
     if {$sites > $kit_sites && [dict exists $row width_reason]} {
         append text "[dict get $row width_reason]\n\n"
     }
-    if {$polymorphic} {
+    if {$polymorphic || $latch} {
         append text "Its area is [format %.1f [expr {double($sites) / $kit_sites}]] times that of\
             $kit ($kit_sites sites). The layout is shown below, drawn from\
-            build/gds/$name.gds by doc/layout_png.py in ``make datasheets``. G, Z and X run\
-            on met1.\n\n"
-        append text ".. image:: $name.png\n   :width: 100%\n\n"
+            build/gds/$name.gds by doc/layout_png.py in ``make datasheets``."
+        if {$polymorphic} {
+            append text " G, Z and X run on met1."
+        }
+        append text "\n\n.. image:: $name.png\n   :width: 100%\n\n"
     }
 
     append text [rst::title "4 Timing and power" =] "\n"
-    append text "The figures below come from ``make lib`` (char/characterise.tcl on\
-        build/extracted/$name.spice). Delays and output slews are taken at the centre of\
-        the tables, an input slew of [ps [dict get $typical slew]] ps and a load of\
-        [format %.2f [expr {[dict get $typical load] * 1000.0}]] fF, in the slowest side\
-        state. Leakage is the mean over the input states.\n\n"
-    set rows {}
-    foreach corner $corners {
-        foreach arc [dict get $figures $corner arcs] {
-            lassign $arc input edge delay transition
-            lappend rows [list $corner "$input to Y $edge" [ps $delay] [ps $transition]]
-        }
-        lappend rows [list $corner leakage "[format %.3g [expr {[dict get $figures $corner leakage] * 1000.0}]] pW" "--"]
+    if {$latch} {
+        append text [latch_timing $row $figures]
+    } else {
+        append text [timing $name $figures]
     }
-    append text [rst::table "24 24 20 20" {Corner Arc "Delay (ps)" "Slew (ps)"} $rows] "\n"
 
     append text [rst::title "5 Sign-off" =] "\n"
     append text "The checks of ``signoff run signoff/opshift_hd.toml`` on this cell are listed below.\n\n"
@@ -289,7 +372,134 @@ proc datasheet::page {row libraries report calibration {values {}}} {
         [dict get $calibration median_error_pct]%.\n"
     if {$polymorphic} {
         append text "\n" [modes $row $values]
+    } elseif {$latch} {
+        append text "\n" [destruction $values]
     }
+    return $text
+}
+
+# Function of the self-destroying latch.
+proc datasheet::latch_function {row} {
+    set data [dict get $row latch data]
+    set enable [verilog::enable $row]
+    set output [dict get $row output]
+    set text "The cell is a D latch of drive [dict get $row drive] that destroys the value it\
+        holds when the supply falls below V_B, the switch voltage of its polymorphic gates.\
+        Above V_B it is an ordinary latch, in which $output follows $data while $enable is low\
+        and holds while $enable is high.\n\n"
+    append text "Below V_B an always-off stage forces the internal gate signal to 0 whatever\
+        $enable does, and the two gating gates turn NAND and assert set and reset together.\
+        Both nodes of the storage pair, two plain NOR gates, are driven to 0, a state that\
+        holds no value ($output, the inverse of the complement node, is high) and settles at\
+        random when the supply returns. Section 7 gives the destruction figures.\n\n"
+    append text "Its Liberty cell is a latch (IQ, IQ_N) with data_in $data and enable\
+        ``[dict get $row latch enable]``, and ``$output = IQ``. The Verilog model is the same\
+        plain latch, so neither shows the destruction. The cell is marked dont_use and\
+        dont_touch, so it is placed only by name.\n\n"
+    return $text
+}
+
+# Timing and power of the latch.
+proc datasheet::latch_timing {row figures} {
+    variable corners
+    set name [dict get $row name]
+    set output [dict get $row output]
+    set data [dict get $row latch data]
+    set enable [verilog::enable $row]
+    set typical [dict get $figures tt_025C_1v80]
+    set text "The figures below come from ``make lib`` (char/characterise.tcl on\
+        build/extracted/$name.spice). Delays and output slews of $output are taken at the\
+        centre of their tables, an input slew of [ps [dict get $typical slew]] ps and a load\
+        of [format %.2f [expr {[dict get $typical load] * 1000.0}]] fF, in the slowest side\
+        state. Setup and hold of $data against $enable rising, for each edge of $data, and\
+        the least low pulse of $enable are taken at the centre of their tables, the greatest\
+        over the side states.\n\n"
+    set rows {}
+    foreach corner $corners {
+        foreach arc [dict get $figures $corner arcs] {
+            lassign $arc input edge delay transition
+            lappend rows [list $corner "$input to $output $edge" [ps $delay] [ps $transition]]
+        }
+        set checks [dict get $figures $corner checks]
+        foreach check {setup hold} {
+            foreach edge {rise fall} {
+                lappend rows [list $corner "$check, $data $edge" [ps [dict get $checks ${check}_$edge]] "--"]
+            }
+        }
+        lappend rows [list $corner "$enable low pulse" [ps [dict get $checks width]] "--"]
+    }
+    append text [rst::table "24 24 20 20" {Corner Figure "Time (ps)" "Slew (ps)"} $rows] "\n"
+
+    append text "The leakage at each corner, the cell leakage power of the Liberty, is listed below.\n\n"
+    set rows {}
+    foreach corner $corners {
+        lappend rows [list $corner [format %.1f [expr {[dict get $figures $corner leakage] / 1000.0}]]]
+    }
+    append text [rst::table "24 24" {Corner "Leakage (uW)"} $rows] "\n"
+    return $text
+}
+
+# Destruction figures of the latch's page, from its specification sign-off.
+proc datasheet::destruction {values} {
+    variable destruction
+    lassign $values netlist records
+    set source [dict get {
+        layout    "the netlist extracted from the layout"
+        schematic "the schematic, since the run holds no values of an extracted netlist yet"
+    } $netlist]
+    set text [rst::title "7 Destruction" =]
+    append text "\nThe figures below come from ``signoff run signoff/sdlatch.toml`` on $source, at\
+        tt, ss and ff and -40 C, 25 C and 100 C. The destroy bench holds 0 and 1 in four\
+        latches, with GATE_N frozen high and frozen low, and drops the supply from 1.80 V to\
+        0.90 V in 10 ns. A latch is destroyed once both storage nodes are within 10% of ground\
+        and stay there. One that is not destroyed within 200 ns of the start of the drop, or\
+        did not hold its value before it, is a miss. The response is the time from the start\
+        of the drop to the last of the four latches being destroyed. The yield rows give the\
+        share of 100 mismatch samples destroyed at each of their points, and the share of 100\
+        samples at ss -40 C and 1.62 V that held 0 and 1 for 1 us while D toggled.\n\n"
+    set rows {}
+    foreach {figure label unit} $destruction {
+        set span [span $records $figure]
+        if {![llength $span]} {
+            error "the latch's sign-off has no value of $figure"
+        }
+        lassign $span least low greatest high
+        lappend rows [list $label $unit [format %.4g $least] $low [format %.4g $greatest] $high]
+    }
+    append text [rst::table "28 8 12 20 12 20" {Figure Unit Least Where Greatest Where} $rows] "\n"
+
+    set static [span $records {leakage_static_0 leakage_static_1}]
+    if {![llength $static]} {
+        error "the latch's sign-off has no value of leakage_static_0 or leakage_static_1"
+    }
+    lassign $static least low greatest high
+    append text "The latch draws a static current of [format %.4g $least] uA ($low) to\
+        [format %.4g $greatest] uA ($high) at 1.80 V, opaque and holding either value, in the\
+        same run (idd_static_0 and idd_static_1, rows leakage_static_0 and leakage_static_1),\
+        against a stretch goal of 2 uA. This is a known weakness of the cell. With GATE_N high\
+        the always-off gate and one gating gate each hold a ratioed NOR fight of the size of\
+        nornand2_1's, whichever value is stored.\n"
+    return $text
+}
+
+# Timing and power of a combinational cell.
+proc datasheet::timing {name figures} {
+    variable corners
+    set typical [dict get $figures tt_025C_1v80]
+    set text "The figures below come from ``make lib`` (char/characterise.tcl on\
+        build/extracted/$name.spice). Delays and output slews are taken at the centre of\
+        the tables, an input slew of [ps [dict get $typical slew]] ps and a load of\
+        [format %.2f [expr {[dict get $typical load] * 1000.0}]] fF, in the slowest side\
+        state. Leakage is the mean over the input states.\n\n"
+    set rows {}
+    foreach corner $corners {
+        foreach arc [dict get $figures $corner arcs] {
+            lassign $arc input edge delay transition
+            lappend rows [list $corner "$input to Y $edge" [ps $delay] [ps $transition]]
+        }
+        lappend rows [list $corner leakage "[format %.3g [expr {[dict get $figures $corner leakage] * 1000.0}]] pW" "--"]
+    }
+    append text [rst::table "24 24 20 20" {Corner Arc "Delay (ps)" "Slew (ps)"} $rows] "\n"
     return $text
 }
 
@@ -407,17 +617,19 @@ proc datasheet::main {arguments} {
     set report build/signoff/opshift_hd/report.json
     set calibration build/char/calibration.txt
     set values build/signoff/nornand/spec/values.csv
+    set latch_values build/signoff/sdlatch/spec/values.csv
     set lib lib
     set names {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            --out         {set arguments [lassign $arguments out]}
-            --report      {set arguments [lassign $arguments report]}
-            --calibration {set arguments [lassign $arguments calibration]}
-            --values      {set arguments [lassign $arguments values]}
-            --lib         {set arguments [lassign $arguments lib]}
-            default       {lappend names $word}
+            --out          {set arguments [lassign $arguments out]}
+            --report       {set arguments [lassign $arguments report]}
+            --calibration  {set arguments [lassign $arguments calibration]}
+            --values       {set arguments [lassign $arguments values]}
+            --latch-values {set arguments [lassign $arguments latch_values]}
+            --lib          {set arguments [lassign $arguments lib]}
+            default        {lappend names $word}
         }
     }
     set report [datasheet::report $report]
@@ -428,13 +640,19 @@ proc datasheet::main {arguments} {
     }
     file mkdir $out
     set records {}
+    set latch_records {}
     foreach name $names {
-        if {[dict get [sizes::cell $name] family] eq "nornand2" && ![llength $records]} {
+        set row [sizes::cell $name]
+        if {[dict get $row family] eq "nornand2" && ![llength $records]} {
             set records [datasheet::values $values]
+        }
+        if {[dict exists $row latch] && ![llength $latch_records]} {
+            set latch_records [datasheet::latch_values $latch_values]
         }
     }
     foreach name $names {
-        set text [page [sizes::cell $name] $libraries $report $calibration $records]
+        set row [sizes::cell $name]
+        set text [page $row $libraries $report $calibration [expr {[dict exists $row latch] ? $latch_records : $records}]]
         set handle [open [file join $out $name.rst] w]
         puts -nonewline $handle $text
         close $handle
