@@ -749,3 +749,69 @@ sdlatch_study`` on the schematic (doc/sdlatch_study.rst).
      - each polymorphic gate keeps its own generator (the accepted
        separate candidate), at 13 sites of the finger model and 32 uA more
      - ``make sdlatch_study`` (doc/sdlatch_study.rst, section 4)
+
+10 Findings of the latch layout
+===============================
+
+The findings below concern the drawn latch opshift_hd__sdlxtn_1. The
+figures come from ``signoff run signoff/sdlatch.toml`` on the extracted
+layout and from single ngspice runs of its destroy decks with the
+extracted netlist edited as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Cover
+   * - R30 wiring between the gates slows the destruction in the cold
+     - with the gates drawn side by side (909a465), 51 of 100 extracted
+       samples at ss -40 C were destroyed within 200 ns, against 100 of
+       100 on the schematic, and the nominal latch took 141.8 ns against
+       4.9 ns. On the schematic the always-off gate, IG and the set and
+       reset gates all switch during the 10 ns ramp. After extraction
+       GI, S and R (2 fF to 5 fF of wiring each, over runs of up to 35 um
+       between the 20 um gates) and the Z strips (2.2 fF each) hold the
+       chain back until the supply is near 0.90 V, where the hvt stages
+       crawl: the set gate's output inverter sees its input fall at
+       0.98 V and takes 80 ns more to lift S. With every wiring
+       capacitance taken out of the extracted netlist, the nominal latch
+       and two failing samples were destroyed within 43 ns
+     - the reset gate is drawn mirrored so that both gating gates face
+       the storage pair (S down from 2.1 fF to 0.6 fF of wiring), and IG
+       is 1.00/0.65 um in place of 0.42/0.42 um. ``signoff run
+       signoff/sdlatch.toml`` on 4dbb152 then destroyed 72 of 100
+       samples at ss -40 C, and the nominal latch took 103.2 ns. The row
+       stays pending: a repair needs the chain to finish within the ramp,
+       with fewer stages between the always-off gate and S and R or output
+       stages that still conduct below the hvt threshold
+     - row destroy_yield_ss_cold; pending
+       ``sdlatch:spec:destroy_yield_ss_cold``
+   * - R31 a cell wider than the row's tap spacing
+     - the latch is 148 sites (68.08 um) wide. Between taps at its ends
+       only, its middle lies about 34 um from the nearest tap, over the
+       15 um of the latch-up rules, and tapcell leaves 27.5 um between
+       the taps of a row, so the placer cannot fit it in a row at all
+     - the cell carries four taps of its own, no more than 20 um apart,
+       and has no VPB or VNB pin, as the kit's tapvpwrvgnd_1. In the block
+       block/place_latch.tcl fixes the latch in a row before tapcell,
+       which then leaves its span free
+     - drc of both sign-offs; the routed check of ``signoff run
+       signoff/opshift_hd.toml``
+   * - R32 a router via beside a via of the cell
+     - with D carried to the reset gate on met2, the router reached the D
+       pin on that met2 and put its via closer than 0.17 um (via.2) to
+       the cell's own via1 cut, which the LEF does not show
+     - D runs on li1 and met1 only, from its pin to the reset gate
+     - the routed check of ``signoff run signoff/opshift_hd.toml``
+   * - R33 a latch run costs twice the schematic's
+     - a destroy run of the extracted latch took 3.7 s of one core and a
+       store run 4.4 s, against 1.8 s each on the schematic, as the
+       extracted netlist has 107 devices a latch where the schematic has
+       50 instances with fingers as m. The 454 runs of the latch's
+       sign-off thus take about 1,700 s of one core
+     - none; the runs of the rows are the specification's. The stage
+       times of README.md section 8 list the cost
+     - plan:ci:two_core_budget

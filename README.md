@@ -36,6 +36,10 @@ give their figures at each corner.
 | opshift_hd__o21ai_4 | Y = !((A1 \| A2) & B1) | 14 | 13 |
 | opshift_hd__nornand2_1 | Y = !(A \| B), and !(A & B) below V_B | 43 | 3 (nor2_1) |
 | opshift_hd__nornand2_2 | Y = !(A \| B), and !(A & B) below V_B | 44 | 5 (nor2_2) |
+| opshift_hd__sdlxtn_1 | Q = D while GATE_N = 0, held while 1; storage cleared below V_B | 148 | 12 (dlxtn_1) |
+
+The cells of the plan that are not built yet stand in `signoff/pending`
+under `plan:` keys.
 
 A drive is a size row: the recipes draw as many fingers as the row gives,
 each input's fingers side by side and joined by one poly bar under its
@@ -104,25 +108,72 @@ writes doc/nornand_spread.rst; the committed copy comes from its run on
 the tree of 26ed115. The benches in benches/ print the figures that
 signoff/nornand.limits.toml names, with post-processing in Tcl.
 
-The self-destroying latch opshift_hd__sdlxtn_1 exists so far as a
-schematic (cells/sdlxtn/sdlxtn.spice and its size row). An always-off
-stage, a polymorphic gate with one input tied low followed by an
-inverter, gives the internal gate signal: GATE_N above V_B and 0 below
-it. Two polymorphic gating gates, fed by D, its complement and that
-signal, set and reset a cross-coupled pair of plain NOR gates, whose
-complement node drives Q through an inverter. Below V_B the gating gates
-turn NAND and assert set and reset together, which drives both storage
-nodes to 0 whatever GATE_N does. `signoff run signoff/sdlatch.toml` holds
-the schematic to the latch's rows with the benches sdlatch_store.sp and
-sdlatch_destroy.sp (post-processing in benches/sdlatch.tcl), and `make
-sdlatch_study` compares sizings of it and writes the tables of
-doc/sdlatch_study.rst. The layout, the Liberty latch arcs and the block
-spare are not built yet.
+## 3 Self-destroying latch
 
-The cells of the plan that are not built yet stand in `signoff/pending`
-under `plan:` keys.
+The self-destroying latch opshift_hd__sdlxtn_1 is a D latch that is
+transparent while GATE_N is low and destroys its value when the supply
+falls below V_B. An always-off stage, a polymorphic gate with its B
+input tied low followed by an inverter, gives the internal gate signal
+GI: GATE_N above V_B and 0 below it. Two polymorphic gating gates, fed
+by D, its complement and GI, set and reset a cross-coupled pair of plain
+NOR gates, whose complement node drives Q through an inverter. Below V_B
+the gating gates turn NAND and assert set and reset together, which
+drives both storage nodes to 0 whatever GATE_N does. The schematic
+template is cells/sdlxtn/sdlxtn.spice, and `make sdlatch_study` compared
+sizings of it (doc/sdlatch_study.rst).
 
-## 3 Routed block
+The layout recipe (cells/sdlxtn/sdlxtn.tcl) places the pieces listed
+below on whole sites, left to right. The three polymorphic gates are
+drawn by the nornand2 recipe's own body procedure, so each is the drawn
+opshift_hd__nornand2_1 with its own row edges, and every junction
+between pieces is one that the gate already meets beside itself, the
+plain cells and the kit's tap.
+
+| Piece | Sites | Contents |
+|---|---|---|
+| tap | 1 | p tap to VGND, n tap to VPWR |
+| AO | 43 | always-off gate, A is the GATE_N pin, B tied to VGND |
+| tap | 1 | |
+| IG | 3 | inverter AO_Y to GI |
+| GS | 43 | set gate, A on DB, B on GI, output S |
+| SQ, SB | 3 each | storage NOR gates |
+| IQ | 3 | output inverter, Q pin |
+| tap | 1 | |
+| GR | 43 | reset gate, drawn mirrored, A on D, B on GI, output R |
+| tap | 1 | |
+| ID | 3 | inverter D to DB, its input the D pin |
+
+The cell is 148 sites (68.08 um) wide, 12.3 times the kit's dlxtn_1
+(12 sites). A cell that wide cannot take the row's taps at its ends
+only, because its middle would lie over 15 um from either, so it carries
+four taps of its own, which keep every device within 13 um of one. Those taps tie the wells
+to the rails, so the cell has no VPB or VNB pin, as the kit's
+tapvpwrvgnd_1 has none. The set and reset gates face the storage pair,
+so that S and R stay short. GI, S, R and DB run on met2 tracks inside the
+cell, and D on met1, so that a router via on the D pin never meets a via
+of the cell's own. In a block the latch must be placed before tapcell:
+block/place_latch.tcl fixes it at the left end of the middle row, and
+tapcell then leaves its span free.
+
+`signoff run signoff/sdlatch.toml` holds the extracted layout to the
+latch's rows with the benches sdlatch_store.sp and sdlatch_destroy.sp
+(post-processing in benches/sdlatch.tcl). After extraction every binding
+row holds except the destruction yield at ss -40 C, where 72 of 100
+samples are destroyed within 200 ns (signoff run signoff/sdlatch.toml on
+4dbb152) against every sample on the schematic: the wiring of the nets
+between the three gates delays the chain past the supply ramp (finding
+R30 of doc/design_review.rst). For that row the reset gate is drawn
+mirrored and IG is 1.00/0.65 um, up from the study's 0.42/0.42 um, which
+took the yield from 51 to 72 of 100.
+
+The cell is signed off with the others by `signoff run
+signoff/opshift_hd.toml`, as a negative-gate latch that no tool may map
+or swap (dont_use, dont_touch, a footprint of its own). Its Verilog
+model (verilog/opshift_hd__sdlxtn_1.v) is a plain latch whose specify
+block takes the delays, setup, hold and GATE_N low pulse of the typical
+Liberty, and its datasheet gives the destruction rows beside the timing.
+
+## 4 Routed block
 
 `make block` builds a registered 16-bit adder with an equality comparator
 (block/adder16.v) with OpenROAD-flow-scripts on the sky130hd platform,
@@ -130,12 +181,15 @@ with the row cells' LEF, GDS and typical Liberty from build/. Yosys maps
 the logic onto the opshift_hd cells, with the kit's flip-flops, inverters,
 buffers, taps, fill and tie cells allowed and the platform's adder map left
 out. block/spares.tcl then adds one instance of every row cell that the
-mapping did not use (so far the two nornand2 cells, which are never
-inferred), fed from the input registers and observed at an extra output,
-`spare`, and marks them dont_touch, with one instance of each row cell
-that the mapping did use, so that resizing cannot swap the last of a
-drive away. The placer places the nornand2 cells like any other, since
-they abut every cell of the row (finding R17). The results are in build/block/,
+mapping did not use (so far the two nornand2 cells and the latch, which
+are never inferred), fed from the input registers and observed at an
+extra output, `spare`, and marks them dont_touch, with one instance of
+each row cell that the mapping did use, so that resizing cannot swap the
+last of a drive away. The placer places the nornand2 cells like any
+other, since they abut every cell of the row (finding R17).
+block/place_latch.tcl fixes the latch in the middle row before tapcell
+runs, because the gap that tapcell leaves between the taps of a row is
+narrower than the latch. The results are in build/block/,
 and `signoff run signoff/opshift_hd.toml` checks the routed GDS and
 database with its routed check.
 
@@ -148,7 +202,7 @@ and all 209 combinational instances with two or more inputs are
 opshift_hd cells. The kit cells that remain are flip-flops, inverters and
 buffers, which the library does not have.
 
-## 4 Kit comparison
+## 5 Kit comparison
 
 `make compare` (char/compare.tcl) measures every plain cell beside its
 sky130_fd_sc_hd counterpart, and each nornand2 cell beside the kit's nor2
@@ -170,7 +224,7 @@ kit's nor2 of the same drive, for the supply-sensing devices and the
 buffer (section 2), and their Y falls 3.6 to 4.7 times later, after the
 ratioed node X and two inverters.
 
-## 5 Set-up
+## 6 Set-up
 
 The PDK is read from `$PDK_ROOT/sky130A`. The tools are Magic, Netgen,
 ngspice, KLayout (with its Python module), Yosys, OpenSTA, OpenROAD with
@@ -207,7 +261,7 @@ doc/block_report.txt and the kit comparison into doc/comparison.rst. CI never ru
 stale committed view fails the rebuilt check. `make CELL=NAME layout cdl`
 remakes one cell.
 
-## 6 Folders
+## 7 Folders
 
 The folders of the repository are listed below.
 
@@ -223,7 +277,7 @@ The folders of the repository are listed below.
 | doc/ | datasheets, design review findings, block report, kit comparison |
 | tests/ | tcltest suites, cases/ and fixtures/ |
 
-## 7 CI
+## 8 CI
 
 `.ci/run` installs what it needs, rebuilds every cell from source,
 characterises, builds the routed block, runs `signoff run signoff/opshift_hd.toml` and
