@@ -82,7 +82,7 @@ if {[catch {
         set fingers::under $::strip_under
         dict set strip::devices NC [list $::strip_under 0.15 1 nfet_01v8_lvt]
     }
-    layout::start strip {}
+    layout::start strip {} {}
     lassign [strip::draw] drawn spans
     set sites [fingers::sites $drawn]
     layout::template $sites

@@ -38,18 +38,33 @@ proc char::kitLiberty {corner} {
 }
 
 # Cell dict of a library cell: name, inputs, output, function, drive, sites,
-# kit (counterpart), ports and netlist.
-proc char::describe {name} {
+# kit (counterpart), ports and netlist, and for a latch its gating (data
+# pin, gate pin and opening level). NETLIST stands in for the extracted
+# netlist where given.
+proc char::describe {name {netlist ""}} {
     variable root
     set row [sizes::cell $name]
+    set latch [dict exists $row latch]
     set cell [dict create name $name family [dict get $row family] \
         inputs [dict get $row inputs] output [dict get $row output] \
-        function [dict get $row function] drive [dict get $row drive] \
+        function [expr {$latch ? "IQ" : [dict get $row function]}] drive [dict get $row drive] \
         sites [dict get $row sites] kit [dict get $row kit]_[dict get $row drive] \
         dont_use [expr {[dict exists $row dont_use] && [dict get $row dont_use]}]]
-    dict set cell ports [deck::ports $name]
-    dict set cell netlist [file join $root [deck::netlist $name]]
+    if {$latch} {
+        dict set cell gating [deck::gating [dict get $row latch]]
+    }
+    if {$netlist eq ""} {
+        dict set cell ports [deck::ports $name]
+        dict set cell netlist [file join $root [deck::netlist $name]]
+    } else {
+        dict set cell ports [deck::ports $name $netlist]
+        dict set cell netlist [file normalize $netlist]
+    }
     return $cell
+}
+
+proc char::Latch {cell} {
+    return [dict exists $cell gating]
 }
 
 # Cell dict of a kit cell, from its group in the kit Liberty.
@@ -86,6 +101,50 @@ proc char::grid {counterpart output} {
     }
     set table [liberty::table $timing cell_fall]
     return [dict create slews [dict get $table index_1] loads [dict get $table index_2]]
+}
+
+# Constraint slews (ns) of the kit counterpart of a latch: the gate's
+# (related) and the data's (constrained) of its setup tables, and the
+# gate's of its pulse width table.
+proc char::constraintGrid {counterpart gating} {
+    set data [dict get $gating data]
+    set gate [dict get $gating gate]
+    set name [liberty::name $counterpart]
+    set setup ""
+    foreach timing [liberty::timings [liberty::pin $counterpart $data] $gate] {
+        if {[string match setup_* [liberty::attribute $timing timing_type ""]]} {
+            set setup [liberty::table $timing rise_constraint]
+            break
+        }
+    }
+    if {$setup eq "" || ![dict exists $setup index_2]} {
+        error "kit cell $name has no setup table on $data"
+    }
+    set width ""
+    foreach timing [liberty::timings [liberty::pin $counterpart $gate] $gate] {
+        if {[liberty::attribute $timing timing_type ""] eq "min_pulse_width"} {
+            set kind [expr {[dict get $gating open] ? "rise_constraint" : "fall_constraint"}]
+            set width [liberty::table $timing $kind]
+            break
+        }
+    }
+    if {$width eq ""} {
+        error "kit cell $name has no pulse width table on $gate"
+    }
+    return [dict create related [dict get $setup index_1] constrained [dict get $setup index_2] \
+        pulse [dict get $width index_1]]
+}
+
+# Constraint grid reduced to the given indices on every axis.
+proc char::reduceConstraints {constraints indices} {
+    if {$indices eq ""} {
+        return $constraints
+    }
+    set reduced {}
+    dict for {axis values} $constraints {
+        dict set reduced $axis [dict get [reduce [dict create slews $values loads $values] $indices] slews]
+    }
+    return $reduced
 }
 
 # Whether the kit's header defines the "ramp" driver waveform, which the
@@ -315,6 +374,141 @@ proc char::Point {label runs id} {
     return "$label, run $id ([deck::describe [lindex $runs $id]])"
 }
 
+# Measured figures of a latch at one corner, in Liberty units: a dict of
+# arcs, capacitance, idle, leakage ({when watts} in the leakage run's
+# order) and constraints (setup, hold and width tables). QUICK is the slew
+# of the edges that lead up to a measurement.
+proc char::collectLatch {cell corner runs results quick} {
+    set vdd [dict get $corner vdd]
+    set label "[dict get $cell name] at [dict get $corner name]"
+    set gating [dict get $cell gating]
+    set states [deck::latchStates $gating [dict get $cell output]]
+    set keys [lmap run $runs {
+        switch -- [dict get $run kind] {
+            follow - open {list delay0 slew0 final0 delay1 slew1 final1}
+            quiet {list final0 final1}
+            default {list}
+        }
+    }]
+    measure::complete $results [llength $runs] $keys [llength $states] \
+        [list char::Point $label $runs]
+    set powered [lmap port [dict get $cell ports] {
+        if {[string toupper $port] ni {VPWR VPB}} continue
+        string tolower $port
+    }]
+
+    set arcs {}
+    set capacitance {}
+    set idle {}
+    set constraints {}
+    set responses {}
+    foreach run $runs id [deck::Count $runs] {
+        set values [dict get $results runs $id]
+        set kind [dict get $run kind]
+        set pin [dict get $run pin]
+        set row [dict get $run row]
+        set column [dict get $run column]
+        set where [Point $label $runs $id]
+
+        # Searches
+        if {$kind in {capture pulse}} {
+            if {![dict exists $results steps $id]} {
+                error "$where: the search printed no runs"
+            }
+            set steps [dict get $results steps $id]
+            if {$kind eq "capture"} {
+                set found [measure::capture $steps [deck::captureBracket $run] $deck::searchSteps \
+                    $vdd [expr {1 - [dict get $run edge]}] $where]
+                Agrees $where $values setup [dict get $found setup]
+                Agrees $where $values hold [expr {-[dict get $found hold]}]
+                set way [expr {[dict get $run edge] ? "rise" : "fall"}]
+                foreach check {setup hold} {
+                    dict set constraints $check $way $row $column [expr {[dict get $found $check] * 1e9}]
+                }
+            } else {
+                set found [measure::pulse $steps [deck::pulseBracket $run] $deck::searchSteps $vdd $where]
+                Agrees $where $values width [dict get $found width]
+                dict set constraints width 0 $row [expr {[dict get $found width] * 1e9}]
+            }
+            continue
+        }
+
+        # Windows: output rises then falls, or stands at 0
+        lassign [deck::Timeline [deck::Steps $run $gating $quick] [dict get $run load] [dict get $cell drive]] \
+            edges windows
+        foreach window $windows index {0 1} {
+            lassign $window start middle stop - level
+            set high [expr {$kind ne "quiet" && $index == 0}]
+            set final [dict get $values final$index]
+            if {![measure::settled $final $vdd $high]} {
+                error "$where: the output ends at [format %.4g $final] V in window $index,\
+                    short of its swing, so the run is too short"
+            }
+            set length [expr {$stop - $start}]
+            set charge 0.0
+            foreach node $powered {
+                set charge [expr {$charge - [dict get $values q$node$index] + [dict get $values i$node$index] * $length}]
+            }
+            set energy [expr {$vdd * $charge}]
+            set node [string tolower $pin]
+            set taken [expr {abs([dict get $values q$node$index] - [dict get $values i$node$index] * $length)}]
+            set edge [expr {$level ? "rise" : "fall"}]
+            if {$row == 0 && $column == 0} {
+                set farads [expr {$taken / $vdd * 1e12}]
+                if {![dict exists $capacitance $pin $edge] || $farads > [dict get $capacitance $pin $edge]} {
+                    dict set capacitance $pin $edge $farads
+                }
+            }
+            if {$kind eq "quiet"} {
+                dict set idle $pin ${edge}_power $row [expr {$energy * 1e12}]
+                continue
+            }
+            if {$high} {
+                set energy [expr {$energy - [dict get $run load] * 1e-12 * $vdd * $vdd}]
+            }
+            set way [expr {$high ? "rise" : "fall"}]
+            set delay [expr {[dict get $values delay$index] * 1e9}]
+            dict set arcs $pin kind $kind
+            dict set arcs $pin tables cell_$way $row $column $delay
+            dict set arcs $pin tables ${way}_transition $row $column [expr {[dict get $values slew$index] * 1e9}]
+            dict set arcs $pin tables ${way}_power $row $column [expr {$energy * 1e12}]
+            if {$column == 0} {
+                lappend responses [list [dict get $run slew] $delay]
+            }
+        }
+    }
+
+    # Searches read the output a settling time after their last edge ends,
+    # which must leave the output's own response half of it.
+    foreach pair $responses {
+        lassign $pair slew delay
+        if {$delay > $slew / 1.2 + $deck::latchSettle / 2} {
+            error [format "%s: the output takes %.3g ns at a slew of %g ns and the lightest load,\
+                too long for searches that read it %g ns after the last edge" \
+                $label $delay $slew $deck::latchSettle]
+        }
+    }
+
+    set leakage {}
+    foreach state $states id [deck::Count $states] {
+        lappend leakage [deck::when $state] [expr {[dict get $results leakage $id] * 1e9}]
+    }
+    set found [dict create capacitance $capacitance idle $idle leakage $leakage constraints $constraints]
+    dict set found arcs [lmap pin [dict keys $arcs] {dict merge [dict get $arcs $pin] [list pin $pin]}]
+    return $found
+}
+
+# Checks that the deck's own result agrees with the replayed search.
+proc char::Agrees {where values key replayed} {
+    if {![dict exists $values $key]} {
+        error "$where: the search printed no $key"
+    }
+    set printed [dict get $values $key]
+    if {abs($printed - $replayed) > max(1e-5 * abs($replayed), 1e-16)} {
+        error [format "%s: the search printed %s %.6g s, and its runs give %.6g s" $where $key $printed $replayed]
+    }
+}
+
 # Rows of a table stored as row -> column -> value.
 proc char::Rows {table} {
     set rows {}
@@ -476,8 +670,162 @@ proc char::cellGroup {cell measured grid} {
     return [Group cell [dict get $cell name] $items]
 }
 
-# Library group of one corner holding CELLS (cell groups).
-proc char::libraryGroup {corner grid cells} {
+# Names of a latch's constraint templates, as the kit names its own.
+proc char::ConstraintTemplates {constraints} {
+    set related [llength [dict get $constraints related]]
+    set constrained [llength [dict get $constraints constrained]]
+    set pulse [llength [dict get $constraints pulse]]
+    return [list vio_${related}_${constrained}_1 constraint_${pulse}_0_1]
+}
+
+# Constraint table group over the related slews, and the constrained ones
+# where given.
+proc char::Constraint {kind template related constrained rows} {
+    set items [list [list c index_1 [list [liberty::series $related]]]]
+    if {$constrained ne ""} {
+        lappend items [list c index_2 [list [liberty::series $constrained]]]
+    }
+    lappend items [list c values [lmap row $rows {liberty::series $row}]]
+    return [Group $kind $template $items]
+}
+
+# Cell group of a characterised latch, in the kit's dlxtn form.
+proc char::latchGroup {cell measured grid constraints} {
+    variable library
+    variable siteWidth
+    variable rowHeight
+    variable maxTransition
+    set gating [dict get $cell gating]
+    set data [dict get $gating data]
+    set gate [dict get $gating gate]
+    set open [dict get $gating open]
+    set output [dict get $cell output]
+    lassign [ConstraintTemplates $constraints] vio pulse
+    set items {}
+
+    # Leakage
+    set watts {}
+    foreach {when value} [dict get $measured leakage] {
+        lappend items [Group leakage_power "" [list [Number value $value] [Text when $when]]]
+        lappend watts $value
+    }
+    lappend items [Number area [expr {[dict get $cell sites] * $siteWidth * $rowHeight}]] \
+        [Text cell_footprint ${library}__[dict get $cell family]] \
+        [Number cell_leakage_power [mean $watts]]
+    if {[Ramp $grid]} {
+        lappend items [Text driver_waveform_fall ramp] [Text driver_waveform_rise ramp]
+    }
+    if {[dict get $cell dont_use]} {
+        lappend items [list a dont_touch true] [list a dont_use true]
+    }
+
+    # State
+    lappend items [list g latch [list [liberty::quote IQ] [liberty::quote IQ_N]] [list \
+        [Text data_in $data] [Text enable [expr {$open ? $gate : "!$gate"}]]]]
+
+    # Supply pins of the netlist. A cell whose taps tie the wells to the
+    # rails has no bias pins.
+    set ports [lmap port [dict get $cell ports] {string toupper $port}]
+    foreach {pin type bias} {VGND primary_ground VNB VNB pwell "" VPB nwell "" VPWR primary_power VPB} {
+        if {$pin ni $ports} continue
+        set pgItems [list [Text pg_type $type]]
+        if {$bias eq ""} {
+            lappend pgItems [Text physical_connection device_layer]
+        } elseif {$bias in $ports} {
+            lappend pgItems [Text related_bias_pin $bias]
+        }
+        lappend items [Group pg_pin $pin [concat $pgItems [list [Text voltage_name $pin]]]]
+    }
+
+    # Inputs: the data pin carries setup and hold against the closing
+    # edge, and the gate pin the least open pulse
+    set closing [expr {$open ? "falling" : "rising"}]
+    set related [dict get $constraints related]
+    set constrained [dict get $constraints constrained]
+    foreach pin [dict get $cell inputs] {
+        if {![dict exists $measured capacitance $pin rise] || ![dict exists $measured capacitance $pin fall]} {
+            error "[dict get $cell name]: no capacitance was measured on $pin"
+        }
+        set rise [dict get $measured capacitance $pin rise]
+        set fall [dict get $measured capacitance $pin fall]
+        set pinItems [list [Number capacitance [mean [list $rise $fall]]] \
+            [Text clock [expr {$pin eq $gate ? "true" : "false"}]] [Text direction input] \
+            [Number fall_capacitance $fall]]
+        if {[dict exists $measured idle $pin]} {
+            set power {}
+            foreach kind {fall_power rise_power} {
+                set values [lindex [Rows [list 0 [dict get $measured idle $pin $kind]]] 0]
+                lappend power [Table $kind power_inputs_1 $grid [list $values]]
+            }
+            lappend pinItems [Group internal_power "" $power]
+        }
+        lappend pinItems [Number max_transition $maxTransition] \
+            [Text related_ground_pin VGND] [Text related_power_pin VPWR] \
+            [Number rise_capacitance $rise]
+        if {$pin eq $data && [dict exists $measured constraints setup]} {
+            foreach check {setup hold} {
+                set tables [dict get $measured constraints $check]
+                lappend pinItems [Group timing "" [list \
+                    [Constraint fall_constraint $vio $related $constrained [Rows [dict get $tables fall]]] \
+                    [Text related_pin $gate] \
+                    [Constraint rise_constraint $vio $related $constrained [Rows [dict get $tables rise]]] \
+                    [Text timing_type ${check}_$closing]]]
+            }
+        }
+        if {$pin eq $gate && [dict exists $measured constraints width]} {
+            set kind [expr {$open ? "rise_constraint" : "fall_constraint"}]
+            lappend pinItems [Group timing "" [list \
+                [Constraint $kind $pulse [dict get $constraints pulse] "" [Rows [dict get $measured constraints width]]] \
+                [Text related_output_pin $output] [Text related_pin $gate] \
+                [Text timing_type min_pulse_width]]]
+        }
+        lappend items [Group pin $pin $pinItems]
+    }
+
+    # Output: data arcs follow through the open latch, gate arcs load the
+    # data on the opening edge
+    set pinItems [list [Text direction output] [Text function IQ]]
+    set timings {}
+    set slowest 0.0
+    foreach arc [dict get $measured arcs] {
+        set pin [dict get $arc pin]
+        set tables [dict get $arc tables]
+        set power {}
+        foreach kind {fall_power rise_power} {
+            lappend power [Table $kind power_outputs_1 $grid [Rows [dict get $tables $kind]]]
+        }
+        lappend pinItems [Group internal_power "" [list [lindex $power 0] [Text related_pin $pin] [lindex $power 1]]]
+
+        set timing {}
+        foreach kind {cell_fall cell_rise fall_transition} {
+            lappend timing [Table $kind [Template $grid] $grid [Rows [dict get $tables $kind]]]
+        }
+        lappend timing [Text related_pin $pin] \
+            [Table rise_transition [Template $grid] $grid [Rows [dict get $tables rise_transition]]]
+        if {$pin eq $gate} {
+            lappend timing [Text timing_sense non_unate] \
+                [Text timing_type [expr {$open ? "rising_edge" : "falling_edge"}]]
+        } else {
+            lappend timing [Text timing_sense positive_unate] [Text timing_type combinational]
+        }
+        lappend timings [Group timing "" $timing]
+        foreach kind {rise_transition fall_transition} {
+            foreach row [Rows [dict get $tables $kind]] {
+                set slowest [expr {max($slowest, [tcl::mathfunc::max {*}$row])}]
+            }
+        }
+    }
+    lappend pinItems [Number max_capacitance [lindex [dict get $grid loads] end]] \
+        [Number max_transition $slowest] \
+        [Text power_down_function "(!VPWR + VGND)"] \
+        [Text related_ground_pin VGND] [Text related_power_pin VPWR] {*}$timings
+    lappend items [Group pin $output $pinItems]
+    return [Group cell [dict get $cell name] $items]
+}
+
+# Library group of one corner holding CELLS (cell groups). CONSTRAINTS is
+# the constraint grid of the latches among them, if any.
+proc char::libraryGroup {corner grid cells {constraints ""}} {
     variable library
     variable maxTransition
     set name [dict get $corner name]
@@ -517,6 +865,19 @@ proc char::libraryGroup {corner grid cells} {
         [Group lu_table_template [Template $grid] [list \
             [Text variable_1 input_net_transition] [Text variable_2 total_output_net_capacitance] \
             [list c index_1 [list $counting]] [list c index_2 [list $across]]]]
+    if {$constraints ne ""} {
+        lassign [ConstraintTemplates $constraints] vio pulse
+        set places {}
+        foreach axis {related constrained pulse} {
+            dict set places $axis [liberty::quote [join [lmap i [deck::Count [dict get $constraints $axis]] {expr {$i + 1}}] ", "]]
+        }
+        lappend items \
+            [Group lu_table_template $vio [list \
+                [Text variable_1 related_pin_transition] [Text variable_2 constrained_pin_transition] \
+                [list c index_1 [list [dict get $places related]]] [list c index_2 [list [dict get $places constrained]]]]] \
+            [Group lu_table_template $pulse [list \
+                [Text variable_1 related_pin_transition] [list c index_1 [list [dict get $places pulse]]]]]
+    }
 
     # Straight ramp whose 20-80% time is the slew, the same edge as the decks use
     if {[Ramp $grid]} {
@@ -565,17 +926,18 @@ proc char::folder {work cell corner} {
 }
 
 # Options of plans and characterise, with their defaults:
-#   -jobs N          ngspice processes at once
-#   -indices {i ..}  grid subset, the same indices on both axes
-#   -parts {..}      any of arcs, idle and leakage
-#   -steps N         least steps per transient run
-#   -kit PATH        tt Liberty holding the counterparts
-#   -work DIR        folder of the run folders
+#   -jobs N              ngspice processes at once
+#   -indices {i ..}      grid subset, the same indices on both axes
+#   -constraints {i ..}  latch constraint grid subset, likewise
+#   -parts {..}          any of arcs, idle, leakage and constraints (latches)
+#   -steps N             least steps per transient run
+#   -kit PATH            tt Liberty holding the counterparts
+#   -work DIR            folder of the run folders
 proc char::Options {given} {
     variable root
     variable kitCorner
-    set options [dict create -jobs [Cores] -indices {} -parts {arcs idle leakage} \
-        -kit [kitLiberty $kitCorner] -steps "" -work [file join $root build char]]
+    set options [dict create -jobs [Cores] -indices {} -parts {arcs idle leakage constraints} \
+        -kit [kitLiberty $kitCorner] -steps "" -work [file join $root build char] -constraints {}]
     foreach {key value} $given {
         if {![dict exists $options $key]} {
             error "unknown option $key"
@@ -596,19 +958,33 @@ proc char::plans {cells corners args} {
 
     set plans {}
     foreach cell $cells {
-        set grid [reduce [grid [liberty::cell $kit [dict get $cell kit]] [dict get $cell output]] \
-            [dict get $options -indices]]
+        set counterpart [liberty::cell $kit [dict get $cell kit]]
+        set grid [reduce [grid $counterpart [dict get $cell output]] [dict get $options -indices]]
         dict set grid ramp [kitRamp $kit]
-        set runs [deck::plan [dict get $cell inputs] [dict get $cell function] \
-            [dict get $grid slews] [dict get $grid loads] $parts]
+        set constraints ""
+        if {[Latch $cell]} {
+            set constraints [reduceConstraints [constraintGrid $counterpart [dict get $cell gating]] \
+                [dict get $options -constraints]]
+            set runs [deck::latchPlan [dict get $cell gating] [dict get $grid slews] [dict get $grid loads] \
+                $constraints $parts]
+        } else {
+            set runs [deck::plan [dict get $cell inputs] [dict get $cell function] \
+                [dict get $grid slews] [dict get $grid loads] $parts]
+        }
         if {[dict get $options -steps] ne ""} {
             set runs [lmap run $runs {dict set run steps [dict get $options -steps]}]
         }
         foreach corner $parsed {
             set folder [folder [dict get $options -work] [dict get $cell name] [dict get $corner name]]
-            prepare $folder [deck::text $cell $corner $runs [expr {"leakage" in $parts}]]
+            if {[Latch $cell]} {
+                set text [deck::latchText $cell $corner $runs [lindex [dict get $grid slews] 0] \
+                    [expr {"leakage" in $parts}]]
+            } else {
+                set text [deck::text $cell $corner $runs [expr {"leakage" in $parts}]]
+            }
+            prepare $folder $text
             lappend plans [dict create folder $folder cell $cell corner $corner grid $grid \
-                runs $runs parts $parts]
+                constraints $constraints runs $runs parts $parts]
         }
     }
     return $plans
@@ -624,21 +1000,32 @@ proc char::gather {plans outputs} {
         if {[catch {measure::parse [dict get $outputs $folder]} results]} {
             error "$label: [Where $results $runs]; see [file join $folder ngspice.log]"
         }
+        if {[Latch $cell]} {
+            set states [deck::latchStates [dict get $cell gating] [dict get $cell output]]
+        } else {
+            set states [deck::states [dict get $cell inputs]]
+        }
         if {"leakage" ni $parts} {
-            foreach id [deck::Count [deck::states [dict get $cell inputs]]] {
+            foreach id [deck::Count $states] {
                 dict set results leakage $id 0.0
             }
         }
+        if {[Latch $cell]} {
+            set measured [collectLatch $cell $corner $runs $results [lindex [dict get $grid slews] 0]]
+        } else {
+            set measured [collect $cell $corner $runs $results]
+        }
         dict set found [dict get $corner name] [dict get $cell name] \
-            [dict create cell $cell grid $grid measured [collect $cell $corner $runs $results]]
+            [dict create cell $cell grid $grid constraints $constraints measured $measured]
     }
     return $found
 }
 
 # Folders of PLANS, the costliest first, so that the pool does not end on
 # one long process while the other workers stand idle. A plan costs its
-# transient runs times the devices (X lines) of its cell's netlist, which
-# is how the run time grows; plans of equal cost keep their order.
+# transients (a search counts its bisection steps) times the devices (X
+# lines) of its cell's netlist, which is how the run time grows; plans of
+# equal cost keep their order.
 proc char::order {plans} {
     set costs {}
     foreach plan $plans {
@@ -647,7 +1034,8 @@ proc char::order {plans} {
         }
         set devices [regexp -all -line -nocase {^x} [read $handle]]
         close $handle
-        lappend costs [list [expr {[llength [dict get $plan runs]] * max($devices, 1)}] [dict get $plan folder]]
+        set transients [tcl::mathop::+ 0 {*}[lmap run [dict get $plan runs] {deck::transients $run}]]
+        lappend costs [list [expr {$transients * max($devices, 1)}] [dict get $plan folder]]
     }
     return [lmap pair [lsort -integer -decreasing -index 0 $costs] {lindex $pair 1}]
 }
@@ -682,8 +1070,20 @@ proc char::write {found out} {
     dict for {corner cells} $found {
         set groups {}
         set grid {}
+        set constraints ""
         dict for {name entry} $cells {
-            lappend groups [cellGroup [dict get $entry cell] [dict get $entry measured] [dict get $entry grid]]
+            if {[Latch [dict get $entry cell]]} {
+                lappend groups [latchGroup [dict get $entry cell] [dict get $entry measured] \
+                    [dict get $entry grid] [dict get $entry constraints]]
+
+                # The constraint templates serve every latch.
+                if {$constraints ne "" && $constraints ne [dict get $entry constraints]} {
+                    error "$name has another constraint grid than the latches before it"
+                }
+                set constraints [dict get $entry constraints]
+            } else {
+                lappend groups [cellGroup [dict get $entry cell] [dict get $entry measured] [dict get $entry grid]]
+            }
 
             # The header's driver waveform and templates serve every cell.
             if {$grid ne "" && ([dict get $grid slews] ne [dict get $entry grid slews]
@@ -693,7 +1093,7 @@ proc char::write {found out} {
             set grid [dict get $entry grid]
         }
         set path [file join $out ${library}__$corner.lib]
-        liberty::write $path [libraryGroup [deck::corner $corner] $grid $groups] \
+        liberty::write $path [libraryGroup [deck::corner $corner] $grid $groups $constraints] \
             "${library}__$corner.lib : written by char/characterise.tcl"
         lappend paths $path
     }
@@ -722,17 +1122,35 @@ proc char::arguments {argv defaults} {
     return [list $options $words]
 }
 
+# Netlist of each cell in NAMES, from words CELL=PATH; the extracted
+# netlist ("") for any cell they leave out.
+proc char::Netlists {words names} {
+    set found [dict create {*}[concat {*}[lmap name $names {list $name ""}]]]
+    foreach word $words {
+        if {![regexp {^([^=]+)=(.+)$} $word -> name path]} {
+            error "--netlist takes CELL=PATH words, not '$word'"
+        }
+        if {$name ni $names} {
+            error "--netlist names $name, which is not among the cells"
+        }
+        dict set found $name $path
+    }
+    return $found
+}
+
 proc char::main {argv} {
-    lassign [arguments $argv [dict create --jobs [Cores] --corners "" --out "" --indices ""]] options names
+    lassign [arguments $argv [dict create --jobs [Cores] --corners "" --out "" --indices "" --netlist ""]] \
+        options names
     if {![llength $names]} {
-        error "usage: characterise.tcl --jobs N --corners \"CORNER ...\" --out DIR CELL ..."
+        error "usage: characterise.tcl --jobs N --corners \"CORNER ...\" --out DIR ?--netlist \"CELL=PATH ...\"? CELL ..."
     }
     foreach key {--corners --out} {
         if {[dict get $options $key] eq ""} {
             error "$key is required"
         }
     }
-    set cells [lmap name $names {describe $name}]
+    set netlists [Netlists [dict get $options --netlist] $names]
+    set cells [lmap name $names {describe $name [dict get $netlists $name]}]
     set found [characterise $cells [dict get $options --corners] \
         -jobs [dict get $options --jobs] -indices [dict get $options --indices]]
     foreach path [write $found [dict get $options --out]] {
