@@ -17,7 +17,7 @@ namespace eval tally {
     }
 
     variable reasons {
-        flop     "opshift_hd has no sequential cell"
+        flop     "opshift_hd has no flip-flop"
         inverter "opshift_hd has no inverter"
         buffer   "opshift_hd has no buffer"
     }
@@ -27,10 +27,13 @@ namespace eval tally {
 # Kinds
 # ---------------------------------------------------------------------------
 
-# One of opshift, flop, inverter, buffer, tap, fill, tie, diode, logic
-# (any other kit cell) or foreign.
+# One of opshift, latch (opshift_hd's sequential cell), flop, inverter,
+# buffer, tap, fill, tie, diode, logic (any other kit cell) or foreign.
 proc tally::kind {master} {
     variable families
+    if {[string match opshift_hd__sdlxtn_* $master]} {
+        return latch
+    }
     if {[string match opshift_hd__* $master]} {
         return opshift
     }

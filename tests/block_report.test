@@ -34,6 +34,11 @@ test kind-families {each kit family falls in its kind and the rest is logic} -bo
     } {tally::kind $master}
 } -result {opshift flop flop inverter inverter inverter buffer buffer buffer tap fill fill tie diode logic logic logic logic foreign}
 
+test kind-latch {the latch is opshift_hd's but sequential, so it stays out of the share} -body {
+    set counts [tally::count {{u0 opshift_hd__sdlxtn_1 2} {u1 opshift_hd__nand2_1 2} {u2 sky130_fd_sc_hd__nand2_1 2}}]
+    list [tally::kind opshift_hd__sdlxtn_1] [dict get $counts own] [dict get $counts wide]
+} -result {latch 1 2}
+
 test kind-no-reason {kit logic other than flip-flops, inverters and buffers has no reason} -body {
     tally::reason [tally::kind sky130_fd_sc_hd__xor2_1]
 } -returnCodes error -match glob -result "*no reason for a kit cell of kind logic*"
