@@ -60,7 +60,7 @@ build/extracted/sky130_fd_sc_hd__%.spice:
 
 lib: $(LIBS)
 
-$(LIBS) &: $(DRAWN:%=build/extracted/%.spice) $(wildcard char/*.tcl) tcl/liberty.tcl cells/sizes.tcl
+$(LIBS) &: $(DRAWN:%=build/extracted/%.spice) char/characterise.tcl char/deck.tcl char/measure.tcl tcl/liberty.tcl cells/sizes.tcl
 	tclsh char/characterise.tcl --jobs $(JOBS) --corners "$(CORNERS)" --out build/views/lib $(DRAWN)
 
 calibrate: $(KIT_CELLS:%=build/extracted/%.spice)

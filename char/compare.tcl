@@ -20,8 +20,14 @@ namespace eval compare {
     # capacitance in the kit's Liberty, and its figures are read between them.
     variable bracket     {0.95 1.2}
 
+    # A kit latch holds each leakage state for 1 ms, in ns. The nodes
+    # between its stacked off devices settle only through leakage, and
+    # after the 20 ns of make lib they still charge at over a hundred times
+    # the cell's leakage. Our latch's fight current settles within that.
+    variable latchHold   1e6
+
     # Figure kinds in the order of the tables, with unit and scale from
-    # Liberty units
+    # Liberty units. Setup and hold may be negative on either side.
     variable kinds {
         width       {label "Width"             noun width          unit sites scale 1    format %.0f}
         capacitance {label "Input capacitance" noun capacitance    unit fF    scale 1000 format %.2f}
@@ -29,6 +35,9 @@ namespace eval compare {
         slew        {label "Output slew"       noun slew           unit ps    scale 1000 format %.1f}
         energy      {label "Cycle energy"      noun "cycle energy" unit fJ    scale 1000 format %.2f}
         leakage     {label "Mean leakage"      noun leakage        unit pW    scale 1000 format %.3g}
+        setup       {label "Setup"             noun setup          unit ps    scale 1000 format %.1f}
+        hold        {label "Hold"              noun hold           unit ps    scale 1000 format %.1f}
+        standing    {label "Mean leakage"      noun leakage        unit nW    scale 1    format significant}
     }
 
     # Causes of figures worse than the kit's past the mark: a glob of the
@@ -69,6 +78,29 @@ namespace eval compare {
         opshift_hd__nornand2_* {^energy }
             "Each cycle also swings X and XB inside the cell, and X falls in a fight with the other\
             input's pull-up."
+        opshift_hd__sdlxtn_* {^width$}
+            "The cell holds three polymorphic gates of 43 sites each (the always-off gate and the two\
+            gating gates) and four taps of its own, because no device of so wide a cell may lie more\
+            than 15 um from a tap."
+        opshift_hd__sdlxtn_* {^delay D }
+            "D reaches the storage pair through the polymorphic gating gates, each of which restores\
+            its ratioed node X through a two-inverter buffer, and Q follows through the storage NOR\
+            gates and the output inverter. A falling Q waits for ID, then for the set gate's X to be\
+            pulled down against a conducting pull-up, and then for both storage gates in turn. The\
+            comparison load is also heavier, because D's capacitance raises the cell's mean."
+        opshift_hd__sdlxtn_* {^delay GATE_N }
+            "GATE_N passes two polymorphic gates in series, the always-off gate and then a gating gate,\
+            each with its ratioed node X and two-inverter buffer, with IG between them. A falling Q\
+            also waits for both storage gates in turn."
+        opshift_hd__sdlxtn_* {^(setup|hold) }
+            "GATE_N reaches the gating gates through the always-off gate and IG, later than D reaches\
+            them, so the latch shuts well after the GATE_N edge and D must be held past it. The\
+            same delay makes the setup negative."
+        opshift_hd__sdlxtn_* {^standing$}
+            "The polymorphic gates hold the static fight current of a NOR pull-down against a\
+            conducting pull-up, one gating gate in every state and the always-off gate as well while\
+            GATE_N is high. Over the sign-off's binding points this is 108.5 uA to 242.5 uA\
+            at 1.80 V (doc/design_review.rst). The kit's latch draws only leakage."
     }
 }
 
@@ -95,6 +127,27 @@ proc compare::worse {ratio} {
     return [expr {$ratio > $mark}]
 }
 
+# Whether a setup or hold of ours exceeds the kit's by more than the mark's
+# share of the kit's magnitude. Where the kit's figure is positive this is
+# the ratio's own test.
+proc compare::exceeds {ours kit} {
+    variable mark
+    foreach value [list $ours $kit] {
+        if {![string is double -strict $value]} {
+            error "comparison of '$ours' with '$kit': '$value' is no number"
+        }
+    }
+    return [expr {$ours - $kit > ($mark - 1) * abs($kit)}]
+}
+
+# Whether a record puts our figure past the mark.
+proc compare::past {record} {
+    if {[dict exists $record excess]} {
+        return [exceeds [dict get $record ours] [dict get $record kit]]
+    }
+    return [worse [dict get $record ratio]]
+}
+
 # Record of RECORDS with the greatest ratio; the first of equal ones.
 proc compare::worst {records} {
     return [calibrate::worst $records ratio "figures to pick the worst from"]
@@ -104,23 +157,26 @@ proc compare::worst {records} {
 # Cells and Liberty files
 # ---------------------------------------------------------------------------
 
-# Plain and polymorphic cells of NAMES, each as its size row.
+# Plain cells, polymorphic cells and latches of NAMES, each as its size row.
 proc compare::classify {names} {
     variable polymorphic
     set plain {}
     set special {}
+    set latches {}
     foreach name $names {
         set row [sizes::cell $name]
         if {![dict exists $row kit]} {
             error "$name has no kit counterpart in cells/sizes.tcl"
         }
-        if {[dict get $row family] eq $polymorphic} {
+        if {[dict exists $row latch]} {
+            lappend latches $row
+        } elseif {[dict get $row family] eq $polymorphic} {
             lappend special $row
         } else {
             lappend plain $row
         }
     }
-    return [list $plain $special]
+    return [list $plain $special $latches]
 }
 
 proc compare::counterpart {row} {
@@ -170,6 +226,74 @@ proc compare::plan {cell corner kitGroup work {grid {}}} {
     return [dict create folder $folder cell $cell corner $parsed runs $runs loads $loads grid $grid]
 }
 
+# Cell dict of a kit latch, its gating read from the latch group of its
+# Liberty.
+proc compare::describeLatch {name group} {
+    set state [liberty::group $group latch]
+    set entry {}
+    foreach {key attribute} {enable enable data data_in} {
+        set value [liberty::attribute $state $attribute ""]
+        if {$value eq ""} {
+            error "kit latch $name has no $attribute in its latch group"
+        }
+        dict set entry $key $value
+    }
+    set cell [char::describeKit $name $group]
+    dict set cell gating [deck::gating $entry]
+    dict set cell dont_use 0
+    return $cell
+}
+
+# Constraint point of our latch GROUP: the centre of its setup table's
+# slews, and the lightest load and the first slew of its delay tables,
+# which our searches and lead-up edges took.
+proc compare::latchPoint {group gating output label} {
+    set data [dict get $gating data]
+    set gate [dict get $gating gate]
+    set type setup_[expr {[dict get $gating open] ? "falling" : "rising"}]
+    set found ""
+    foreach timing [liberty::timings [liberty::pin $group $data] $gate] {
+        if {[liberty::attribute $timing timing_type ""] eq $type} {
+            set found [liberty::table $timing rise_constraint]
+        }
+    }
+    if {$found eq "" || ![dict exists $found index_2]} {
+        error "$label has no $type table on $data"
+    }
+    set delays ""
+    foreach timing [liberty::timings [liberty::pin $group $output] $data] {
+        set delays [liberty::table $timing cell_rise]
+    }
+    if {$delays eq ""} {
+        error "$label has no timing from $data to $output"
+    }
+    return [dict create related [liberty::Middle [dict get $found index_1]] \
+        constrained [liberty::Middle [dict get $found index_2]] \
+        load [lindex [dict get $delays index_2] 0] quick [lindex [dict get $delays index_1] 0]]
+}
+
+# Deck of one kit latch at one corner: both arcs and the quiet runs at the
+# comparison point, and one capture search for each data edge at POINT (as
+# from latchPoint). Returns the plan.
+proc compare::latchPlan {cell corner kitGroup work point} {
+    variable slew
+    variable fanout
+    variable bracket
+    variable latchHold
+    set gating [dict get $cell gating]
+    set estimate [expr {$fanout * [meanCapacitance $kitGroup [dict get $cell inputs]]}]
+    set loads [lmap share $bracket {expr {$share * $estimate}}]
+    set constraints [dict create related [list [dict get $point related]] \
+        constrained [list [dict get $point constrained]] pulse {}]
+    set runs [concat [deck::latchPlan $gating [list $slew] $loads {} {arcs idle}] \
+        [deck::latchPlan $gating {} [list [dict get $point load]] $constraints constraints]]
+    set folder [char::folder $work [dict get $cell name] $corner]
+    set parsed [deck::corner $corner]
+    char::prepare $folder [deck::latchText $cell $parsed $runs [dict get $point quick] 1 $latchHold]
+    return [dict create folder $folder cell $cell corner $parsed runs $runs loads $loads grid {} \
+        constraints $constraints quick [dict get $point quick]]
+}
+
 # Tables of MEASURED kept to rows FIRST to LAST, renumbered from 0.
 proc compare::Slice {measured first last} {
     set arcs {}
@@ -190,8 +314,9 @@ proc compare::Slice {measured first last} {
 }
 
 # Figures of each plan from the pool's OUTPUTS, as name -> corner -> dict
-# of group (a Liberty cell group at the comparison runs) and, where the plan
-# held a grid, calibration (char::collect figures on that grid).
+# of group (a Liberty cell group at the comparison runs, a latch's with its
+# one constraint point) and, where the plan held a grid, calibration
+# (char::collect figures on that grid).
 proc compare::gather {plans outputs} {
     variable slew
     set found {}
@@ -203,8 +328,14 @@ proc compare::gather {plans outputs} {
         if {[catch {measure::parse [dict get $outputs $folder]} results]} {
             error "$label: [char::Where $results [dict get $plan runs]]; see [file join $folder ngspice.log]"
         }
-        set measured [char::collect $cell $corner [dict get $plan runs] $results]
         set grid [dict create slews [list $slew] loads [dict get $plan loads]]
+        if {[char::Latch $cell]} {
+            set measured [char::collectLatch $cell $corner [dict get $plan runs] $results [dict get $plan quick]]
+            dict set found [dict get $cell name] [dict get $corner name] \
+                [dict create group [char::latchGroup $cell $measured $grid [dict get $plan constraints]]]
+            continue
+        }
+        set measured [char::collect $cell $corner [dict get $plan runs] $results]
         set entry [dict create group [char::cellGroup $cell [Slice $measured 0 0] $grid]]
         if {[dict get $plan grid] ne ""} {
             dict set entry calibration [Slice $measured 1 [llength [dict get $plan grid slews]]]
@@ -318,6 +449,64 @@ proc compare::records {name corner inputs output ours kit {kinds {capacitance de
     return $found
 }
 
+# Setup and hold of the data pin of a latch GROUP against its closing gate
+# edge at POINT, in ns: dict of setup and hold, each of rise and fall (the
+# data edge).
+proc compare::constraints {group gating point label} {
+    set data [dict get $gating data]
+    set gate [dict get $gating gate]
+    set closing [expr {[dict get $gating open] ? "falling" : "rising"}]
+    set found {}
+    foreach timing [liberty::timings [liberty::pin $group $data] $gate] {
+        set type [liberty::attribute $timing timing_type ""]
+        foreach check {setup hold} {
+            if {$type ne "${check}_$closing"} continue
+            if {[dict exists $found $check]} {
+                error "$label has two $type groups on $data"
+            }
+            foreach edge {rise fall} {
+                dict set found $check $edge [At $timing ${edge}_constraint [dict get $point related] \
+                    [dict get $point constrained] "$label, $type of $data"]
+            }
+        }
+    }
+    foreach check {setup hold} {
+        if {![dict exists $found $check]} {
+            error "$label has no ${check}_$closing group on $data"
+        }
+    }
+    return $found
+}
+
+# Records comparing a latch's figures, OURS and KIT (each a figures dict
+# with constraints added): delays of every input, setup and hold of each
+# data edge, and mean leakage in nW. Setup and hold carry their excess
+# over the kit's, and a ratio only where both are positive.
+proc compare::latchRecords {name corner inputs output data ours kit} {
+    set found [records $name $corner $inputs $output $ours $kit delay]
+    foreach check {setup hold} {
+        foreach edge {rise fall} {
+            lappend found [signedRecord $name $corner $check "$data $edge" \
+                [dict get $ours constraints $check $edge] [dict get $kit constraints $check $edge]]
+        }
+    }
+    lappend found [dict create cell $name corner $corner kind standing label "" \
+        ours [dict get $ours leakage] kit [dict get $kit leakage] \
+        ratio [ratio [dict get $ours leakage] [dict get $kit leakage]]]
+    return $found
+}
+
+proc compare::signedRecord {name corner kind label ours kit} {
+    foreach value [list $ours $kit] {
+        if {![string is double -strict $value]} {
+            error "$kind $label of $name at $corner: '$value' is no number"
+        }
+    }
+    set ratio [expr {$ours > 0 && $kit > 0 ? double($ours) / $kit : ""}]
+    return [dict create cell $name corner $corner kind $kind label $label ours $ours kit $kit \
+        ratio $ratio excess [expr {$ours - $kit}]]
+}
+
 proc compare::widthRecord {row kitSites} {
     set sites [dict get $row sites]
     return [dict create cell [dict get $row name] corner all kind width label "" \
@@ -374,21 +563,24 @@ proc compare::cause {record} {
 }
 
 # Records past the mark, merged over corners: dicts of cell, kind, label,
-# corners, ratio (the worst) and cause.
+# corners, ratio (the worst) or, for a setup or hold, excess (the worst)
+# instead, and cause.
 proc compare::pastMark {records} {
     set merged {}
     foreach record $records {
-        if {![worse [dict get $record ratio]]} {
+        if {![past $record]} {
             continue
         }
+        set measure [expr {[dict exists $record excess] ? "excess" : "ratio"}]
+        set value [dict get $record $measure]
         set key [list [dict get $record cell] [Key $record]]
         if {![dict exists $merged $key]} {
             dict set merged $key [dict create cell [dict get $record cell] kind [dict get $record kind] \
-                label [dict get $record label] corners {} ratio 0 cause [cause $record]]
+                label [dict get $record label] corners {} $measure $value cause [cause $record]]
         }
         set entry [dict get $merged $key]
         dict lappend entry corners [dict get $record corner]
-        dict set entry ratio [expr {max([dict get $entry ratio], [dict get $record ratio])}]
+        dict set entry $measure [expr {max([dict get $entry $measure], $value)}]
         dict set merged $key $entry
     }
     return [dict values $merged]
@@ -487,11 +679,41 @@ proc compare::calibrationSummary {points} {
 
 proc compare::Shown {kind value} {
     variable kinds
-    return [format [dict get $kinds $kind format] [expr {$value * [dict get $kinds $kind scale]}]]
+    set scaled [expr {$value * [dict get $kinds $kind scale]}]
+    if {[dict get $kinds $kind format] eq "significant"} {
+        return [Significant $scaled]
+    }
+    return [format [dict get $kinds $kind format] $scaled]
 }
 
+# Worst of a merged past-the-mark entry: its ratio, or a setup or hold's
+# excess over the kit's.
+proc compare::Worst {entry} {
+    if {[dict exists $entry excess]} {
+        set kind [dict get $entry kind]
+        return "+[Shown $kind [dict get $entry excess]] [Unit $kind]"
+    }
+    return [Ratio [dict get $entry ratio]]
+}
+
+# A ratio in thousandths, and one of a thousand or more in three figures.
 proc compare::Ratio {value} {
+    if {$value eq ""} {
+        return "--"
+    }
+    if {$value >= 1000} {
+        return [regsub {e\+0*} [format %.2e $value] e]
+    }
     return [format %.3f $value]
+}
+
+# A positive value to three significant figures without an exponent.
+proc compare::Significant {value} {
+    if {$value <= 0} {
+        return [format %.3g $value]
+    }
+    set places [expr {max(0, 2 - int(floor(log10($value))))}]
+    return [format %.${places}f $value]
 }
 
 proc compare::Unit {kind} {
@@ -512,6 +734,14 @@ proc compare::Name {record} {
         return [Label $kind]
     }
     return "[dict get $record label] [dict get $kinds $kind noun]"
+}
+
+# Items joined as in a sentence: "a, b and c".
+proc compare::Series {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] ", "] and [lindex $items end]"
 }
 
 proc compare::Number {value} {
@@ -536,7 +766,7 @@ proc compare::PastRows {past} {
     variable corners
     set groups {}
     foreach entry $past {
-        set item "[Name $entry] [Ratio [dict get $entry ratio]]"
+        set item "[Name $entry] [Worst $entry]"
         set where [dict get $entry corners]
         if {$where ne "all" && [llength $where] < [llength $corners]} {
             append item " ([join $where " and "] only)"
@@ -551,7 +781,7 @@ proc compare::PastRows {past} {
     return $rows
 }
 
-proc compare::document {plain special records polymorphic calibration} {
+proc compare::document {plain special records polymorphic latches latchRecords latchNotes latchPoints calibration run} {
     variable corners
     variable slew
     variable fanout
@@ -559,7 +789,9 @@ proc compare::document {plain special records polymorphic calibration} {
     variable indices
     variable typical
     variable kinds
+    variable latchHold
     set percent [format %.0f [expr {($mark - 1) * 100}]]
+    set calibrating [expr {[llength $latches] ? 6 : 5}]
     set title "opshift_hd against sky130_fd_sc_hd"
     set text ".. comparison.rst : written by char/compare.tcl\n\n"
     append text "[string repeat = [string length $title]]\n[rst::title $title =]\n"
@@ -572,7 +804,9 @@ proc compare::document {plain special records polymorphic calibration} {
         the decks of char/deck.tcl, with the same thresholds, side states and input ramp. Our\
         figures are read from the Liberty files of ``make lib``. The kit cells are simulated by\
         ``make compare`` at the comparison point of each corner and, at $typical only, at the\
-        calibration points of section 5. They are never characterised over full tables.\n\n"
+        calibration points of section $calibrating. They are never characterised over full tables.\
+        The kit's figures and every ratio below come from the run of ``make compare`` on commit\
+        $run.\n\n"
     append text "The comparison point is an input slew of [format %.0f [expr {$slew * 1000}]] ps and a\
         load of $fanout times the cell's own mean input capacitance at that corner. Our\
         capacitance is taken from our Liberty, and the kit cell's is measured by the same decks\
@@ -618,11 +852,20 @@ proc compare::document {plain special records polymorphic calibration} {
     }
     append text [rst::table "16 20 10 26 20" {Corner Figure "Worst ratio" Cell "Pin or arc"} $rows] "\n"
 
-    set past [pastMark [concat $records [dict get $polymorphic records]]]
+    set past [pastMark [concat $records [dict get $polymorphic records] $latchRecords]]
     if {[llength $past]} {
         append text "The figures in which our cell is worse than the kit's by more than $percent% are\
             listed below with their worst ratio over the corners and their cause. Each holds at\
-            every corner unless the corners are named.\n\n"
+            every corner unless the corners are named."
+        set signed 0
+        foreach entry $past {
+            incr signed [dict exists $entry excess]
+        }
+        if {$signed} {
+            append text " A setup or hold is given by the most that ours exceeds the kit's, since\
+                either may be negative."
+        }
+        append text "\n\n"
         append text [rst::table "20 40 40" {Cell "Figures and worst ratios" Cause} [PastRows $past]] "\n"
     } else {
         append text "No figure of ours is worse than the kit's by more than $percent%.\n\n"
@@ -676,8 +919,64 @@ proc compare::document {plain special records polymorphic calibration} {
     append text [rst::table "20 16 12 12 22 14" \
         {Cell Corner "Fight (uA)" "Bias (uA)" "Kit cell" "Kit leakage (pA)"} $rows] "\n"
 
+    # Latches
+    set number 0
+    foreach row $latches {
+        set name [dict get $row name]
+        set chosen [lmap record $latchRecords {
+            if {[dict get $record cell] ne $name} continue
+            set record
+        }]
+        set width [lindex $chosen 0]
+        set gating [deck::gating [dict get $row latch]]
+        set data [dict get $gating data]
+        set gate [dict get $gating gate]
+        set closing [expr {[dict get $gating open] ? "falling" : "rising"}]
+        set point [dict get $latchPoints $name $typical]
+        foreach key {related constrained quick} {
+            set $key [format %g [dict get $point $key]]
+        }
+        set load [format %g [expr {[dict get $point load] * 1000}]]
+        if {!$number} {
+            append text [rst::title "5 Self-destroying latch" =] "\n"
+            append text "The latch is compared in its storing mode, above V_B, which is the mode of its\
+                Liberty. Its kit counterpart is simulated by the characteriser's latch decks in one\
+                process for each corner, which runs both arcs at the comparison point of section 1,\
+                the quiet edges that complete its pin capacitances, one capture search for each\
+                $data edge and the leakage states. The kit cell holds each leakage state for\
+                [format %g [expr {$latchHold / 1e6}]] ms, against [format %g $deck::leakageHold] ns\
+                in ``make lib``, because the nodes between its stacked off devices settle only\
+                through leakage. Our latch's leakage is a fight current that settles within a few\
+                ns. The latch is left out of the calibration of section $calibrating, which would\
+                need the kit cell at every calibration point and its searches over their slews.\n\n"
+        }
+        append text [rst::title "5.[incr number] $name" -] "\n"
+        append text "The delays from $data are those of the open latch, and those from $gate of its\
+            opening edge. Setup and hold are those of $data against $gate $closing, which shuts the\
+            latch, for each $data edge, at a slew of $related ns on $gate and $constrained ns on\
+            $data, the centre of our constraint tables. The kit cell is searched there as ours was,\
+            into the lightest load of our tables ($load fF) and with lead-up edges of $quick ns. A\
+            setup or hold has a ratio only where both figures are positive, and counts as worse than\
+            the kit's when ours exceeds it by more than $percent% of the kit's magnitude. The\
+            leakage is given in nW, because ours holds the static fight current of the polymorphic\
+            gates.\n\n"
+        set notes [dict get $latchNotes $name]
+        set currents [lmap corner $corners {
+            format "%.1f uA to %.1f uA at %s" [dict get $notes $corner least] [dict get $notes $corner most] $corner
+        }]
+        append text "Its input capacitance is not compared, but it sets the comparison load as for the\
+            other cells, which at $typical is [format %.1f [expr {[dict get $notes $typical ourLoad] * 1000}]]\
+            fF for ours and [format %.1f [expr {[dict get $notes $typical kitLoad] * 1000}]] fF for the\
+            kit's. Over its leakage states our Liberty gives the latch a supply current of\
+            [Series $currents].\n\n"
+        append text "The cell is compared with [counterpart $row] in the table below. It is\
+            [dict get $width ours] sites wide against [dict get $width kit], so its area is\
+            [Number [dict get $width ratio]] times the kit cell's.\n\n"
+        append text [Table $chosen] "\n"
+    }
+
     # Calibration
-    append text [rst::title "5 Characteriser calibration" =] "\n"
+    append text [rst::title "$calibrating Characteriser calibration" =] "\n"
     set single {}
     set count 0
     set conditioned 0
@@ -754,9 +1053,10 @@ proc compare::main {argv} {
     if {![llength $names]} {
         error "usage: compare.tcl --jobs N --out FILE CELL ..."
     }
-    lassign [classify $names] plain special
-    set all [concat $plain $special]
-    set counterparts [lsort -unique [lmap row $all {counterpart $row}]]
+    lassign [classify $names] plain special latches
+    set all [concat $plain $special $latches]
+    set counterparts [lsort -unique [lmap row [concat $plain $special] {counterpart $row}]]
+    set kitLatches [lsort -unique [lmap row $latches {counterpart $row}]]
 
     # Inputs, every one read before the first run
     set ours {}
@@ -764,14 +1064,29 @@ proc compare::main {argv} {
     foreach corner $corners {
         dict set ours $corner [liberty::read [ourLiberty $corner [dict get $options --lib]] \
             {*}[lmap row $all {dict get $row name}]]
-        dict set kits $corner [liberty::read [char::kitLiberty $corner] {*}$counterparts]
+        dict set kits $corner [liberty::read [char::kitLiberty $corner] {*}$counterparts {*}$kitLatches]
     }
     set cells [lmap name $counterparts {
         char::describeKit $name [liberty::cell [dict get $kits $typical] $name]
     }]
     set kitSites {}
-    foreach name $counterparts {
+    foreach name [concat $counterparts $kitLatches] {
         dict set kitSites $name [datasheet::kit_sites $name]
+    }
+
+    # Our latch's constraint point at each corner, where its kit counterpart
+    # runs its searches
+    set latchCells {}
+    set latchPoints {}
+    foreach row $latches {
+        set name [dict get $row name]
+        set kit [counterpart $row]
+        set cell [describeLatch $kit [liberty::cell [dict get $kits $typical] $kit]]
+        dict set latchCells $name $cell
+        foreach corner $corners {
+            dict set latchPoints $name $corner [latchPoint [liberty::cell [dict get $ours $corner] $name] \
+                [deck::gating [dict get $row latch]] [dict get $row output] "$name at $corner"]
+        }
     }
     set values {}
     if {[llength $special]} {
@@ -791,14 +1106,19 @@ proc compare::main {argv} {
             lappend plans [plan $cell $corner [liberty::cell [dict get $kits $corner] $name] \
                 [dict get $options --work] $grid]
         }
+        dict for {name cell} $latchCells {
+            set kit [dict get $cell name]
+            lappend plans [latchPlan $cell $corner [liberty::cell [dict get $kits $corner] $kit] \
+                [dict get $options --work] [dict get $latchPoints $name $corner]]
+        }
     }
-    set outputs [char::pool [lmap plan $plans {dict get $plan folder}] [dict get $options --jobs]]
+    set outputs [char::pool [char::order $plans] [dict get $options --jobs]]
     set measured [gather $plans $outputs]
 
     # Figures
     set records {}
     set polymorphic [dict create records {} currents {}]
-    foreach row $all {
+    foreach row [concat $plain $special] {
         set name [dict get $row name]
         set kit [counterpart $row]
         set inputs [dict get $row inputs]
@@ -823,6 +1143,41 @@ proc compare::main {argv} {
             lappend records {*}$found
         }
     }
+    set latchRecords {}
+    set latchNotes {}
+    foreach row $latches {
+        set name [dict get $row name]
+        set kit [counterpart $row]
+        set inputs [dict get $row inputs]
+        set output [dict get $row output]
+        set gating [deck::gating [dict get $row latch]]
+        lappend latchRecords [widthRecord $row [dict get $kitSites $kit]]
+        foreach corner $corners {
+            set vdd [dict get [deck::corner $corner] vdd]
+            set point [dict get $latchPoints $name $corner]
+            set ourGroup [liberty::cell [dict get $ours $corner] $name]
+            set found {}
+            foreach who {ours theirs} group [list $ourGroup [dict get $measured $kit $corner group]] \
+                    label [list "$name at $corner" "$kit at $corner"] {
+                set figures [figures $group $inputs $output $vdd $label]
+                dict set figures constraints [constraints $group $gating $point $label]
+                dict set found $who $figures
+            }
+            lappend latchRecords {*}[latchRecords $name $corner $inputs $output [dict get $gating data] \
+                [dict get $found ours] [dict get $found theirs]]
+
+            # Loads, and our supply current over the leakage states in uA
+            set currents [lmap state [liberty::groups $ourGroup leakage_power] {
+                expr {[liberty::attribute $state value] / $vdd * 1e-3}
+            }]
+            if {![llength $currents]} {
+                error "$name at $corner has no leakage states"
+            }
+            dict set latchNotes $name $corner [dict create ourLoad [dict get $found ours load] \
+                kitLoad [dict get $found theirs load] least [tcl::mathfunc::min {*}$currents] \
+                most [tcl::mathfunc::max {*}$currents]]
+        }
+    }
 
     # Calibration
     set calibration {}
@@ -839,7 +1194,7 @@ proc compare::main {argv} {
     }
 
     # Figures past the mark
-    set past [pastMark [concat $records [dict get $polymorphic records]]]
+    set past [pastMark [concat $records [dict get $polymorphic records] $latchRecords]]
     set missing 0
     puts "figures worse than the kit past the mark: [llength $past]"
     foreach entry $past {
@@ -849,13 +1204,15 @@ proc compare::main {argv} {
             set cause "(no cause given)"
         }
         puts [format "  %-24s %-24s %-40s %s  %s" [dict get $entry cell] [Name $entry] \
-            [join [dict get $entry corners] ,] [Ratio [dict get $entry ratio]] $cause]
+            [join [dict get $entry corners] ,] [Worst $entry] $cause]
     }
     if {$missing} {
         error "$missing figures worse than the kit past the mark have no cause in compare::causes"
     }
 
-    set text [document $plain $special $records $polymorphic $calibration]
+    set run [exec git -C $root describe --always --dirty]
+    set text [document $plain $special $records $polymorphic $latches $latchRecords $latchNotes $latchPoints \
+        $calibration $run]
     set out [dict get $options --out]
     file mkdir [file dirname $out]
     set handle [open $out w]

@@ -704,7 +704,8 @@ proc deck::Pwl {pin first edges vdd} {
 
 # Text of the ngspice deck of a latch at one corner. CELL also holds
 # gating, and QUICK is the slew of the edges that lead up to a measurement.
-proc deck::latchText {cell corner runs quick {leakage 1}} {
+# HOLD stands in for leakageHold where given.
+proc deck::latchText {cell corner runs quick {leakage 1} {hold ""}} {
     variable options
     variable leakageGmin
     variable searchTrtol
@@ -774,7 +775,7 @@ proc deck::latchText {cell corner runs quick {leakage 1}} {
         lappend lines "" "option $options"
     }
     if {$leakage} {
-        lappend lines "" "option gmin=$leakageGmin" {*}[Leakage $cell $corner $supplies $quick]
+        lappend lines "" "option gmin=$leakageGmin" {*}[Leakage $cell $corner $supplies $quick $hold]
     }
     lappend lines "" "echo @@ done" "quit" ".endc" ".end"
     return "[join $lines \n]\n"
@@ -988,13 +989,13 @@ proc deck::Pulse {cell corner run id quick} {
 # shuts the gate and moves the data pin, and holds each state, with the
 # power drawn at the end of each hold. States are dicts of the data pin,
 # the gate pin and the output, in the order held.
-proc deck::Leakage {cell corner supplies quick} {
+proc deck::Leakage {cell corner supplies quick {hold ""}} {
     variable lead
     variable leakageHold
     set gating [dict get $cell gating]
     set vdd [dict get $corner vdd]
     set ramp [expr {$quick / 0.6 * 1e-9}]
-    set hold [expr {$leakageHold * 1e-9}]
+    set hold [expr {($hold eq "" ? $leakageHold : $hold) * 1e-9}]
     set states [latchStates $gating [dict get $cell output]]
 
     # Edges between states, and the end of each hold

@@ -88,6 +88,43 @@ test past-merged "a figure past the mark at two corners is listed once with its 
     }
 } -result {{1 1.08 {tt_025C_1v80 ss_100C_1v60}} {1 1.08 {ss_100C_1v60 tt_025C_1v80}}}
 
+test exceeds-mark "a setup or hold is worse just past 2% of the kit's magnitude, for either sign of the kit's" -body {
+    list [compare::exceeds 0.10201 0.1] [compare::exceeds 0.10199 0.1] \
+        [compare::exceeds -0.09799 -0.1] [compare::exceeds -0.09801 -0.1] \
+        [compare::exceeds 0.0001 0.0] [compare::exceeds 0.0 0.0]
+} -result {1 0 1 0 1 0}
+
+test exceeds-garbled "a setup or hold that is no number fails" -body {
+    compare::exceeds 0.1 -0.1x
+} -returnCodes error -result "comparison of '0.1' with '-0.1x': '-0.1x' is no number"
+
+test signed-ratio "a setup or hold has a ratio only where both figures are positive" -body {
+    lmap pair {{0.2 0.1} {-0.2 0.1} {0.2 -0.1} {-0.2 -0.1}} {
+        set entry [compare::signedRecord c1 tt_025C_1v80 hold "D rise" {*}$pair]
+        list [dict get $entry ratio] [format %.2f [dict get $entry excess]] [compare::past $entry]
+    }
+} -result {{2.0 0.10 1} {{} -0.30 0} {{} 0.30 1} {{} -0.10 0}}
+
+test signed-garbled "a missing setup or hold fails" -body {
+    compare::signedRecord c1 ss_100C_1v60 setup "D fall" "" 0.1
+} -returnCodes error -result "setup D fall of c1 at ss_100C_1v60: '' is no number"
+
+test past-signed "a hold past the mark at two corners is listed once with its greatest excess, in either order" -body {
+    set records [list [compare::signedRecord c1 tt_025C_1v80 hold "D rise" 0.20 -0.10] \
+        [compare::signedRecord c1 ss_100C_1v60 hold "D rise" 0.30 -0.20] \
+        [compare::signedRecord c1 ff_n40C_1v95 hold "D rise" -0.15 -0.10]]
+    lmap order [list $records [lreverse $records]] {
+        set entries [compare::pastMark $order]
+        list [llength $entries] [format %.2f [dict get [lindex $entries 0] excess]] \
+            [lsort [dict get [lindex $entries 0] corners]] [compare::Worst [lindex $entries 0]]
+    }
+} -result {{1 0.50 {ss_100C_1v60 tt_025C_1v80} {+500.0 ps}} {1 0.50 {ss_100C_1v60 tt_025C_1v80} {+500.0 ps}}}
+
+test shown-formats "ratios past a thousand and leakage in nW keep three figures without padding" -body {
+    list [compare::Ratio 1.0204] [compare::Ratio 43312345.6] [compare::Ratio ""] \
+        [compare::Shown standing 352123.4] [compare::Shown standing 0.0081245] [compare::Shown standing 12.34]
+} -result {1.020 4.33e7 -- 352123 0.00812 12.3}
+
 # ---------------------------------------------------------------------------
 # Figures at the comparison point
 # ---------------------------------------------------------------------------
@@ -130,6 +167,56 @@ test figures-missing "a pin without its capacitance fails" -body {
     compare::figures [lreplace $group 3 3 $items] {A B} Y 1.8 case_nand2
 } -returnCodes error -result "Liberty pin B has no attribute capacitance"
 
+set latches [liberty::read [file join $cases compare_latch.lib]]
+set gating [deck::gating {enable !GATE_N data D}]
+set centre {related 0.5 constrained 0.5 load 0.005 quick 0.01}
+
+test classify-latch "a latch is sorted apart from the plain and polymorphic cells" -body {
+    lmap part [compare::classify {opshift_hd__sdlxtn_1 opshift_hd__nand2_1 opshift_hd__nornand2_1}] {
+        lmap row $part {dict get $row name}
+    }
+} -result {opshift_hd__nand2_1 opshift_hd__nornand2_1 opshift_hd__sdlxtn_1}
+
+test latch-point "the constraint point is our setup table's centre, the lightest load and the first slew" -body {
+    compare::latchPoint [liberty::cell $latches case_latch] $gating Q case_latch
+} -result {related 0.5 constrained 0.5 load 0.005 quick 0.01}
+
+# Each centre value of case_latch stands alone in its table, so that a
+# swapped edge or check reads another value.
+test constraints-hand "setup and hold of each D edge at the centre and between grid points" -body {
+    set group [liberty::cell $latches case_latch]
+    set between [compare::constraints $group $gating {related 1.0 constrained 1.0} case_latch]
+    list [dict map {check edges} [compare::constraints $group $gating $centre case_latch] {
+            dict map {edge value} $edges {format %.3f $value}
+        }] [format %.4f [dict get $between setup rise]] [format %.4f [dict get $between hold fall]]
+} -result {{setup {rise -0.200 fall 0.150} hold {rise 0.250 fall -0.050}} 0.1750 0.2125}
+
+test constraints-missing "a latch without its hold group fails" -body {
+    compare::constraints [liberty::cell $latches case_latch_nohold] $gating $centre case_latch_nohold
+} -returnCodes error -result "case_latch_nohold has no hold_rising group on D"
+
+test constraints-outside "a constraint point outside the tables fails" -body {
+    compare::constraints [liberty::cell $latches case_latch] $gating {related 2.0 constrained 0.5} case_latch
+} -returnCodes error -result "case_latch, setup_rising of D: rise_constraint is read at 2, outside its index_1 0.01 to 1.5"
+
+test describe-latch-garbled "a kit latch group without its data pin fails" -body {
+    compare::describeLatch case_latch_nodata [liberty::cell $latches case_latch_nodata]
+} -returnCodes error -result "kit latch case_latch_nodata has no data_in in its latch group"
+
+test latch-records "delays of both inputs, setup and hold of each D edge and leakage, in that order" -body {
+    set group [liberty::cell $latches case_latch]
+    set ours [compare::figures $group {D GATE_N} Q 1.8 case_latch]
+    dict set ours constraints [compare::constraints $group $gating $centre case_latch]
+    set kit $ours
+    dict set kit constraints setup rise 0.1
+    dict set kit leakage 0.01
+    lmap record [compare::latchRecords case_latch tt_025C_1v80 {D GATE_N} Q D $ours $kit] {
+        list [compare::Name $record] [compare::Ratio [dict get $record ratio]] [compare::past $record]
+    }
+} -result {{{D to Q rise delay} 1.000 0} {{D to Q fall delay} 1.000 0} {{GATE_N to Q rise delay} 1.000 0}\
+ {{GATE_N to Q fall delay} 1.000 0} {{D rise setup} -- 0} {{D fall setup} 1.000 0} {{D rise hold} 1.000 0}\
+ {{D fall hold} -- 0} {{Mean leakage} 3.00e7 1}}
+
 test records-width "width compares sites" -body {
     set entry [compare::widthRecord [sizes::cell opshift_hd__o21ai_1] 4]
     list [dict get $entry ours] [dict get $entry kit] [dict get $entry ratio]
@@ -148,6 +235,12 @@ test currents-missing "a corner the sign-off did not run fails" -body {
     set records [datasheet::values [file join $fixtures compare_values.csv]]
     compare::currents [lsearch -all -inline -not $records "*where {tt temp=25}*"] 1 tt_025C_1v80
 } -returnCodes error -result "the polymorphic sign-off has 0 values of fight_current_1 at tt temp=25, where one is read"
+
+test cause-latch "every latch figure that can pass the mark has a cause" -body {
+    lmap {kind label} {width "" delay "D to Q rise" delay "GATE_N to Q fall" setup "D fall" hold "D rise" standing ""} {
+        expr {[compare::cause [record opshift_hd__sdlxtn_1 2.0 tt_025C_1v80 $kind $label]] ne ""}
+    }
+} -result {1 1 1 1 1 1}
 
 test cause-found "figures past the mark take their cause, widths the family's reason" -body {
     list [string range [compare::cause [record opshift_hd__nor2_2 1.08 tt_025C_1v80 delay "B to Y rise"]] 0 33] \
@@ -251,6 +344,92 @@ test ngspice-stopped "ngspice output that stops early fails, naming the kit cell
         [file join $work runs]]
     compare::gather [list $plan] [dict create [dict get $plan folder] "@@ spiceinit\n@@ start\n@@ run 0\n"]
 } -returnCodes error -match glob -result "sky130_fd_sc_hd__nand2_1 at ss_100C_1v60: ngspice stopped before the end of the deck, at run 0; see *ngspice.log"
+
+test ngspice-stopped-latch "ngspice output of the kit latch that stops early fails, naming it and the corner" -body {
+    set kit [liberty::read [char::kitLiberty ff_n40C_1v95] sky130_fd_sc_hd__dlxtn_1]
+    set group [liberty::cell $kit sky130_fd_sc_hd__dlxtn_1]
+    set plan [compare::latchPlan [compare::describeLatch sky130_fd_sc_hd__dlxtn_1 $group] ff_n40C_1v95 \
+        $group [file join $work runs] {related 0.5 constrained 0.5 load 0.0005 quick 0.01}]
+    compare::gather [list $plan] [dict create [dict get $plan folder] "@@ spiceinit\n@@ start\n@@ run 0\n"]
+} -returnCodes error -match glob -result "sky130_fd_sc_hd__dlxtn_1 at ff_n40C_1v95: ngspice stopped before the end of the deck, at run 0; see *ngspice.log"
+
+# ---------------------------------------------------------------------------
+# Kit latch delay against a second simulation
+# ---------------------------------------------------------------------------
+
+# The kit's dlxtn_1 runs through the comparison's own latch deck at tt,
+# and a plain transient of the open latch then times D to Q into the load
+# that the comparison chose.
+set latchSecond {}
+set latchFailed [catch {
+    set path [file join $root build extracted sky130_fd_sc_hd__dlxtn_1.spice]
+    if {![file exists $path]} {
+        error "build/extracted/sky130_fd_sc_hd__dlxtn_1.spice is missing; write it with make compare"
+    }
+    set kit [liberty::read [char::kitLiberty tt_025C_1v80] sky130_fd_sc_hd__dlxtn_1]
+    set group [liberty::cell $kit sky130_fd_sc_hd__dlxtn_1]
+    set cell [compare::describeLatch sky130_fd_sc_hd__dlxtn_1 $group]
+    set plan [compare::latchPlan $cell tt_025C_1v80 $group [file join $work latch] \
+        {related 0.5 constrained 0.5 load 0.0005 quick 0.01}]
+    set measured [compare::gather [list $plan] [char::pool [list [dict get $plan folder]] 1]]
+    set latchFigures [compare::figures [dict get $measured sky130_fd_sc_hd__dlxtn_1 tt_025C_1v80 group] \
+        {D GATE_N} Q 1.8 sky130_fd_sc_hd__dlxtn_1]
+
+    set nodes [lmap port [dict get $cell ports] {
+        switch -- [string toupper $port] {
+            D {string cat d}
+            GATE_N {string cat gate_n}
+            Q {string cat q}
+            VGND - VNB {string cat 0}
+            VPWR - VPB {string cat vdd}
+            default {error "port $port of the kit latch has no place in the second deck"}
+        }
+    }]
+    set handle [open [file join $cases compare_latch_delay.sp]]
+    set deck [read $handle]
+    close $handle
+    set folder [file join $work latch deck]
+    char::prepare $folder [string map [list \
+        @MODELS@ [join [deck::models tt] \n] \
+        @KIT@ $path \
+        @XKIT@ "xkit $nodes sky130_fd_sc_hd__dlxtn_1" \
+        @LOAD@ [format %.6gp [dict get $latchFigures load]]] $deck]
+    foreach line [split [dict get [char::pool [list $folder] 1] $folder] \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> key value]} {
+            dict set latchSecond $key $value
+        } elseif {[regexp -nocase {failed|error} $line]} {
+            error "compare_latch_delay.sp: $line"
+        }
+    }
+    foreach key {rise fall high low} {
+        if {![dict exists $latchSecond $key]} {
+            error "compare_latch_delay.sp measured no $key"
+        }
+    }
+} latchProblem]
+
+proc timed {key} {
+    global latchSecond latchFailed latchProblem
+    if {$latchFailed} {
+        error "the second simulation of the kit latch did not run: $latchProblem"
+    }
+    return [dict get $latchSecond $key]
+}
+
+# In the run of make compare on bf56b56-dirty the kit's D to Q delays at tt
+# were 384.8 ps rising and 263.7 ps falling, so 1% tells the edges apart
+# as well as it catches a factor of 2.
+test latch-second-switched "the open kit latch follows D in the second simulation" -body {
+    list [expr {[timed high] > 0.9 * 1.8}] [expr {[timed low] < 0.1 * 1.8}]
+} -result {1 1}
+
+test latch-second-delay "kit dlxtn_1 D to Q delays within 1% of the transient's, each edge" -body {
+    lmap edge {rise fall} {
+        set expected [expr {[timed $edge] * 1e9}]
+        set found [dict get $latchFigures arcs D $edge delay]
+        list [within $found $expected 0.01] [format "%.1f ps against %.1f ps" [expr {$found * 1e3}] [expr {$expected * 1e3}]]
+    }
+} -match glob -result {{1 *} {1 *}}
 
 # ---------------------------------------------------------------------------
 # Cycle energy against a second simulation

@@ -196,10 +196,10 @@ database with its routed check.
 block/report.tcl times the routed block with OpenSTA at tt_025C_1v80 and
 ss_100C_1v60 and writes build/block/report.txt, committed as
 doc/block_report.txt. In the run of `make block` that wrote that copy,
-on the tree of fbbf05a, the clock of 5.0 ns
-left 3.017 ns of setup slack at tt and 1.616 ns at ss,
-and all 209 combinational instances with two or more inputs are
-opshift_hd cells. The kit cells that remain are flip-flops, inverters and
+on the tree of 821bf3f, the clock of 5.0 ns left 2.993 ns of setup slack
+at tt and 1.554 ns at ss, and all 209 combinational instances with two or
+more inputs are opshift_hd cells. The latch spare is counted apart, as a
+sequential cell. The kit cells that remain are flip-flops, inverters and
 buffers, which the library does not have.
 
 ## 5 Kit comparison
