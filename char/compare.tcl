@@ -781,7 +781,7 @@ proc compare::PastRows {past} {
     return $rows
 }
 
-proc compare::document {plain special records polymorphic latches latchRecords latchNotes latchPoints calibration run} {
+proc compare::document {plain special records polymorphic latches latchRecords latchNotes latchPoints calibration} {
     variable corners
     variable slew
     variable fanout
@@ -804,9 +804,7 @@ proc compare::document {plain special records polymorphic latches latchRecords l
         the decks of char/deck.tcl, with the same thresholds, side states and input ramp. Our\
         figures are read from the Liberty files of ``make lib``. The kit cells are simulated by\
         ``make compare`` at the comparison point of each corner and, at $typical only, at the\
-        calibration points of section $calibrating. They are never characterised over full tables.\
-        The kit's figures and every ratio below come from the run of ``make compare`` on commit\
-        $run.\n\n"
+        calibration points of section $calibrating. They are never characterised over full tables.\n\n"
     append text "The comparison point is an input slew of [format %.0f [expr {$slew * 1000}]] ps and a\
         load of $fanout times the cell's own mean input capacitance at that corner. Our\
         capacitance is taken from our Liberty, and the kit cell's is measured by the same decks\
@@ -1210,9 +1208,8 @@ proc compare::main {argv} {
         error "$missing figures worse than the kit past the mark have no cause in compare::causes"
     }
 
-    set run [exec git -C $root describe --always --dirty]
     set text [document $plain $special $records $polymorphic $latches $latchRecords $latchNotes $latchPoints \
-        $calibration $run]
+        $calibration]
     set out [dict get $options --out]
     file mkdir [file dirname $out]
     set handle [open $out w]

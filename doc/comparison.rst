@@ -7,7 +7,7 @@ opshift_hd against sky130_fd_sc_hd
 1 Basis
 =======
 
-Every plain cell of opshift_hd is compared with the sky130_fd_sc_hd cell of the same function and drive, and each polymorphic cell with the kit's nor2 of the same drive. Both cells of a pair are extracted by ``signoff extract signoff/opshift_hd.toml`` and measured by the decks of char/deck.tcl, with the same thresholds, side states and input ramp. Our figures are read from the Liberty files of ``make lib``. The kit cells are simulated by ``make compare`` at the comparison point of each corner and, at tt_025C_1v80 only, at the calibration points of section 5. They are never characterised over full tables.
+Every plain cell of opshift_hd is compared with the sky130_fd_sc_hd cell of the same function and drive, and each polymorphic cell with the kit's nor2 of the same drive. Both cells of a pair are extracted by ``signoff extract signoff/opshift_hd.toml`` and measured by the decks of char/deck.tcl, with the same thresholds, side states and input ramp. Our figures are read from the Liberty files of ``make lib``. The kit cells are simulated by ``make compare`` at the comparison point of each corner and, at tt_025C_1v80 only, at the calibration points of section 6. They are never characterised over full tables.
 
 The comparison point is an input slew of 50 ps and a load of 4 times the cell's own mean input capacitance at that corner. Our capacitance is taken from our Liberty, and the kit cell's is measured by the same decks in the same run as its other figures. Each kit arc is therefore run at two loads around 4 times the capacitance in the kit's Liberty, and its figures are interpolated linearly between them. Our figures are interpolated in our Liberty tables.
 
@@ -136,7 +136,7 @@ The worst ratio of each figure over the 12 plain cells is listed below for each 
      - opshift_hd__o21ai_1
      - --
 
-The figures in which our cell is worse than the kit's by more than 2% are listed below with their worst ratio over the corners and their cause. Each holds at every corner unless the corners are named.
+The figures in which our cell is worse than the kit's by more than 2% are listed below with their worst ratio over the corners and their cause. Each holds at every corner unless the corners are named. A setup or hold is given by the most that ours exceeds the kit's, since either may be negative.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +208,21 @@ The figures in which our cell is worse than the kit's by more than 2% are listed
    * - opshift_hd__nornand2_2
      - A to Y fall delay 4.333, B to Y fall delay 4.696
      - Y falls only after NM0 or NM1, in series with NM2, has pulled X down against the other input's conducting pull-up, and then through two inverters.
+   * - opshift_hd__sdlxtn_1
+     - Width 12.333
+     - The cell holds three polymorphic gates of 43 sites each (the always-off gate and the two gating gates) and four taps of its own, because no device of so wide a cell may lie more than 15 um from a tap.
+   * - opshift_hd__sdlxtn_1
+     - D to Q rise delay 1.116 (tt_025C_1v80 and ff_n40C_1v95 only), D to Q fall delay 3.208
+     - D reaches the storage pair through the polymorphic gating gates, each of which restores its ratioed node X through a two-inverter buffer, and Q follows through the storage NOR gates and the output inverter. A falling Q waits for ID, then for the set gate's X to be pulled down against a conducting pull-up, and then for both storage gates in turn. The comparison load is also heavier, because D's capacitance raises the cell's mean.
+   * - opshift_hd__sdlxtn_1
+     - GATE_N to Q rise delay 1.129 (tt_025C_1v80 and ff_n40C_1v95 only), GATE_N to Q fall delay 2.492
+     - GATE_N passes two polymorphic gates in series, the always-off gate and then a gating gate, each with its ratioed node X and two-inverter buffer, with IG between them. A falling Q also waits for both storage gates in turn.
+   * - opshift_hd__sdlxtn_1
+     - D rise hold +531.2 ps, D fall hold +511.7 ps
+     - GATE_N reaches the gating gates through the always-off gate and IG, later than D reaches them, so the latch shuts well after the GATE_N edge and D must be held past it. The same delay makes the setup negative.
+   * - opshift_hd__sdlxtn_1
+     - Mean leakage 3.02e7
+     - The polymorphic gates hold the static fight current of a NOR pull-down against a conducting pull-up, one gating gate in every state and the always-off gate as well while GATE_N is high. Over the sign-off's binding points this is 108.5 uA to 242.5 uA at 1.80 V (doc/design_review.rst). The kit's latch draws only leakage.
 
 3 Plain cells
 =============
@@ -4248,7 +4263,200 @@ The static currents of the polymorphic cells are listed below beside the mean le
      - sky130_fd_sc_hd__nor2_2
      - 4.91
 
-5 Characteriser calibration
+5 Self-destroying latch
+=======================
+
+The latch is compared in its storing mode, above V_B, which is the mode of its Liberty. Its kit counterpart is simulated by the characteriser's latch decks in one process for each corner, which runs both arcs at the comparison point of section 1, the quiet edges that complete its pin capacitances, one capture search for each D edge and the leakage states. The kit cell holds each leakage state for 1 ms, against 20 ns in ``make lib``, because the nodes between its stacked off devices settle only through leakage. Our latch's leakage is a fight current that settles within a few ns. The latch is left out of the calibration of section 6, which would need the kit cell at every calibration point and its searches over their slews.
+
+5.1 opshift_hd__sdlxtn_1
+------------------------
+
+The delays from D are those of the open latch, and those from GATE_N of its opening edge. Setup and hold are those of D against GATE_N rising, which shuts the latch, for each D edge, at a slew of 0.5 ns on GATE_N and 0.5 ns on D, the centre of our constraint tables. The kit cell is searched there as ours was, into the lightest load of our tables (0.5 fF) and with lead-up edges of 0.01 ns. A setup or hold has a ratio only where both figures are positive, and counts as worse than the kit's when ours exceeds it by more than 2% of the kit's magnitude. The leakage is given in nW, because ours holds the static fight current of the polymorphic gates.
+
+Its input capacitance is not compared, but it sets the comparison load as for the other cells, which at tt_025C_1v80 is 18.2 fF for ours and 8.0 fF for the kit's. Over its leakage states our Liberty gives the latch a supply current of 101.8 uA to 176.6 uA at tt_025C_1v80, 55.8 uA to 100.1 uA at ss_100C_1v60 and 164.8 uA to 275.1 uA at ff_n40C_1v95.
+
+The cell is compared with sky130_fd_sc_hd__dlxtn_1 in the table below. It is 148 sites wide against 12, so its area is 12.33 times the kit cell's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 12 12 10
+
+   * - Corner
+     - Figure
+     - Unit
+     - Ours
+     - Kit
+     - Ratio
+   * - all
+     - Width
+     - sites
+     - 148
+     - 12
+     - 12.333
+   * - tt_025C_1v80
+     - D to Q rise delay
+     - ps
+     - 394.5
+     - 384.8
+     - 1.025
+   * - tt_025C_1v80
+     - D to Q fall delay
+     - ps
+     - 800.6
+     - 263.7
+     - 3.036
+   * - tt_025C_1v80
+     - GATE_N to Q rise delay
+     - ps
+     - 483.7
+     - 460.0
+     - 1.052
+   * - tt_025C_1v80
+     - GATE_N to Q fall delay
+     - ps
+     - 748.8
+     - 300.4
+     - 2.492
+   * - tt_025C_1v80
+     - D rise setup
+     - ps
+     - -203.1
+     - 132.8
+     - --
+   * - tt_025C_1v80
+     - D fall setup
+     - ps
+     - -23.4
+     - 253.9
+     - --
+   * - tt_025C_1v80
+     - D rise hold
+     - ps
+     - 207.0
+     - -128.9
+     - --
+   * - tt_025C_1v80
+     - D fall hold
+     - ps
+     - 27.3
+     - -250.0
+     - --
+   * - tt_025C_1v80
+     - Mean leakage
+     - nW
+     - 272977
+     - 0.00903
+     - 3.02e7
+   * - ss_100C_1v60
+     - D to Q rise delay
+     - ps
+     - 585.5
+     - 605.9
+     - 0.966
+   * - ss_100C_1v60
+     - D to Q fall delay
+     - ps
+     - 1382.6
+     - 431.0
+     - 3.208
+   * - ss_100C_1v60
+     - GATE_N to Q rise delay
+     - ps
+     - 719.2
+     - 723.4
+     - 0.994
+   * - ss_100C_1v60
+     - GATE_N to Q fall delay
+     - ps
+     - 1219.9
+     - 497.6
+     - 2.452
+   * - ss_100C_1v60
+     - D rise setup
+     - ps
+     - -304.7
+     - 226.6
+     - --
+   * - ss_100C_1v60
+     - D fall setup
+     - ps
+     - -183.6
+     - 328.1
+     - --
+   * - ss_100C_1v60
+     - D rise hold
+     - ps
+     - 308.6
+     - -222.7
+     - --
+   * - ss_100C_1v60
+     - D fall hold
+     - ps
+     - 187.5
+     - -324.2
+     - --
+   * - ss_100C_1v60
+     - Mean leakage
+     - nW
+     - 136560
+     - 0.0211
+     - 6.46e6
+   * - ff_n40C_1v95
+     - D to Q rise delay
+     - ps
+     - 312.7
+     - 280.1
+     - 1.116
+   * - ff_n40C_1v95
+     - D to Q fall delay
+     - ps
+     - 541.7
+     - 192.5
+     - 2.814
+   * - ff_n40C_1v95
+     - GATE_N to Q rise delay
+     - ps
+     - 379.3
+     - 335.8
+     - 1.129
+   * - ff_n40C_1v95
+     - GATE_N to Q fall delay
+     - ps
+     - 525.0
+     - 215.4
+     - 2.437
+   * - ff_n40C_1v95
+     - D rise setup
+     - ps
+     - -160.2
+     - 89.8
+     - --
+   * - ff_n40C_1v95
+     - D fall setup
+     - ps
+     - 23.4
+     - 218.8
+     - 0.107
+   * - ff_n40C_1v95
+     - D rise hold
+     - ps
+     - 168.0
+     - -85.9
+     - --
+   * - ff_n40C_1v95
+     - D fall hold
+     - ps
+     - -19.5
+     - -214.8
+     - --
+   * - ff_n40C_1v95
+     - Mean leakage
+     - nW
+     - 464822
+     - 0.0253
+     - 1.84e7
+
+6 Characteriser calibration
 ===========================
 
 The characteriser was run on every kit counterpart at tt_025C_1v80 at indices 1, 3, 5 of the kit's own slew and load index, and its delays at those 756 points are compared below with the kit's Liberty tables. A kit timing group without a condition is compared with every side state of ours of the same timing sense. The median error is formed from pins with a single side state only, and for a pin with several the median signed error of each state is given instead. Over every kit cell the median error is 4.87%.

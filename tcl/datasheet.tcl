@@ -468,6 +468,19 @@ proc datasheet::destruction {values} {
     }
     append text [rst::table "28 8 12 20 12 20" {Figure Unit Least Where Greatest Where} $rows] "\n"
 
+    # yields under the specification's 0.99
+    foreach {figure label unit} $destruction {
+        if {![string match *_yield* $figure]} {
+            continue
+        }
+        lassign [span $records $figure] least low
+        if {$least < 0.99} {
+            append text "[string totitle $label 0 0] is [format %.4g $least] ($low), under the\
+                specification's 0.99, and the row $figure stands in signoff/pending. This is a\
+                known weakness of the cell.\n\n"
+        }
+    }
+
     set static [span $records {leakage_static_0 leakage_static_1}]
     if {![llength $static]} {
         error "the latch's sign-off has no value of leakage_static_0 or leakage_static_1"

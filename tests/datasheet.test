@@ -274,6 +274,10 @@ test latch-page-destruction {the destruction rows with their least and greatest 
     {{Share of samples destroyed at ff -40 C} -- 1 {ff temp=-40, mean of 100 samples} 1 {ff temp=-40, mean of 100 samples}}\
     {{Share of samples storing at ss -40 C, 1.62 V} -- 0.99 {ss temp=-40 vdd=1.62, mean of 100 samples} 0.99 {ss temp=-40 vdd=1.62, mean of 100 samples}}}}
 
+test latch-page-yield-short {a yield just under 0.99 is named as a weakness, one at 0.99 is not} -body {
+    regexp -all -inline {Share of samples [^.]*? is [0-9.]+ \([^)]*\), under the specification's 0.99} [latch_page]
+} -result {{Share of samples destroyed at ss -40 C is 0.98 (ss temp=-40, mean of 100 samples), under the specification's 0.99}}
+
 test latch-page-layout {a run on the extracted netlist says so} -body {
     regexp {sdlatch.toml`` on the netlist extracted from the layout, at} [latch_page tests/cases/datasheet_latch_values_layout.csv]
 } -result 1

@@ -1,0 +1,284 @@
+.. opshift_hd__sdlxtn_1.rst : written by tcl/datasheet.tcl after sign-off
+
+====================
+opshift_hd__sdlxtn_1
+====================
+
+1 Function
+==========
+
+The cell is a D latch of drive 1 that destroys the value it holds when the supply falls below V_B, the switch voltage of its polymorphic gates. Above V_B it is an ordinary latch, in which Q follows D while GATE_N is low and holds while GATE_N is high.
+
+Below V_B an always-off stage forces the internal gate signal to 0 whatever GATE_N does, and the two gating gates turn NAND and assert set and reset together. Both nodes of the storage pair, two plain NOR gates, are driven to 0, a state that holds no value (Q, the inverse of the complement node, is high) and settles at random when the supply returns. Section 7 gives the destruction figures.
+
+Its Liberty cell is a latch (IQ, IQ_N) with data_in D and enable ``!GATE_N``, and ``Q = IQ``. The Verilog model is the same plain latch, so neither shows the destruction. The cell is marked dont_use and dont_touch, so it is placed only by name.
+
+2 Pins
+======
+
+The pins are listed below. Input capacitances are the mean of rise and fall at tt_025C_1v80, from ``make lib``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Pin
+     - Direction
+     - Capacitance (fF)
+   * - D
+     - input
+     - 7.05
+   * - GATE_N
+     - input
+     - 2.06
+   * - Q
+     - output
+     - --
+   * - VPWR
+     - power
+     - --
+   * - VGND
+     - ground
+     - --
+
+The cell has no VPB or VNB pin, because its own taps tie the wells to the rails.
+
+3 Size
+======
+
+The cell is 148 sites wide (68.08 um by 2.72 um), against 12 sites for its kit counterpart sky130_fd_sc_hd__dlxtn_1, from ``make layout``. Its drawn area is 185.1776 um2, from the lvs check of ``signoff run signoff/opshift_hd.toml``.
+
+Its area is 12.3 times that of sky130_fd_sc_hd__dlxtn_1 (12 sites). The layout is shown below, drawn from build/gds/opshift_hd__sdlxtn_1.gds by doc/layout_png.py in ``make datasheets``.
+
+.. image:: opshift_hd__sdlxtn_1.png
+   :width: 100%
+
+4 Timing and power
+==================
+
+The figures below come from ``make lib`` (char/characterise.tcl on build/extracted/opshift_hd__sdlxtn_1.spice). Delays and output slews of Q are taken at the centre of their tables, an input slew of 122.5 ps and a load of 9.00 fF, in the slowest side state. Setup and hold of D against GATE_N rising, for each edge of D, and the least low pulse of GATE_N are taken at the centre of their tables, the greatest over the side states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 20 20
+
+   * - Corner
+     - Figure
+     - Time (ps)
+     - Slew (ps)
+   * - tt_025C_1v80
+     - D to Q rise
+     - 349.8
+     - 112.0
+   * - tt_025C_1v80
+     - D to Q fall
+     - 783.1
+     - 103.8
+   * - tt_025C_1v80
+     - GATE_N to Q rise
+     - 412.5
+     - 112.0
+   * - tt_025C_1v80
+     - GATE_N to Q fall
+     - 696.4
+     - 103.9
+   * - tt_025C_1v80
+     - setup, D rise
+     - -203.1
+     - --
+   * - tt_025C_1v80
+     - setup, D fall
+     - -23.4
+     - --
+   * - tt_025C_1v80
+     - hold, D rise
+     - 207.0
+     - --
+   * - tt_025C_1v80
+     - hold, D fall
+     - 27.3
+     - --
+   * - tt_025C_1v80
+     - GATE_N low pulse
+     - 833.3
+     - --
+   * - ss_100C_1v60
+     - D to Q rise
+     - 525.0
+     - 156.2
+   * - ss_100C_1v60
+     - D to Q fall
+     - 1343.4
+     - 163.2
+   * - ss_100C_1v60
+     - GATE_N to Q rise
+     - 627.4
+     - 156.2
+   * - ss_100C_1v60
+     - GATE_N to Q fall
+     - 1145.2
+     - 163.2
+   * - ss_100C_1v60
+     - setup, D rise
+     - -304.7
+     - --
+   * - ss_100C_1v60
+     - setup, D fall
+     - -183.6
+     - --
+   * - ss_100C_1v60
+     - hold, D rise
+     - 308.6
+     - --
+   * - ss_100C_1v60
+     - hold, D fall
+     - 187.5
+     - --
+   * - ss_100C_1v60
+     - GATE_N low pulse
+     - 833.3
+     - --
+   * - ff_n40C_1v95
+     - D to Q rise
+     - 265.2
+     - 98.4
+   * - ff_n40C_1v95
+     - D to Q fall
+     - 535.4
+     - 75.3
+   * - ff_n40C_1v95
+     - GATE_N to Q rise
+     - 314.7
+     - 98.4
+   * - ff_n40C_1v95
+     - GATE_N to Q fall
+     - 487.1
+     - 75.2
+   * - ff_n40C_1v95
+     - setup, D rise
+     - -160.2
+     - --
+   * - ff_n40C_1v95
+     - setup, D fall
+     - 23.4
+     - --
+   * - ff_n40C_1v95
+     - hold, D rise
+     - 168.0
+     - --
+   * - ff_n40C_1v95
+     - hold, D fall
+     - -19.5
+     - --
+   * - ff_n40C_1v95
+     - GATE_N low pulse
+     - 833.3
+     - --
+
+The leakage at each corner, the cell leakage power of the Liberty, is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24
+
+   * - Corner
+     - Leakage (uW)
+   * - tt_025C_1v80
+     - 273.0
+   * - ss_100C_1v60
+     - 136.6
+   * - ff_n40C_1v95
+     - 464.8
+
+5 Sign-off
+==========
+
+The checks of ``signoff run signoff/opshift_hd.toml`` on this cell are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30
+
+   * - Check
+     - Status
+   * - drc
+     - pass
+   * - abutment
+     - pass
+   * - lvs
+     - pass
+   * - pex
+     - pass
+   * - lef
+     - pass
+   * - original
+     - pass
+   * - logic
+     - pass
+   * - liberty
+     - pass
+   * - arcs
+     - pass
+   * - rebuilt
+     - pass
+
+6 Characteriser calibration
+===========================
+
+The characteriser was run on the kit's own nand2_1 and nor2_1 at tt_025C_1v80, at 72 points of the kit's index, by ``make calibrate``. Its median delay error against the kit's Liberty is 11.15%.
+
+7 Destruction
+=============
+
+The figures below come from ``signoff run signoff/sdlatch.toml`` on the netlist extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The destroy bench holds 0 and 1 in four latches, with GATE_N frozen high and frozen low, and drops the supply from 1.80 V to 0.90 V in 10 ns. A latch is destroyed once both storage nodes are within 10% of ground and stay there. One that is not destroyed within 200 ns of the start of the drop, or did not hold its value before it, is a miss. The response is the time from the start of the drop to the last of the four latches being destroyed. The yield rows give the share of 100 mismatch samples destroyed at each of their points, and the share of 100 samples at ss -40 C and 1.62 V that held 0 and 1 for 1 us while D toggled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 12 20 12 20
+
+   * - Figure
+     - Unit
+     - Least
+     - Where
+     - Greatest
+     - Where
+   * - Misses, every stored value and GATE_N level
+     - --
+     - 0
+     - tt temp=-40
+     - 0
+     - tt temp=-40
+   * - Response, 1.80 V to 0.90 V
+     - ns
+     - 5.945
+     - tt temp=100
+     - 103.2
+     - ss temp=-40
+   * - Share of samples destroyed at tt 25 C
+     - --
+     - 1
+     - tt temp=25, mean of 100 samples
+     - 1
+     - tt temp=25, mean of 100 samples
+   * - Share of samples destroyed at ss -40 C
+     - --
+     - 0.72
+     - ss temp=-40, mean of 100 samples
+     - 0.72
+     - ss temp=-40, mean of 100 samples
+   * - Share of samples destroyed at ff -40 C
+     - --
+     - 1
+     - ff temp=-40, mean of 100 samples
+     - 1
+     - ff temp=-40, mean of 100 samples
+   * - Share of samples storing at ss -40 C, 1.62 V
+     - --
+     - 1
+     - ss temp=-40 vdd=1.62, mean of 100 samples
+     - 1
+     - ss temp=-40 vdd=1.62, mean of 100 samples
+
+Share of samples destroyed at ss -40 C is 0.72 (ss temp=-40, mean of 100 samples), under the specification's 0.99, and the row destroy_yield_ss_cold stands in signoff/pending. This is a known weakness of the cell.
+
+The latch draws a static current of 108.5 uA (ss temp=-40) to 242.5 uA (ff temp=100) at 1.80 V, opaque and holding either value, in the same run (idd_static_0 and idd_static_1, rows leakage_static_0 and leakage_static_1), against a stretch goal of 2 uA. This is a known weakness of the cell. With GATE_N high the always-off gate and one gating gate each hold a ratioed NOR fight of the size of nornand2_1's, whichever value is stored.
