@@ -461,7 +461,7 @@ The findings below concern the time of CI, findings R22 and R23 of the
 plan's design review. Each row gives the failing case, the fix and the run
 that covers it. The runs are ``.ci/run`` and ``signoff run
 signoff/nornand.toml`` on fresh clones, pinned to two cores with an empty
-HOME, on the project's machine; README.md section 7 gives the breakdown.
+HOME, on the project's machine; README.md section 8 gives the breakdown.
 
 .. list-table::
    :header-rows: 1
@@ -485,7 +485,7 @@ HOME, on the project's machine; README.md section 7 gives the breakdown.
        holds each level for 500 ns in place of 2 us. The stage took 360 s
        in the two-core run of c2e6d38. The latch's three points are not
        built (``plan:bench:sdlxtn``)
-     - the stage times of README.md section 7; tests/benches.test
+     - the stage times of README.md section 8; tests/benches.test
        (deck-modes-sweeps, modes-post-ramp, modes-post-supply-turns)
    * - R23 a machine factor taken too low
      - the README's stage table scaled the two-core run by 1.7
@@ -618,7 +618,7 @@ samples a point with signoff's own seeds.
        copy of X1 took 10.43 ns, against 14.72 ns on the old steps and
        9.21 ns on steps of 0.05 ns throughout. The two-core run of
        26ed115 took 1,566 s, 500 s of it in the nornand stage
-     - the stage table of README.md section 7; tests/benches.test
+     - the stage table of README.md section 8; tests/benches.test
        (deck-response-grid, deck-modes-sweeps)
 
 The sizing of this repair was searched with scratch drivers, not in the
@@ -812,6 +812,7 @@ extracted netlist edited as each row says.
        extracted netlist has 107 devices a latch where the schematic has
        50 instances with fingers as m. The 454 runs of the latch's
        sign-off thus take about 1,700 s of one core
-     - none; the runs of the rows are the specification's. The stage
-       times of README.md section 8 list the cost
-     - plan:ci:two_core_budget
+     - none; the runs of the rows are the specification's. With the
+       latch's characterisation, the two-core run of 18947a4 took 2,336 s,
+       536 s over the 30 minutes (README.md section 8)
+     - pending ``plan:ci:two_core_budget``

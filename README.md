@@ -280,48 +280,52 @@ The folders of the repository are listed below.
 ## 8 CI
 
 `.ci/run` installs what it needs, rebuilds every cell from source,
-characterises, builds the routed block, runs `signoff run signoff/opshift_hd.toml` and
-`signoff run signoff/nornand.toml` whole, writes the datasheets and the kit comparison, runs the tests through `make test`, prints `signoff/pending`,
-and prints the time of each stage. `signoff run signoff/sdlatch.toml`
-runs whole on one worker from the start of the routed block stage, beside
-the stages that follow, and is waited for at the end.
+characterises, builds the routed block, runs `signoff run
+signoff/opshift_hd.toml`, `signoff run signoff/nornand.toml` and `signoff
+run signoff/sdlatch.toml` whole, writes the ramp, the kit comparison and
+the datasheets, runs the tests through `make test`, prints
+`signoff/pending`, and prints the time of each stage. The latch's
+sign-off runs on one worker from the start of the routed block stage,
+beside the stages that follow, and is waited for before the datasheets,
+which read its figures.
 
 The stage times below were measured by `.ci/run` on fresh clones of
-commits 26ed115, 9beea69 and 8422f84, each with the whole run pinned to
-two cores (`taskset -c 0,1`) and an empty HOME, on this project's machine
-(eight cores of an Intel Xeon at 2.0 GHz, the other six idle). 9beea69
-adds the latch's sign-off as a stage of its own after the nornand
-sign-off; 8422f84 runs it on one worker in the background from the routed
-block on. The characterisation, which did not change, took 498 s to
-680 s in the runs of the day, so the machine's own speed moves between
-runs by more than the margin left. Architecture section 10 takes the
-machines that run CI to be up to 2.0 times apart, so the last column
-doubles the run of 8422f84.
+commits 8422f84 and 18947a4, each with the whole run pinned to two cores
+(`taskset -c 0,1`) and an empty HOME, on this project's machine (eight
+cores of an Intel Xeon at 2.0 GHz, the other six idle). 8422f84 held the
+latch's schematic only; 18947a4 adds its layout, its characterisation,
+its sign-off on the extracted netlist and the block spare. Architecture
+section 10 takes the machines that run CI to be up to 2.0 times apart,
+so the last column doubles the run of 18947a4.
 
-| Stage | 26ed115 (s) | 9beea69 (s) | 8422f84 (s) | 8422f84 at 2.0 times (min) |
-|---|---|---|---|---|
-| install | 0 | 1 | 0 | 0.0 |
-| layouts, CDL, LEF | 7 | 5 | 6 | 0.2 |
-| extraction | 17 | 17 | 16 | 0.5 |
-| characterisation | 590 | 562 | 552 | 18.4 |
-| verilog | 0 | 1 | 1 | 0.0 |
-| routed block | 122 | 123 | 107 | 3.6 |
-| signoff run opshift_hd | 173 | 157 | 252 | 8.4 |
-| signoff run nornand | 500 | 438 | 672 | 22.4 |
-| signoff run sdlatch | - | 365 | 0 (1,202 in the background) | 0.0 |
-| calibration, datasheets, ramp | 25 | 26 | 25 | 0.8 |
-| kit comparison | 80 | 77 | 71 | 2.4 |
-| tests | 52 | 57 | 75 | 2.5 |
-| total | 1566 | 1829 | 1777 | 59.2 |
+| Stage | 8422f84 (s) | 18947a4 (s) | 18947a4 at 2.0 times (min) |
+|---|---|---|---|
+| install | 0 | 0 | 0.0 |
+| layouts, CDL, LEF | 6 | 5 | 0.2 |
+| extraction | 16 | 13 | 0.4 |
+| characterisation | 552 | 759 | 25.3 |
+| verilog | 1 | 1 | 0.0 |
+| routed block | 107 | 221 | 7.4 |
+| signoff run opshift_hd | 252 | 295 | 9.8 |
+| signoff run nornand | 672 | 600 | 20.0 |
+| calibration, datasheets, ramp | 25 | - | - |
+| kit comparison | 71 | - | - |
+| ramp, kit comparison | - | 95 | 3.2 |
+| signoff run sdlatch (wait) | 0 (1,202 in the background) | 264 (1,475 from its start) | 8.8 |
+| calibration, datasheets | - | 15 | 0.5 |
+| tests | 75 | 68 | 2.3 |
+| total | 1777 | 2336 | 77.9 |
 
-The run of 8422f84 took 29.6 minutes here, 23 s inside the 30 minutes
-measured that architecture section 10 allows, and would take 59 minutes
-on a machine twice as slow, just inside the 60 minute limit. In series
-(9beea69) the latch's stage took 365 s and the whole run 1,829 s, over the
-30 minutes. A run of b751d74 with the latch's sign-off on two workers
-beside the other sign-offs took 1,865 s, slower than in series, so it runs
-on one worker. The margin is thin, and the second release's target of 15
-minutes measured is far off (signoff/pending, `plan:ci:two_core_budget`).
+The run of 18947a4 took 38.9 minutes here, 536 s over the 30 minutes
+measured that architecture section 10 allows, and would take 78 minutes
+on a machine twice as slow, over the 60 minute limit. The latch alone
+added about 560 s: its characterisation (about 830 s of one core at the
+three corners, 207 s more in the stage), its sign-off on the extracted
+netlist (1,475 s on one worker, against 1,202 s on the schematic), which
+slowed the routed block and the stages beside it, and its cell items in
+`signoff run signoff/opshift_hd.toml`. Both the bound and the second
+release's target of 15 minutes measured are missed
+(signoff/pending, `plan:ci:two_core_budget`).
 
 ### Where the time goes
 
@@ -373,12 +377,21 @@ routed 34, drc 27, lvs 18, pex 18, liberty 8, lef 7, rebuilt 6, original
 Latch sign-off. 454 runs: the destroy bench at the 9 nominal points, the
 6 skewed ones and 100 samples at each of tt 25 C, ss -40 C and ff -40 C,
 the store bench at 18 nominal and 12 skewed points and 100 samples at ss
--40 C and 1.62 V, and the fault's 9 runs. A run takes about 1.4 s of one
-core, of which about 1.0 s is ngspice's set-up of the kit's models (0.4 s)
-and of the mismatch of the four latches' 200 devices (0.5 s for one
-latch); the transient itself takes 0.15 s to 0.5 s, and longer steps left
-every figure of a sample unchanged. The routed block's flow steps report
-99% to 177% of one core, so one core is mostly free while it runs.
+-40 C and 1.62 V, and the fault's 9 runs. On the extracted netlist a
+destroy run takes 3.7 s of one core and a store run 4.4 s, against 1.8 s
+each on the schematic, because the extraction holds 107 devices a latch
+where the schematic holds 50 instances with their fingers as m (finding
+R33). About half of a destroy run is ngspice's set-up of the four latches
+and half the transient. The routed block's flow steps report 99% to 177%
+of one core, so one core is mostly free while it runs.
+
+Latch characterisation. One ngspice process for each corner: 98 table
+runs with rise and fall in one transient, 14 input-power runs, one run
+for the six leakage states, about 164 transients of the setup and hold
+searches (9 bisection steps a point) and 12 of the pulse searches, at 25
+steps a window. It took 272 s to 291 s a corner on the extracted netlist
+(three at once on the eight cores), against 108 s at tt on the
+schematic.
 
 Kit comparison. One process for each of the 12 kit counterparts and 3
 corners at the comparison point, with the 3 x 3 calibration subset in the
