@@ -784,9 +784,16 @@ extracted netlist edited as each row says.
        is 1.00/0.65 um in place of 0.42/0.42 um. ``signoff run
        signoff/sdlatch.toml`` on 4dbb152 then destroyed 72 of 100
        samples at ss -40 C, and the nominal latch took 103.2 ns. The row
-       stays pending: a repair needs the chain to finish within the ramp,
-       with fewer stages between the always-off gate and S and R or output
-       stages that still conduct below the hvt threshold
+       stays pending. Probes on that extracted netlist with device models
+       renamed (not drawn), 100 samples at ss -40 C each: pfet_01v8 in
+       place of pfet_01v8_hvt in the output inverters of the set and reset
+       gates destroyed 78; in every inverter of the three gates' buffers
+       and IG, 90; with the pull-ups of the three X nodes as well, 100,
+       the nominal latch in 4.9 ns, and the store bench at ss -40 C and
+       1.62 V kept 100 of 100. Feeding IG from the always-off gate's X,
+       two stages fewer, destroyed 63. The repair is therefore standard
+       threshold pull-ups in the latch's gates, drawn clear of the HVTP
+       band, with their switch voltage and fight current studied again
      - row destroy_yield_ss_cold; pending
        ``sdlatch:spec:destroy_yield_ss_cold``
    * - R31 a cell wider than the row's tap spacing
