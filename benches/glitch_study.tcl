@@ -76,24 +76,7 @@ proc glitchstudy::key {name} {
 proc glitchstudy::figures {path} {
     variable gates
     variable kit
-    if {![file readable $path]} {
-        error "[file tail [file dirname $path]] has no post.log"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set found [dict create]
-    foreach line [split $text \n] {
-        # the post script's notes on failed figures
-        if {[string trim $line] eq "" || [string match "glitch.tcl: *" $line]} {
-            continue
-        }
-        if {![regexp {^(\w+) = (\S+)$} $line -> name value]
-                || !([waveform::Number $value] || $value eq "failed")} {
-            error "[file tail [file dirname $path]]: unreadable line '$line' in post.log"
-        }
-        dict set found $name $value
-    }
+    set found [waveform::figures $path glitch.tcl]
     foreach name [concat $gates $kit t_x_1 t_x_2 g_level_1 g_level_2] {
         if {![dict exists $found $name]} {
             error "[file tail [file dirname $path]]: no $name in post.log"

@@ -134,24 +134,7 @@ proc latchstudy::collect {folder bench {sampled 0}} {
     }
     set found [dict create]
     foreach run $runs {
-        set path [file join $run post.log]
-        if {![file readable $path]} {
-            error "[file tail $run] has no post.log"
-        }
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        set figures [dict create]
-        foreach line [split $text \n] {
-            if {[string trim $line] eq "" || [string match "sdlatch.tcl: *" $line]} {
-                continue
-            }
-            if {![regexp {^(\w+) = (\S+)$} $line -> name value]
-                    || !([waveform::Number $value] || $value eq "failed")} {
-                error "[file tail $run]: unreadable line '$line' in post.log"
-            }
-            dict set figures $name $value
-        }
+        set figures [waveform::figures [file join $run post.log] sdlatch.tcl]
         dict set found [file tail $run] $figures
     }
     return $found

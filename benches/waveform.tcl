@@ -195,6 +195,30 @@ proc waveform::cross {wave name level args} {
 # Prints the figures of the run folder in SIGNOFF_DIR as "name = value",
 # each unmeasured one as "failed" with its reason on stderr. Data that is
 # missing or garbled exits 1, which voids the run.
+# Figures of a run's post.log as name -> value (a number or "failed").
+# Lines of the post script's own notes ("TAG: ...") are passed over; any
+# other line that is not "name = value" fails.
+proc waveform::figures {path tag} {
+    set run [file tail [file dirname $path]]
+    if {![file readable $path]} {
+        error "$run has no post.log"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string match "$tag: *" $line]} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || !([Number $value] || $value eq "failed")} {
+            error "$run: unreadable line '$line' in post.log"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
 proc waveform::post {tag figures} {
     global env
     if {![info exists env(SIGNOFF_DIR)]} {
