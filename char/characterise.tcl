@@ -562,15 +562,12 @@ proc char::Table {kind template grid rows} {
     return [Group $kind $template $items]
 }
 
-# Cell group of one characterised cell.
-proc char::cellGroup {cell measured grid} {
+# Leakage, area, footprint and flags that open every cell group.
+proc char::Heading {cell measured grid} {
     variable library
     variable siteWidth
     variable rowHeight
-    variable maxTransition
     set items {}
-
-    # Leakage
     set watts {}
     foreach {when value} [dict get $measured leakage] {
         lappend items [Group leakage_power "" [list [Number value $value] [Text when $when]]]
@@ -588,73 +585,76 @@ proc char::cellGroup {cell measured grid} {
     if {[dict exists $cell dont_use] && [dict get $cell dont_use]} {
         lappend items [list a dont_touch true] [list a dont_use true]
     }
+    return $items
+}
 
-    # Supply pins
-    lappend items \
-        [Group pg_pin VGND [list [Text pg_type primary_ground] [Text related_bias_pin VNB] [Text voltage_name VGND]]] \
-        [Group pg_pin VNB [list [Text pg_type pwell] [Text physical_connection device_layer] [Text voltage_name VNB]]] \
-        [Group pg_pin VPB [list [Text pg_type nwell] [Text physical_connection device_layer] [Text voltage_name VPB]]] \
-        [Group pg_pin VPWR [list [Text pg_type primary_power] [Text related_bias_pin VPB] [Text voltage_name VPWR]]]
-
-    # Inputs: capacitance is the mean of the rising and falling input's charge over swing
-    foreach pin [dict get $cell inputs] {
-        if {![dict exists $measured capacitance $pin rise] || ![dict exists $measured capacitance $pin fall]} {
-            error "[dict get $cell name]: no capacitance was measured on $pin"
+# Supply pins of the netlist. A cell whose taps tie the wells to the rails
+# has no bias pins.
+proc char::SupplyPins {cell} {
+    set ports [lmap port [dict get $cell ports] {string toupper $port}]
+    set items {}
+    foreach {pin type bias} {VGND primary_ground VNB VNB pwell "" VPB nwell "" VPWR primary_power VPB} {
+        if {$pin ni $ports} continue
+        set pgItems [list [Text pg_type $type]]
+        if {$bias eq ""} {
+            lappend pgItems [Text physical_connection device_layer]
+        } elseif {$bias in $ports} {
+            lappend pgItems [Text related_bias_pin $bias]
         }
-        set rise [dict get $measured capacitance $pin rise]
-        set fall [dict get $measured capacitance $pin fall]
-        set pinItems [list [Number capacitance [mean [list $rise $fall]]] \
-            [Text clock false] [Text direction input] [Number fall_capacitance $fall]]
-        if {[dict exists $measured idle $pin]} {
-            set power {}
-            foreach kind {fall_power rise_power} {
-                set values [lindex [Rows [list 0 [dict get $measured idle $pin $kind]]] 0]
-                lappend power [Table $kind power_inputs_1 $grid [list $values]]
-            }
-            lappend pinItems [Group internal_power "" $power]
-        }
-        lappend pinItems [Number max_transition $maxTransition] \
-            [Text related_ground_pin VGND] [Text related_power_pin VPWR] \
-            [Number rise_capacitance $rise]
-        lappend items [Group pin $pin $pinItems]
+        lappend items [Group pg_pin $pin [concat $pgItems [list [Text voltage_name $pin]]]]
     }
+    return $items
+}
 
-    # Output
-    set output [dict get $cell output]
-    set arcs [dict get $measured arcs]
-    set pinItems [list [Text direction output] [Text function [dict get $cell function]]]
+# Items of an input pin up to its rise capacitance. The capacitance is the
+# mean of the rising and falling input's charge over swing.
+proc char::InputItems {cell measured grid pin clock} {
+    variable maxTransition
+    if {![dict exists $measured capacitance $pin rise] || ![dict exists $measured capacitance $pin fall]} {
+        error "[dict get $cell name]: no capacitance was measured on $pin"
+    }
+    set rise [dict get $measured capacitance $pin rise]
+    set fall [dict get $measured capacitance $pin fall]
+    set pinItems [list [Number capacitance [mean [list $rise $fall]]] \
+        [Text clock $clock] [Text direction input] [Number fall_capacitance $fall]]
+    if {[dict exists $measured idle $pin]} {
+        set power {}
+        foreach kind {fall_power rise_power} {
+            set values [lindex [Rows [list 0 [dict get $measured idle $pin $kind]]] 0]
+            lappend power [Table $kind power_inputs_1 $grid [list $values]]
+        }
+        lappend pinItems [Group internal_power "" $power]
+    }
+    lappend pinItems [Number max_transition $maxTransition] \
+        [Text related_ground_pin VGND] [Text related_power_pin VPWR] \
+        [Number rise_capacitance $rise]
+    return $pinItems
+}
+
+# Output pin group of the arcs ARCS, each a dict of pin, tables, when (the
+# when items, or none), condition (its items) and type (timing sense and
+# type items).
+proc char::OutputPin {grid output function arcs} {
+    set pinItems [list [Text direction output] [Text function $function]]
     set timings {}
     set slowest 0.0
     foreach arc $arcs {
         set pin [dict get $arc pin]
         set tables [dict get $arc tables]
-        set shared 0
-        foreach other $arcs {
-            incr shared [expr {[dict get $other pin] eq $pin}]
-        }
-        set condition {}
-        set when {}
-        if {$shared > 1} {
-            set when [list [Text when [deck::when [dict get $arc side]]]]
-            set condition [concat [list [Text sdf_cond [deck::sdf [dict get $arc side]]]] $when]
-        }
         set power {}
         foreach kind {fall_power rise_power} {
             lappend power [Table $kind power_outputs_1 $grid [Rows [dict get $tables $kind]]]
         }
         lappend pinItems [Group internal_power "" [concat [lrange $power 0 0] \
-            [list [Text related_pin $pin]] [lrange $power 1 1] $when]]
+            [list [Text related_pin $pin]] [lrange $power 1 1] [dict get $arc when]]]
 
-        # Every side state keeps its own table, because a table holding only
-        # the slowest one would make hold checks optimistic.
         set timing {}
         foreach kind {cell_fall cell_rise fall_transition} {
             lappend timing [Table $kind [Template $grid] $grid [Rows [dict get $tables $kind]]]
         }
         lappend timing [Text related_pin $pin] \
             [Table rise_transition [Template $grid] $grid [Rows [dict get $tables rise_transition]]]
-        lappend timing {*}$condition [Text timing_sense [dict get $arc sense]] \
-            [Text timing_type combinational]
+        lappend timing {*}[dict get $arc condition] {*}[dict get $arc type]
         lappend timings [Group timing "" $timing]
         foreach kind {rise_transition fall_transition} {
             foreach row [Rows [dict get $tables $kind]] {
@@ -666,7 +666,37 @@ proc char::cellGroup {cell measured grid} {
         [Number max_transition $slowest] \
         [Text power_down_function "(!VPWR + VGND)"] \
         [Text related_ground_pin VGND] [Text related_power_pin VPWR] {*}$timings
-    lappend items [Group pin $output $pinItems]
+    return [Group pin $output $pinItems]
+}
+
+# Cell group of one characterised cell.
+proc char::cellGroup {cell measured grid} {
+    set items [Heading $cell $measured $grid]
+    lappend items {*}[SupplyPins $cell]
+    foreach pin [dict get $cell inputs] {
+        lappend items [Group pin $pin [InputItems $cell $measured $grid $pin false]]
+    }
+
+    # Every side state keeps its own table, because a table holding only
+    # the slowest one would make hold checks optimistic.
+    set arcs [dict get $measured arcs]
+    set described {}
+    foreach arc $arcs {
+        set pin [dict get $arc pin]
+        set shared 0
+        foreach other $arcs {
+            incr shared [expr {[dict get $other pin] eq $pin}]
+        }
+        set condition {}
+        set when {}
+        if {$shared > 1} {
+            set when [list [Text when [deck::when [dict get $arc side]]]]
+            set condition [concat [list [Text sdf_cond [deck::sdf [dict get $arc side]]]] $when]
+        }
+        lappend described [dict create pin $pin tables [dict get $arc tables] when $when condition $condition \
+            type [list [Text timing_sense [dict get $arc sense]] [Text timing_type combinational]]]
+    }
+    lappend items [OutputPin $grid [dict get $cell output] [dict get $cell function] $described]
     return [Group cell [dict get $cell name] $items]
 }
 
@@ -691,51 +721,17 @@ proc char::Constraint {kind template related constrained rows} {
 
 # Cell group of a characterised latch, in the kit's dlxtn form.
 proc char::latchGroup {cell measured grid constraints} {
-    variable library
-    variable siteWidth
-    variable rowHeight
-    variable maxTransition
     set gating [dict get $cell gating]
     set data [dict get $gating data]
     set gate [dict get $gating gate]
     set open [dict get $gating open]
-    set output [dict get $cell output]
     lassign [ConstraintTemplates $constraints] vio pulse
-    set items {}
-
-    # Leakage
-    set watts {}
-    foreach {when value} [dict get $measured leakage] {
-        lappend items [Group leakage_power "" [list [Number value $value] [Text when $when]]]
-        lappend watts $value
-    }
-    lappend items [Number area [expr {[dict get $cell sites] * $siteWidth * $rowHeight}]] \
-        [Text cell_footprint ${library}__[dict get $cell family]] \
-        [Number cell_leakage_power [mean $watts]]
-    if {[Ramp $grid]} {
-        lappend items [Text driver_waveform_fall ramp] [Text driver_waveform_rise ramp]
-    }
-    if {[dict get $cell dont_use]} {
-        lappend items [list a dont_touch true] [list a dont_use true]
-    }
+    set items [Heading $cell $measured $grid]
 
     # State
     lappend items [list g latch [list [liberty::quote IQ] [liberty::quote IQ_N]] [list \
         [Text data_in $data] [Text enable [expr {$open ? $gate : "!$gate"}]]]]
-
-    # Supply pins of the netlist. A cell whose taps tie the wells to the
-    # rails has no bias pins.
-    set ports [lmap port [dict get $cell ports] {string toupper $port}]
-    foreach {pin type bias} {VGND primary_ground VNB VNB pwell "" VPB nwell "" VPWR primary_power VPB} {
-        if {$pin ni $ports} continue
-        set pgItems [list [Text pg_type $type]]
-        if {$bias eq ""} {
-            lappend pgItems [Text physical_connection device_layer]
-        } elseif {$bias in $ports} {
-            lappend pgItems [Text related_bias_pin $bias]
-        }
-        lappend items [Group pg_pin $pin [concat $pgItems [list [Text voltage_name $pin]]]]
-    }
+    lappend items {*}[SupplyPins $cell]
 
     # Inputs: the data pin carries setup and hold against the closing
     # edge, and the gate pin the least open pulse
@@ -743,25 +739,7 @@ proc char::latchGroup {cell measured grid constraints} {
     set related [dict get $constraints related]
     set constrained [dict get $constraints constrained]
     foreach pin [dict get $cell inputs] {
-        if {![dict exists $measured capacitance $pin rise] || ![dict exists $measured capacitance $pin fall]} {
-            error "[dict get $cell name]: no capacitance was measured on $pin"
-        }
-        set rise [dict get $measured capacitance $pin rise]
-        set fall [dict get $measured capacitance $pin fall]
-        set pinItems [list [Number capacitance [mean [list $rise $fall]]] \
-            [Text clock [expr {$pin eq $gate ? "true" : "false"}]] [Text direction input] \
-            [Number fall_capacitance $fall]]
-        if {[dict exists $measured idle $pin]} {
-            set power {}
-            foreach kind {fall_power rise_power} {
-                set values [lindex [Rows [list 0 [dict get $measured idle $pin $kind]]] 0]
-                lappend power [Table $kind power_inputs_1 $grid [list $values]]
-            }
-            lappend pinItems [Group internal_power "" $power]
-        }
-        lappend pinItems [Number max_transition $maxTransition] \
-            [Text related_ground_pin VGND] [Text related_power_pin VPWR] \
-            [Number rise_capacitance $rise]
+        set pinItems [InputItems $cell $measured $grid $pin [expr {$pin eq $gate ? "true" : "false"}]]
         if {$pin eq $data && [dict exists $measured constraints setup]} {
             foreach check {setup hold} {
                 set tables [dict get $measured constraints $check]
@@ -776,7 +754,7 @@ proc char::latchGroup {cell measured grid constraints} {
             set kind [expr {$open ? "rise_constraint" : "fall_constraint"}]
             lappend pinItems [Group timing "" [list \
                 [Constraint $kind $pulse [dict get $constraints pulse] "" [Rows [dict get $measured constraints width]]] \
-                [Text related_output_pin $output] [Text related_pin $gate] \
+                [Text related_output_pin [dict get $cell output]] [Text related_pin $gate] \
                 [Text timing_type min_pulse_width]]]
         }
         lappend items [Group pin $pin $pinItems]
@@ -784,42 +762,18 @@ proc char::latchGroup {cell measured grid constraints} {
 
     # Output: data arcs follow through the open latch, gate arcs load the
     # data on the opening edge
-    set pinItems [list [Text direction output] [Text function IQ]]
-    set timings {}
-    set slowest 0.0
+    set described {}
     foreach arc [dict get $measured arcs] {
         set pin [dict get $arc pin]
-        set tables [dict get $arc tables]
-        set power {}
-        foreach kind {fall_power rise_power} {
-            lappend power [Table $kind power_outputs_1 $grid [Rows [dict get $tables $kind]]]
-        }
-        lappend pinItems [Group internal_power "" [list [lindex $power 0] [Text related_pin $pin] [lindex $power 1]]]
-
-        set timing {}
-        foreach kind {cell_fall cell_rise fall_transition} {
-            lappend timing [Table $kind [Template $grid] $grid [Rows [dict get $tables $kind]]]
-        }
-        lappend timing [Text related_pin $pin] \
-            [Table rise_transition [Template $grid] $grid [Rows [dict get $tables rise_transition]]]
         if {$pin eq $gate} {
-            lappend timing [Text timing_sense non_unate] \
-                [Text timing_type [expr {$open ? "rising_edge" : "falling_edge"}]]
+            set type [list [Text timing_sense non_unate] \
+                [Text timing_type [expr {$open ? "rising_edge" : "falling_edge"}]]]
         } else {
-            lappend timing [Text timing_sense positive_unate] [Text timing_type combinational]
+            set type [list [Text timing_sense positive_unate] [Text timing_type combinational]]
         }
-        lappend timings [Group timing "" $timing]
-        foreach kind {rise_transition fall_transition} {
-            foreach row [Rows [dict get $tables $kind]] {
-                set slowest [expr {max($slowest, [tcl::mathfunc::max {*}$row])}]
-            }
-        }
+        lappend described [dict create pin $pin tables [dict get $arc tables] when {} condition {} type $type]
     }
-    lappend pinItems [Number max_capacitance [lindex [dict get $grid loads] end]] \
-        [Number max_transition $slowest] \
-        [Text power_down_function "(!VPWR + VGND)"] \
-        [Text related_ground_pin VGND] [Text related_power_pin VPWR] {*}$timings
-    lappend items [Group pin $output $pinItems]
+    lappend items [OutputPin $grid [dict get $cell output] IQ $described]
     return [Group cell [dict get $cell name] $items]
 }
 

@@ -507,12 +507,12 @@ test library-sta "OpenSTA reads the library with the latch without a warning and
 # ---------------------------------------------------------------------------
 
 test netlists-words "--netlist words name a stand-in for their cells only" -body {
-    char::Netlists {opshift_hd__sdlxtn_1=/tmp/a.spice} {opshift_hd__nand2_1 opshift_hd__sdlxtn_1}
-} -result {opshift_hd__nand2_1 {} opshift_hd__sdlxtn_1 /tmp/a.spice}
+    char::Netlists {opshift_hd__sdlxtn_1=stand_in/latch.spice} {opshift_hd__nand2_1 opshift_hd__sdlxtn_1}
+} -result {opshift_hd__nand2_1 {} opshift_hd__sdlxtn_1 stand_in/latch.spice}
 
 test netlists-bad "a word that is no CELL=PATH, or names another cell, fails" -body {
     list [catch {char::Netlists {opshift_hd__sdlxtn_1} {opshift_hd__sdlxtn_1}} one] $one \
-        [catch {char::Netlists {opshift_hd__nor2_1=/tmp/a} {opshift_hd__sdlxtn_1}} two] $two
+        [catch {char::Netlists {opshift_hd__nor2_1=stand_in/latch.spice} {opshift_hd__sdlxtn_1}} two] $two
 } -result {1 {--netlist takes CELL=PATH words, not 'opshift_hd__sdlxtn_1'} 1 {--netlist names opshift_hd__nor2_1, which is not among the cells}}
 
 test netlist-stand-in-missing "a stand-in netlist that is missing fails" -body {

@@ -334,19 +334,14 @@ proc sdlxtn::draw {row} {
     # ------------------------------------------------------------------
     # S and R to the storage pair
     # ------------------------------------------------------------------
-    lassign [dict get $pads(GS) Y] x1
-    set s [place $pieces(GS) [expr {$x1 + $half}]]
-    drop $s 0.885 $track_s
-    set x [expr {$at(SB) + [dict get $nor(SB) A]}]
-    drop $x 0.90 $track_s
-    run $s $x $track_s
-
-    lassign [dict get $pads(GR) Y] x1
-    set r [place $pieces(GR) [expr {$x1 + $half}]]
-    drop $r 1.0 $track_r
-    set x [expr {$at(SQ) + [dict get $nor(SQ) A]}]
-    drop $x 1.0 $track_r
-    run $r $x $track_r
+    foreach {gate storage track from to} [list GS SB $track_s 0.885 0.90 GR SQ $track_r 1.0 1.0] {
+        lassign [dict get $pads($gate) Y] x1
+        set y [place $pieces($gate) [expr {$x1 + $half}]]
+        drop $y $from $track
+        set x [expr {$at($storage) + [dict get $nor($storage) A]}]
+        drop $x $to $track
+        run $y $x $track
+    }
 
     # ------------------------------------------------------------------
     # Storage: QN to SB's B on met1 above SQ's A, QBN to SQ's B and IQ
