@@ -814,8 +814,8 @@ extracted netlist edited as each row says.
      - D runs on li1 and met1 only, from its pin to the reset gate
      - the routed check of ``signoff run signoff/opshift_hd.toml``
    * - R33 a latch run costs twice the schematic's
-     - a destroy run of the extracted latch took 3.7 s of one core and a
-       store run 4.4 s, against 1.8 s each on the schematic, as the
+     - a destroy run of the extracted latch of 909a465 took 3.7 s of one
+       core and a store run 4.4 s, against 1.8 s each on the schematic, as the
        extracted netlist has 107 devices a latch where the schematic has
        50 instances with fingers as m. The 454 runs of the latch's
        sign-off thus take about 1,700 s of one core

@@ -377,8 +377,8 @@ routed 34, drc 27, lvs 18, pex 18, liberty 8, lef 7, rebuilt 6, original
 Latch sign-off. 454 runs: the destroy bench at the 9 nominal points, the
 6 skewed ones and 100 samples at each of tt 25 C, ss -40 C and ff -40 C,
 the store bench at 18 nominal and 12 skewed points and 100 samples at ss
--40 C and 1.62 V, and the fault's 9 runs. On the extracted netlist a
-destroy run takes 3.7 s of one core and a store run 4.4 s, against 1.8 s
+-40 C and 1.62 V, and the fault's 9 runs. On the extracted netlist of
+909a465 a destroy run took 3.7 s of one core and a store run 4.4 s, against 1.8 s
 each on the schematic, because the extraction holds 107 devices a latch
 where the schematic holds 50 instances with their fingers as m (finding
 R33). About half of a destroy run is ngspice's set-up of the four latches
@@ -389,9 +389,9 @@ Latch characterisation. One ngspice process for each corner: 98 table
 runs with rise and fall in one transient, 14 input-power runs, one run
 for the six leakage states, about 164 transients of the setup and hold
 searches (9 bisection steps a point) and 12 of the pulse searches, at 25
-steps a window. It took 272 s to 291 s a corner on the extracted netlist
-(three at once on the eight cores), against 108 s at tt on the
-schematic.
+steps a window. On the tree of 0c72c76 it took 272 s to 291 s a corner
+on the extracted netlist (three at once on the eight cores), against
+108 s at tt on the schematic.
 
 Kit comparison. One process for each of the 12 kit counterparts and 3
 corners at the comparison point, with the 3 x 3 calibration subset in the
