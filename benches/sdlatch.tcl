@@ -20,6 +20,9 @@ namespace eval sdlatch {
     variable limit     200e-9
     variable runEnd    250e-9
 
+    # benches/sdlatch_drop.sp (s)
+    variable dropEnd   2.04e-6
+
     # benches/sdlatch_glitch.sp: values checked just before the drop (s)
     variable beforeDrop 95e-9
 
@@ -36,8 +39,26 @@ namespace eval sdlatch {
     variable destroyLatches {
         x0h  0  v(x0h.qn)  v(x0h.qbn)  i(vp0h)
         x1h  1  v(x1h.qn)  v(x1h.qbn)  i(vp1h)
+        x0e  0  v(x0e.qn)  v(x0e.qbn)  ""
+        x1e  1  v(x1e.qn)  v(x1e.qbn)  ""
         x0l  0  v(x0l.qn)  v(x0l.qbn)  ""
         x1l  1  v(x1l.qn)  v(x1l.qbn)  ""
+    }
+
+    # Latch, stored value and its columns in benches/sdlatch_glitch.sp
+    variable glitchLatches {
+        x0h  0  v(x0h.qn)  v(x0h.qbn)
+        x1h  1  v(x1h.qn)  v(x1h.qbn)
+        x0l  0  v(x0l.qn)  v(x0l.qbn)
+        x1l  1  v(x1l.qn)  v(x1l.qbn)
+    }
+
+    # Latch, stored value and its columns
+    variable dropLatches {
+        x0f  0  v(x0f.qn)  v(x0f.qbn)
+        x1f  1  v(x1f.qn)  v(x1f.qbn)
+        x0e  0  v(x0e.qn)  v(x0e.qbn)
+        x1e  1  v(x1e.qn)  v(x1e.qbn)
     }
 }
 
@@ -119,23 +140,68 @@ proc sdlatch::destroy {folder {notesName ""}} {
     variable rampStart
     variable limit
     variable runEnd
-    variable band
     if {$notesName ne ""} {
         upvar 1 $notesName notes
     }
-    set notes {}
     set wave [waveform::load [file join $folder destroy.txt]]
     foreach {latch value node bar current} $destroyLatches {
-        foreach column [concat v(sup) $node $bar [expr {$current eq "" ? {} : $current}]] {
+        if {$current ne ""} {
+            waveform::column $wave $current
+        }
+    }
+    set latches [concat {*}[lmap {latch value node bar current} $destroyLatches {
+        list $latch $value $node $bar
+    }]]
+    set figures [Destruction $wave $latches $runEnd $limit notes]
+    foreach {latch value node bar current} $destroyLatches {
+        if {$current ne ""} {
+            # the source runs from the supply into the latch
+            set amperes [waveform::at $wave $current $stored]
+            dict set figures idd_static_$value [format %.4g [expr {$amperes * 1e6}]]
+        }
+    }
+    return $figures
+}
+
+# ---------------------------------------------------------------------------
+# Drop
+# ---------------------------------------------------------------------------
+
+# Figures of a drop run folder: destroy_misses and t_destroy as for the
+# destroy bench, with no limit on the time. A latch whose storage nodes are
+# not both in the band around ground at the end of the hold is a miss. The
+# notes give each latch's time.
+proc sdlatch::drop {folder {notesName ""}} {
+    variable dropLatches
+    variable dropEnd
+    if {$notesName ne ""} {
+        upvar 1 $notesName notes
+    }
+    set wave [waveform::load [file join $folder drop.txt]]
+    return [Destruction $wave $dropLatches $dropEnd "" notes 1]
+}
+
+# destroy_misses, destroyed and t_destroy of LATCHES (latch, stored value
+# and its two columns) from the ramp's start to END. A latch destroyed
+# later than LIMIT (s) after the ramp's start is a miss; an empty LIMIT
+# sets none. With TIMES, every latch's time goes into the notes.
+proc sdlatch::Destruction {wave latches end limit notesName {times 0}} {
+    variable stored
+    variable rampStart
+    variable band
+    upvar 1 $notesName notes
+    set notes {}
+    foreach {latch value node bar} $latches {
+        foreach column [list v(sup) $node $bar] {
             waveform::column $wave $column
         }
     }
-    Covers $wave $runEnd
+    Covers $wave $end
 
     set misses 0
     set greatest 0.0
     set timed 1
-    foreach {latch value node bar current} $destroyLatches {
+    foreach {latch value node bar} $latches {
         set problem [Misses $wave [list $node $value $bar [expr {1 - $value}]] $stored $stored]
         if {$problem ne ""} {
             incr misses
@@ -143,7 +209,7 @@ proc sdlatch::destroy {folder {notesName ""}} {
             lappend notes "$latch (holding $value) before the ramp: $problem"
             continue
         }
-        set entered [Entered $wave $node $bar $rampStart $runEnd]
+        set entered [Entered $wave $node $bar $rampStart $end]
         if {$entered eq ""} {
             incr misses
             set timed 0
@@ -152,8 +218,11 @@ proc sdlatch::destroy {folder {notesName ""}} {
             continue
         }
         set time [expr {$entered - $rampStart}]
-        if {$time > $limit} {
+        if {$limit ne "" && $time > $limit} {
             incr misses
+            lappend notes "$latch (holding $value): destroyed [format %.1f [expr {$time * 1e9}]] ns\
+                after the ramp's start"
+        } elseif {$times} {
             lappend notes "$latch (holding $value): destroyed [format %.1f [expr {$time * 1e9}]] ns\
                 after the ramp's start"
         }
@@ -165,13 +234,6 @@ proc sdlatch::destroy {folder {notesName ""}} {
         dict set figures t_destroy [format %.3f [expr {$greatest * 1e9}]]
     } else {
         dict set figures t_destroy failed
-    }
-    foreach {latch value node bar current} $destroyLatches {
-        if {$current ne ""} {
-            # the source runs from the supply into the latch
-            set amperes [waveform::at $wave $current $stored]
-            dict set figures idd_static_$value [format %.4g [expr {$amperes * 1e6}]]
-        }
     }
     return $figures
 }
@@ -186,14 +248,14 @@ proc sdlatch::destroy {folder {notesName ""}} {
 # t_kit_d_q, the kit dlxtn_1's D to Q time at the held supply as in
 # benches/glitch.tcl.
 proc sdlatch::glitch {folder {notesName ""}} {
-    variable destroyLatches
+    variable glitchLatches
     variable beforeDrop
     if {$notesName ne ""} {
         upvar 1 $notesName notes
     }
     set notes {}
     set wave [waveform::load [file join $folder latch_glitch.txt]]
-    foreach {latch value node bar current} $destroyLatches {
+    foreach {latch value node bar} $glitchLatches {
         waveform::column $wave $node
         waveform::column $wave $bar
     }
@@ -202,7 +264,7 @@ proc sdlatch::glitch {folder {notesName ""}} {
 
     set greatest 0.0
     set timed 1
-    foreach {latch value node bar current} $destroyLatches {
+    foreach {latch value node bar} $glitchLatches {
         set problem [Misses $wave [list $node $value $bar [expr {1 - $value}]] $beforeDrop $beforeDrop]
         if {$problem ne ""} {
             set timed 0
@@ -344,8 +406,8 @@ proc sdlatch::Entered {wave first second from end} {
 
 if {[info exists argv0] && [file tail $argv0] eq "sdlatch.tcl"} {
     set bench [lindex $argv 0]
-    if {$bench ni {store destroy glitch}} {
-        puts stderr "sdlatch.tcl: give store, destroy or glitch, not '$bench'"
+    if {$bench ni {store destroy drop glitch}} {
+        puts stderr "sdlatch.tcl: give store, destroy, drop or glitch, not '$bench'"
         exit 1
     }
     waveform::post sdlatch.tcl sdlatch::$bench

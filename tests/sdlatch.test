@@ -86,6 +86,11 @@ test destroy-unloaded "a latch that does not hold its value before the ramp is a
     list [dict get $figures destroy_misses] [dict get $figures t_destroy] $notes
 } -result {1 failed {{x1h (holding 1) before the ramp: v(x1h.qn) is 0.500 V at 28.0 ns where it should hold 1}}}
 
+test destroy-kept "an opaque latch whose D kept its value is read, and its miss counted" -body {
+    set figures [sdlatch::destroy [caseFolder destroy kept] notes]
+    list [dict get $figures destroy_misses] [dict get $figures t_destroy] $notes
+} -result {1 failed {{x0e (holding 0): the storage nodes are not both within 10% of ground at the end of the run}}}
+
 test destroy-missing-column "a missing storage node stops the post" -body {
     lassign [post destroy [caseFolder destroy nocolumn]] code lines messages
     list $code $lines [string match "sdlatch.tcl: destroy.txt has no column v(x0l.qbn) *" [lindex $messages 0]]
@@ -100,6 +105,49 @@ test destroy-short "a run that ends early stops the post" -body {
     lassign [post destroy [caseFolder destroy short]] code lines messages
     list $code $lines $messages
 } -result {1 {} {{sdlatch.tcl: destroy.txt ends at 200.0 ns, before 250.0 ns}}}
+
+# ---------------------------------------------------------------------------
+# Drop
+# ---------------------------------------------------------------------------
+
+# Each latch's high node falls within 1 ns, so the four enter the band
+# 14.9, 19.9, 29.9 and 1,469.9 ns after the drop's start, in file order or
+# reversed.
+test drop-order "the slowest latch sets the time, the last in the file, and each time is noted" -body {
+    set figures [sdlatch::drop [caseFolder drop order] notes]
+    list $figures [llength $notes] [lindex $notes end]
+} -result {{destroy_misses 0 destroyed 1 t_destroy 1469.900} 4 {x1e (holding 1): destroyed 1469.9 ns after the ramp's start}}
+
+test drop-reversed "the slowest latch sets the time, the first in the file" -body {
+    dict get [sdlatch::drop [caseFolder drop reversed]] t_destroy
+} -result 1469.900
+
+# At the end of the hold x0e's node is 0.069 V and x1e's 0.071 V, against
+# 10% of 0.70 V.
+test drop-edge "a node just inside the band at the hold's end passes, one just outside is a miss" -body {
+    lassign [post drop [caseFolder drop edge]] code lines messages
+    list $code $lines [lsearch -all -inline $messages "*not both*"]
+} -result {0 {{destroy_misses = 1} {destroyed = 0} {t_destroy = failed}} {{sdlatch.tcl: x1e (holding 1): the storage nodes are not both within 10% of ground at the end of the run}}}
+
+test drop-unloaded "a latch that does not hold its value before the drop is a miss" -body {
+    set figures [sdlatch::drop [caseFolder drop unloaded] notes]
+    list [dict get $figures destroy_misses] [dict get $figures t_destroy] [lsearch -all -inline $notes "*before*"]
+} -result {1 failed {{x0e (holding 0) before the ramp: v(x0e.qn) is 0.500 V at 28.0 ns where it should hold 0}}}
+
+test drop-short "a hold that ends early stops the post" -body {
+    lassign [post drop [caseFolder drop short]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{sdlatch.tcl: drop.txt ends at 2000.0 ns, before 2040.0 ns}}}
+
+test drop-missing-column "a missing storage node stops the post" -body {
+    lassign [post drop [caseFolder drop nocolumn]] code lines messages
+    list $code $lines [string match "sdlatch.tcl: drop.txt has no column v(x1e.qbn) *" [lindex $messages 0]]
+} -result {1 {} 1}
+
+test drop-garbled "a garbled number stops the post" -body {
+    lassign [post drop [caseFolder drop garbled]] code lines messages
+    list $code $lines $messages
+} -result {1 {} {{sdlatch.tcl: drop.txt line 9: v(x0e.qn) value '0.0.1' is not a number}}}
 
 # ---------------------------------------------------------------------------
 # Store
@@ -141,7 +189,7 @@ test store-short "a run that ends before the hold does stops the post" -body {
 test post-no-bench "the post script needs the bench's name" -body {
     lassign [post nokit [file join $work store_normal]] code lines messages
     list $code $messages
-} -result {1 {{sdlatch.tcl: give store, destroy or glitch, not 'nokit'}}}
+} -result {1 {{sdlatch.tcl: give store, destroy, drop or glitch, not 'nokit'}}}
 
 # ---------------------------------------------------------------------------
 # Glitch
@@ -216,7 +264,7 @@ set failed [catch {
     }
     set checks {}
     set highest {}
-    foreach latch {x0h x1h x0l x1l} {
+    foreach latch {x0h x1h x0e x1e x0l x1l} {
         lappend highest "b$latch top_$latch 0 v = max(v($latch.qn), v($latch.qbn))"
         lappend checks "meas tran t_$latch when v(top_$latch)=v(band) fall=last"
     }
@@ -260,9 +308,9 @@ test sim-destroy "every latch is destroyed within the limit on the schematic at 
     list [dict get $destroyed destroy_misses] [dict get $destroyed destroyed] [expr {[dict get $destroyed t_destroy] < 200}]
 } -result {0 1 1}
 
-test sim-destroy-time "t_destroy against the slowest of four ngspice measures on the same run" -body {
+test sim-destroy-time "t_destroy against the slowest of six ngspice measures on the same run" -body {
     simulated
-    set slowest [tcl::mathfunc::max {*}[lmap latch {x0h x1h x0l x1l} {
+    set slowest [tcl::mathfunc::max {*}[lmap latch {x0h x1h x0e x1e x0l x1l} {
         expr {([measured $destroyOutput t_$latch] - 30e-9) * 1e9}
     }]]
     set post [dict get $destroyed t_destroy]
@@ -280,7 +328,7 @@ test sim-destroy-current "idd_static_0 and _1 against ngspice measures on the sa
 
 # With the stored values swapped, every latch of the same run must fail the
 # check before the ramp.
-test sim-destroy-swapped "the same run read with the stored values swapped gives four misses" -body {
+test sim-destroy-swapped "the same run read with the stored values swapped gives six misses" -body {
     simulated
     set saved $sdlatch::destroyLatches
     set sdlatch::destroyLatches [lmap {latch value node bar current} $saved {
@@ -290,7 +338,7 @@ test sim-destroy-swapped "the same run read with the stored values swapped gives
     set figures [sdlatch::destroy $destroyRun]
     set sdlatch::destroyLatches $saved
     list [dict get $figures destroy_misses] [dict get $figures t_destroy]
-} -result {4 failed}
+} -result {6 failed}
 
 test sim-store "both latches keep their values at 1.80 V, and Q at the hold's end agrees" -body {
     simulated
