@@ -207,13 +207,13 @@ set sizes {
     opshift_hd__sdlxtn_1 {
         family sdlxtn  drive 1  sites 148
         devices {
-            AO_PM0 {0.58 0.15 1}
-            AO_PM1 {0.58 0.15 1}
+            AO_PM0 {0.42 0.15 1}
+            AO_PM1 {0.42 0.15 1}
             AO_NM0 {0.65 0.15 1}
             AO_NM1 {0.65 0.15 1}
             AO_NM2 {0.42 0.18 16 nfet_01v8_lvt}
-            AO_NM3 {0.78 0.91 1 nfet_01v8_lvt}
-            AO_CG  {1.36 2.50 2 nfet_01v8_lvt}
+            AO_NM3 {0.78 0.91 1 nfet_01v8}
+            AO_CG  {1.36 2.50 2 nfet_01v8}
             AO_PM4 {0.42 0.64 4}
             AO_MP5 {0.57 0.15 1}
             AO_MN5 {0.64 0.15 1}
@@ -223,25 +223,25 @@ set sizes {
             IG_MN  {0.65 0.15 1}
             ID_MP  {0.42 0.15 1}
             ID_MN  {0.42 0.15 1}
-            GS_PM0 {0.58 0.15 1}
-            GS_PM1 {0.58 0.15 1}
+            GS_PM0 {0.42 0.15 1}
+            GS_PM1 {0.42 0.15 1}
             GS_NM0 {0.65 0.15 1}
             GS_NM1 {0.65 0.15 1}
             GS_NM2 {0.42 0.18 16 nfet_01v8_lvt}
-            GS_NM3 {0.78 0.91 1 nfet_01v8_lvt}
-            GS_CG  {1.36 2.50 2 nfet_01v8_lvt}
+            GS_NM3 {0.78 0.91 1 nfet_01v8}
+            GS_CG  {1.36 2.50 2 nfet_01v8}
             GS_PM4 {0.42 0.64 4}
             GS_MP5 {0.57 0.15 1}
             GS_MN5 {0.64 0.15 1}
             GS_MP6 {1.00 0.15 1}
             GS_MN6 {0.65 0.15 1}
-            GR_PM0 {0.58 0.15 1}
-            GR_PM1 {0.58 0.15 1}
+            GR_PM0 {0.42 0.15 1}
+            GR_PM1 {0.42 0.15 1}
             GR_NM0 {0.65 0.15 1}
             GR_NM1 {0.65 0.15 1}
             GR_NM2 {0.42 0.18 16 nfet_01v8_lvt}
-            GR_NM3 {0.78 0.91 1 nfet_01v8_lvt}
-            GR_CG  {1.36 2.50 2 nfet_01v8_lvt}
+            GR_NM3 {0.78 0.91 1 nfet_01v8}
+            GR_CG  {1.36 2.50 2 nfet_01v8}
             GR_PM4 {0.42 0.64 4}
             GR_MP5 {0.57 0.15 1}
             GR_MN5 {0.64 0.15 1}

@@ -212,16 +212,16 @@ The figures in which our cell is worse than the kit's by more than 2% are listed
      - Width 12.333
      - The cell holds three polymorphic gates of 43 sites each (the always-off gate and the two gating gates) and four taps of its own, because no device of so wide a cell may lie more than 15 um from a tap.
    * - opshift_hd__sdlxtn_1
-     - D to Q rise delay 1.116 (tt_025C_1v80 and ff_n40C_1v95 only), D to Q fall delay 3.208
+     - D to Q rise delay 1.131 (tt_025C_1v80 and ff_n40C_1v95 only), D to Q fall delay 3.175
      - D reaches the storage pair through the polymorphic gating gates, each of which restores its ratioed node X through a two-inverter buffer, and Q follows through the storage NOR gates and the output inverter. A falling Q waits for ID, then for the set gate's X to be pulled down against a conducting pull-up, and then for both storage gates in turn. The comparison load is also heavier, because D's capacitance raises the cell's mean.
    * - opshift_hd__sdlxtn_1
-     - GATE_N to Q rise delay 1.129 (tt_025C_1v80 and ff_n40C_1v95 only), GATE_N to Q fall delay 2.492
+     - GATE_N to Q rise delay 1.171, GATE_N to Q fall delay 2.568
      - GATE_N passes two polymorphic gates in series, the always-off gate and then a gating gate, each with its ratioed node X and two-inverter buffer, with IG between them. A falling Q also waits for both storage gates in turn.
    * - opshift_hd__sdlxtn_1
-     - D rise hold +531.2 ps, D fall hold +511.7 ps
+     - D rise hold +492.2 ps, D fall hold +527.3 ps
      - GATE_N reaches the gating gates through the always-off gate and IG, later than D reaches them, so the latch shuts well after the GATE_N edge and D must be held past it. The same delay makes the setup negative.
    * - opshift_hd__sdlxtn_1
-     - Mean leakage 3.02e7
+     - Mean leakage 2.12e7
      - The polymorphic gates hold the static fight current of a NOR pull-down against a conducting pull-up, one gating gate in every state and the always-off gate as well while GATE_N is high. Over the sign-off's binding points this is 108.5 uA to 242.5 uA at 1.80 V (doc/design_review.rst). The kit's latch draws only leakage.
 
 3 Plain cells
@@ -4273,7 +4273,7 @@ The latch is compared in its storing mode, above V_B, which is the mode of its L
 
 The delays from D are those of the open latch, and those from GATE_N of its opening edge. Setup and hold are those of D against GATE_N rising, which shuts the latch, for each D edge, at a slew of 0.5 ns on GATE_N and 0.5 ns on D, the centre of our constraint tables. The kit cell is searched there as ours was, into the lightest load of our tables (0.5 fF) and with lead-up edges of 0.01 ns. A setup or hold has a ratio only where both figures are positive, and counts as worse than the kit's when ours exceeds it by more than 2% of the kit's magnitude. The leakage is given in nW, because ours holds the static fight current of the polymorphic gates.
 
-Its input capacitance is not compared, but it sets the comparison load as for the other cells, which at tt_025C_1v80 is 18.2 fF for ours and 8.0 fF for the kit's. Over its leakage states our Liberty gives the latch a supply current of 101.8 uA to 176.6 uA at tt_025C_1v80, 55.8 uA to 100.1 uA at ss_100C_1v60 and 164.8 uA to 275.1 uA at ff_n40C_1v95.
+Its input capacitance is not compared, but it sets the comparison load as for the other cells, which at tt_025C_1v80 is 17.6 fF for ours and 8.0 fF for the kit's. Over its leakage states our Liberty gives the latch a supply current of 69.9 uA to 124.5 uA at tt_025C_1v80, 35.8 uA to 65.6 uA at ss_100C_1v60 and 113.3 uA to 193.7 uA at ff_n40C_1v95.
 
 The cell is compared with sky130_fd_sc_hd__dlxtn_1 in the table below. It is 148 sites wide against 12, so its area is 12.33 times the kit cell's.
 
@@ -4296,165 +4296,165 @@ The cell is compared with sky130_fd_sc_hd__dlxtn_1 in the table below. It is 148
    * - tt_025C_1v80
      - D to Q rise delay
      - ps
-     - 394.5
+     - 403.2
      - 384.8
-     - 1.025
+     - 1.048
    * - tt_025C_1v80
      - D to Q fall delay
      - ps
-     - 800.6
+     - 777.8
      - 263.7
-     - 3.036
+     - 2.950
    * - tt_025C_1v80
      - GATE_N to Q rise delay
      - ps
-     - 483.7
+     - 505.0
      - 460.0
-     - 1.052
+     - 1.098
    * - tt_025C_1v80
      - GATE_N to Q fall delay
      - ps
-     - 748.8
+     - 771.6
      - 300.4
-     - 2.492
+     - 2.568
    * - tt_025C_1v80
      - D rise setup
      - ps
-     - -203.1
+     - -152.3
      - 132.8
      - --
    * - tt_025C_1v80
      - D fall setup
      - ps
-     - -23.4
+     - 23.4
      - 253.9
-     - --
+     - 0.092
    * - tt_025C_1v80
      - D rise hold
      - ps
-     - 207.0
+     - 156.2
      - -128.9
      - --
    * - tt_025C_1v80
      - D fall hold
      - ps
-     - 27.3
+     - -19.5
      - -250.0
      - --
    * - tt_025C_1v80
      - Mean leakage
      - nW
-     - 272977
+     - 191283
      - 0.00903
-     - 3.02e7
+     - 2.12e7
    * - ss_100C_1v60
      - D to Q rise delay
      - ps
-     - 585.5
+     - 606.2
      - 605.9
-     - 0.966
+     - 1.000
    * - ss_100C_1v60
      - D to Q fall delay
      - ps
-     - 1382.6
+     - 1368.6
      - 431.0
-     - 3.208
+     - 3.175
    * - ss_100C_1v60
      - GATE_N to Q rise delay
      - ps
-     - 719.2
+     - 763.1
      - 723.4
-     - 0.994
+     - 1.055
    * - ss_100C_1v60
      - GATE_N to Q fall delay
      - ps
-     - 1219.9
+     - 1265.7
      - 497.6
-     - 2.452
+     - 2.544
    * - ss_100C_1v60
      - D rise setup
      - ps
-     - -304.7
+     - -265.6
      - 226.6
      - --
    * - ss_100C_1v60
      - D fall setup
      - ps
-     - -183.6
+     - -199.2
      - 328.1
      - --
    * - ss_100C_1v60
      - D rise hold
      - ps
-     - 308.6
+     - 269.5
      - -222.7
      - --
    * - ss_100C_1v60
      - D fall hold
      - ps
-     - 187.5
+     - 203.1
      - -324.2
      - --
    * - ss_100C_1v60
      - Mean leakage
      - nW
-     - 136560
+     - 89127
      - 0.0211
-     - 6.46e6
+     - 4.22e6
    * - ff_n40C_1v95
      - D to Q rise delay
      - ps
-     - 312.7
+     - 316.7
      - 280.1
-     - 1.116
+     - 1.131
    * - ff_n40C_1v95
      - D to Q fall delay
      - ps
-     - 541.7
+     - 526.2
      - 192.5
-     - 2.814
+     - 2.734
    * - ff_n40C_1v95
      - GATE_N to Q rise delay
      - ps
-     - 379.3
+     - 393.3
      - 335.8
-     - 1.129
+     - 1.171
    * - ff_n40C_1v95
      - GATE_N to Q fall delay
      - ps
-     - 525.0
+     - 540.9
      - 215.4
-     - 2.437
+     - 2.511
    * - ff_n40C_1v95
      - D rise setup
      - ps
-     - -160.2
+     - -117.2
      - 89.8
      - --
    * - ff_n40C_1v95
      - D fall setup
      - ps
-     - 23.4
+     - 66.4
      - 218.8
-     - 0.107
+     - 0.304
    * - ff_n40C_1v95
      - D rise hold
      - ps
-     - 168.0
+     - 121.1
      - -85.9
      - --
    * - ff_n40C_1v95
      - D fall hold
      - ps
-     - -19.5
+     - -62.5
      - -214.8
      - --
    * - ff_n40C_1v95
      - Mean leakage
      - nW
-     - 464822
+     - 325430
      - 0.0253
-     - 1.84e7
+     - 1.29e7
 
 6 Characteriser calibration
 ===========================

@@ -43,6 +43,8 @@ namespace eval datasheet {
     # Rows of the latch's specification sign-off shown on its page
     variable destruction {
         destroy               "Misses, every stored value and GATE_N level"  --
+        drop_080              "Misses, opaque, 0.80 V held for 2 us"         --
+        drop_070              "Misses, opaque, 0.70 V held for 2 us"         --
         response              "Response, 1.80 V to 0.90 V"                   ns
         destroy_yield_tt      "Share of samples destroyed at tt 25 C"        --
         destroy_yield_ss_cold "Share of samples destroyed at ss -40 C"       --
@@ -449,14 +451,17 @@ proc datasheet::destruction {values} {
     } $netlist]
     set text [rst::title "7 Destruction" =]
     append text "\nThe figures below come from ``signoff run signoff/sdlatch.toml`` on $source, at\
-        tt, ss and ff and -40 C, 25 C and 100 C. The destroy bench holds 0 and 1 in four\
-        latches, with GATE_N frozen high and frozen low, and drops the supply from 1.80 V to\
-        0.90 V in 10 ns. A latch is destroyed once both storage nodes are within 10% of ground\
-        and stay there. One that is not destroyed within 200 ns of the start of the drop, or\
-        did not hold its value before it, is a miss. The response is the time from the start\
-        of the drop to the last of the four latches being destroyed. The yield rows give the\
-        share of 100 mismatch samples destroyed at each of their points, and the share of 100\
-        samples at ss -40 C and 1.62 V that held 0 and 1 for 1 us while D toggled.\n\n"
+        tt, ss and ff and -40 C, 25 C and 100 C. The destroy bench holds 0 and 1 in six\
+        latches: opaque with D changed after closing, opaque with D kept, and transparent. It\
+        drops the supply from 1.80 V to 0.90 V in 10 ns. A latch is destroyed once both storage\
+        nodes are within 10% of ground and stay there. One that is not destroyed within 200 ns\
+        of the start of the drop, or did not hold its value before it, is a miss. The response\
+        is the time from the start of the drop to the last of the six latches being destroyed.\
+        The drop bench takes the four opaque latches from 1.80 V to 0.80 V or 0.70 V in 10 ns\
+        and holds the supply there for 2 us, and a latch that is not destroyed at the end of\
+        the hold is a miss. The yield rows give the share of 100 mismatch samples destroyed at\
+        each of their points, and the share of 100 samples at ss -40 C and 1.62 V that held 0\
+        and 1 for 1 us while D toggled.\n\n"
     set rows {}
     foreach {figure label unit} $destruction {
         set span [span $records $figure]
@@ -490,8 +495,8 @@ proc datasheet::destruction {values} {
         [format %.4g $greatest] uA ($high) at 1.80 V, opaque and holding either value, in the\
         same run (idd_static_0 and idd_static_1, rows leakage_static_0 and leakage_static_1),\
         against a stretch goal of 2 uA. This is a known weakness of the cell. With GATE_N high\
-        the always-off gate and one gating gate each hold a ratioed NOR fight of the size of\
-        nornand2_1's, whichever value is stored.\n"
+        the always-off gate and one gating gate each hold a ratioed NOR fight, whichever value\
+        is stored.\n"
     return $text
 }
 

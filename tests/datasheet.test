@@ -194,7 +194,7 @@ proc table_rows {text heading} {
 test latch-values-schematic {a run on the schematic gives its rows and the sampled rows that name no netlist} -body {
     lassign [datasheet::latch_values tests/cases/datasheet_latch_values.csv] netlist records
     list $netlist [llength $records] [lsort -unique [lmap record $records {dict get $record row}]]
-} -result {schematic 19 {destroy destroy_yield_ff_cold destroy_yield_ss_cold destroy_yield_tt leakage_static_0 leakage_static_1 response skew_destroy_sf store store_yield}}
+} -result {schematic 23 {destroy destroy_yield_ff_cold destroy_yield_ss_cold destroy_yield_tt drop_070 drop_080 leakage_static_0 leakage_static_1 response skew_destroy_sf store store_yield}}
 
 test latch-values-layout {the extracted netlist's rows win, and the schematic's are left out} -body {
     lassign [datasheet::latch_values tests/cases/datasheet_latch_values_layout.csv] netlist records
@@ -268,6 +268,8 @@ test latch-page-destruction {the destruction rows with their least and greatest 
     set text [latch_page]
     list [regexp {sdlatch.toml`` on the schematic, since} $text] [table_rows $text "7 Destruction"]
 } -result {1 {{{Misses, every stored value and GATE_N level} -- 0 {tt temp=25} 1 {ss temp=-40}}\
+    {{Misses, opaque, 0.80 V held for 2 us} -- 0 {tt drop=0.8 temp=25} 0 {tt drop=0.8 temp=25}}\
+    {{Misses, opaque, 0.70 V held for 2 us} -- 0 {tt drop=0.7 temp=25} 3 {ss drop=0.7 temp=-40}}\
     {{Response, 1.80 V to 0.90 V} ns 5.31 {ff temp=-40} 7.48 {ss temp=-40}}\
     {{Share of samples destroyed at tt 25 C} -- 1 {tt temp=25, mean of 100 samples} 1 {tt temp=25, mean of 100 samples}}\
     {{Share of samples destroyed at ss -40 C} -- 0.98 {ss temp=-40, mean of 100 samples} 0.98 {ss temp=-40, mean of 100 samples}}\

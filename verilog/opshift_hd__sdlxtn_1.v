@@ -33,10 +33,10 @@ module opshift_hd__sdlxtn_1 (
     buf (Q, state);
 
     specify
-        (D +=> Q) = (0.350, 0.783);
-        (negedge GATE_N => (Q +: D)) = (0.413, 0.696);
-        $setuphold (posedge GATE_N, posedge D, -0.203, 0.207);
-        $setuphold (posedge GATE_N, negedge D, -0.023, 0.027);
+        (D +=> Q) = (0.364, 0.764);
+        (negedge GATE_N => (Q +: D)) = (0.445, 0.729);
+        $setuphold (posedge GATE_N, posedge D, -0.152, 0.156);
+        $setuphold (posedge GATE_N, negedge D, 0.023, -0.020);
         $width (negedge GATE_N, 0.833);
     endspecify
 

@@ -292,15 +292,20 @@ proc nornand2::body {row prefix width} {
     if {$wc < $w3 || $lc < 0.40} {
         error "$name: CG must be at least as wide as NM3 and 0.40 um long"
     }
+    # A standard-threshold CG keeps 0.25 um of diffusion beside its first
+    # gate where the strip rises above NM3 (poly.7).
+    set c_left [expr {$g3 + $l3 + 0.075}]
     set g_columns [list $d0]
     set gatesc {}
     for {set k 0} {$k < [dict get $CG nf]} {incr k} {
         set x [expr {[lindex $g_columns end] + $half + 0.055}]
+        if {$k == 0 && ![string match *_lvt [dict get $CG flavour]]} {
+            set x [expr {max($x, $c_left + 0.25)}]
+        }
         lappend gatesc $x
         lappend g_columns [expr {$x + $lc + 0.055 + $half}]
     }
     set g_last [lindex $g_columns end]
-    set c_left [expr {$g3 + $l3 + 0.075}]
     set c_right [expr {$g_last + 0.125}]
     layout::rect ndiff $c_left $lvt_y $c_right $c_top
     set c_cut [expr {$c_top + 0.19}]
@@ -576,20 +581,21 @@ proc nornand2::body {row prefix width} {
     # edge 0.38 um from the LVTN; the hole under the band reaches the left
     # edge. LVTN over the lvt devices, 0.19 um from the top and bottom
     # edges and 0.38 um from the left one: one region when NM2 and NM3 are
-    # both lvt, else PM4's band with NM3's column or NM2's strip, so that
-    # no standard-threshold NMOS lies under it
+    # both lvt, one over NM2 and PM4 alone when only NM2 is, else PM4's
+    # band with NM3's column where NM3 is lvt, so that no standard-threshold
+    # NMOS lies under it
     set hvtp [list $hvtp_left 1.25 $width $layout::height 0 $band $width $layout::height]
     set lvt2 [string match *_lvt [dict get $NM2 flavour]]
     set lvt3 [string match *_lvt [dict get $NM3 flavour]]
     if {$lvt2 && $lvt3} {
         set lvtn [list $lvtn_left 0.19 $lvtn_right $lvtn_top]
+    } elseif {$lvt2} {
+        set left [grid [expr {min([lindex $nm2 0], $q0 - 0.125) - 0.18}]]
+        set lvtn [list $left 0.19 $lvtn_right $lvtn_top]
     } else {
         set lvtn [list $lvtn_left [expr {$pm4_y - 0.18}] $lvtn_right $lvtn_top]
         if {$lvt3} {
             lappend lvtn $lvtn_left 0.19 [grid [expr {$g_last - $half - 0.055 + 0.18}]] $lvtn_top
-        }
-        if {$lvt2} {
-            lappend lvtn [grid [expr {[lindex $nm2 0] - 0.18}]] 0.19 $lvtn_right [grid [expr {$top2 + 0.18}]]
         }
     }
 

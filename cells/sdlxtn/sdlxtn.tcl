@@ -326,9 +326,14 @@ proc sdlxtn::draw {row} {
     }
     layout::rect metal1 [expr {min($d, $x)}] [expr {$track_d - 0.115}] [expr {max($d, $x)}] [expr {$track_d + 0.025}]
 
+    # DB meets GS's A pad by a via at the height of R's track, which does
+    # not pass GS, so that its met1 stays clear of X's met1 strap over the
+    # pad.
     drop $drain(ID) $track_db $track_db
     set x [middle $pieces(GS) [dict get $pads(GS) A]]
-    drop $x [expr {$pad + 0.105}] $track_db
+    mcon $x [expr {$pad + 0.105}]
+    via $x $track_r
+    layout::rect metal2 [expr {$x - 0.07}] $track_r [expr {$x + 0.07}] [expr {$track_db + 0.07}]
     run $drain(ID) $x $track_db
 
     # ------------------------------------------------------------------
@@ -374,16 +379,9 @@ proc sdlxtn::draw {row} {
     return $width
 }
 
-# Sites of one nornand2 body: those of the drive 1 gate, whose devices the
-# latch's gates copy.
+# Sites of one polymorphic gate: those of opshift_hd__nornand2_1. The
+# latch's gates differ from it in their pull-up widths and threshold-drop
+# flavour, and nornand2::body fails where they need more room.
 proc sdlxtn::nornand2_sites {row} {
-    set gate [sizes::cell opshift_hd__nornand2_1]
-    foreach piece {AO GS GR} {
-        foreach device [dict keys [dict get $gate devices]] {
-            if {[sizes::device $row ${piece}_$device] ne [sizes::device $gate $device]} {
-                error "[dict get $row name]: ${piece}_$device differs from opshift_hd__nornand2_1's $device, whose sites the piece takes"
-            }
-        }
-    }
-    return [dict get $gate sites]
+    return [dict get [sizes::cell opshift_hd__nornand2_1] sites]
 }

@@ -27,10 +27,10 @@ The pins are listed below. Input capacitances are the mean of rise and fall at t
      - Capacitance (fF)
    * - D
      - input
-     - 7.05
+     - 6.89
    * - GATE_N
      - input
-     - 2.06
+     - 1.89
    * - Q
      - output
      - --
@@ -68,107 +68,107 @@ The figures below come from ``make lib`` (char/characterise.tcl on build/extract
      - Slew (ps)
    * - tt_025C_1v80
      - D to Q rise
-     - 349.8
+     - 363.9
      - 112.0
    * - tt_025C_1v80
      - D to Q fall
-     - 783.1
+     - 763.7
      - 103.8
    * - tt_025C_1v80
      - GATE_N to Q rise
-     - 412.5
+     - 445.2
      - 112.0
    * - tt_025C_1v80
      - GATE_N to Q fall
-     - 696.4
-     - 103.9
+     - 729.2
+     - 103.8
    * - tt_025C_1v80
      - setup, D rise
-     - -203.1
+     - -152.3
      - --
    * - tt_025C_1v80
-     - setup, D fall
-     - -23.4
-     - --
-   * - tt_025C_1v80
-     - hold, D rise
-     - 207.0
-     - --
-   * - tt_025C_1v80
-     - hold, D fall
-     - 27.3
-     - --
-   * - tt_025C_1v80
-     - GATE_N low pulse
-     - 833.3
-     - --
-   * - ss_100C_1v60
-     - D to Q rise
-     - 525.0
-     - 156.2
-   * - ss_100C_1v60
-     - D to Q fall
-     - 1343.4
-     - 163.2
-   * - ss_100C_1v60
-     - GATE_N to Q rise
-     - 627.4
-     - 156.2
-   * - ss_100C_1v60
-     - GATE_N to Q fall
-     - 1145.2
-     - 163.2
-   * - ss_100C_1v60
-     - setup, D rise
-     - -304.7
-     - --
-   * - ss_100C_1v60
-     - setup, D fall
-     - -183.6
-     - --
-   * - ss_100C_1v60
-     - hold, D rise
-     - 308.6
-     - --
-   * - ss_100C_1v60
-     - hold, D fall
-     - 187.5
-     - --
-   * - ss_100C_1v60
-     - GATE_N low pulse
-     - 833.3
-     - --
-   * - ff_n40C_1v95
-     - D to Q rise
-     - 265.2
-     - 98.4
-   * - ff_n40C_1v95
-     - D to Q fall
-     - 535.4
-     - 75.3
-   * - ff_n40C_1v95
-     - GATE_N to Q rise
-     - 314.7
-     - 98.4
-   * - ff_n40C_1v95
-     - GATE_N to Q fall
-     - 487.1
-     - 75.2
-   * - ff_n40C_1v95
-     - setup, D rise
-     - -160.2
-     - --
-   * - ff_n40C_1v95
      - setup, D fall
      - 23.4
      - --
+   * - tt_025C_1v80
+     - hold, D rise
+     - 156.2
+     - --
+   * - tt_025C_1v80
+     - hold, D fall
+     - -19.5
+     - --
+   * - tt_025C_1v80
+     - GATE_N low pulse
+     - 833.3
+     - --
+   * - ss_100C_1v60
+     - D to Q rise
+     - 553.7
+     - 156.2
+   * - ss_100C_1v60
+     - D to Q fall
+     - 1335.2
+     - 163.3
+   * - ss_100C_1v60
+     - GATE_N to Q rise
+     - 686.9
+     - 156.2
+   * - ss_100C_1v60
+     - GATE_N to Q fall
+     - 1205.1
+     - 163.2
+   * - ss_100C_1v60
+     - setup, D rise
+     - -265.6
+     - --
+   * - ss_100C_1v60
+     - setup, D fall
+     - -199.2
+     - --
+   * - ss_100C_1v60
+     - hold, D rise
+     - 269.5
+     - --
+   * - ss_100C_1v60
+     - hold, D fall
+     - 203.1
+     - --
+   * - ss_100C_1v60
+     - GATE_N low pulse
+     - 833.3
+     - --
+   * - ff_n40C_1v95
+     - D to Q rise
+     - 274.4
+     - 98.4
+   * - ff_n40C_1v95
+     - D to Q fall
+     - 522.1
+     - 75.3
+   * - ff_n40C_1v95
+     - GATE_N to Q rise
+     - 337.4
+     - 98.5
+   * - ff_n40C_1v95
+     - GATE_N to Q fall
+     - 509.9
+     - 75.3
+   * - ff_n40C_1v95
+     - setup, D rise
+     - -117.2
+     - --
+   * - ff_n40C_1v95
+     - setup, D fall
+     - 66.4
+     - --
    * - ff_n40C_1v95
      - hold, D rise
-     - 168.0
+     - 121.1
      - --
    * - ff_n40C_1v95
      - hold, D fall
-     - -19.5
+     - -62.5
      - --
    * - ff_n40C_1v95
      - GATE_N low pulse
@@ -184,11 +184,11 @@ The leakage at each corner, the cell leakage power of the Liberty, is listed bel
    * - Corner
      - Leakage (uW)
    * - tt_025C_1v80
-     - 273.0
+     - 191.3
    * - ss_100C_1v60
-     - 136.6
+     - 89.1
    * - ff_n40C_1v95
-     - 464.8
+     - 325.4
 
 5 Sign-off
 ==========
@@ -230,7 +230,7 @@ The characteriser was run on the kit's own nand2_1 and nor2_1 at tt_025C_1v80, a
 7 Destruction
 =============
 
-The figures below come from ``signoff run signoff/sdlatch.toml`` on the netlist extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The destroy bench holds 0 and 1 in four latches, with GATE_N frozen high and frozen low, and drops the supply from 1.80 V to 0.90 V in 10 ns. A latch is destroyed once both storage nodes are within 10% of ground and stay there. One that is not destroyed within 200 ns of the start of the drop, or did not hold its value before it, is a miss. The response is the time from the start of the drop to the last of the four latches being destroyed. The yield rows give the share of 100 mismatch samples destroyed at each of their points, and the share of 100 samples at ss -40 C and 1.62 V that held 0 and 1 for 1 us while D toggled.
+The figures below come from ``signoff run signoff/sdlatch.toml`` on the netlist extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The destroy bench holds 0 and 1 in six latches: opaque with D changed after closing, opaque with D kept, and transparent. It drops the supply from 1.80 V to 0.90 V in 10 ns. A latch is destroyed once both storage nodes are within 10% of ground and stay there. One that is not destroyed within 200 ns of the start of the drop, or did not hold its value before it, is a miss. The response is the time from the start of the drop to the last of the six latches being destroyed. The drop bench takes the four opaque latches from 1.80 V to 0.80 V or 0.70 V in 10 ns and holds the supply there for 2 us, and a latch that is not destroyed at the end of the hold is a miss. The yield rows give the share of 100 mismatch samples destroyed at each of their points, and the share of 100 samples at ss -40 C and 1.62 V that held 0 and 1 for 1 us while D toggled.
 
 .. list-table::
    :header-rows: 1
@@ -248,12 +248,24 @@ The figures below come from ``signoff run signoff/sdlatch.toml`` on the netlist 
      - tt temp=-40
      - 0
      - tt temp=-40
+   * - Misses, opaque, 0.80 V held for 2 us
+     - --
+     - 0
+     - tt drop=0.8 temp=-40
+     - 0
+     - tt drop=0.8 temp=-40
+   * - Misses, opaque, 0.70 V held for 2 us
+     - --
+     - 0
+     - tt drop=0.7 temp=-40
+     - 0
+     - tt drop=0.7 temp=-40
    * - Response, 1.80 V to 0.90 V
      - ns
-     - 5.945
-     - tt temp=100
-     - 103.2
+     - 4.428
      - ss temp=-40
+     - 5.489
+     - ss temp=100
    * - Share of samples destroyed at tt 25 C
      - --
      - 1
@@ -262,9 +274,9 @@ The figures below come from ``signoff run signoff/sdlatch.toml`` on the netlist 
      - tt temp=25, mean of 100 samples
    * - Share of samples destroyed at ss -40 C
      - --
-     - 0.72
+     - 1
      - ss temp=-40, mean of 100 samples
-     - 0.72
+     - 1
      - ss temp=-40, mean of 100 samples
    * - Share of samples destroyed at ff -40 C
      - --
@@ -279,6 +291,4 @@ The figures below come from ``signoff run signoff/sdlatch.toml`` on the netlist 
      - 1
      - ss temp=-40 vdd=1.62, mean of 100 samples
 
-Share of samples destroyed at ss -40 C is 0.72 (ss temp=-40, mean of 100 samples), under the specification's 0.99, and the row destroy_yield_ss_cold stands in signoff/pending. This is a known weakness of the cell.
-
-The latch draws a static current of 108.5 uA (ss temp=-40) to 242.5 uA (ff temp=100) at 1.80 V, opaque and holding either value, in the same run (idd_static_0 and idd_static_1, rows leakage_static_0 and leakage_static_1), against a stretch goal of 2 uA. This is a known weakness of the cell. With GATE_N high the always-off gate and one gating gate each hold a ratioed NOR fight of the size of nornand2_1's, whichever value is stored.
+The latch draws a static current of 84.26 uA (ss temp=-40) to 176.7 uA (ff temp=100) at 1.80 V, opaque and holding either value, in the same run (idd_static_0 and idd_static_1, rows leakage_static_0 and leakage_static_1), against a stretch goal of 2 uA. This is a known weakness of the cell. With GATE_N high the always-off gate and one gating gate each hold a ratioed NOR fight, whichever value is stored.
