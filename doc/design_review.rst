@@ -715,12 +715,11 @@ sdlatch_study`` on the schematic (doc/sdlatch_study.rst).
      - the storage pair is two plain NOR gates, and the latch's rows judge
        the latch itself: destroy_yield at tt 25 C, ss -40 C and ff -40 C
        over 100 samples in CI, and 300 samples a point in the study. The
-       gates are copies of opshift_hd__nornand2_1, which kept both modes
-       in every one of 300 extracted samples at tt 25 C, ss -40 C and
-       ff -40 C (doc/nornand_spread.rst)
-     - rows destroy_yield_*; pending ``sdlatch:spec:destroy_yield_*``
-       until the layout exists, and ``plan:study:sdlxtn_review`` for the
-       3,000-sample run
+       study's gates were copies of opshift_hd__nornand2_1, which kept
+       both modes in every one of 300 extracted samples at tt 25 C,
+       ss -40 C and ff -40 C (doc/nornand_spread.rst)
+     - rows destroy_yield_*; pending ``plan:study:sdlxtn_review`` for
+       the 3,000-sample run
    * - Transparent while the supply falls
      - during the 10 ns ramp the always-off stage turns NAND before the
        gating gates, and an opaque latch follows D until they turn too. In
@@ -781,21 +780,12 @@ extracted netlist edited as each row says.
        and two failing samples were destroyed within 43 ns
      - the reset gate is drawn mirrored so that both gating gates face
        the storage pair (S down from 2.1 fF to 0.6 fF of wiring), and IG
-       is 1.00/0.65 um in place of 0.42/0.42 um. ``signoff run
-       signoff/sdlatch.toml`` on 4dbb152 then destroyed 72 of 100
-       samples at ss -40 C, and the nominal latch took 103.2 ns. The row
-       stays pending. Probes on that extracted netlist with device models
-       renamed (not drawn), 100 samples at ss -40 C each: pfet_01v8 in
-       place of pfet_01v8_hvt in the output inverters of the set and reset
-       gates destroyed 78; in every inverter of the three gates' buffers
-       and IG, 90; with the pull-ups of the three X nodes as well, 100,
-       the nominal latch in 4.9 ns, and the store bench at ss -40 C and
-       1.62 V kept 100 of 100. Feeding IG from the always-off gate's X,
-       two stages fewer, destroyed 63. The repair is therefore standard
-       threshold pull-ups in the latch's gates, drawn clear of the HVTP
-       band, with their switch voltage and fight current studied again
-     - row destroy_yield_ss_cold; pending
-       ``sdlatch:spec:destroy_yield_ss_cold``
+       is 1.00/0.65 um in place of 0.42/0.42 um. The gates' NM3 and CG
+       are nfet_01v8 and their pull-ups 0.42 um wide (R34), so that they
+       switch during the ramp. ``signoff run signoff/sdlatch.toml`` on
+       cd4d008 destroyed 100 of 100 samples at ss -40 C, the slowest in
+       6.8 ns
+     - row destroy_yield_ss_cold
    * - R31 a cell wider than the row's tap spacing
      - the latch is 148 sites (68.08 um) wide. Between taps at its ends
        only, its middle lies about 34 um from the nearest tap, over the
@@ -817,9 +807,16 @@ extracted netlist edited as each row says.
      - a destroy run of the extracted latch of 909a465 took 3.7 s of one
        core and a store run 4.4 s, against 1.8 s each on the schematic, as the
        extracted netlist has 107 devices a latch where the schematic has
-       50 instances with fingers as m. The 454 runs of the latch's
-       sign-off thus take about 1,700 s of one core
+       50 instances with fingers as m. The 472 runs of the latch's
+       sign-off on cd4d008 take about 3,400 s of one core, 1,440 s of
+       it the 18 runs of the drop bench, which hold the supply for 2 us
+       on steps of at most 0.2 ns
      - none; the runs of the rows are the specification's. With the
        latch's characterisation, the two-core run of 18947a4 took 2,336 s,
        536 s over the 30 minutes (README.md section 8)
      - pending ``plan:ci:two_core_budget``
+   * - R34 a fast drop to 0.70 V in the cold
+     - at ss -40 C, opaque latches kept their values: G rested at 0.23 V,
+       where the lvt NM2 outweighed the hvt pull-up
+     - NM3 and CG nfet_01v8, pull-ups 0.42 um
+     - rows drop_080, drop_070

@@ -218,14 +218,18 @@ the samples.
 5 Accepted sizing
 =================
 
-The accepted sizing is the separate candidate, the size row as written
-in cells/sizes.tcl: three copies of the nornand2_1 devices (PM0 and PM1
+The accepted sizing is the separate candidate: three copies of the
+nornand2_1 devices (PM0 and PM1
 0.58/0.15 um hvt, NM0 and NM1 0.65/0.15 um, NM2 sixteen fingers of
 0.42/0.18 um lvt, NM3 0.78/0.91 um lvt, CG two fingers of 1.36/2.50 um
 lvt, PM4 four fingers of 0.42/0.64 um lvt and the buffer of nornand2_1),
 minimum storage NOR gates (0.42/0.15 um), minimum inverters IG and ID and
-an output inverter IQ of 1.00/0.15 um over 0.65/0.15 um. Its rows on the
-schematic, from ``signoff run signoff/sdlatch.toml``, are listed below.
+an output inverter IQ of 1.00/0.15 um over 0.65/0.15 um. The drawn latch
+has since changed its gates, after a fast drop to 0.70 V in the cold,
+to pull-ups of 0.42/0.15 um and an nfet_01v8 NM3 and CG (README.md
+section 3, finding R34), a sizing that this study did not run. The
+accepted sizing's rows on the schematic, from ``signoff run
+signoff/sdlatch.toml``, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -253,11 +257,10 @@ schematic, from ``signoff run signoff/sdlatch.toml``, are listed below.
      - 2 uA
      - 108.5 uA to 242.5 uA
 
-Each of its polymorphic gates is a copy of nornand2_1, which kept both
+Each of its polymorphic gates was a copy of nornand2_1, which kept both
 modes in every one of 300 extracted samples at tt 25 C, ss -40 C and
 ff -40 C (doc/nornand_spread.rst), against the 99.7% that finding R24
-asks of each gate. The rows stay pending until the layout exists and is
-extracted.
+asks of each gate.
 
 6 Glitch cases
 ==============

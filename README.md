@@ -124,10 +124,16 @@ sizings of it (doc/sdlatch_study.rst).
 
 The layout recipe (cells/sdlxtn/sdlxtn.tcl) places the pieces listed
 below on whole sites, left to right. The three polymorphic gates are
-drawn by the nornand2 recipe's own body procedure, so each is the drawn
-opshift_hd__nornand2_1 with its own row edges, and every junction
-between pieces is one that the gate already meets beside itself, the
-plain cells and the kit's tap.
+drawn by the nornand2 recipe's own body procedure on the 43 sites of
+opshift_hd__nornand2_1, with its row edges, so every junction between
+pieces is one that the gate already meets beside itself, the plain cells
+and the kit's tap. The latch's gates differ from nornand2_1, whose sizes
+the study took for them, in their pull-ups, 0.42 um wide in place of
+0.58 um, and in NM3 and the G capacitor CG, which are nfet_01v8 in place
+of nfet_01v8_lvt. G then rests one standard threshold below the supply,
+so after a fast drop it falls far enough to turn NM2 off even in the
+cold, and the gates switch while the supply is still passing through the
+ramp.
 
 | Piece | Sites | Contents |
 |---|---|---|
@@ -156,15 +162,17 @@ block/place_latch.tcl fixes it at the left end of the middle row, and
 tapcell then leaves its span free.
 
 `signoff run signoff/sdlatch.toml` holds the extracted layout to the
-latch's rows with the benches sdlatch_store.sp and sdlatch_destroy.sp
-(post-processing in benches/sdlatch.tcl). After extraction every binding
-row holds except the destruction yield at ss -40 C, where 72 of 100
-samples are destroyed within 200 ns (signoff run signoff/sdlatch.toml on
-4dbb152) against every sample on the schematic: the wiring of the nets
-between the three gates delays the chain past the supply ramp (finding
-R30 of doc/design_review.rst). For that row the reset gate is drawn
-mirrored and IG is 1.00/0.65 um, up from the study's 0.42/0.42 um, which
-took the yield from 51 to 72 of 100.
+latch's rows with the benches sdlatch_store.sp, sdlatch_destroy.sp and
+sdlatch_drop.sp (post-processing in benches/sdlatch.tcl). The destroy
+bench drops the supply to 0.90 V in 10 ns under six latches: opaque with
+D changed after closing, opaque with D kept, and transparent. The drop
+bench takes the four opaque latches to 0.80 V and 0.70 V in 10 ns and
+holds the supply there for 2 us. In the run on cd4d008 every binding row
+holds. Every latch is destroyed 4.4 ns to 5.5 ns after the start of the
+drop to 0.90 V, and 4.3 ns to 5.3 ns after the drops to 0.80 V and
+0.70 V, at tt, ss and ff and -40 C, 25 C and 100 C. Each of the three
+yield rows destroys 100 of 100 mismatch samples, and the store yield at
+ss -40 C and 1.62 V keeps 100 of 100.
 
 The cell is signed off with the others by `signoff run
 signoff/opshift_hd.toml`, as a negative-gate latch that no tool may map
@@ -196,8 +204,8 @@ database with its routed check.
 block/report.tcl times the routed block with OpenSTA at tt_025C_1v80 and
 ss_100C_1v60 and writes build/block/report.txt, committed as
 doc/block_report.txt. In the run of `make block` that wrote that copy,
-on the tree of 821bf3f, the clock of 5.0 ns left 2.993 ns of setup slack
-at tt and 1.554 ns at ss, and all 209 combinational instances with two or
+on the tree of cd4d008, the clock of 5.0 ns left 3.002 ns of setup slack
+at tt and 1.593 ns at ss, and all 209 combinational instances with two or
 more inputs are opshift_hd cells. The latch spare is counted apart, as a
 sequential cell. The kit cells that remain are flip-flops, inverters and
 buffers, which the library does not have.
@@ -285,9 +293,9 @@ signoff/opshift_hd.toml`, `signoff run signoff/nornand.toml` and `signoff
 run signoff/sdlatch.toml` whole, writes the ramp, the kit comparison and
 the datasheets, runs the tests through `make test`, prints
 `signoff/pending`, and prints the time of each stage. The latch's
-sign-off runs on one worker from the start of the routed block stage,
-beside the stages that follow, and is waited for before the datasheets,
-which read its figures.
+sign-off runs from the start of the routed block stage on every core but
+one (one on a two-core machine), beside the stages that follow, and is
+waited for before the datasheets, which read its figures.
 
 The stage times below were measured by `.ci/run` on fresh clones of
 commits 8422f84 and 18947a4, each with the whole run pinned to two cores
@@ -374,16 +382,19 @@ checks, many running at once: arcs 98, logic 74, abutment 55, faults 45,
 routed 34, drc 27, lvs 18, pex 18, liberty 8, lef 7, rebuilt 6, original
 4.
 
-Latch sign-off. 454 runs: the destroy bench at the 9 nominal points, the
+Latch sign-off. 472 runs: the destroy bench at the 9 nominal points, the
 6 skewed ones and 100 samples at each of tt 25 C, ss -40 C and ff -40 C,
 the store bench at 18 nominal and 12 skewed points and 100 samples at ss
--40 C and 1.62 V, and the fault's 9 runs. On the extracted netlist of
-909a465 a destroy run took 3.7 s of one core and a store run 4.4 s, against 1.8 s
-each on the schematic, because the extraction holds 107 devices a latch
-where the schematic holds 50 instances with their fingers as m (finding
-R33). About half of a destroy run is ngspice's set-up of the four latches
-and half the transient. The routed block's flow steps report 99% to 177%
-of one core, so one core is mostly free while it runs.
+-40 C and 1.62 V, the drop bench at 18 points, and the fault's 9 runs.
+Timed one at a time on the extracted netlist of cd4d008, a destroy run
+(six latches, 250 ns) took 5.0 s of one core and a store run 2.4 s, and
+a drop run (four latches, 2 us on steps of at most 0.2 ns) 77 s to 81 s,
+so the sign-off takes about 3,400 s of one core, against about 1,700 s
+before the drop bench and the destroy bench's two latches whose D keeps
+its value. The extracted netlist holds 107 devices a latch where the
+schematic holds 50 instances with their fingers as m (finding R33). The
+routed block's flow steps report 99% to 177% of one core, so one core is
+mostly free while it runs.
 
 Latch characterisation. One ngspice process for each corner: 98 table
 runs with rise and fall in one transient, 14 input-power runs, one run
