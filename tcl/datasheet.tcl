@@ -392,8 +392,10 @@ proc datasheet::latch_function {row} {
     append text "Below V_B an always-off stage forces the internal gate signal to 0 whatever\
         $enable does, and the two gating gates turn NAND and assert set and reset together.\
         Both nodes of the storage pair, two plain NOR gates, are driven to 0, a state that\
-        holds no value ($output, the inverse of the complement node, is high) and settles at\
-        random when the supply returns. Section 7 gives the destruction figures.\n\n"
+        holds no value ($output, the inverse of the complement node, is high). When the\
+        supply returns, the gating gates turn NOR while the internal gate signal is still 0,\
+        so the latch takes the value on $data, whatever $enable does. Section 7 gives the\
+        destruction figures.\n\n"
     append text "Its Liberty cell is a latch (IQ, IQ_N) with data_in $data and enable\
         ``[dict get $row latch enable]``, and ``$output = IQ``. The Verilog model is the same\
         plain latch, so neither shows the destruction. The cell is marked dont_use and\
@@ -535,8 +537,9 @@ proc datasheet::modes {row records} {
         their points, the cold samples at ss and ff -40 C, and a sample keeps both modes when\
         both truth tables hold and its NAND floor is 0.80 V or lower. The response is the time\
         from the start of a 10 ns drop of the supply from 1.80 V to 0.90 V to Y rising through\
-        0.45 V, in each input state that fights, and the cold response rows time 100 mismatch\
-        samples at ss -40 C. The fight current flows\
+        0.45 V, with 5 fF on Y, in each input state that fights, and the cold response rows\
+        time 100 mismatch samples at ss -40 C. A heavier load on Y turns later at low supply in\
+        the cold. The fight current flows\
         for as long as the inputs differ, and the bias current in every state, both at 1.80\
         V. The cell's Liberty leakage states carry them.\n\n"
     set rows {}

@@ -169,7 +169,7 @@ The characteriser was run on the kit's own nand2_1 and nor2_1 at tt_025C_1v80, a
 7 NAND mode
 ===========
 
-The figures below come from ``signoff run signoff/nornand.toml`` on the netlist extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The switch voltage is the supply at which Y crosses half the supply as the supply falls. The NAND floor is the lowest supply down to which every NAND vector holds within 10% of its rail at each 2 mV step below the one where the switch is seen, and 0.70 V, the end of the sweep, where none fails. The spread and sample rows come from 100 mismatch samples at each of their points, the cold samples at ss and ff -40 C, and a sample keeps both modes when both truth tables hold and its NAND floor is 0.80 V or lower. The response is the time from the start of a 10 ns drop of the supply from 1.80 V to 0.90 V to Y rising through 0.45 V, in each input state that fights, and the cold response rows time 100 mismatch samples at ss -40 C. The fight current flows for as long as the inputs differ, and the bias current in every state, both at 1.80 V. The cell's Liberty leakage states carry them.
+The figures below come from ``signoff run signoff/nornand.toml`` on the netlist extracted from the layout, at tt, ss and ff and -40 C, 25 C and 100 C. The switch voltage is the supply at which Y crosses half the supply as the supply falls. The NAND floor is the lowest supply down to which every NAND vector holds within 10% of its rail at each 2 mV step below the one where the switch is seen, and 0.70 V, the end of the sweep, where none fails. The spread and sample rows come from 100 mismatch samples at each of their points, the cold samples at ss and ff -40 C, and a sample keeps both modes when both truth tables hold and its NAND floor is 0.80 V or lower. The response is the time from the start of a 10 ns drop of the supply from 1.80 V to 0.90 V to Y rising through 0.45 V, with 5 fF on Y, in each input state that fights, and the cold response rows time 100 mismatch samples at ss -40 C. A heavier load on Y turns later at low supply in the cold. The fight current flows for as long as the inputs differ, and the bias current in every state, both at 1.80 V. The cell's Liberty leakage states carry them.
 
 .. list-table::
    :header-rows: 1

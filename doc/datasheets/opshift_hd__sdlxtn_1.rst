@@ -9,7 +9,7 @@ opshift_hd__sdlxtn_1
 
 The cell is a D latch of drive 1 that destroys the value it holds when the supply falls below V_B, the switch voltage of its polymorphic gates. Above V_B it is an ordinary latch, in which Q follows D while GATE_N is low and holds while GATE_N is high.
 
-Below V_B an always-off stage forces the internal gate signal to 0 whatever GATE_N does, and the two gating gates turn NAND and assert set and reset together. Both nodes of the storage pair, two plain NOR gates, are driven to 0, a state that holds no value (Q, the inverse of the complement node, is high) and settles at random when the supply returns. Section 7 gives the destruction figures.
+Below V_B an always-off stage forces the internal gate signal to 0 whatever GATE_N does, and the two gating gates turn NAND and assert set and reset together. Both nodes of the storage pair, two plain NOR gates, are driven to 0, a state that holds no value (Q, the inverse of the complement node, is high). When the supply returns, the gating gates turn NOR while the internal gate signal is still 0, so the latch takes the value on D, whatever GATE_N does. Section 7 gives the destruction figures.
 
 Its Liberty cell is a latch (IQ, IQ_N) with data_in D and enable ``!GATE_N``, and ``Q = IQ``. The Verilog model is the same plain latch, so neither shows the destruction. The cell is marked dont_use and dont_touch, so it is placed only by name.
 
