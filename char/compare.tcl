@@ -99,8 +99,9 @@ namespace eval compare {
         opshift_hd__sdlxtn_* {^standing$}
             "The polymorphic gates hold the static fight current of a NOR pull-down against a\
             conducting pull-up, one gating gate in every state and the always-off gate as well while\
-            GATE_N is high. Over the sign-off's binding points this is 108.5 uA to 242.5 uA\
-            at 1.80 V (doc/design_review.rst). The kit's latch draws only leakage."
+            GATE_N is high. Over the sign-off's binding points this is 84.3 uA to 176.7 uA\
+            at 1.80 V (signoff run signoff/sdlatch.toml on cd4d008). The kit's latch draws only\
+            leakage."
     }
 }
 

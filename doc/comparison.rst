@@ -222,7 +222,7 @@ The figures in which our cell is worse than the kit's by more than 2% are listed
      - GATE_N reaches the gating gates through the always-off gate and IG, later than D reaches them, so the latch shuts well after the GATE_N edge and D must be held past it. The same delay makes the setup negative.
    * - opshift_hd__sdlxtn_1
      - Mean leakage 2.12e7
-     - The polymorphic gates hold the static fight current of a NOR pull-down against a conducting pull-up, one gating gate in every state and the always-off gate as well while GATE_N is high. Over the sign-off's binding points this is 108.5 uA to 242.5 uA at 1.80 V (doc/design_review.rst). The kit's latch draws only leakage.
+     - The polymorphic gates hold the static fight current of a NOR pull-down against a conducting pull-up, one gating gate in every state and the always-off gate as well while GATE_N is high. Over the sign-off's binding points this is 84.3 uA to 176.7 uA at 1.80 V (signoff run signoff/sdlatch.toml on cd4d008). The kit's latch draws only leakage.
 
 3 Plain cells
 =============

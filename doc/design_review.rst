@@ -733,8 +733,9 @@ sdlatch_study`` on the schematic (doc/sdlatch_study.rst).
      - tests/sdlatch.test (sim-destroy-time), doc/sdlatch_study.rst
    * - Static current of three ratioed gates
      - with GATE_N high the always-off gate and one of the gating gates
-       each hold a NOR fight, so the latch draws 108.5 uA to 242.5 uA at
-       1.80 V over the binding points, against the 2 uA stretch row; the
+       each hold a NOR fight, so the study's latch drew 108.5 uA to
+       242.5 uA at 1.80 V over the binding points, and the drawn one of
+       cd4d008 draws 84.3 uA to 176.7 uA, against the 2 uA stretch row; the
        kit's Liberty gives dlxtn_1 0.0081 nW of leakage at tt, 25 C and
        1.80 V, about 4.5 pA
      - none yet; a gate whose NOR mode holds no fight is outside this

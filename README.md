@@ -293,9 +293,9 @@ signoff/opshift_hd.toml`, `signoff run signoff/nornand.toml` and `signoff
 run signoff/sdlatch.toml` whole, writes the ramp, the kit comparison and
 the datasheets, runs the tests through `make test`, prints
 `signoff/pending`, and prints the time of each stage. The latch's
-sign-off runs from the start of the routed block stage on every core but
-one (one on a two-core machine), beside the stages that follow, and is
-waited for before the datasheets, which read its figures.
+sign-off runs from the start of the routed block stage on every core,
+beside the stages that follow, and is waited for before the datasheets,
+which read its figures.
 
 The stage times below were measured by `.ci/run` on fresh clones of
 commits 8422f84 and 18947a4, each with the whole run pinned to two cores
