@@ -298,41 +298,41 @@ beside the stages that follow, and is waited for before the datasheets,
 which read its figures.
 
 The stage times below were measured by `.ci/run` on fresh clones of
-commits 8422f84 and 18947a4, each with the whole run pinned to two cores
-(`taskset -c 0,1`) and an empty HOME, on this project's machine (eight
-cores of an Intel Xeon at 2.0 GHz, the other six idle). 8422f84 held the
-latch's schematic only; 18947a4 adds its layout, its characterisation,
-its sign-off on the extracted netlist and the block spare. Architecture
-section 10 takes the machines that run CI to be up to 2.0 times apart,
-so the last column doubles the run of 18947a4.
+commits 18947a4, 7f88baf and 521fec3, each with the whole run pinned to
+two cores (`taskset -c 0,1`) and an empty HOME, on this project's
+machine (eight cores of an Intel Xeon at 2.0 GHz, the other six idle).
+18947a4 adds the latch's layout, its characterisation, its sign-off on
+the extracted netlist and the block spare. 7f88baf adds the drop bench
+and the destroy bench's latches whose D keeps its value, with the
+latch's sign-off on one worker, and 521fec3 runs that sign-off on every
+core. Architecture section 10 takes the machines that run CI to be up to
+2.0 times apart, so the last column doubles the run of 521fec3.
 
-| Stage | 8422f84 (s) | 18947a4 (s) | 18947a4 at 2.0 times (min) |
-|---|---|---|---|
-| install | 0 | 0 | 0.0 |
-| layouts, CDL, LEF | 6 | 5 | 0.2 |
-| extraction | 16 | 13 | 0.4 |
-| characterisation | 552 | 759 | 25.3 |
-| verilog | 1 | 1 | 0.0 |
-| routed block | 107 | 221 | 7.4 |
-| signoff run opshift_hd | 252 | 295 | 9.8 |
-| signoff run nornand | 672 | 600 | 20.0 |
-| calibration, datasheets, ramp | 25 | - | - |
-| kit comparison | 71 | - | - |
-| ramp, kit comparison | - | 95 | 3.2 |
-| signoff run sdlatch (wait) | 0 (1,202 in the background) | 264 (1,475 from its start) | 8.8 |
-| calibration, datasheets | - | 15 | 0.5 |
-| tests | 75 | 68 | 2.3 |
-| total | 1777 | 2336 | 77.9 |
+| Stage | 18947a4 (s) | 7f88baf (s) | 521fec3 (s) | 521fec3 at 2.0 times (min) |
+|---|---|---|---|---|
+| install | 0 | 0 | 0 | 0.0 |
+| layouts, CDL, LEF | 5 | 4 | 5 | 0.2 |
+| extraction | 13 | 11 | 20 | 0.7 |
+| characterisation | 759 | 931 | 819 | 27.3 |
+| verilog | 1 | 0 | 1 | 0.0 |
+| routed block | 221 | 143 | 200 | 6.7 |
+| signoff run opshift_hd | 295 | 368 | 422 | 14.1 |
+| signoff run nornand | 600 | 861 | 760 | 25.3 |
+| ramp, kit comparison | 95 | 129 | 139 | 4.6 |
+| signoff run sdlatch (wait) | 264 (1,475 from its start) | 2,043 (3,544 from its start) | 688 (2,209 from its start) | 22.9 |
+| calibration, datasheets | 15 | 11 | 14 | 0.5 |
+| tests | 68 | 67 | 75 | 2.5 |
+| total | 2336 | 4568 | 3143 | 104.8 |
 
-The run of 18947a4 took 38.9 minutes here, 536 s over the 30 minutes
-measured that architecture section 10 allows, and would take 78 minutes
-on a machine twice as slow, over the 60 minute limit. The latch alone
-added about 560 s: its characterisation (about 830 s of one core at the
-three corners, 207 s more in the stage), its sign-off on the extracted
-netlist (1,475 s on one worker, against 1,202 s on the schematic), which
-slowed the routed block and the stages beside it, and its cell items in
-`signoff run signoff/opshift_hd.toml`. Both the bound and the second
-release's target of 15 minutes measured are missed
+The run of 521fec3 took 52.4 minutes here, 1,343 s over the 30 minutes
+measured that architecture section 10 allows, and would take 105 minutes
+on a machine twice as slow, over the 60 minute limit. The latch's
+sign-off now takes about 3,400 s of one core, twice what it took in the
+run of 18947a4, and its own stages and the slower stages beside it make
+up most of the growth. On every core it shares both with the
+characterisation and the other sign-offs, which run slower beside it,
+and leaves 688 s to wait for, against 2,043 s on one worker. Both the
+bound and the second release's target of 15 minutes measured are missed
 (signoff/pending, `plan:ci:two_core_budget`).
 
 ### Where the time goes
