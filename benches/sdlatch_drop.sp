@@ -43,8 +43,8 @@ cq1e   q1e  0  5f
 * Hold
 * ---------------------------------------------------------------------------
 
-* The slowest latches near the cold crawl to ground over microseconds, and
-* longer steps made that crawl look slower, so steps stay at 0.2 ns.
+* Steps stay at 0.2 ns over the whole hold, because longer ones make a
+* latch that crawls to ground in the cold look slower still.
 .control
 set num_threads=1
 set wr_singlescale
