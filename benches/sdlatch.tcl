@@ -152,7 +152,7 @@ proc sdlatch::destroy {folder {notesName ""}} {
     set latches [concat {*}[lmap {latch value node bar current} $destroyLatches {
         list $latch $value $node $bar
     }]]
-    set figures [Destruction $wave $latches $runEnd $limit notes]
+    set figures [Destruction $wave $latches $stored $rampStart $runEnd $limit notes]
     foreach {latch value node bar current} $destroyLatches {
         if {$current ne ""} {
             # the source runs from the supply into the latch
@@ -173,21 +173,22 @@ proc sdlatch::destroy {folder {notesName ""}} {
 # notes give each latch's time.
 proc sdlatch::drop {folder {notesName ""}} {
     variable dropLatches
+    variable stored
+    variable rampStart
     variable dropEnd
     if {$notesName ne ""} {
         upvar 1 $notesName notes
     }
     set wave [waveform::load [file join $folder drop.txt]]
-    return [Destruction $wave $dropLatches $dropEnd "" notes 1]
+    return [Destruction $wave $dropLatches $stored $rampStart $dropEnd "" notes 1]
 }
 
 # destroy_misses, destroyed and t_destroy of LATCHES (latch, stored value
-# and its two columns) from the ramp's start to END. A latch destroyed
-# later than LIMIT (s) after the ramp's start is a miss; an empty LIMIT
-# sets none. With TIMES, every latch's time goes into the notes.
-proc sdlatch::Destruction {wave latches end limit notesName {times 0}} {
-    variable stored
-    variable rampStart
+# and its two columns): each must hold its value at CHECKED and is timed
+# from START, the drop's start, to END. A latch destroyed later than LIMIT
+# (s) after START is a miss; an empty LIMIT sets none. With TIMES, every
+# latch's time goes into the notes.
+proc sdlatch::Destruction {wave latches checked start end limit notesName {times 0}} {
     variable band
     upvar 1 $notesName notes
     set notes {}
@@ -202,14 +203,14 @@ proc sdlatch::Destruction {wave latches end limit notesName {times 0}} {
     set greatest 0.0
     set timed 1
     foreach {latch value node bar} $latches {
-        set problem [Misses $wave [list $node $value $bar [expr {1 - $value}]] $stored $stored]
+        set problem [Misses $wave [list $node $value $bar [expr {1 - $value}]] $checked $checked]
         if {$problem ne ""} {
             incr misses
             set timed 0
             lappend notes "$latch (holding $value) before the ramp: $problem"
             continue
         }
-        set entered [Entered $wave $node $bar $rampStart $end]
+        set entered [Entered $wave $node $bar $start $end]
         if {$entered eq ""} {
             incr misses
             set timed 0
@@ -217,12 +218,12 @@ proc sdlatch::Destruction {wave latches end limit notesName {times 0}} {
                 [expr {round($band * 100)}]% of ground at the end of the run"
             continue
         }
-        set time [expr {$entered - $rampStart}]
-        if {$limit ne "" && $time > $limit} {
+        set time [expr {$entered - $start}]
+        set late [expr {$limit ne "" && $time > $limit}]
+        if {$late} {
             incr misses
-            lappend notes "$latch (holding $value): destroyed [format %.1f [expr {$time * 1e9}]] ns\
-                after the ramp's start"
-        } elseif {$times} {
+        }
+        if {$late || $times} {
             lappend notes "$latch (holding $value): destroyed [format %.1f [expr {$time * 1e9}]] ns\
                 after the ramp's start"
         }
@@ -253,38 +254,11 @@ proc sdlatch::glitch {folder {notesName ""}} {
     if {$notesName ne ""} {
         upvar 1 $notesName notes
     }
-    set notes {}
     set wave [waveform::load [file join $folder latch_glitch.txt]]
-    foreach {latch value node bar} $glitchLatches {
-        waveform::column $wave $node
-        waveform::column $wave $bar
-    }
     waveform::column $wave v(kdq)
     lassign [glitch::Drop $wave] start level reached end
-
-    set greatest 0.0
-    set timed 1
-    foreach {latch value node bar} $glitchLatches {
-        set problem [Misses $wave [list $node $value $bar [expr {1 - $value}]] $beforeDrop $beforeDrop]
-        if {$problem ne ""} {
-            set timed 0
-            lappend notes "$latch (holding $value) before the drop: $problem"
-            continue
-        }
-        set entered [Entered $wave $node $bar $start $end]
-        if {$entered eq ""} {
-            set timed 0
-            lappend notes "$latch (holding $value): not destroyed at the end of the hold"
-            continue
-        }
-        set greatest [expr {max($greatest, $entered - $start)}]
-    }
-    set figures [dict create]
-    if {$timed} {
-        dict set figures t_destroy [format %.3f [expr {$greatest * 1e9}]]
-    } else {
-        dict set figures t_destroy failed
-    }
+    set destroyed [Destruction $wave $glitchLatches $beforeDrop $start $end "" notes]
+    set figures [dict create t_destroy [dict get $destroyed t_destroy]]
     set kit [glitch::Settled $wave v(kdq) $reached $end]
     if {[string is double -strict $kit]} {
         dict set figures t_kit_d_q [format %.3f [expr {($kit - $reached) * 1e9}]]

@@ -212,7 +212,7 @@ test glitch-normal "the last latch destroyed from the drop, the kit latch from t
 test glitch-never "a latch never destroyed and a kit latch that never settles print failed" -body {
     set figures [sdlatch::glitch [glitchFolder never] notes]
     list $figures $notes
-} -result {{t_destroy failed t_kit_d_q failed} {{x1h (holding 1): not destroyed at the end of the hold} {t_kit_d_q: v(kdq) is not within 10% of its rail at the end of the hold, 2101.0 ns}}}
+} -result {{t_destroy failed t_kit_d_q failed} {{x1h (holding 1): the storage nodes are not both within 10% of ground at the end of the run} {t_kit_d_q: v(kdq) is not within 10% of its rail at the end of the hold, 2101.0 ns}}}
 
 test glitch-unloaded "a latch not holding its value before the drop fails the time" -body {
     dict get [sdlatch::glitch [glitchFolder unloaded]] t_destroy
