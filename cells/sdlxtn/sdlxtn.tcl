@@ -210,7 +210,9 @@ proc sdlxtn::draw {row} {
     variable track_gi
     variable track_qbn
     set name [dict get $row name]
-    set body [nornand2_sites $row]
+    # Each polymorphic gate takes the sites of opshift_hd__nornand2_1.
+    # nornand2::body fails where the latch's own sizes need more.
+    set body [dict get [sizes::cell opshift_hd__nornand2_1] sites]
     set site $layout::site
     set sites [dict get $row sites]
 
@@ -377,11 +379,4 @@ proc sdlxtn::draw {row} {
     nornand2::li {*}$q_pin
     layout::pin Q locali {*}$q_pin output signal
     return $width
-}
-
-# Sites of one polymorphic gate: those of opshift_hd__nornand2_1. The
-# latch's gates differ from it in their pull-up widths and threshold-drop
-# flavour, and nornand2::body fails where they need more room.
-proc sdlxtn::nornand2_sites {row} {
-    return [dict get [sizes::cell opshift_hd__nornand2_1] sites]
 }
