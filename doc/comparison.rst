@@ -206,7 +206,7 @@ The figures in which our cell is worse than the kit's by more than 2% are listed
      - Width 8.800
      - The supply-sensing devices (NM2 in sixteen fingers, NM3, PM4 in four fingers over NM2, and the two-finger G capacitor CG) and the two-inverter buffer are added to a NOR2, and the lvt devices are kept apart from the hvt pull-ups.
    * - opshift_hd__nornand2_2
-     - A to Y fall delay 4.333, B to Y fall delay 4.696
+     - A to Y fall delay 4.334, B to Y fall delay 4.696
      - Y falls only after NM0 or NM1, in series with NM2, has pulled X down against the other input's conducting pull-up, and then through two inverters.
    * - opshift_hd__sdlxtn_1
      - Width 12.333
@@ -4002,7 +4002,7 @@ The cell is compared with sky130_fd_sc_hd__nor2_1 in the table below. It is 43 s
    * - tt_025C_1v80
      - A cycle energy
      - fJ
-     - 52.20
+     - 52.21
      - 43.00
      - 1.214
    * - tt_025C_1v80
@@ -4062,7 +4062,7 @@ The cell is compared with sky130_fd_sc_hd__nor2_1 in the table below. It is 43 s
    * - ff_n40C_1v95
      - B to Y rise delay
      - ps
-     - 116.9
+     - 117.0
      - 173.5
      - 0.674
    * - ff_n40C_1v95
@@ -4132,13 +4132,13 @@ The cell is compared with sky130_fd_sc_hd__nor2_2 in the table below. It is 44 s
    * - tt_025C_1v80
      - A cycle energy
      - fJ
-     - 62.23
+     - 62.24
      - 83.39
      - 0.746
    * - tt_025C_1v80
      - B cycle energy
      - fJ
-     - 62.19
+     - 62.20
      - 75.73
      - 0.821
    * - ss_100C_1v60
@@ -4150,13 +4150,13 @@ The cell is compared with sky130_fd_sc_hd__nor2_2 in the table below. It is 44 s
    * - ss_100C_1v60
      - A to Y fall delay
      - ps
-     - 383.4
+     - 383.5
      - 88.5
-     - 4.333
+     - 4.334
    * - ss_100C_1v60
      - B to Y rise delay
      - ps
-     - 178.3
+     - 178.4
      - 281.3
      - 0.634
    * - ss_100C_1v60

@@ -292,14 +292,14 @@ proc nornand2::body {row prefix width} {
     if {$wc < $w3 || $lc < 0.40} {
         error "$name: CG must be at least as wide as NM3 and 0.40 um long"
     }
-    # A standard-threshold CG keeps 0.25 um of diffusion beside its first
-    # gate where the strip rises above NM3 (poly.7).
+    # CG's first gate keeps 0.25 um of diffusion beside it where the strip
+    # rises above NM3 (poly.7).
     set c_left [expr {$g3 + $l3 + 0.075}]
     set g_columns [list $d0]
     set gatesc {}
     for {set k 0} {$k < [dict get $CG nf]} {incr k} {
         set x [expr {[lindex $g_columns end] + $half + 0.055}]
-        if {$k == 0 && ![string match *_lvt [dict get $CG flavour]]} {
+        if {$k == 0} {
             set x [expr {max($x, $c_left + 0.25)}]
         }
         lappend gatesc $x

@@ -98,11 +98,11 @@ The figures below come from ``make lib`` (char/characterise.tcl on build/extract
      - 74.9
    * - ss_100C_1v60
      - B to Y rise
-     - 191.5
+     - 191.6
      - 116.1
    * - ss_100C_1v60
      - B to Y fall
-     - 353.4
+     - 353.5
      - 74.9
    * - ss_100C_1v60
      - leakage
@@ -195,51 +195,51 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - ss temp=100
    * - Mean +- 3 sigma at tt, A = 1, B = 0
      - V
-     - 1.289
+     - 1.278
      - tt, 3sigma of 100 samples
-     - 1.402
+     - 1.407
      - tt, 3sigma of 100 samples
    * - Mean +- 3 sigma at tt, A = 0, B = 1
      - V
-     - 1.292
+     - 1.283
      - tt, 3sigma of 100 samples
-     - 1.398
+     - 1.403
      - tt, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss 100 C, A = 1, B = 0
      - V
-     - 1.33
+     - 1.318
      - ss temp=100, 3sigma of 100 samples
-     - 1.449
+     - 1.454
      - ss temp=100, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss 100 C, A = 0, B = 1
      - V
-     - 1.333
+     - 1.323
      - ss temp=100, 3sigma of 100 samples
-     - 1.443
+     - 1.449
      - ss temp=100, 3sigma of 100 samples
    * - Mean +- 3 sigma at ff -40 C, A = 1, B = 0
      - V
-     - 1.267
+     - 1.256
      - ff temp=-40, 3sigma of 100 samples
-     - 1.374
+     - 1.379
      - ff temp=-40, 3sigma of 100 samples
    * - Mean +- 3 sigma at ff -40 C, A = 0, B = 1
      - V
-     - 1.27
+     - 1.261
      - ff temp=-40, 3sigma of 100 samples
-     - 1.369
+     - 1.374
      - ff temp=-40, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss -40 C, A = 1, B = 0
      - V
-     - 1.3
+     - 1.288
      - ss temp=-40, 3sigma of 100 samples
-     - 1.444
+     - 1.448
      - ss temp=-40, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss -40 C, A = 0, B = 1
      - V
-     - 1.304
+     - 1.294
      - ss temp=-40, 3sigma of 100 samples
-     - 1.437
+     - 1.443
      - ss temp=-40, 3sigma of 100 samples
    * - NAND floor
      - V
@@ -261,33 +261,33 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - ss temp=-40, mean of 100 samples
    * - Response, 1.80 V to 0.90 V, A = 1, B = 0
      - ns
-     - 5.071
+     - 5.074
      - ss temp=100
-     - 5.867
+     - 5.869
      - ff temp=25
    * - Response, 1.80 V to 0.90 V, A = 0, B = 1
      - ns
-     - 5.07
+     - 5.074
      - ss temp=100
-     - 5.866
+     - 5.868
      - ff temp=25
    * - Response of samples at ss -40 C, A = 1, B = 0
      - ns
-     - 4.6
-     - ss temp=-40 sample 74
-     - 6.743
-     - ss temp=-40 sample 58
+     - 4.62
+     - ss temp=-40 sample 70
+     - 6.738
+     - ss temp=-40 sample 72
    * - Response of samples at ss -40 C, A = 0, B = 1
      - ns
-     - 4.675
-     - ss temp=-40 sample 33
-     - 6.234
-     - ss temp=-40 sample 47
+     - 4.575
+     - ss temp=-40 sample 81
+     - 6.018
+     - ss temp=-40 sample 23
    * - Recovery, 0.90 V to 1.80 V
      - ns
-     - 4.78
+     - 4.786
      - ff temp=-40
-     - 6.191
+     - 6.201
      - ss temp=-40
    * - Fight current, A = 1, B = 0
      - uA

@@ -195,51 +195,51 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - ss temp=100
    * - Mean +- 3 sigma at tt, A = 1, B = 0
      - V
-     - 1.285
+     - 1.29
      - tt, 3sigma of 100 samples
-     - 1.406
+     - 1.399
      - tt, 3sigma of 100 samples
    * - Mean +- 3 sigma at tt, A = 0, B = 1
      - V
-     - 1.289
+     - 1.288
      - tt, 3sigma of 100 samples
-     - 1.403
+     - 1.401
      - tt, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss 100 C, A = 1, B = 0
      - V
-     - 1.326
+     - 1.332
      - ss temp=100, 3sigma of 100 samples
-     - 1.452
+     - 1.445
      - ss temp=100, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss 100 C, A = 0, B = 1
      - V
-     - 1.33
+     - 1.329
      - ss temp=100, 3sigma of 100 samples
-     - 1.448
+     - 1.447
      - ss temp=100, 3sigma of 100 samples
    * - Mean +- 3 sigma at ff -40 C, A = 1, B = 0
      - V
-     - 1.263
+     - 1.269
      - ff temp=-40, 3sigma of 100 samples
-     - 1.377
+     - 1.369
      - ff temp=-40, 3sigma of 100 samples
    * - Mean +- 3 sigma at ff -40 C, A = 0, B = 1
      - V
      - 1.266
      - ff temp=-40, 3sigma of 100 samples
-     - 1.374
+     - 1.372
      - ff temp=-40, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss -40 C, A = 1, B = 0
      - V
-     - 1.296
+     - 1.304
      - ss temp=-40, 3sigma of 100 samples
-     - 1.446
+     - 1.437
      - ss temp=-40, 3sigma of 100 samples
    * - Mean +- 3 sigma at ss -40 C, A = 0, B = 1
      - V
-     - 1.301
+     - 1.3
      - ss temp=-40, 3sigma of 100 samples
-     - 1.442
+     - 1.44
      - ss temp=-40, 3sigma of 100 samples
    * - NAND floor
      - V
@@ -261,33 +261,33 @@ The figures below come from ``signoff run signoff/nornand.toml`` on the netlist 
      - ss temp=-40, mean of 100 samples
    * - Response, 1.80 V to 0.90 V, A = 1, B = 0
      - ns
-     - 5.123
+     - 5.126
      - ss temp=100
-     - 5.895
+     - 5.896
      - ff temp=25
    * - Response, 1.80 V to 0.90 V, A = 0, B = 1
      - ns
-     - 5.122
+     - 5.125
      - ss temp=100
-     - 5.894
+     - 5.896
      - ff temp=25
    * - Response of samples at ss -40 C, A = 1, B = 0
      - ns
-     - 4.596
-     - ss temp=-40 sample 86
-     - 6.197
-     - ss temp=-40 sample 77
+     - 4.659
+     - ss temp=-40 sample 27
+     - 6.207
+     - ss temp=-40 sample 90
    * - Response of samples at ss -40 C, A = 0, B = 1
      - ns
-     - 4.571
-     - ss temp=-40 sample 45
-     - 6.238
+     - 4.562
+     - ss temp=-40 sample 77
+     - 6.742
      - ss temp=-40 sample 93
    * - Recovery, 0.90 V to 1.80 V
      - ns
-     - 4.886
+     - 4.891
      - ff temp=-40
-     - 6.308
+     - 6.32
      - ss temp=-40
    * - Fight current, A = 1, B = 0
      - uA
