@@ -588,11 +588,11 @@ samples a point with signoff's own seeds.
        (X1) and 1.296 V to 1.446 V (X2)
      - rows spread_ab_ss_cold_N and spread_ba_ss_cold_N; ``make spread``
        (doc/nornand_spread.rst), whose 300 samples of the extracted cells
-       give 1.295 V to 1.448 V at ss -40 C and 1.303 V to 1.439 V at ss 25
-       C, every sample keeping both modes at all six of its points (the
-       highest NAND floor 0.786 V, X1 at ss -40 C) and none of the 1,200
-       timed states at ss -40 C slower than 10.4 ns. The pending row
-       ``study:spread_ss_cold`` is closed
+       of 376472b give 1.290 V to 1.447 V at ss -40 C and 1.298 V to
+       1.439 V at ss 25 C, every sample keeping both modes at all six of
+       its points (the highest NAND floor 0.788 V, X2 at ss -40 C) and
+       none of the 1,200 timed states at ss -40 C slower than 6.9 ns. The
+       pending row ``study:spread_ss_cold`` is closed
    * - Width and currents of the repair
      - CG takes the height of the lvt column beside NM3, and the sixteen
        fingers of NM2 set the length of the column under PM4

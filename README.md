@@ -105,7 +105,7 @@ made with scratch drivers that are not in the repository; sections 5 and 7
 of doc/design_review.rst describe them. `make spread` runs the drawn
 cells, extracted, for 300 mismatch samples through `signoff sim` and
 writes doc/nornand_spread.rst; the committed copy comes from its run on
-the tree of 26ed115. The benches in benches/ print the figures that
+the tree of 376472b. The benches in benches/ print the figures that
 signoff/nornand.limits.toml names, with post-processing in Tcl.
 
 ## 3 Self-destroying latch
@@ -204,8 +204,8 @@ database with its routed check.
 block/report.tcl times the routed block with OpenSTA at tt_025C_1v80 and
 ss_100C_1v60 and writes build/block/report.txt, committed as
 doc/block_report.txt. In the run of `make block` that wrote that copy,
-on the tree of cd4d008, the clock of 5.0 ns left 3.002 ns of setup slack
-at tt and 1.593 ns at ss, and all 209 combinational instances with two or
+on the tree of 376472b, the clock of 5.0 ns left 2.995 ns of setup slack
+at tt and 1.558 ns at ss, and all 209 combinational instances with two or
 more inputs are opshift_hd cells. The latch spare is counted apart, as a
 sequential cell. The kit cells that remain are flip-flops, inverters and
 buffers, which the library does not have.
