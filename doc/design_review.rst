@@ -641,8 +641,8 @@ lost most of their current at 0.90 V at ss -40 C.
 The findings below concern supply drops faster than the 10 ns ramp of the
 response rows and levels down to the NAND floor, findings R25, R26 and R28
 of the plan's review. Each row gives the failing case, the fix and the run
-or test that covers it. The figures come from ``make glitch`` on commit
-eb16528 (doc/nornand_glitch.rst), on the extracted cells.
+or test that covers it. The figures come from ``make glitch`` on the
+tree of 376472b (doc/nornand_glitch.rst), on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -656,8 +656,8 @@ eb16528 (doc/nornand_glitch.rst), on the extracted cells.
      - the gate before the cold-response repair took 411 ns (X1) and 381
        ns (X2) to cross half swing after a 2 ns drop to 0.90 V at ss
        -40 C. The repaired gate, timed to 90% of its rail after a 1 ns drop
-       to 0.90 V, takes 338.3 ns (X1) and 262.6 ns (X2) at ss -40 C, against
-       186.2 ns for the kit's inv_1 at the same supply, and up to 894.1 ns
+       to 0.90 V, takes 338.4 ns (X1) and 262.6 ns (X2) at ss -40 C, against
+       186.2 ns for the kit's inv_1 at the same supply, and up to 765.9 ns
        over 300 samples, while a 10 ns drop takes 5.5 ns
      - the glitch bench (benches/glitch.sp) drops the supply in 1 ns,
        10 ns, 100 ns and 1 us and holds it for 2 us, with both states of
@@ -671,7 +671,7 @@ eb16528 (doc/nornand_glitch.rst), on the extracted cells.
        waveform) and tests/glitch.test
    * - R26 response only at 0.90 V
      - after a 1 ns drop to 0.80 V at ss -40 C the nominal X1 is not in
-       the band at the end of the 2 us hold and X2 takes 1,930 ns. The
+       the band at the end of the 2 us hold and X2 takes 1,932 ns. The
        kit's inv_1 takes 1,298 ns there, and neither path of its dlxtn_1
        settles within the hold in any of 300 samples
      - the study's drops go to 0.80 V as well, and the proposed row is a
@@ -683,7 +683,7 @@ eb16528 (doc/nornand_glitch.rst), on the extracted cells.
      - the response rows time Y to half swing, while the latch needs full
        levels; the glitch runs show how far apart the two are in the cold:
        after a 1 ns drop to 0.90 V at ss -40 C, X of X1 is in the band after
-       187.8 ns and Y after 338.3 ns
+       187.9 ns and Y after 338.4 ns
      - the glitch bench times every case to within 10% of the rail
        (t_rail_N, t_rail_ba_N) and X to the same band (t_x_N). The
        half-swing rows of the gate stay as locked, and the latch's destroy

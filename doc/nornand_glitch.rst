@@ -62,10 +62,11 @@ worst multiple of a run is the greatest over the four gate cases.
 After a fast drop X climbs for hundreds of nanoseconds against NM2, and
 that slow climb depends on the integrator's step control. The bench runs
 Gear integration with trtol=1 and reltol=1e-4. On the nominal X1 at ss
--40 C after a 1 ns drop to 0.90 V, the default tolerances gave 390.1 ns
-on steps of up to 2 ns and 338.9 ns on steps of at most 0.025 ns, and the
-bench's options give 338.3 ns on steps of up to 2 ns and 339.3 ns on
-steps of at most 0.05 ns.
+-40 C after a 1 ns drop to 0.90 V, in copies of that run's deck with only
+the options and the step changed, on the tree of 376472b, the default
+tolerances gave 372.4 ns on steps of up to 2 ns and 338.9 ns on steps of
+at most 0.025 ns, and the bench's options give 338.4 ns on steps of up to
+2 ns and 339.4 ns on steps of at most 0.05 ns.
 
 tests/benches.test holds the post-processing to case files (each case
 slower in turn, a case that never settles, one that leaves the band
@@ -78,8 +79,11 @@ waveform. tests/glitch.test covers the study's parsing and multiples.
 2 Runs
 ======
 
-All figures below come from one run of ``make glitch`` on commit eb16528,
-on the netlists that ``signoff extract`` gives for the drawn
+All figures below come from one run of ``make glitch`` on the tree of
+376472b, whose uncommitted edits were to the README and documents only
+(the tables name it 376472b-dirty), with the probes and the pull-up
+operating points run again by ``make glitch GLITCH_FLAGS=--saved`` on
+3ab7d36, on the netlists that ``signoff extract`` gives for the drawn
 opshift_hd__nornand2_1 and _2 and for the kit's inv_1 and dlxtn_1. The
 nominal cells were run at the nine binding points (tt, ss and ff at
 -40 C, 25 C and 100 C), and 300 mismatch samples at ss -40 C and at tt
@@ -94,10 +98,10 @@ section 8.
 ================
 
 The gate changes mode during the drop, or within a few nanoseconds after
-it, wherever the drop takes 10 ns or longer: the 10 ns cases settle 4.8
+it, wherever the drop takes 10 ns or longer: the 10 ns cases settle 4.7
 ns to 6.0 ns after the drop starts at every point and level, and for the
 100 ns and 1 us drops Y reaches the band while the supply is still
-passing V_B, 42.8 ns to 55.7 ns and 413.6 ns to 544.7 ns after the start.
+passing V_B, 42.8 ns to 55.9 ns and 413.6 ns to 544.7 ns after the start.
 Those cases have a multiple of zero. The 1 ns drops set the worst case
 at every point, listed below with the kit inverter's own time.
 
@@ -114,7 +118,7 @@ at every point, listed below with the kit inverter's own time.
    * - ss, -40 C
      - 0.90
      - X1, A = 1, B = 0
-     - 337.3
+     - 337.4
      - 186.2
      - 1.81
    * - ss, -40 C
@@ -126,13 +130,13 @@ at every point, listed below with the kit inverter's own time.
    * - ss, 25 C
      - 0.80
      - X1, A = 1, B = 0
-     - 83.4
+     - 83.5
      - 53.5
      - 1.56
    * - tt, -40 C
      - 0.80
      - X1, A = 1, B = 0
-     - 365.0
+     - 365.3
      - 290.8
      - 1.26
    * - the other six points
@@ -143,7 +147,7 @@ at every point, listed below with the kit inverter's own time.
      - 1.11 at most
 
 At ss -40 C and 0.80 V, after a 1 ns drop, X1 has not reached the band at
-the end of the 2 us hold, X2 settles after 1,930 ns and the kit's
+the end of the 2 us hold, X2 settles after 1,932 ns and the kit's
 inverter after 1,298 ns, and neither path of the kit's dlxtn_1 settles.
 The kit's latch at that point needs 570.6 ns (D) and 690.5 ns (GATE_N)
 at 0.90 V.
@@ -168,34 +172,33 @@ and the worst multiple, taken sample by sample.
      - Worst multiple
    * - ss, -40 C
      - 0.90
-     - 894.1 (X1, A = 1, B = 0)
+     - 765.9 (X1, A = 1, B = 0)
      - 88.3 to 372.7
-     - 5.53
+     - 7.47
    * - ss, -40 C
      - 0.80
-     - 132 to 240 samples unsettled in each case
+     - 137 to 251 samples unsettled in each case
      - 600.4 to 1993.9, 23 unsettled
-     - 2.34 over 3 samples
+     - 2.15 over 2 samples
    * - tt, -40 C
      - 0.90
-     - 109.7 (X1, A = 0, B = 1)
-     - 20.8 to 85.0
+     - 115.0 (X1, A = 0, B = 1)
+     - 20.9 to 85.0
      - 3.56
    * - tt, -40 C
      - 0.80
-     - 762.9 (X1, A = 0, B = 1)
+     - 803.3 (X1, A = 0, B = 1)
      - 139.8 to 579.8
-     - 3.71
+     - 3.87
 
-The drops of 10 ns and longer have multiples of 0.48 at most. Two
-samples at ss -40 C are slow after a 10 ns drop as well (read from the
-run folders of the same run): sample 192, X1 with A = 0, B = 1, takes
-86.4 ns to 0.90 V and 722.3 ns to 0.80 V, and sample 295, X2 with A = 0,
-B = 1, takes 50.3 ns to 0.80 V, while the others settle within 9.6 ns. At ss -40 C and 0.80 V, 297 of the 300 samples leave at
-least one gate case unsettled after a 1 ns drop, but the kit does no
-better there: its inverter does not settle in 23 samples and neither
-path of its dlxtn_1 settles in any, after any drop. At that point a
-value cannot be written into the kit's own latch within 2 us.
+The drops of 10 ns and longer have multiples of zero: after a 10 ns
+drop every case of every sample settles within 9.6 ns of the start,
+before the supply reaches its level. At ss -40 C and 0.80 V, 297 of the
+300 samples leave at least one gate case unsettled after a 1 ns drop,
+but the kit does no better there: its inverter does not settle in 23
+samples and neither path of its dlxtn_1 settles in any, after any drop.
+At that point a value cannot be written into the kit's own latch within
+2 us.
 
 5 Mechanism of the slow cases
 =============================
@@ -207,24 +210,24 @@ the supply has settled. With drops of 100 ns and 1 us the gate turns NAND
 as the supply passes V_B and Y follows the supply down inside the band.
 
 A drop of 1 ns leaves the gate no such time. In the nominal X1 at ss
--40 C, CG takes G from 0.958 V to 0.328 V with the supply, and NM2 then
-passes too little to hold X, but X starts from 0.128 V and PM1 alone must
+-40 C, CG takes G from 0.958 V to 0.329 V with the supply, and NM2 then
+passes too little to hold X, but X starts from 0.127 V and PM1 alone must
 charge it. At V_SG = 0.90 V the hvt pull-up is below its threshold of
 1.03 V and carries 19.6 nA, against 42.3 uA at 1.80 V (section 8). Read
 from the waveform of the same run, X reaches 0.54 V 100 ns after the
-drop and enters the band after 187.8 ns. The buffer then takes another
-150.5 ns in X1 and 74.8 ns in X2, whose output inverter is twice as wide,
+drop and enters the band after 187.9 ns. The buffer then takes another
+150.6 ns in X1 and 73.8 ns in X2, whose output inverter is twice as wide,
 because its pull-up MP6 is the same hvt device with the same want of
 overdrive. The kit's inv_1, whose pull-up is an hvt device too, needs
 186.2 ns at the same point. At 0.80 V the pull-up carries 2.57 nA, G is
-at 0.255 V, X needs 1,395 ns and Y of X1 is still below the band at the
+at 0.256 V, X needs 1,397 ns and Y of X1 is still below the band at the
 end of the hold.
 
 The spread over the samples follows the same current. Below threshold a
 shift of the hvt threshold moves the current exponentially, in the gate's
 pull-ups as in the kit's: at ss -40 C the kit inverter after a 1 ns drop
 to 0.90 V ranges over a factor of 4.2 (88.3 ns to 372.7 ns), and the
-slowest gate case, X1 with A = 1, B = 0, reached 894.1 ns. The two times
+slowest gate case, X1 with A = 1, B = 0, reached 765.9 ns. The two times
 of one sample come from different devices, so their ratio spreads wider
 than either.
 
@@ -247,14 +250,14 @@ voltage, NAND floor and currents from the modes bench at the same point.
      - Fight (uA)
    * - drawn
      - none
-     - 338.3, 262.6
-     - 1930.1
+     - 338.4, 262.6
+     - 1931.8
      - 1.377
      - 52.7
    * - output_pfet_01v8
      - MP5 and MP6 in pfet_01v8
      - 171.9, 172.9
-     - 1286.5
+     - 1287.3
      - 1.373
      - 52.7
    * - pullup_pfet_01v8
@@ -265,14 +268,14 @@ voltage, NAND floor and currents from the modes bench at the same point.
      - 75.7
    * - nm2_nfet_01v8
      - NM2 in nfet_01v8
-     - 213.9, 137.5
-     - 1125.4
+     - 213.6, 137.3
+     - 1123.9
      - 1.611
      - 52.5
    * - cg_double
      - CG 2.72 um wide
-     - 308.9, 233.1
-     - 1698.7
+     - 308.8, 233.0
+     - 1697.7
      - 1.377
      - 52.7
 
@@ -287,7 +290,7 @@ Standard-threshold pull-ups PM0 and PM1 shorten the climb of X itself,
 but raise V_B by 80 mV to the top of its window at ss -40 C and the fight
 current by 44%. An NM2 in nfet_01v8 shortens it too, at the cost of a V_B
 of 1.611 V, outside the window. A CG of twice the width brings G lower
-and gains only 29 ns. A gate that must answer a fast drop at 0.80 V in the
+and gains only 30 ns. A gate that must answer a fast drop at 0.80 V in the
 cold therefore needs the buffer change and a faster X, which the latch's
 study can weigh against its area and static current.
 
@@ -321,10 +324,13 @@ of the range.
        and 0.80 V), drops of 1 ns and 10 ns
 
 The measured samples leave this margin: the worst multiple at the binding
-points is 1.81 (ss -40 C, 0.90 V), and over 300 samples 5.53 at ss -40 C
-and 3.71 at tt -40 C, so the worst sample reaches 69% of the limit. The
+points is 1.81 (ss -40 C, 0.90 V), and over 300 samples 7.47 at ss -40 C
+and 3.87 at tt -40 C, so the worst sample reaches 93% of the limit. The
 ratio of two times set by subthreshold currents of different devices has
-a long tail, and a limit at the measured 5.53 would be met by chance.
+a long tail: the previous drawing, whose extracted netlist lists its
+devices in another order, so that the same seeds gave other samples,
+reached 5.53 at ss -40 C. A limit at a measured worst would be met by
+chance, and the margin under 8 is small.
 The point ss -40 C at 0.80 V stays out until a hold long enough for the
 kit's own latch to settle there is set; the shorter ones answer no
 question about the gate.

@@ -1,6 +1,6 @@
 .. nornand_glitch_tables.rst : written by benches/glitch_study.tcl (make glitch)
 
-Runs of make glitch on commit eb16528, read again with GLITCH_FLAGS=--saved on commit 9de2c7a, which reran the probes and the pull-up operating points.
+Runs of make glitch on commit 376472b-dirty, read again with GLITCH_FLAGS=--saved on commit 3ab7d36, which reran the probes and the pull-up operating points.
 
 Binding points
 --------------
@@ -25,7 +25,7 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
    * - tt, -40 C
      - 0.90
      - 1
-     - 52.7
+     - 52.8
      - 52.6
      - 34.8
      - 34.6
@@ -38,8 +38,8 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 10
      - 5.7
      - 5.7
-     - 5.5
-     - 5.5
+     - 5.6
+     - 5.6
      - 43.0
      - 102.9
      - 122.4
@@ -50,7 +50,7 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 51.6
      - 51.6
      - 51.7
-     - 51.6
+     - 51.7
      - 43.0
      - 102.0
      - 122.3
@@ -62,25 +62,25 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 503.4
      - 504.6
      - 504.6
-     - 43.5
-     - 102.4
-     - 122.8
+     - 43.8
+     - 102.7
+     - 123.1
      - 0.00
    * - tt, -40 C
      - 0.80
      - 1
-     - 366.0
-     - 364.6
-     - 245.0
-     - 243.6
+     - 366.3
+     - 364.9
+     - 245.3
+     - 243.9
      - 290.8
-     - 692.7
-     - 816.9
+     - 692.9
+     - 816.8
      - 1.26
    * - tt, -40 C
      - 0.80
      - 10
-     - 5.1
+     - 5.2
      - 5.1
      - 5.0
      - 5.0
@@ -105,7 +105,7 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 453.4
      - 453.4
      - 454.5
-     - 454.4
+     - 454.5
      - 288.2
      - 670.5
      - 808.5
@@ -150,9 +150,9 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 507.7
      - 508.9
      - 508.9
-     - 4.2
-     - 12.4
-     - 14.7
+     - 4.1
+     - 12.3
+     - 14.6
      - 0.00
    * - tt, 25 C
      - 0.80
@@ -160,10 +160,10 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 16.5
      - 16.4
      - 10.5
-     - 10.4
+     - 10.5
      - 14.7
      - 44.2
-     - 52.8
+     - 52.9
      - 1.05
    * - tt, 25 C
      - 0.80
@@ -207,7 +207,7 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 1.2
      - 1.0
      - 3.9
-     - 4.7
+     - 4.6
      - 0.48
    * - tt, 100 C
      - 0.90
@@ -238,9 +238,9 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 491.5
      - 492.1
      - 492.1
-     - 1.8
-     - 4.7
-     - 5.4
+     - 1.5
+     - 4.3
+     - 5.1
      - 0.00
    * - tt, 100 C
      - 0.80
@@ -289,10 +289,10 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
    * - ss, -40 C
      - 0.90
      - 1
-     - 338.3
+     - 338.4
      - 337.4
      - 262.6
-     - 261.6
+     - 261.7
      - 186.2
      - 570.6
      - 690.5
@@ -311,10 +311,10 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
    * - ss, -40 C
      - 0.90
      - 100
-     - 49.3
-     - 49.3
-     - 49.3
-     - 49.3
+     - 49.4
+     - 49.4
+     - 49.4
+     - 49.4
      - 185.2
      - 554.7
      - 684.4
@@ -322,21 +322,21 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
    * - ss, -40 C
      - 0.90
      - 1000
-     - 483.0
-     - 483.0
+     - 483.1
+     - 483.1
      - 484.1
      - 484.1
-     - 185.2
-     - 551.6
-     - 683.9
+     - 186.1
+     - 552.5
+     - 684.8
      - 0.00
    * - ss, -40 C
      - 0.80
      - 1
      - none
      - none
-     - 1930.1
-     - 1921.6
+     - 1931.8
+     - 1923.4
      - 1298.1
      - none
      - none
@@ -355,10 +355,10 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
    * - ss, -40 C
      - 0.80
      - 100
-     - 44.4
-     - 44.4
-     - 44.4
-     - 44.4
+     - 44.5
+     - 44.5
+     - 44.5
+     - 44.5
      - 1280.5
      - none
      - none
@@ -366,8 +366,8 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
    * - ss, -40 C
      - 0.80
      - 1000
-     - 435.0
-     - 435.0
+     - 435.1
+     - 435.1
      - 436.0
      - 436.0
      - 1280.0
@@ -402,7 +402,7 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 49.7
      - 49.7
      - 49.9
-     - 49.8
+     - 49.9
      - 11.7
      - 43.0
      - 52.0
@@ -421,10 +421,10 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
    * - ss, 25 C
      - 0.80
      - 1
-     - 84.4
-     - 84.0
-     - 63.6
-     - 63.2
+     - 84.5
+     - 84.1
+     - 63.7
+     - 63.3
      - 53.5
      - 192.7
      - 233.0
@@ -437,7 +437,7 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 4.9
      - 4.9
      - 53.0
-     - 190.8
+     - 190.7
      - 230.8
      - 0.00
    * - ss, 25 C
@@ -458,9 +458,9 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 434.2
      - 435.4
      - 435.4
-     - 52.9
-     - 188.0
-     - 230.0
+     - 53.5
+     - 188.5
+     - 230.6
      - 0.00
    * - ss, 100 C
      - 0.90
@@ -493,13 +493,13 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 47.6
      - 2.0
      - 8.8
-     - 10.4
+     - 10.5
      - 0.00
    * - ss, 100 C
      - 0.90
      - 1000
-     - 459.1
-     - 459.1
+     - 459.2
+     - 459.2
      - 460.1
      - 460.1
      - 2.0
@@ -509,13 +509,13 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
    * - ss, 100 C
      - 0.80
      - 1
-     - 6.7
+     - 6.8
      - 6.7
      - 5.0
      - 4.9
      - 5.2
      - 24.0
-     - 28.0
+     - 28.1
      - 1.11
    * - ss, 100 C
      - 0.80
@@ -600,7 +600,7 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 57.7
      - 57.6
      - 33.0
-     - 32.8
+     - 32.9
      - 56.3
      - 118.5
      - 138.3
@@ -665,8 +665,8 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 100
      - 55.7
      - 55.7
-     - 55.8
-     - 55.8
+     - 55.9
+     - 55.9
      - 1.4
      - 4.3
      - 5.2
@@ -690,7 +690,7 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 2.5
      - 2.5
      - 3.9
-     - 11.6
+     - 11.5
      - 13.8
      - 0.70
    * - ff, 25 C
@@ -722,7 +722,7 @@ Times from the start of the drop to Y within 10% of its rail, and for the kit ce
      - 489.8
      - 490.6
      - 490.6
-     - 4.6
+     - 4.5
      - 12.0
      - 14.4
      - 0.00
@@ -829,7 +829,7 @@ The worst case at each point is listed below.
    * - tt, -40 C
      - 1.26
      - X1, A = 1, 1 ns to 0.80 V
-     - 365.0
+     - 365.3
      - 290.8
    * - tt, 25 C
      - 1.05
@@ -849,12 +849,12 @@ The worst case at each point is listed below.
    * - ss, 25 C
      - 1.56
      - X1, A = 1, 1 ns to 0.80 V
-     - 83.4
+     - 83.5
      - 53.5
    * - ss, 100 C
      - 1.11
      - X1, A = 1, 1 ns to 0.80 V
-     - 5.7
+     - 5.8
      - 5.2
    * - ff, -40 C
      - 1.01
@@ -886,51 +886,51 @@ At ss, -40 C the node G of X1 where the supply reaches its level, and the times 
      - inv_1 (ns)
    * - 0.90
      - 1
-     - 0.3277
-     - 187.8
-     - 338.3
+     - 0.3290
+     - 187.9
+     - 338.4
      - 186.2
    * - 0.90
      - 10
-     - 0.3688
+     - 0.3698
      - 5.3
      - 5.5
      - 185.4
    * - 0.90
      - 100
-     - 0.4095
+     - 0.4102
      - 53.9
-     - 49.3
+     - 49.4
      - 185.2
    * - 0.90
      - 1000
-     - 0.4380
+     - 0.4389
      - 556.3
-     - 483.0
-     - 185.2
+     - 483.1
+     - 186.1
    * - 0.80
      - 1
-     - 0.2548
-     - 1395.3
+     - 0.2563
+     - 1396.9
      - none
      - 1298.1
    * - 0.80
      - 10
-     - 0.2966
+     - 0.2980
      - 4.8
      - 5.1
      - 1284.0
    * - 0.80
      - 100
-     - 0.3408
+     - 0.3418
      - 48.4
-     - 44.4
+     - 44.5
      - 1280.5
    * - 0.80
      - 1000
-     - 0.3729
-     - 500.1
-     - 435.0
+     - 0.3735
+     - 500.2
+     - 435.1
      - 1280.0
 
 300 samples at ss, -40 C
@@ -954,81 +954,81 @@ Each gate column gives the samples that did not settle within the hold and the g
      - Samples unsettled
    * - 0.90
      - 1
-     - 0, 894.1
-     - 0, 724.8
-     - 0, 714.7
-     - 0, 664.0
+     - 0, 765.9
+     - 0, 734.9
+     - 0, 661.1
+     - 0, 624.1
      - 88.3 to 372.7
      - 0, 0, 0
-     - 5.53
+     - 7.47
      - 0
    * - 0.90
      - 10
-     - 0, 8.6
-     - 0, 86.4
-     - 0, 7.0
-     - 0, 8.6
+     - 0, 8.7
+     - 0, 8.1
+     - 0, 7.5
+     - 0, 7.2
      - 88.0 to 371.7
      - 0, 0, 0
-     - 0.36
+     - 0.00
      - 0
    * - 0.90
      - 100
-     - 0, 59.5
-     - 0, 64.7
-     - 0, 59.5
-     - 0, 62.2
+     - 0, 59.2
+     - 0, 60.3
+     - 0, 60.6
+     - 0, 60.9
      - 87.9 to 371.6
      - 0, 0, 0
      - 0.00
      - 0
    * - 0.90
      - 1000
-     - 0, 588.1
-     - 0, 638.8
-     - 0, 587.6
-     - 0, 614.4
-     - 87.9 to 371.6
+     - 0, 582.2
+     - 0, 594.1
+     - 0, 599.3
+     - 0, 603.0
+     - 87.9 to 372.7
      - 0, 0, 0
      - 0.00
      - 0
    * - 0.80
      - 1
-     - 235, 2000.2
-     - 240, 1993.6
-     - 145, 2000.4
-     - 132, 2001.0
+     - 251, 1998.5
+     - 234, 2000.0
+     - 137, 1998.6
+     - 141, 1997.4
      - 600.4 to 1993.9
      - 23, 300, 300
-     - 2.34
-     - 297
+     - 2.15
+     - 298
    * - 0.80
      - 10
      - 0, 9.6
-     - 0, 722.3
-     - 0, 6.7
-     - 0, 50.3
-     - 594.3 to 1973.0
+     - 0, 8.9
+     - 0, 7.6
+     - 0, 6.9
+     - 594.2 to 1973.1
      - 23, 300, 300
-     - 0.48
+     - 0.00
      - 23
    * - 0.80
      - 100
-     - 0, 53.6
-     - 0, 58.2
-     - 0, 53.6
-     - 0, 56.1
+     - 0, 53.3
+     - 0, 54.4
+     - 0, 54.6
+     - 0, 54.8
      - 592.8 to 1968.0
      - 23, 300, 300
      - 0.00
      - 23
    * - 0.80
      - 1000
-     - 0, 529.6
-     - 0, 575.3
-     - 0, 529.3
-     - 0, 553.4
-     - 592.7 to 1968.2
+     - 0, 524.4
+     - 0, 535.1
+     - 0, 539.8
+     - 0, 543.1
+     - 592.7 to 1967.5
      - 23, 300, 300
      - 0.00
      - 23
@@ -1054,81 +1054,81 @@ Each gate column gives the samples that did not settle within the hold and the g
      - Samples unsettled
    * - 0.90
      - 1
-     - 0, 102.2
-     - 0, 109.7
-     - 0, 82.2
-     - 0, 75.8
-     - 20.8 to 85.0
+     - 0, 109.5
+     - 0, 115.0
+     - 0, 75.2
+     - 0, 73.9
+     - 20.9 to 85.0
      - 0, 0, 0
      - 3.56
      - 0
    * - 0.90
      - 10
+     - 0, 6.7
      - 0, 6.8
-     - 0, 7.3
-     - 0, 6.5
-     - 0, 6.8
+     - 0, 6.7
+     - 0, 6.7
      - 20.8 to 84.8
      - 0, 0, 0
      - 0.00
      - 0
    * - 0.90
      - 100
-     - 0, 59.9
-     - 0, 63.6
-     - 0, 59.9
-     - 0, 61.2
+     - 0, 59.0
+     - 0, 60.4
+     - 0, 60.5
+     - 0, 61.3
      - 20.7 to 84.8
      - 0, 0, 0
      - 0.00
      - 0
    * - 0.90
      - 1000
-     - 0, 586.4
-     - 0, 621.9
-     - 0, 585.6
-     - 0, 597.9
-     - 21.0 to 84.8
+     - 0, 576.3
+     - 0, 590.4
+     - 0, 592.4
+     - 0, 600.7
+     - 21.3 to 85.6
      - 0, 0, 0
      - 0.00
      - 0
    * - 0.80
      - 1
-     - 0, 712.2
-     - 0, 762.9
-     - 0, 590.0
-     - 0, 542.2
+     - 0, 766.0
+     - 0, 803.3
+     - 0, 542.1
+     - 0, 522.4
      - 139.8 to 579.8
      - 0, 0, 1
-     - 3.71
+     - 3.87
      - 0
    * - 0.80
      - 10
-     - 0, 6.3
-     - 0, 6.7
-     - 0, 6.0
+     - 0, 6.1
      - 0, 6.2
+     - 0, 6.1
+     - 0, 6.1
      - 138.9 to 577.3
      - 0, 0, 1
      - 0.00
      - 0
    * - 0.80
      - 100
-     - 0, 54.0
-     - 0, 57.4
-     - 0, 54.0
-     - 0, 55.1
+     - 0, 53.2
+     - 0, 54.5
+     - 0, 54.6
+     - 0, 55.3
      - 138.7 to 577.0
      - 0, 0, 1
      - 0.00
      - 0
    * - 0.80
      - 1000
-     - 0, 528.1
-     - 0, 560.1
-     - 0, 527.4
-     - 0, 538.5
-     - 139.3 to 577.4
+     - 0, 519.0
+     - 0, 531.7
+     - 0, 533.5
+     - 0, 541.0
+     - 138.7 to 577.5
      - 0, 0, 1
      - 0.00
      - 0
@@ -1183,20 +1183,20 @@ Nominal extracted cells with devices changed, after drops of 1 ns, with the mode
      - Fight X1 (uA)
      - Bias X1 (uA)
    * - drawn
-     - 338.3
+     - 338.4
      - 262.6
      - none
-     - 1930.1
+     - 1931.8
      - 1.377
      - 1.377
      - 0.700
      - 52.712
      - 3.118
    * - nm2_nfet_01v8
-     - 213.9
-     - 137.5
-     - 1655.4
-     - 1125.4
+     - 213.6
+     - 137.3
+     - 1653.8
+     - 1123.9
      - 1.611
      - 1.611
      - 0.700
@@ -1205,7 +1205,7 @@ Nominal extracted cells with devices changed, after drops of 1 ns, with the mode
    * - pullup_pfet_01v8
      - 187.9
      - 105.8
-     - 1317.5
+     - 1317.3
      - 735.9
      - 1.457
      - 1.457
@@ -1215,18 +1215,18 @@ Nominal extracted cells with devices changed, after drops of 1 ns, with the mode
    * - output_pfet_01v8
      - 171.9
      - 172.9
-     - 1281.3
-     - 1286.5
+     - 1282.2
+     - 1287.3
      - 1.373
      - 1.373
      - 0.700
      - 52.712
      - 3.118
    * - cg_double
-     - 308.9
-     - 233.1
+     - 308.8
+     - 233.0
      - none
-     - 1698.7
+     - 1697.7
      - 1.377
      - 1.377
      - 0.700

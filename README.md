@@ -256,11 +256,11 @@ The test command is:
 
 `make study` reruns the sizing study of the polymorphic gate, `make
 spread` its 300-sample mismatch runs and `make glitch` the supply drops
-of doc/nornand_glitch.rst, which take about 45 minutes on eight cores.
-`make sdlatch_study` runs the latch's sizing study. None of them is part
-of CI, and the study
-needs matplotlib for its plots. The study writes each stage under
-build/study/, and `tclsh benches/study.tcl --saved "draw FILE refine FILE
+of doc/nornand_glitch.rst; on the tree of 376472b, on eight cores, `make
+spread` took 8 minutes and `make glitch` 60 minutes. `make
+sdlatch_study` runs the latch's sizing study. None of them is part of
+CI, and the study needs matplotlib for its plots. The study writes each
+stage under build/study/, and `tclsh benches/study.tcl --saved "draw FILE refine FILE
 spreads FILE"` reads those stages back instead of running them again.
 
 `make views` copies the views from build/views/ into the committed folders
