@@ -327,7 +327,8 @@ The measured samples leave this margin: the worst multiple at the binding
 points is 1.81 (ss -40 C, 0.90 V), and over 300 samples 7.47 at ss -40 C
 and 3.87 at tt -40 C, so the worst sample reaches 93% of the limit. The
 ratio of two times set by subthreshold currents of different devices has
-a long tail: the previous drawing, whose extracted netlist lists its
+a long tail: ``make glitch`` on commit eb16528, whose drawing had CG,
+NM2 and PM4 0.045 um further left and whose extracted netlist listed the
 devices in another order, so that the same seeds gave other samples,
 reached 5.53 at ss -40 C. A limit at a measured worst would be met by
 chance, and the margin under 8 is small.

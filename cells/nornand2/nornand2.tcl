@@ -292,18 +292,17 @@ proc nornand2::body {row prefix width} {
     if {$wc < $w3 || $lc < 0.40} {
         error "$name: CG must be at least as wide as NM3 and 0.40 um long"
     }
-    # CG's first gate keeps 0.25 um of diffusion beside it where the strip
-    # rises above NM3 (poly.7).
+    # The first gate clears NM3's G column and keeps 0.25 um of diffusion
+    # beside it where the strip rises above NM3 (poly.7); each next gate
+    # clears the G column before it.
     set c_left [expr {$g3 + $l3 + 0.075}]
     set g_columns [list $d0]
     set gatesc {}
+    set x [expr {max($d0 + $half + 0.055, $c_left + 0.25)}]
     for {set k 0} {$k < [dict get $CG nf]} {incr k} {
-        set x [expr {[lindex $g_columns end] + $half + 0.055}]
-        if {$k == 0} {
-            set x [expr {max($x, $c_left + 0.25)}]
-        }
         lappend gatesc $x
         lappend g_columns [expr {$x + $lc + 0.055 + $half}]
+        set x [expr {[lindex $g_columns end] + $half + 0.055}]
     }
     set g_last [lindex $g_columns end]
     set c_right [expr {$g_last + 0.125}]

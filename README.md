@@ -260,8 +260,8 @@ of doc/nornand_glitch.rst; on the tree of 376472b, on eight cores, `make
 spread` took 8 minutes and `make glitch` 60 minutes. `make
 sdlatch_study` runs the latch's sizing study. None of them is part of
 CI, and the study needs matplotlib for its plots. The study writes each
-stage under build/study/, and `tclsh benches/study.tcl --saved "draw FILE refine FILE
-spreads FILE"` reads those stages back instead of running them again.
+stage under build/study/, and `tclsh benches/study.tcl --saved "draw FILE
+refine FILE spreads FILE"` reads those stages back instead of running them again.
 
 `make views` copies the views from build/views/ into the committed folders
 (cdl/, lef/, lib/, verilog/ and doc/datasheets/), the block report into
